@@ -1,0 +1,27 @@
+Buffer holds the 0.3 V node from power-up
+.param vdd=1.2 cload=100p trim=2
+
+* SUPPLY AND REFERENCE
+vsup vdd 0 pwl(0 0 10u {vdd})
+vref ref 0 pwl(0 0 10n 0.3)
+rin ref inp 1k
+
+* TRIM PINS
+etrim1 trim1_drive 0 vdd 0 {floor(trim/2)}
+etrim0 trim0_drive 0 vdd 0 {trim-2*floor(trim/2)}
+rtrim1 trim1_drive trim1 1k
+rtrim0 trim0_drive trim0 1k
+
+xdut vdd 0 inp out out trim1 trim0 buffer
+cload out 0 {cload}
+
+.control
+set num_threads=1
+save v(out) v(ref) v(vdd) i(vsup)
+tran 20n 70u
+let error_mv = abs(v(out)-v(ref))*1000
+meas tran error_mv max error_mv from=60u to=70u
+let supply_uw = -v(vdd)*i(vsup)*1e6
+meas tran power_uw avg supply_uw from=60u to=70u
+.endc
+.end

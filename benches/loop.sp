@@ -1,0 +1,39 @@
+Loop gain of the buffer in the unity-gain connection
+.param vdd=1.2 cload=100p trim=2 rb_ohm=52.9k
+.csparam rb_ohm=rb_ohm
+
+* SUPPLY AND REFERENCE
+vsup vdd 0 {vdd}
+vref ref 0 0.3
+rin ref inp 1k
+
+* TRIM PINS
+etrim1 trim1_drive 0 vdd 0 {floor(trim/2)}
+etrim0 trim0_drive 0 vdd 0 {trim-2*floor(trim/2)}
+rtrim1 trim1_drive trim1 1k
+rtrim0 trim0_drive trim0 1k
+
+* LOOP BREAK
+* The injection source sits between OUT and INN, which is a gate, so the DC
+* path stays closed and T = -v(out)/v(inn).
+xdut vdd 0 inp inn out trim1 trim0 buffer
+vinject inn out dc 0 ac 1
+cload out 0 {cload}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* OPERATING POINT
+op
+let core_ua = (v(vdd)-v(xdut.xbias.ns))/rb_ohm*1e6
+let offset_mv = (v(out)-v(ref))*1000
+wrdata op.txt core_ua offset_mv
+
+* LOOP GAIN
+ac dec 40 1 1g
+let loopgain = -v(out)/v(inn)
+wrdata loop_ac.txt loopgain
+.endc
+.end

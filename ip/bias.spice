@@ -1,0 +1,25 @@
+* Constant-gm bias: PMOS beta multiplier in weak inversion, NMOS mirror, three-transistor start-up
+*
+* Hand calculation (tt, 27 C)
+*   I = n UT ln(K) / RB, K = 8, n = 1.3: 1.3 x 25.8 mV x 2.08 = 70 mV
+*   RB = 96 rppd units of 375 Ohm = 36 kOhm, so I = 1.95 uA in each branch
+*   MP2's well is tied to its own source, so the slope factor n of the core equals
+*   that of the input pair and gm1 = I / (n UT) tracks ln(K) / RB
+*   Start-up: MS carries a copy of the core current (2 uA) against the pull-up MPU
+*   (0.1 uA at ff, 85 C, 1.32 V), so the release ratio stays above 3 at every corner
+
+.subckt bias VDD VSS VBP VBN
+
+* CORE
+xmp1 VBP VBP VDD VDD sg13_lv_pmos w=8u l=1u ng=2   ; unit, two 4 um fingers; every VBP device uses 4 um fingers
+xmp2 VBN VBP ns ns sg13_lv_pmos w=64u l=1u ng=16  ; K = 8, well on its own source
+xrb VDD ns VSS rb_string                          ; RB, 96 rppd units
+xmn1 VBN VBN VSS VSS sg13_lv_nmos w=4u l=8u       ; NMOS diode; long, so the two branches match despite unequal VDS
+xmn2 VBP VBN VSS VSS sg13_lv_nmos w=4u l=8u       ; closes the loop on the PMOS diode
+
+* START-UP
+xms su VBN VSS VSS sg13_lv_nmos w=4u l=8u         ; sense, copy of the NMOS diode
+xmpu su VSS VDD VDD sg13_lv_pmos w=0.15u l=20u    ; long weak pull-up, well under a third of the sense current
+xmi VBP su VSS VSS sg13_lv_nmos w=0.3u l=0.13u    ; short injector, low leakage once released
+
+.ends bias
