@@ -1,8 +1,9 @@
 * Constant-gm bias: PMOS beta multiplier in weak inversion, NMOS mirror, three-transistor start-up
 *
 * Hand calculation (tt, 27 C)
-*   I = n UT ln(K) / RB, K = 8, n = 1.3: 1.3 x 25.8 mV x 2.08 = 70 mV
-*   RB = 96 rppd units of 375 Ohm = 36 kOhm, so I = 1.95 uA in each branch
+*   I = n UT ln(K) / RB, K = 8: n UT ln(K) is 70 mV for n = 1.3, but the simulated
+*   drop across RB is 91 mV, because MP2 sits nearer moderate inversion than MP1
+*   RB = 140 rppd units of 378 Ohm = 53 kOhm, so 1.7 uA flows in RB and 1.9 uA in MP1
 *   MP2's well is tied to its own source, so the slope factor n of the core equals
 *   that of the input pair and gm1 = I / (n UT) tracks ln(K) / RB
 *   Start-up: MS carries a copy of the core current (2 uA) against the pull-up MPU
@@ -13,7 +14,7 @@
 * CORE
 xmp1 VBP VBP VDD VDD sg13_lv_pmos w=8u l=1u ng=2   ; unit, two 4 um fingers; every VBP device uses 4 um fingers
 xmp2 VBN VBP ns ns sg13_lv_pmos w=64u l=1u ng=16  ; K = 8, well on its own source
-xrb VDD ns VSS rb_string                          ; RB, 96 rppd units
+xrb VDD ns VSS rb_string                          ; RB, 140 rppd units
 xmn1 VBN VBN VSS VSS sg13_lv_nmos w=4u l=8u       ; NMOS diode; long, so the two branches match despite unequal VDS
 xmn2 VBP VBN VSS VSS sg13_lv_nmos w=4u l=8u       ; closes the loop on the PMOS diode
 

@@ -1,0 +1,50 @@
+# Low-voltage three-stage buffer on IHP SG13G2
+
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
+PYTHON ?= python3
+VENV := build/venv
+BIN := $(CURDIR)/$(VENV)/bin
+RUN := PATH="$(BIN):$$PATH"
+CONFIG := signoff/buffer.toml
+
+.PHONY: all setup hold generated pytest signoff test clean
+
+all: hold
+
+# SET-UP
+setup: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install --quiet --no-cache-dir -r requirements.txt
+	touch $@
+
+# MAIN JOB
+hold: setup
+	$(RUN) signoff sim $(CONFIG) hold --corner tt
+
+# GENERATED NETLISTS
+generated: setup
+	mkdir -p build
+	$(BIN)/python ip/rb_string.py build/rb_string.spice
+	cmp build/rb_string.spice ip/rb_string.spice
+
+# CHECKS
+pytest: setup
+	mkdir -p build
+	$(RUN) python -m pytest -q -rxX --junitxml=build/pytest.xml tests
+
+signoff: setup
+	mkdir -p build
+	$(RUN) signoff run $(CONFIG) | tee build/signoff.log
+
+test: generated
+	@status=0; \
+	$(MAKE) --no-print-directory pytest || status=1; \
+	$(MAKE) --no-print-directory signoff || status=1; \
+	exit $$status
+
+clean:
+	rm -rf build
