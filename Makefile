@@ -9,7 +9,7 @@ BIN := $(CURDIR)/$(VENV)/bin
 RUN := PATH="$(BIN):$$PATH"
 CONFIG := signoff/buffer.toml
 
-.PHONY: all setup hold generated pytest signoff test clean
+.PHONY: all setup hold generated pytest signoff test crossings clean
 
 all: hold
 
@@ -45,6 +45,12 @@ test: generated
 	$(MAKE) --no-print-directory pytest || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	exit $$status
+
+# RECORDED SWEEPS
+# Passives against transistors, outside CI; results go into the design notes.
+crossings: setup
+	mkdir -p build
+	$(RUN) signoff run crossings/buffer.toml | tee build/crossings.log
 
 clean:
 	rm -rf build

@@ -92,6 +92,17 @@ and N2 diode channels of 0.5 um lift the local margin to 46 deg but cost 3.5 dB
 of DC gain, which is already short, so we kept 1 um. The damping budget stays an
 open item.
 
+Junction areas
+--------------
+
+The netlists give no ad, as, pd or ps: the kit's sg13_lv subcircuits work them
+out from w and ng. An operating point at tt, 1.2 V (ngspice op on the psrr bench,
+run outside CI) read for the output device MN7 (176/1 um, 44 fingers): ad
+33.4 um2, as 34.6 um2, drain junction capacitance 35 fF, 345 uA at a drain of
+0.300 V; for MP8 (1400/1 um, 350 fingers) ad 266 um2 and 207 fF at 0.90 V.
+The drain junctions of the output stage therefore add about 0.25 pF to OUT,
+against the 100 pF load.
+
 Loop results
 ------------
 
@@ -105,11 +116,36 @@ ugb_mhz at 1.0 V       2.92            2.43            3.54
 pm_deg, worst          57.9            61.6            53.7
 =====================  ==============  ==============  ==============
 
-The passive-against-transistor crossings were run outside CI with the loop and
-startup decks: ff MOS with wcs passives at 85 C and 1.32 V gave 61.4 deg at
-150 pF, 2.78 MHz at 100 pF and a start-up in 9.7 us with 0.032 % injector current; ss MOS
-with bcs passives at -20 C and 1.0 V gave 57.1 deg at 150 pF, 3.42 MHz at 100 pF and a
-start-up in 9.0 us. The other benches have not been run at those crossings.
+Crossings of passives against transistors
+-----------------------------------------
+
+``make crossings`` runs every row of the specification, and the project row
+stable_crossed, at the three corners of the specification and at two crossed
+corners: ff_wcs_hot (ff MOS, wcs resistors and capacitors, 1.32 V, 85 C) and
+ss_bcs_cold (ss MOS, bcs passives, 1.0 V, -20 C). Rows with supply and
+temperature ends cross them at these corners too. Run of 2026-12-24,
+schematic, verdict OPEN (gain and model_ugb open, as in the main run). Worst
+values at the two crossed corners:
+
+=====================  ==============  ==============  =========
+Row                    ff_wcs_hot      ss_bcs_cold     Limit
+=====================  ==============  ==============  =========
+gain (dB)              68.0            69.0            80, missed
+ugb (MHz)              2.57            3.36            2
+pm (deg)               61.4            53.9            50
+stable (%)             8.7             12.6            25
+stable_crossed (%)     6.9             14.0            25
+startup_off (%)        0.032           0.00029         1
+startup (us)           11.2            9.95            20
+settle (us)            0.47            0.37            3
+function (mV)          0.46            0.31            2
+psrr (dB, stretch)     64.7            63.5            40
+=====================  ==============  ==============  =========
+
+Every row but gain is met at the crossed corners. The gain is lowest at
+ff_wcs_hot, 85 C, 1.32 V: 68.0 dB, 0.3 dB below the worst of the three
+corners of the specification. Mismatch and power are not run at the crossed
+corners, because the specification states them at one corner only.
 
 Gain
 ----

@@ -58,7 +58,7 @@ First review
        design current; row startup_off.
      - Rows startup and startup_off; the wrong-current cases in
        tests/test_measure_startup.py; the planted fault startup_short_pullup.
-     - Met: 10.5 us, 0.029 %; the fault is caught.
+     - Met: 11.1 us worst, 0.029 %; the fault is caught.
    * - 5
      - A failed operating point becomes the end of a transient, so AC figures
        can come from a dead bias; the 0.1 % band is below the default tolerance.
@@ -96,11 +96,12 @@ First review
      - Start-up leakage is worst at ff MOS with wcs passives, 85 C, 1.32 V, a
        crossing the plan did not list.
      - moderate
-     - Crossings run outside CI: ff MOS with wcs passives (85 C, 1.32 V) and
-       ss MOS with bcs passives (-20 C, 1.0 V).
-     - Recorded crossing runs in the design notes.
-     - Loop and startup run and met (0.032 % injector); other benches not yet
-       run, listed as pending.
+     - Crossings run outside CI by ``make crossings``: ff MOS with wcs passives
+       (85 C, 1.32 V) and ss MOS with bcs passives (-20 C, 1.0 V).
+     - Every row of the specification at those two corners, recorded in the
+       design notes.
+     - Run: startup_off met (0.032 % injector); every row met there except
+       gain (68.0 dB), which is pending as in 2.
 
 Second review
 -------------

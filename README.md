@@ -32,7 +32,7 @@ Every figure below is from the schematic with estimated wire loads, in the run `
 | stable (% overshoot, every trim code) | at most 25 | 10.4 | 5.75 | 16.4 | met |
 | startup_off (% of core) | at most 1 | 0.0046 | 0.00032 | 0.029 | met |
 | settle (us) | at most 3 | 0.42 | 0.53 | 0.37 | met |
-| startup (us) | at most 20 | 10.3 | 9.52 | 10.5 | met |
+| startup (us) | at most 20 | 10.3 | 9.97 | 11.1 | met |
 | yield (share of 40 samples) | at least 0.95 | not run | 1.0 | not run | met |
 | offset (mV sigma, 40 samples) | at most 4 | not run | 0.46 | not run | met |
 | power (uW at 1.2 V) | at most 700 | 519 | not run | not run | met |
@@ -53,7 +53,9 @@ make          # installs the Python packages, then runs the hold bench at tt and
 make test     # what CI runs: the generated netlist check, the pytest tests and signoff run, whole
 ```
 
-`.ci/run` installs the system packages it needs, calls `make test`, prints `signoff/pending`, the sign-off verdict and a closing line `N passed, N failed`. The last CI run on a clean clone took 5 minutes on 8 cores.
+`.ci/run` installs the system packages it needs, calls `make test`, prints `signoff/pending`, the sign-off verdict and a closing line `N passed, N failed`. The last CI run on a clean clone took 3 minutes on 8 cores (2 min 51 s, with an empty HOME).
+
+`make crossings` runs every row of the specification at two more corners, where MOS and passives are skewed against each other (ff MOS with wcs passives at 85 C and 1.32 V, ss MOS with bcs passives at -20 C and 1.0 V). It is not part of CI; it took 3.5 minutes, and its results are in the design notes.
 
 ## Tools
 
@@ -68,4 +70,5 @@ The project needs ngspice with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11
 | measure/ | post-processing scripts that signoff runs after a deck |
 | tests/ | pytest tests of the scripts; `tests/faults/` holds the planted fault |
 | signoff/ | the configuration, the locked limits and the pending list |
+| crossings/ | the configuration of the crossed corners, run by `make crossings` |
 | doc/ | design notes and design review |
