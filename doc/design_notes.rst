@@ -119,12 +119,13 @@ pm_deg, worst          57.9            61.6            53.7
 Crossings of passives against transistors
 -----------------------------------------
 
-``make crossings`` runs every row of the specification, and the project row
-stable_crossed, at the three corners of the specification and at two crossed
-corners: ff_wcs_hot (ff MOS, wcs resistors and capacitors, 1.32 V, 85 C) and
+``make crossings`` runs the whole sign-off configuration (every row of the
+specification, the project row stable_crossed and the planted start-up fault)
+at the three corners of the specification and at two crossed corners: ff_wcs_hot (ff MOS, wcs resistors and capacitors, 1.32 V, 85 C) and
 ss_bcs_cold (ss MOS, bcs passives, 1.0 V, -20 C). Rows with supply and
 temperature ends cross them at these corners too. Run of 2026-12-24,
-schematic, verdict OPEN (gain and model_ugb open, as in the main run). Worst
+schematic, verdict OPEN (gain and model_ugb open, as in the main run; the
+planted fault caught). Worst
 values at the two crossed corners:
 
 =====================  ==============  ==============  =========
