@@ -5,7 +5,7 @@
 *   MN3 gate area is 24 um2, so it adds about 0.12 pF to N1 against Cc of 2.3 pF
 *   PMOS mirror 1:8 gives 72 uA into N2: 32 uA in the diode MN5, 40 uA in the sink MN6
 *   A2 = 8 gm3 / gm5 = 8 x 140 uS / 460 uS = 2.4 (7.7 dB)
-*   R2 = 1 / gm5 = 2.2 kOhm keeps the N2 pole near 50 MHz, which damps the inner pole pair
+*   R2 = 1 / gm5 = 2.2 kOhm keeps the N2 pole near 60 MHz (1.2 pF at N2), which damps the inner pole pair
 *   mirror pole gm(MP3) / C(d3) = 120 uS / 0.25 pF, near 75 MHz
 
 .subckt mirror_stage VDD VSS N1 N2 VBN

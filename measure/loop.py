@@ -95,13 +95,10 @@ def main():
     arguments.add_argument("--core-ua", type=bench.positive, required=True, help="design core current, uA")
     arguments = arguments.parse_args()
     folder = bench.directory(arguments)
-    core_ua, offset_mv = oppoint.read(os.path.join(folder, "op.txt"))
 
     # Operating point
     # The loop figures are only printed for a sane one.
-    bench.figure("core_ua", core_ua)
-    bench.figure("offset_mv", offset_mv)
-    oppoint.check(core_ua, offset_mv, arguments.core_ua)
+    oppoint.report(folder, arguments.core_ua)
 
     # Loop figures
     loop = read_loop(os.path.join(folder, "loop_ac.txt"))

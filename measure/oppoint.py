@@ -30,16 +30,19 @@ def check(core_ua, offset_mv, design_ua):
         raise Failed(f"offset {offset_mv:g} mV exceeds {OFFSET_LIMIT_MV:g} mV")
 
 
+def report(folder, design_ua):
+    # The figures are printed before the check, so a failed run still shows them.
+    core_ua, offset_mv = read(os.path.join(folder, "op.txt"))
+    bench.figure("core_ua", core_ua)
+    bench.figure("offset_mv", offset_mv)
+    check(core_ua, offset_mv, design_ua)
+
+
 def main():
     arguments = bench.parser()
     arguments.add_argument("--core-ua", type=bench.positive, required=True, help="design core current, uA")
     arguments = arguments.parse_args()
-    folder = bench.directory(arguments)
-    core_ua, offset_mv = read(os.path.join(folder, "op.txt"))
-
-    bench.figure("core_ua", core_ua)
-    bench.figure("offset_mv", offset_mv)
-    check(core_ua, offset_mv, arguments.core_ua)
+    report(bench.directory(arguments), arguments.core_ua)
 
 
 if __name__ == "__main__":

@@ -6,6 +6,7 @@ import numpy
 import bench
 import oppoint
 import table
+import transient
 from bench import Undecided
 from table import DataError
 
@@ -45,16 +46,8 @@ def analyse(time, core_ua, injector_ua, design_ua, ramp_start):
     if not started:
         settle = time[-1] - ramp_start
     else:
-        error = core_ua - final
-        outside = numpy.flatnonzero(numpy.abs(error) > SETTLE_SHARE * final)
-        if not len(outside):
-            settle = 0.0
-        else:
-            last = outside[-1]
-            bound = SETTLE_SHARE * final * numpy.sign(error[last])
-            share = (error[last] - bound) / (error[last] - error[last + 1])
-            instant = time[last] + share * (time[last + 1] - time[last])
-            settle = max(0.0, instant - ramp_start)
+        instant = transient.last_exit(time, core_ua - final, SETTLE_SHARE * final)
+        settle = 0.0 if instant is None else max(0.0, instant - ramp_start)
 
     # Injector share of the core current
     # A dead core leaves only leakage, which makes any share meaningless.

@@ -83,6 +83,19 @@ def find_edges(time, vref, source="record"):
     return [Edge(start, stop, float(size)) for (start, size), stop in zip(starts, stops)]
 
 
+def last_exit(time, error, limit):
+    """Instant at which the error last leaves the band of +-limit, found by
+    linear interpolation; None if it is never outside. The last sample must
+    be inside the band."""
+    outside = numpy.flatnonzero(numpy.abs(error) > limit)
+    if not len(outside):
+        return None
+    last = outside[-1]
+    bound = limit * numpy.sign(error[last])
+    share = (error[last] - bound) / (error[last] - error[last + 1])
+    return float(time[last] + share * (time[last + 1] - time[last]))
+
+
 def measure_edge(time, vout, edge, band, source="record"):
     begin = time[edge.start]
     end = time[edge.stop]
@@ -109,13 +122,9 @@ def measure_edge(time, vout, edge, band, source="record"):
     settled = not numpy.any(outside[tail])
     if not settled:
         settle = end - begin
-    elif not numpy.any(outside):
-        settle = 0.0
     else:
-        last = numpy.flatnonzero(outside)[-1]
-        bound = limit * numpy.sign(error[last])
-        share = (error[last] - bound) / (error[last] - error[last + 1])
-        settle = t[last] + share * (t[last + 1] - t[last]) - begin
+        instant = last_exit(t, error, limit)
+        settle = 0.0 if instant is None else instant - begin
 
     # Overshoot in the direction of the step
     excursion = numpy.max(numpy.sign(step) * error)
