@@ -53,7 +53,7 @@ make          # installs the Python packages, then runs the hold bench at tt and
 make test     # what CI runs: the generated netlist check, the pytest tests and signoff run, whole
 ```
 
-`.ci/run` installs the system packages it needs, calls `make test`, prints `signoff/pending`, the sign-off verdict and a closing line `N passed, N failed`. The last CI run on a clean clone took 3 minutes on 8 cores (2 min 44 s on 2026-12-24, with an empty HOME).
+`.ci/run` installs the system packages it needs, calls `make test`, prints `signoff/pending`, the sign-off verdict and a closing line `N passed, N failed`. The last CI run on a clean clone took 3 minutes on 8 cores (2 min 58 s on 2026-12-24, with an empty HOME).
 
 `make crossings` runs every row of the specification at two more corners, where MOS and passives are skewed against each other (ff MOS with wcs passives at 85 C and 1.32 V, ss MOS with bcs passives at -20 C and 1.0 V). It includes the whole sign-off configuration, so the planted fault runs there too. It is not part of CI; it took 3 minutes on 8 cores on 2026-12-24, and its results are in the design notes.
 
