@@ -8,8 +8,9 @@ VENV := build/venv
 BIN := $(CURDIR)/$(VENV)/bin
 RUN := PATH="$(BIN):$$PATH"
 CONFIG := signoff/buffer.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup hold generated pytest signoff test crossings clean
+.PHONY: all setup hold generated pytest signoff test crossings scan clean
 
 all: hold
 
@@ -36,9 +37,15 @@ pytest: setup
 	mkdir -p build
 	$(RUN) python -m pytest -q -rxX --junitxml=build/pytest.xml tests
 
+# Every configuration runs whole, even after one fails; each log ends in its verdict.
 signoff: setup
 	mkdir -p build
-	$(RUN) signoff run $(CONFIG) | tee build/signoff.log
+	@status=0; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		$(RUN) signoff run $$config | tee build/signoff_$$name.log || status=1; \
+	done; \
+	exit $$status
 
 test: generated
 	@status=0; \
@@ -51,6 +58,12 @@ test: generated
 crossings: setup
 	mkdir -p build
 	$(RUN) signoff run crossings/buffer.toml | tee build/crossings.log
+
+# Composite units at each corner's drain voltage and the local loop of the
+# inner pair; results go into the design notes.
+scan: setup
+	mkdir -p build
+	$(RUN) signoff sim scans/units.toml units local_loop --corner tt,slow_cold,fast_hot --out build/scan | tee build/scan.log
 
 clean:
 	rm -rf build

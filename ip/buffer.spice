@@ -2,6 +2,7 @@
 
 .include bias.spice
 .include rb_string.spice
+.include composite_units.spice
 .include input_stage.spice
 .include mirror_stage.spice
 .include output_stage.spice

@@ -1,24 +1,23 @@
 * Second stage: NMOS input at N1, PMOS current mirror, NMOS diode load at N2
 *
 * Hand calculation (tt, 27 C)
-*   MN3 carries about 9 uA at the N1 level that balances the first stage (0.28 V)
-*   MN3 gate area is 24 um2, so it adds about 0.12 pF to N1 against Cc of 2.3 pF
-*   PMOS mirror 1:8 gives 72 uA into N2: 32 uA in the diode MN5, 40 uA in the sink MN6
-*   A2 = 8 gm3 / gm5 = 8 x 140 uS / 460 uS = 2.4 (7.7 dB)
-*   R2 = 1 / gm5 = 2.2 kOhm keeps the N2 pole near 60 MHz (1.2 pF at N2), which damps the inner pole pair
-*   mirror pole gm(MP3) / C(d3) = 120 uS / 0.25 pF, near 75 MHz
+*   MN3 sets N1 at its VGS for about 16 uA: 0.34 V at ff, 85 C and 0.42 V at ss, -20 C
+*   PMOS mirror 1:8 gives 130 uA into N2: 43 uA in the composite diode MN5, 88 uA in the sink MN6
+*   A2 = 8 gm3 / gm5 = 8 x 170 uS / 0.55 mS = 2.5 (8 dB)
+*   R2 = 1 / gm5 = 1.8 kOhm keeps the N2 pole near 45 MHz (3 pF at N2)
+*   mirror pole gm(MP3) / C(d3) = 200 uS / 0.25 pF, above 100 MHz
 
 .subckt mirror_stage VDD VSS N1 N2 VBN
 
 * INPUT
-xmn3 d3 N1 VSS VSS sg13_lv_nmos w=12u l=2u ng=3   ; short for a small N1 load, W/L 6 keeps N1 near the mirror's VGS
+xmn3 d3 N1 VSS VSS sg13_lv_nmos w=4u l=1u         ; short: N1 at 0.33 V or more at ff, 85 C, above the mirror knee and 0.12 V under the pair source
 
 * PMOS MIRROR
-xmp3 d3 d3 VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2  ; diode; half-micron channel puts the mirror pole above 60 MHz
-xmp4 N2 d3 VDD VDD sg13_lv_pmos w=64u l=0.5u ng=16 ; 8 x into N2
+xmp3 d3 d3 VDD VDD sg13_lv_pmos w=8u l=0.35u ng=2 ; diode; short channel keeps the mirror pole far above the inner pair
+xmp4 N2 d3 VDD VDD sg13_lv_pmos w=64u l=0.35u ng=16 ; 8 x into N2
 
 * N2 LOAD
-xmn5 N2 N2 VSS VSS sg13_lv_nmos w=16u l=1u ng=4   ; diode, 1/9.5 of the output device
-xmn6 N2 VBN VSS VSS sg13_lv_nmos w=92u l=8u ng=23 ; sink, 23 x the bias diode for 44 uA
+xmn5 N2 N2 VSS composite_output_unit              ; diode, one unit against eight at the output
+xmn6 N2 VBN VSS VSS sg13_lv_nmos w=184u l=8u ng=46 ; sink, 46 x the bias diode for 88 uA, so MN3 runs at 16 uA
 
 .ends mirror_stage
