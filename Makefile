@@ -7,10 +7,12 @@ PYTHON ?= python3
 VENV := build/venv
 BIN := $(CURDIR)/$(VENV)/bin
 RUN := PATH="$(BIN):$$PATH"
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIG := signoff/buffer.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup hold generated pytest signoff test crossings scan clean
+.PHONY: all setup hold generated layout gds merged picture pytest signoff test crossings scan clean
 
 all: hold
 
@@ -32,6 +34,32 @@ generated: setup
 	$(BIN)/python ip/rb_string.py build/rb_string.spice
 	cmp build/rb_string.spice ip/rb_string.spice
 
+# LAYOUT
+# Magic draws the cell in build/layout; rppd then gets the EXTBlock layer that
+# Magic does not write. Standard input is closed so that a script error ends Magic.
+layout: setup
+	$(MAKE) --no-print-directory merged
+
+# The drawing alone, for a planted fault's copy that already holds the venv
+gds:
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/buffer.tcl < /dev/null > magic.log 2>&1
+	test -s build/layout/buffer.gds || { tail -20 build/layout/magic.log; exit 1; }
+	$(BIN)/python layout/extblock.py build/layout/buffer.gds
+
+# Magic's extraction of the drawn cell (build/extracted, as buffer_core signs it
+# off) with its MOS fingers merged into multi-finger devices: the netlist that
+# signoff/buffer.toml simulates for every row, nine times faster per run
+merged: gds
+	$(RUN) signoff extract signoff/buffer_core.toml buffer
+	mkdir -p build/merged
+	$(BIN)/python layout/fingers.py build/extracted/buffer.spice build/merged/buffer.spice
+
+# The layout picture of the README and the design notes, outside CI
+picture: layout
+	$(BIN)/python layout/picture.py build/layout/buffer.gds doc/buffer_layout.png
+
 # CHECKS
 pytest: setup
 	mkdir -p build
@@ -47,7 +75,7 @@ signoff: setup
 	done; \
 	exit $$status
 
-test: generated
+test: generated layout
 	@status=0; \
 	$(MAKE) --no-print-directory pytest || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
@@ -63,7 +91,7 @@ crossings: setup
 # inner pair; results go into the design notes.
 scan: setup
 	mkdir -p build
-	$(RUN) signoff sim scans/units.toml units local_loop --corner tt,slow_cold,fast_hot --out build/scan | tee build/scan.log
+	$(RUN) signoff sim scans/units.toml units local_loop --schematic --corner tt,slow_cold,fast_hot --out build/scan | tee build/scan.log
 
 clean:
 	rm -rf build

@@ -1,5 +1,9 @@
 One mismatch sample of the buffer: start-up, offset, small steps and loop gain
 .param vdd=1.2 cload=100p trim=2 rb_ohm=52.9k
+* KLU: on the extracted netlist (1800 wiring capacitors) Sparse spends most of
+* each run factorising; KLU gives the same waveform 16 times faster (0.95 s
+* against 15.6 s for 3 us of the stability deck at tt)
+.option klu
 .csparam rb_ohm=rb_ohm
 
 * SUPPLY AND REFERENCE
@@ -21,13 +25,23 @@ xdut vdd 0 inp inn out trim1 trim0 buffer
 vinject inn out dc 0 ac 1
 cload out 0 {cload}
 
+* INJECTOR REPLICA
+* The extracted netlist numbers its devices, so the injector's current is read
+* from a copy of it (same size as xmi in the bias) held at the injector's own
+* gate and drain voltages; it loads no node of the buffer. The copy draws its
+* own mismatch, not that of the injector.
+egate_rep gate_rep 0 xdut.xbias.su 0 1
+edrain_rep drain_rep 0 xdut.vbp 0 1
+vinj_rep drain_rep drain_rep_s 0
+xmi_rep drain_rep_s gate_rep 0 0 sg13_lv_nmos w=0.3u l=0.13u
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
 * A reset drops the save list, so it is given again after each one.
-save v(vdd) v(ref) v(out) v(inn) v(xdut.xbias.ns) @n.xdut.xbias.xmi.nsg13_lv_nmos[ids]
+save v(vdd) v(ref) v(out) v(inn) v(xdut.xbias.ns) i(vinj_rep)
 
 * OPERATING POINT AND LOOP AT 100 PF
 op
@@ -41,14 +55,14 @@ wrdata mm_loop100.txt loopgain
 * 50 PF: LOOP, START-UP AND SMALL STEP
 alterparam cload=50p
 reset
-save v(vdd) v(ref) v(out) v(inn) v(xdut.xbias.ns) @n.xdut.xbias.xmi.nsg13_lv_nmos[ids]
+save v(vdd) v(ref) v(out) v(inn) v(xdut.xbias.ns) i(vinj_rep)
 ac dec 40 1 1g
 let loopgain = -v(out)/v(inn)
 wrdata mm_loop50.txt loopgain
 tran 5n 45u
 let vdd_v = v(vdd)
 let core_ua = (v(vdd)-v(xdut.xbias.ns))/rb_ohm*1e6
-let inj_ua = @n.xdut.xbias.xmi.nsg13_lv_nmos[ids]*1e6
+let inj_ua = i(vinj_rep)*1e6
 wrdata mm_startup.txt vdd_v core_ua inj_ua
 let vout = v(out)
 let vref = v(ref)
@@ -57,7 +71,7 @@ wrdata mm_step50.txt vout vref
 * 150 PF: LOOP AND SMALL STEP
 alterparam cload=150p
 reset
-save v(vdd) v(ref) v(out) v(inn) v(xdut.xbias.ns) @n.xdut.xbias.xmi.nsg13_lv_nmos[ids]
+save v(vdd) v(ref) v(out) v(inn) v(xdut.xbias.ns) i(vinj_rep)
 ac dec 40 1 1g
 let loopgain = -v(out)/v(inn)
 wrdata mm_loop150.txt loopgain

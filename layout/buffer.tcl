@@ -1,0 +1,1277 @@
+namespace eval passives {
+    namespace path {::tcl::mathop ::tcl::mathfunc}
+
+    # BLOCK
+    variable W 129.5
+    variable H 41.2
+
+    # ARRAY
+    variable P 1.48           ;# rppd pitch: 1 um body + 0.48 um, as the generator tiles
+    variable NS 51            ;# slots in a row: 49 active + 2 end dummies
+    variable ax 49.0          ;# left edge of slot 0
+    variable ry {2.5 6.1 9.7} ;# bottom of the poly of rows 1..3
+    variable mid 25           ;# centre dummy of row 2
+    # RC UNITS in row 2: slot, name, {C1 track, net} of the lower end, {C2 track, net}
+    # of the upper. Symmetric about slot 25, as are the nominal set (xr1 xr2 xr3 xr6)
+    # and the TRIM1 pair (xr4 xr5).
+    # Row 2 has 48 active units in 51 slots: the spare one is the centre dummy.
+    variable rc {
+        5  xr1 {A nc}  {A f1}
+        13 xr2 {A f2}  {A f1}
+        21 xr4 {B t1}  {B nb}
+        29 xr5 {B t1}  {A na}
+        37 xr3 {A f2}  {B nb}
+        45 xr6 {A OUT} {A na}
+    }
+
+    # TIES (y of the three substrate tie strips)
+    variable tiey {0.8 12.65 27.3}
+
+    # SWITCHES
+    variable xsw 51.0         ;# left edge of xs1 and xs0
+    variable ys1 15.0
+    variable ys0 21.05
+    variable nf 50
+    variable fp 1.38          ;# finger pitch of the generator at l = 1 um
+
+    # CORRIDORS (x of M2 verticals)
+    variable xN1 42.1
+    variable xns 43.8
+    variable xT1 45.3
+    variable xT0 46.8
+    variable xvss 49.5
+    variable xna 125.6
+    variable xout 127.1
+    variable xvdd 128.6
+
+    # PINS (x of the 1 x 1 um Metal2 pads on the top edge)
+    variable pinx {N1 42.1 ns 50.0 TRIM1 55.0 TRIM0 60.0 VSS 90.0 OUT 110.0 VDD 118.0}
+}
+
+# PAINT HELPERS
+proc passives::snap {v} { return [format %.3f [expr {round($v / 0.005) * 0.005}]] }
+
+proc passives::rect {layer x1 y1 x2 y2} {
+    box [snap $x1] [snap $y1] [snap $x2] [snap $y2]
+    paint $layer
+}
+
+# one via cut at (x, y) with square metal pads; Magic cuts a 0.19 via from the 0.2 area
+proc passives::via {cut lo hi x y {plo 0.16} {phi 0.16}} {
+    rect $lo [- $x $plo] [- $y $plo] [+ $x $plo] [+ $y $plo]
+    rect $hi [- $x $phi] [- $y $phi] [+ $x $phi] [+ $y $phi]
+    rect $cut [- $x 0.1] [- $y 0.1] [+ $x 0.1] [+ $y 0.1]
+}
+proc passives::v1 {x y} { via via1 m1 m2 $x $y }
+proc passives::v2 {x y} { via via2 m2 m3 $x $y 0.2 0.2 }
+proc passives::v3 {x y} { via via3 m3 m4 $x $y 0.2 0.2 }
+proc passives::v4 {x y} { via via4 m4 m5 $x $y 0.2 0.2 }
+
+# TopVia1: 0.42 cut, Metal5 0.1 around, TopMetal1 at its 1.64 um minimum width
+proc passives::tv1 {x y} {
+    rect m5 [- $x 0.5] [- $y 0.5] [+ $x 0.5] [+ $y 0.5]
+    rect m6 [- $x 0.82] [- $y 0.82] [+ $x 0.82] [+ $y 0.82]
+    rect via5 [- $x 0.31] [- $y 0.31] [+ $x 0.31] [+ $y 0.31]
+}
+
+# M2 wire of width 0.4 between two points on one axis
+proc passives::m2h {x1 x2 y} { rect m2 $x1 [- $y 0.2] $x2 [+ $y 0.2] }
+proc passives::m2v {x y1 y2} { rect m2 [- $x 0.2] $y1 [+ $x 0.2] $y2 }
+
+# substrate tie strip: contacts on p+ diffusion, Metal1 over them
+proc passives::tie {x1 x2 yc} {
+    rect psd $x1 [- $yc 0.15] $x2 [+ $yc 0.15]
+    rect psc [+ $x1 0.1] [- $yc 0.08] [- $x2 0.1] [+ $yc 0.08]
+    rect m1 [+ $x1 0.05] [- $yc 0.13] [- $x2 0.05] [+ $yc 0.13]
+}
+
+# ARRAY GEOMETRY
+proc passives::ux {s} { variable ax; variable P; return [expr {$ax + $s * $P}] }
+proc passives::uc {s} { return [expr {[ux $s] + 0.5}] }
+# pad centre of a unit: side b (bottom) or t (top)
+proc passives::padc {row side} {
+    variable ry
+    set y [lindex $ry [expr {$row - 1}]]
+    return [expr {$side eq "b" ? $y + 0.15 : $y + 1.91}]
+}
+proc passives::track {ch name} {
+    variable ry
+    set y2 [lindex $ry 1]
+    return [dict get [dict create \
+        C1A [expr {$y2 - 0.42}] C1B [expr {$y2 - 0.94}] \
+        C2A [expr {$y2 + 2.45}] C2B [expr {$y2 + 2.97}]] $ch$name]
+}
+
+proc passives::rcslots {} {
+    variable rc
+    set s {}
+    foreach {slot name lo hi} $rc { lappend s $slot }
+    return $s
+}
+
+# chain order of the RB units of a row
+proc passives::chain {row} {
+    variable NS; variable mid
+    set units {}
+    for {set s 1} {$s < $NS - 1} {incr s} {
+        if {$row == 2 && ($s == $mid || $s in [rcslots])} continue
+        lappend units $s
+    }
+    # rows 1 and 3 run right to left, row 2 left to right
+    return [expr {$row == 2 ? $units : [lreverse $units]}]
+}
+
+# RPPD ROWS
+proc passives::rows {} {
+    variable ax; variable ry; variable NS
+    set p [dict merge [sg13g2::rppd_defaults] \
+        [list w 1 l 1.2 nx $NS m 1 guard 0 bar 0 vias 0 doports 0]]
+    foreach row {1 2 3} y $ry {
+        box $ax $y $ax $y
+        magic::gencell sg13g2::rppd rrow$row {*}$p
+    }
+}
+
+# RB SERIES LINKS: each row's first unit enters at the bottom, so link k (from 0)
+# is on top when k is even. M1 between neighbours; M2 over an Rc unit or the dummy.
+proc passives::links {} {
+    variable ry
+    foreach row {1 2 3} {
+        set u [chain $row]
+        set y [lindex $ry [expr {$row - 1}]]
+        for {set k 0} {$k < [llength $u] - 1} {incr k} {
+            set a [lindex $u $k]; set b [lindex $u [expr {$k + 1}]]
+            set side [expr {$k % 2 == 0 ? "t" : "b"}]
+            set yc [padc $row $side]
+            if {abs($b - $a) == 1} {
+                set s [expr {min($a, $b)}]
+                rect m1 [+ [ux $s] 0.02] [- $yc 0.08] [+ [ux [+ $s 1]] 0.98] [+ $yc 0.08]
+            } else {
+                v1 [uc $a] $yc
+                v1 [uc $b] $yc
+                rect m2 [- [uc [expr {min($a, $b)}]] 0.16] [- $yc 0.16] \
+                        [+ [uc [expr {max($a, $b)}]] 0.16] [+ $yc 0.16]
+            }
+        }
+    }
+    # ROW 1 TO ROW 2 (slot 1, across C1)
+    rect m1 [- [uc 1] 0.15] [padc 1 t] [+ [uc 1] 0.15] [padc 2 b]
+    # ROW 2 TO ROW 3 (slot 49, Metal2 over the last unit of row 2)
+    v1 [uc 49] [padc 2 b]
+    v1 [uc 49] [padc 3 b]
+    rect m2 [- [uc 49] 0.16] [padc 2 b] [+ [uc 49] 0.16] [padc 3 b]
+}
+
+# DUMMIES: both ends of the end dummies on VSS bars that join the tie strips;
+# the centre dummy of row 2 is shorted on itself and taken to VSS on Metal3,
+# over the C1 tracks and row 1, down to the bottom tie strip: a floating dummy
+# leaves a node with no DC path, and the operating point fails on it
+proc passives::dummies {} {
+    variable NS; variable ry; variable mid; variable tiey
+    foreach s [list 0 [expr {$NS - 1}]] {
+        rect m1 [+ [ux $s] 0.02] [- [lindex $tiey 0] 0.13] [+ [ux $s] 0.98] [+ [lindex $tiey 1] 0.13]
+    }
+    set y [lindex $ry 1]
+    rect m1 [+ [ux $mid] 0.02] [+ $y 0.07] [+ [ux $mid] 0.98] [+ $y 1.99]
+    set x [uc $mid]; set yd [+ $y 1.03]; set t0 [lindex $tiey 0]
+    v1 $x $yd; v2 $x $yd
+    v1 $x $t0; v2 $x $t0
+    rect m3 [- $x 0.2] [- $t0 0.2] [+ $x 0.2] [+ $yd 0.2]
+}
+
+# RC TAPS: each Rc end goes down (C1) or up (C2) on Metal1 to its track
+proc passives::rctaps {} {
+    variable rc
+    foreach {slot name lo hi} $rc {
+        set x [uc $slot]
+        set yt [track C1 [lindex $lo 0]]
+        rect m1 [- $x 0.15] $yt [+ $x 0.15] [+ [padc 2 b] 0.08]
+        v1 $x $yt
+        set yt [track C2 [lindex $hi 0]]
+        rect m1 [- $x 0.15] [- [padc 2 t] 0.08] [+ $x 0.15] $yt
+        v1 $x $yt
+    }
+}
+
+# TRACKS: one M2 segment per net and channel, 0.3 um wide
+proc passives::seg {ch name x1 x2} {
+    set y [track $ch $name]
+    rect m2 $x1 [- $y 0.15] $x2 [+ $y 0.15]
+}
+proc passives::tracks {} {
+    variable xN1; variable xout
+    seg C1 A [- $xN1 0.2] [+ [uc 5] 0.16]           ;# nc to the Cc stack
+    seg C1 A [- [uc 13] 0.16] [+ [uc 37] 0.16]      ;# f2
+    seg C1 A [- [uc 45] 0.16] [+ $xout 0.2]         ;# OUT to the right corridor
+    seg C1 B [- [uc 21] 0.16] [+ [uc 29] 0.16]      ;# t1
+    seg C2 A [- [uc 5] 0.16] [+ [uc 13] 0.16]       ;# f1
+    seg C2 A [- [uc 29] 0.16] [+ [uc 45] 0.16]      ;# na
+    seg C2 B [- [uc 21] 0.16] [+ [uc 37] 0.16]      ;# nb
+}
+
+# SWITCHES: one sg13_lv_nmos each, 50 fingers of 4 um, gate contacts on top joined
+# by the generator's Metal1 strap. Even S/D stripes go down, odd ones up, on Metal2.
+proc passives::switches {} {
+    variable xsw; variable ys1; variable ys0; variable nf; variable fp
+    set p [dict merge [sg13g2::sg13_lv_nmos_defaults] [list w 4 l 1 nf $nf \
+        topc 1 botc 0 conn_gates 1 viagate 0 guard 0 doports 0]]
+    foreach name {xs1 xs0} y [list $ys1 $ys0] {
+        box $xsw $y $xsw $y
+        magic::gencell sg13g2::sg13_lv_nmos $name {*}$p
+        for {set i 0} {$i <= $nf} {incr i} {
+            set x [expr {$xsw + $i * $fp + 0.05}]
+            if {$i % 2 == 0} {
+                rect m2 $x [- $y 0.6] [+ $x 0.2] [+ $y 0.3]
+            } else {
+                rect m2 $x [+ $y 4.05] [+ $x 0.2] [+ $y 5.15]
+            }
+        }
+    }
+    set xe [expr {$xsw + $nf * $fp + 0.3}]
+    variable xna; variable xout
+    rect m2 $xsw [- $ys1 1.0] $xe [- $ys1 0.5]              ;# nb bus
+    rect m2 $xsw [+ $ys1 5.05] [+ $xna 0.2] [+ $ys1 5.55]   ;# na bus
+    rect m2 $xsw [+ $ys0 5.05] [+ $xout 0.2] [+ $ys0 5.55]  ;# OUT bus
+}
+
+# CC: the generator's defaults cap w and l at 30 um (lmax, wmax), below the
+# deck's limit (MIM.g, 5625 um2), so raise them
+proc passives::cc {} {
+    box 0.5 0.5 0.5 0.5
+    magic::gencell sg13g2::cap_cmim xcc {*}[dict merge [sg13g2::cap_cmim_defaults] \
+        {w 39 l 39 lmax 39 wmax 39 doports 0}]
+}
+
+# CC TERMINALS: top plate (TopMetal1) out over the MIM edge to a stack down to M2 (N1);
+# bottom plate (Metal5) tab to a stack down to the C1 track (nc)
+proc passives::ccterms {} {
+    variable xN1; variable H
+    rect m6 39.0 37.0 [+ $xN1 0.9] 39.0
+    tv1 $xN1 38.0
+    v4 $xN1 38.0; v3 $xN1 38.0; v2 $xN1 38.0
+    m2v $xN1 38.0 $H
+    set y [track C1 A]
+    rect m5 40.5 [- $y 0.5] [+ $xN1 0.5] [+ $y 0.5]
+    v4 $xN1 $y; v3 $xN1 $y; v2 $xN1 $y
+}
+
+# TIES AND VSS
+proc passives::ties {} {
+    variable ax; variable xvss; variable tiey
+    lassign $tiey t0 t1 t2
+    set x1 [- $ax 0.4]; set x2 [+ [ux 50] 1.4]
+    foreach y $tiey { tie $x1 $x2 $y }
+    v1 $xvss $t1
+    v1 $xvss $t2
+    m2v $xvss $t1 $t2
+    set xc [snap [expr {($x1 + $x2) / 2.0}]]
+    box $xc $t0 $xc $t0
+    label VSS c m1
+}
+
+# ROUTES TO THE CORRIDORS AND PINS
+proc passives::routes {} {
+    variable ys1; variable ys0; variable xns; variable xT1; variable xT0
+    variable xna; variable xout; variable xvdd; variable xsw; variable H
+    variable pinx; variable mid
+    # VDD: row 1 slot 49 bottom, along C0 to the right corridor
+    v1 [uc 49] [padc 1 b]
+    rect m2 [- [uc 49] 0.15] 1.55 [+ [uc 49] 0.15] [padc 1 b]
+    m2h [- [uc 49] 0.15] [+ $xvdd 0.2] 1.75
+    m2v $xvdd 1.55 30.7
+    # ns: row 3 slot 1 top, along C3 to the left corridor
+    v1 [uc 1] [padc 3 t]
+    rect m2 [- $xns 0.2] [- [padc 3 t] 0.16] [uc 1] [+ [padc 3 t] 0.16]
+    m2v $xns [- [padc 3 t] 0.16] 32.2
+    # nb: up from its C2 track into the nb bus
+    rect m2 [- [uc $mid] 0.2] [- [track C2 B] 0.15] [+ [uc $mid] 0.2] [- $ys1 0.5]
+    # na: up from C2 under the nb bus, right, then up into the na bus
+    rect m2 [- [uc 45] 0.16] [- [track C2 A] 0.15] [+ [uc 45] 0.16] 13.5
+    rect m2 [- [uc 45] 0.16] 13.2 [+ $xna 0.2] 13.5
+    m2v $xna 13.2 [+ $ys1 5.55]
+    # OUT: from its C1 track up the right corridor past the OUT bus
+    m2v $xout [- [track C1 A] 0.15] 29.2
+    # TRIM1, TRIM0: gate straps out to the left corridor
+    foreach y [list $ys1 $ys0] x [list $xT1 $xT0] top {30.7 29.2} {
+        rect m1 [- $x 0.16] [+ $y 4.32] [+ $xsw 0.5] [+ $y 4.48]
+        v1 $x [+ $y 4.4]
+        m2v $x [+ $y 4.24] $top
+    }
+    # FAN-OUT to the pins over the empty area above the switches
+    foreach {net x y} [list ns $xns 32.0 TRIM1 $xT1 30.5 TRIM0 $xT0 29.0 \
+                           OUT $xout 29.0 VDD $xvdd 30.5] {
+        set px [dict get $pinx $net]
+        m2h [expr {min($x, $px) - 0.2}] [expr {max($x, $px) + 0.2}] $y
+        m2v $px [- $y 0.2] $H
+    }
+    # VSS pin from the top tie strip
+    set px [dict get $pinx VSS]
+    set yt [lindex $passives::tiey 2]
+    v1 $px $yt
+    m2v $px $yt $H
+}
+
+# PINS: 1 x 1 um Metal2 pads on the top edge, labelled in this cell
+proc passives::pins {} {
+    variable pinx; variable H
+    foreach {net x} $pinx {
+        rect m2 [- $x 0.5] [- $H 1.0] [+ $x 0.5] $H
+        label $net c m2
+        select area label
+        port make
+        select clear
+    }
+}
+
+# {net {x y}}: pin centres in the cell's coordinates (um)
+proc passives_pins {} {
+    set d [dict create]
+    foreach {net x} $passives::pinx {
+        dict set d $net [list $x [expr {$passives::H - 0.5}]]
+    }
+    return $d
+}
+
+# the whole cell, in the current edit cell
+proc passives_draw {} {
+    passives::rows
+    passives::switches
+    passives::cc
+    passives::links
+    passives::dummies
+    passives::rctaps
+    passives::tracks
+    passives::ccterms
+    passives::ties
+    passives::routes
+    passives::pins
+    # fixed bounding box (um); Magic writes it as the boundary 189/4
+    property FIXED_BBOX [list 0 0 $passives::W $passives::H]
+}
+
+# PMOS devices and bias of the three-stage buffer, one Magic cell per block.
+# Source in Magic started with the kit's magicrc; each block proc draws its cell
+# and returns its pins, each <block>_pins returns them without drawing:
+# a dict {net {x y}} of pin centres in um, origin at the lower-left corner.
+# Style: rows of finger devices in the middle, Metal1 stripes on each finger,
+# Metal2 tracks along the rows, Metal1 buses in side channels, Metal2 pins on top.
+
+namespace eval dv {
+    namespace path ::tcl::mathop
+    namespace export bias_core bias_core_pins input_pair input_pair_pins pmos_mirror pmos_mirror_pins output_load output_load_pins
+    variable defs {}
+    # generator options: no guard ring, no port labels, and no vias (the kit's
+    # gate and stripe vias leave Metal2 0.15 apart, M2.b); all drawn here
+    variable base {guard 0 conn_gates 1 viasrc 0 viadrn 0 viagate 0 doports 0}
+    variable ring 0.8      ;# ptap ring, Metal1 width
+    variable bw 0.8        ;# bus width
+    variable bp 1.4        ;# bus pitch
+}
+
+# PRIMITIVES
+
+proc dv::f {x} { return [format %.3f $x] }
+
+proc dv::r {layer x1 y1 x2 y2} {
+    box values [f $x1] [f $y1] [f $x2] [f $y2]
+    paint $layer
+}
+
+# via1 cut area; Metal1 and Metal2 pads 0.06 around it
+proc dv::via {x1 y1 x2 y2} {
+    r m1 [- $x1 0.06] [- $y1 0.06] [+ $x2 0.06] [+ $y2 0.06]
+    r m2 [- $x1 0.06] [- $y1 0.06] [+ $x2 0.06] [+ $y2 0.06]
+    r via1 $x1 $y1 $x2 $y2
+}
+
+# via1 of one cut at a point
+proc dv::via0 {x y} { via [- $x 0.1] [- $y 0.1] [+ $x 0.1] [+ $y 0.1] }
+
+# tie strip: diffusion, one row of contacts, Metal1
+proc dv::tie {kind x1 y1 x2 y2} {
+    set ym [expr {($y1 + $y2) / 2.0}]
+    r m1 $x1 $y1 $x2 $y2
+    r ${kind}sd $x1 $y1 $x2 $y2
+    r ${kind}sc [+ $x1 0.07] [- $ym 0.08] [- $x2 0.07] [+ $ym 0.08]
+}
+
+# n-well tie band 0.46 high at yt inside a well a..b; vias up to a Metal2 track
+proc dv::band {a b yt {vias 1}} {
+    tie n [+ $a 0.4] $yt [- $b 0.4] [+ $yt 0.46]
+    if {$vias} { r via1 [+ $a 0.7] [+ $yt 0.13] [- $b 0.7] [+ $yt 0.33] }
+}
+
+# KIT DEVICE
+# Finger device with its first contact column at x0 and its diffusion bottom
+# at y0; returns the x of its contact columns.  topc/botc: gate contacts.
+proc dv::fet {type w l nf x0 y0 topc botc {more {}}} {
+    variable defs
+    variable base
+    set par [dict merge $base [list w $w l $l nf $nf topc $topc botc $botc] $more]
+    set key "$type $par"
+    if {![dict exists $defs $key]} {
+        box values 0 0 0 0
+        magic::gencell sg13g2::$type dvtmp {*}[dict merge [sg13g2::${type}_defaults] $par]
+        dict set defs $key [instance list celldef dvtmp]
+        select cell dvtmp
+        delete
+    }
+    set p [expr {$l + 0.38}]
+    # the kit's cell is centred on its core; one gate contact shifts it 0.095
+    set ox [expr {$x0 + $nf * $p / 2.0}]
+    set oy [expr {$y0 + $w / 2.0 + ($topc - $botc) * 0.095}]
+    box values [f $ox] [f $oy] [f $ox] [f $oy]
+    getcell [dict get $defs $key] child 0 0
+    set cols {}
+    for {set k 0} {$k <= $nf} {incr k} { lappend cols [expr {$x0 + $k * $p}] }
+    return $cols
+}
+
+# STRIPE CONNECTIONS (columns of a finger device with diffusion y0..y0+w)
+# via from a column stripe into a Metal2 track y1..y2
+proc dv::colvia {x y1 y2} { via [- $x 0.1] [+ $y1 0.12] [+ $x 0.1] [- $y2 0.12] }
+# stripe down to a tie strip whose top is yt
+proc dv::coldown {x y0 yt} { r m1 [- $x 0.13] $yt [+ $x 0.13] [+ $y0 0.1] }
+# stripe up to the top gate strip (diode or dummy)
+proc dv::colgate {x y0 w} { r m1 [- $x 0.13] [+ $y0 $w -0.1] [+ $x 0.13] [+ $y0 $w 0.3] }
+proc dv::colgatebot {x y0} { r m1 [- $x 0.13] [- $y0 0.3] [+ $x 0.13] [+ $y0 0.1] }
+
+# gate strip from xa to a via pad at xv, strip centre yg; Metal2 on to xb
+proc dv::gatepad {xa xv yg xb} {
+    r m1 [expr {min($xa, $xv)}] [- $yg 0.08] [expr {max($xa, $xv)}] [+ $yg 0.08]
+    r m1 [- $xv 0.2] [- $yg 0.2] [+ $xv 0.2] [+ $yg 0.2]
+    via0 $xv $yg
+    track $xv $xb [- $yg 0.2] [+ $yg 0.2]
+}
+
+# Metal2 track y1..y2 from xa to the bus at xb (width b), with a via on the bus
+# no wider than two cuts (V1.b1 wants wider spacing in larger arrays)
+proc dv::track {xa xb y1 y2 {b 0}} {
+    variable bw
+    if {!$b} { set b $bw }
+    set h [expr {$b / 2.0}]
+    set v [expr {min($h - 0.1, 0.3)}]
+    r m2 [expr {min($xa, $xb - $h)}] $y1 [expr {max($xa, $xb + $h)}] $y2
+    via [- $xb $v] [+ $y1 0.06] [+ $xb $v] [- $y2 0.06]
+}
+
+# PINS
+# Metal2 pad wd x 1.6 on the top edge H over the end of a bus, labelled
+proc dv::pin {net xc H {wd 1.0}} {
+    variable bw
+    set h [expr {$wd / 2.0}]
+    set v [expr {max($h, $bw / 2.0) - 0.1}]
+    r m2 [- $xc $h] [- $H 1.6] [+ $xc $h] $H
+    via [- $xc $v] [- $H 1.45] [+ $xc $v] [- $H 1.25]
+    box values [f [- $xc $h]] [f [- $H 1.6]] [f [+ $xc $h]] [f $H]
+    label $net c m2
+    port make
+}
+proc dv::pinxy {xc H} { list [f $xc] [f [- $H 0.8]] }
+proc dv::vssxy {W H} { list [f [/ $W 2.0]] [f [- $H 0.5]] }
+
+# bus: Metal1 column y1..top, centre xb
+proc dv::bus {xb y1 H {b 0}} {
+    variable bw
+    if {!$b} { set b $bw }
+    r m1 [- $xb [/ $b 2.0]] $y1 [+ $xb [/ $b 2.0]] [- $H 1.2]
+}
+
+# ptap ring of width ring around 0 0 W H, and the VSS pin at xv on the top edge
+proc dv::ring {W H xv} {
+    variable ring
+    set t $ring
+    foreach {x1 y1 x2 y2} [list 0 0 $W $t  0 [- $H $t] $W $H  0 0 $t $H  [- $W $t] 0 $W $H] {
+        r m1 $x1 $y1 $x2 $y2
+    }
+    # diffusion 0.17 inside the Metal1, so that its implant stays in the cell
+    set i 0.17
+    set o [- $t $i]
+    foreach {x1 y1 x2 y2} [list $i $i [- $W $i] $o  $i [- $H $o] [- $W $i] [- $H $i]] {
+        tie p $x1 $y1 $x2 $y2
+    }
+    foreach {x1 y1 x2 y2} [list $i [+ $o 0.3] $o [- $H $o 0.3]  [- $W $o] [+ $o 0.3] [- $W $i] [- $H $o 0.3]] {
+        r m1 $x1 $y1 $x2 $y2
+        r psd $x1 $y1 $x2 $y2
+        r psc [expr {($x1 + $x2) / 2 - 0.08}] [+ $y1 0.07] [expr {($x1 + $x2) / 2 + 0.08}] [- $y2 0.07]
+    }
+    r m2 [- $xv 0.5] [- $H 1.0] [+ $xv 0.5] $H
+    via [- $xv 0.3] [- $H 0.6] [+ $xv 0.3] [- $H 0.2]
+    box values [f [- $xv 0.5]] [f [- $H 1.0]] [f [+ $xv 0.5]] [f $H]
+    label VSS c m2
+    port make
+}
+
+proc dv::newcell {name} {
+    if {[cellname list exists $name]} { cellname delete $name }
+    load $name -silent
+}
+
+# PMOS MIRROR
+# MP3 (diode, d3) in the middle of MP4 (N2), one VDD well; 4 um fingers, l 0.5.
+# Halves of MP4 and MP3 meet on source columns, so nf3 and nf4 are even.
+proc dv::mirror_geom {nf3 nf4} {
+    variable bp ; variable bw ; variable ring
+    if {$nf3 % 2 || $nf4 % 2} { error "pmos_mirror: nf3 and nf4 must be even" }
+    set w 4.0 ; set l 0.35 ; set p [expr {$l + 0.38}]
+    set nf [expr {$nf3 + $nf4}] ; set k [expr {$nf4 / 2}]
+    # X: ring, left channel (VDD, d3), well, right channel (N2)
+    set xvdd [expr {$ring + 0.6 + $bw / 2}]
+    set xd3 [+ $xvdd $bp]
+    set wl [expr {$xd3 + $bw / 2 + 0.8}]
+    set x0 [expr {$wl + 0.5 + 0.15}]
+    set xn [expr {$x0 + $nf * $p}]
+    set wr [expr {$xn + 0.15 + 0.5}]
+    set xn2 [expr {$wr + 0.8 + $bw / 2}]
+    set W [expr {$xn2 + $bw / 2 + 0.6 + $ring}]
+    # Y: tie band, fingers, gate strip
+    set yt 2.0 ; set y0 [+ $yt 1.06] ; set yg [expr {$y0 + $w + 0.22}]
+    set H [expr {$yg + 0.2 + 0.3 + 1.6 + 0.1}]
+    set g [dict create]
+    foreach v {w l nf k xvdd xd3 wl x0 xn wr xn2 W yt y0 yg H} { dict set g $v [set $v] }
+    dict set g pins [dict create VDD [pinxy $xvdd $H] d3 [pinxy $xd3 $H] N2 [pinxy $xn2 $H] VSS [vssxy $W $H]]
+    return $g
+}
+
+proc dv::pmos_mirror_pins {{nf3 2} {nf4 16}} { dict get [mirror_geom $nf3 $nf4] pins }
+
+proc dv::pmos_mirror {{nf3 2} {nf4 16}} {
+    set g [mirror_geom $nf3 $nf4]
+    dict with g {}
+    newcell pmos_mirror
+    # WELL AND TIE
+    r nwell $wl [- $yt 0.4] $wr [+ $y0 $w 0.5]
+    band $wl $wr $yt
+    set cols [fet sg13_lv_pmos $w $l $nf $x0 $y0 1 0]
+    # COLUMNS: VDD at an even distance from each inner boundary
+    for {set c 0} {$c <= $nf} {incr c} {
+        set x [lindex $cols $c]
+        if {$c <= $k} {
+            set net [expr {($k - $c) % 2 ? "N2" : "VDD"}]
+        } elseif {$c <= $k + $nf3} {
+            set net [expr {($c - $k) % 2 ? "d3" : "VDD"}]
+        } else {
+            set net [expr {($c - $k - $nf3) % 2 ? "N2" : "VDD"}]
+        }
+        switch $net {
+            VDD { coldown $x $y0 [+ $yt 0.46] }
+            d3 { colgate $x $y0 $w }
+            N2 { colvia $x [+ $y0 0.3] [+ $y0 $w -0.28] }
+        }
+    }
+    # TRACKS AND BUSES
+    track [- $wr 0.4] $xvdd $yt [+ $yt 0.46]
+    track $x0 $xn2 [+ $y0 0.3] [+ $y0 $w -0.28]
+    gatepad $x0 [- $x0 0.8] $yg $xd3
+    bus $xvdd $yt $H
+    bus $xd3 [- $yg 0.2] $H
+    bus $xn2 [+ $y0 0.3] $H
+    # PINS
+    pin VDD $xvdd $H
+    pin d3 $xd3 $H
+    pin N2 $xn2 $H
+    ring $W $H [/ $W 2.0]
+    return $pins
+}
+
+# OUTPUT LOAD
+# MP8 as nr parallel rows of nf/nr fingers (4 um, l 1) in one VDD well.
+# Per row: tie band, fingers, gate strip; VDD track over the tie band and the
+# lower half of the fingers, OUT track over the upper half.
+proc dv::load_geom {nf nr} {
+    variable bp ; variable bw ; variable ring
+    if {$nf % $nr} { error "output_load: $nf fingers do not split into $nr rows" }
+    set w 4.0 ; set l 1.0 ; set p [expr {$l + 0.38}] ; set nfr [expr {$nf / $nr}]
+    set bwide 3.0
+    # X: ring, VDD and VBP buses, well, OUT bus
+    set xvdd [expr {$ring + 0.6 + $bwide / 2}]
+    set xvbp [expr {$xvdd + $bwide / 2 + 0.6 + $bw / 2}]
+    set wl [expr {$xvbp + $bw / 2 + 0.8}]
+    set x0 [expr {$wl + 0.5 + 0.15}]
+    set xn [expr {$x0 + $nfr * $p}]
+    set wr [expr {$xn + 0.15 + 0.5}]
+    set xout [expr {$wr + 0.8 + $bwide / 2}]
+    set W [expr {$xout + $bwide / 2 + 0.6 + $ring}]
+    # Y: rows of pitch py from the first tie band at yb
+    set yb 2.0 ; set py [expr {1.06 + $w + 0.8}]
+    set ytop [expr {$yb + ($nr - 1) * $py + 1.06 + $w + 0.42}]
+    set H [expr {$ytop + 0.3 + 1.6}]
+    set g [dict create]
+    foreach v {w l nfr nr bwide xvdd xvbp wl x0 xn wr xout W yb py ytop H} { dict set g $v [set $v] }
+    dict set g pins [dict create VDD [pinxy $xvdd $H] VBP [pinxy $xvbp $H] OUT [pinxy $xout $H] VSS [vssxy $W $H]]
+    return $g
+}
+
+proc dv::output_load_pins {{nf 350} {nr 7}} { dict get [load_geom $nf $nr] pins }
+
+proc dv::output_load {{nf 350} {nr 7}} {
+    set g [load_geom $nf $nr]
+    dict with g {}
+    newcell output_load
+    r nwell $wl [- $yb 0.4] $wr [- $ytop 0.42 -0.5]
+    for {set i 0} {$i < $nr} {incr i} {
+        set yt [expr {$yb + $i * $py}] ; set y0 [+ $yt 1.06] ; set yg [+ $y0 $w 0.22]
+        band $wl $wr $yt
+        set cols [fet sg13_lv_pmos $w $l $nfr $x0 $y0 1 0]
+        # COLUMNS: odd ones are sources
+        for {set c 0} {$c <= $nfr} {incr c} {
+            set x [lindex $cols $c]
+            if {$c % 2} {
+                coldown $x $y0 [+ $yt 0.46]
+                colvia $x [+ $y0 0.3] [+ $y0 1.6]
+            } else {
+                colvia $x [+ $y0 1.9] [+ $y0 $w -0.28]
+            }
+        }
+        # TRACKS
+        track [- $wr 0.4] $xvdd $yt [+ $y0 1.6] $bwide
+        track $x0 $xout [+ $y0 1.9] [+ $y0 $w -0.28] $bwide
+        gatepad $x0 [- $x0 0.8] $yg $xvbp
+    }
+    # BUSES AND PINS
+    bus $xvdd $yb $H $bwide
+    bus $xvbp [+ $yb 1.06 $w 0.02] $H
+    bus $xout [+ $yb 1.06 1.9] $H $bwide
+    pin VDD $xvdd $H $bwide
+    pin VBP $xvbp $H
+    pin OUT $xout $H $bwide
+    ring $W $H [/ $W 2.0]
+    return $pins
+}
+
+# INPUT PAIR
+# Two rows of four units of 5 fingers (4 um, l 2) in the tail well, ABBA over
+# BAAB, right half mirrored; a 1-finger dummy at each row end with all
+# terminals on tail.  A gates (INN) on the top strip, B gates (INP) on the
+# bottom strip, so the two gate lines never cross.  MT above in a VDD well.
+proc dv::pair_geom {} {
+    variable bp ; variable bw ; variable ring
+    set w 4.0 ; set l 2.0 ; set p [expr {$l + 0.38}] ; set nu 5 ; set gap 0.7
+    # X: ring, buses VDD VBP tail INN, the rows, buses INP da N1
+    set xb [expr {$ring + 0.6 + $bw / 2}]
+    foreach n {VDD VBP tail INN} { dict set bx $n $xb ; set xb [+ $xb $bp] }
+    set wl [expr {$xb - $bp + $bw / 2 + 0.8}]
+    # first columns of Dl U0 U1 U2 U3 Dr
+    set x [expr {$wl + 0.5 + 0.15}]
+    set xs {}
+    foreach nf {1 5 5 5 5 1} {
+        lappend xs $x
+        set x [expr {$x + $nf * $p + 0.3 + $gap}]
+    }
+    set xe [expr {$x - 0.3 - $gap}]
+    set wr [expr {$xe + 0.15 + 0.5}]
+    set xb [expr {$wr + 0.8 + $bw / 2}]
+    foreach n {INP da N1} { dict set bx $n $xb ; set xb [+ $xb $bp] }
+    set W [expr {$xb - $bp + $bw / 2 + 0.6 + $ring}]
+    # Y: tie, row 2, row 1, tie; MT row in its own well 1.8 um above
+    set yb 2.0 ; set y2 [+ $yb 1.36] ; set y1 [+ $y2 5.2] ; set ytt [+ $y1 $w 0.9]
+    set ymt [expr {$ytt + 0.46 + 0.4 + 1.8 + 0.4}]
+    set lmt 1.0
+    set xmt [expr {($wl + $wr) / 2.0 - 2 * ($lmt + 0.38)}]
+    set H [expr {$ymt + 1.06 + $w + 0.42 + 0.3 + 1.6}]
+    set g [dict create]
+    foreach v {w l p nu xs xe wl wr bx W yb y1 y2 ytt ymt xmt lmt H} { dict set g $v [set $v] }
+    set pins [dict create]
+    foreach n {VDD VBP INN INP da N1} { dict set pins $n [pinxy [dict get $bx $n] $H] }
+    dict set g pins [dict set pins VSS [vssxy $W $H]]
+    return $g
+}
+
+proc dv::input_pair_pins {} { dict get [pair_geom] pins }
+
+proc dv::input_pair {} {
+    set g [pair_geom]
+    dict with g {}
+    newcell input_pair
+    # TAIL WELL AND TIES
+    r nwell $wl [- $yb 0.4] $wr [+ $ytt 0.86]
+    foreach yt [list $yb $ytt] {
+        band $wl $wr $yt
+        track [- $wr 0.4] [dict get $bx tail] $yt [+ $yt 0.46]
+    }
+    # ROWS: unit letters; tracks tail, da, N1 over the fingers
+    foreach y0 [list $y1 $y2] units {{A B B A} {B A A B}} {
+        set tk [dict create tail {0.28 1.23} da {1.53 2.48} N1 {2.78 3.72}]
+        set xa {} ; set xbl {}
+        foreach u {0 1 2 3} t $units {
+            set x0 [lindex $xs [+ $u 1]]
+            set top [expr {$t eq "A"}]
+            set cols [fet sg13_lv_pmos $w $l $nu $x0 $y0 $top [- 1 $top]]
+            set dn [expr {$top ? "da" : "N1"}]
+            for {set c 0} {$c <= $nu} {incr c} {
+                # drains on even columns, odd ones in the mirrored half
+                set n [expr {($c + ($u >= 2)) % 2 ? "tail" : $dn}]
+                lassign [dict get $tk $n] ya yz
+                colvia [lindex $cols $c] [+ $y0 $ya] [+ $y0 $yz]
+            }
+            if {$top} { lappend xa $x0 [lindex $cols end] } else { lappend xbl $x0 [lindex $cols end] }
+        }
+        # DUMMIES: gate strip joined to a stripe, all on tail
+        set cl [fet sg13_lv_pmos $w $l 1 [lindex $xs 0] $y0 0 1]
+        set cr [fet sg13_lv_pmos $w $l 1 [lindex $xs 5] $y0 1 0]
+        colgatebot [lindex $cl 0] $y0
+        colgate [lindex $cr 1] $y0 $w
+        foreach x [concat $cl $cr] {
+            lassign [dict get $tk tail] ya yz
+            colvia $x [+ $y0 $ya] [+ $y0 $yz]
+        }
+        # GATE LINES: INN out to the left, INP out to the right
+        set ygt [+ $y0 $w 0.22] ; set ygb [- $y0 0.22]
+        r m1 [lindex [lsort -real $xa] 0] [- $ygt 0.08] [lindex [lsort -real $xa] end] [+ $ygt 0.08]
+        r m1 [lindex [lsort -real $xbl] 0] [- $ygb 0.08] [lindex [lsort -real $xbl] end] [+ $ygb 0.08]
+        gatepad [lindex [lsort -real $xa] end] [- [lindex $xs 0] 0.8] $ygt [dict get $bx INN]
+        gatepad [lindex [lsort -real $xbl] 0] [+ $xe 0.8] $ygb [dict get $bx INP]
+        # TRACKS
+        foreach n {tail da N1} {
+            lassign [dict get $tk $n] ya yz
+            track [expr {$n eq "tail" ? $xe : [lindex $xs 0]}] [dict get $bx $n] [+ $y0 $ya] [+ $y0 $yz]
+        }
+    }
+    # TAIL DEVICE: 4 fingers, drains tail, sources VDD
+    set ml [- $xmt 0.65] ; set mr [expr {$xmt + 4 * ($lmt + 0.38) + 0.65}]
+    set y0 [+ $ymt 1.06]
+    r nwell $ml [- $ymt 0.4] $mr [+ $y0 $w 0.5]
+    band $ml $mr $ymt
+    set cols [fet sg13_lv_pmos $w $lmt 4 $xmt $y0 1 0]
+    foreach x $cols c {0 1 2 3 4} {
+        if {$c % 2} { coldown $x $y0 [+ $ymt 0.46] } else { colvia $x [+ $y0 0.3] [+ $y0 $w -0.28] }
+    }
+    track [- $mr 0.4] [dict get $bx VDD] $ymt [+ $ymt 0.46]
+    track [lindex $cols end] [dict get $bx tail] [+ $y0 0.3] [+ $y0 $w -0.28]
+    gatepad [lindex $cols end] [- $xmt 0.8] [+ $y0 $w 0.22] [dict get $bx VBP]
+    # BUSES AND PINS
+    bus [dict get $bx VDD] $ymt $H
+    bus [dict get $bx VBP] [+ $y0 $w 0.02] $H
+    r m1 [- [dict get $bx tail] 0.4] $yb [+ [dict get $bx tail] 0.4] [+ $y0 $w -0.28]
+    bus [dict get $bx INN] [+ $y2 $w 0.02] $H
+    bus [dict get $bx INP] [- $y2 0.42] $H
+    bus [dict get $bx da] [+ $y2 1.53] $H
+    bus [dict get $bx N1] [+ $y2 2.78] $H
+    foreach n {VDD VBP INN INP da N1} { pin $n [dict get $bx $n] $H }
+    ring $W $H [/ $W 2.0]
+    return $pins
+}
+
+# BIAS CORE
+# Bottom: NMOS row MS | MN1 MN2 (one 2-finger device, shared source) | MI.
+# Middle: MP2a | MP1 | MP2b, unit 4 um fingers, l 1: MP2 in two halves of 8
+# fingers, each in its own well on ns, MP1 in a VDD well between them.
+# Top: the pull-up MPU in a VDD well, its gate strapped to the ring (VSS).
+proc dv::bias_geom {} {
+    variable bp ; variable bw ; variable ring
+    set w 4.0 ; set p [expr {1.0 + 0.38}] ; set ln 8.0 ; set pn [expr {$ln + 0.38}]
+    # X: ring, buses ns VBN su, the rows, buses VBP VDD
+    set xb [expr {$ring + 0.6 + $bw / 2}]
+    foreach n {ns VBN su} { dict set bx $n $xb ; set xb [+ $xb $bp] }
+    set xl [expr {$xb - $bp + $bw / 2 + 0.8}]
+    # P row: well edges and first columns of MP2a MP1 MP2b
+    set wells {} ; set xp {} ; set x $xl
+    foreach nf {8 2 8} {
+        lappend xp [+ $x 0.65]
+        set x2 [expr {$x + 0.65 + $nf * $p + 0.65}]
+        lappend wells [list $x $x2]
+        set x [+ $x2 1.8]
+    }
+    set xr [- $x 1.8]
+    set xb [expr {$xr + 0.8 + $bw / 2}]
+    foreach n {VBP VDD} { dict set bx $n $xb ; set xb [+ $xb $bp] }
+    set W [expr {$xb - $bp + $bw / 2 + 0.6 + $ring}]
+    # NMOS row: first columns of MS, MN, MI
+    set xms [+ $xl 1.2] ; set xmn [expr {$xms + $pn + 1.3}]
+    set xmi [expr {$xmn + 2 * $pn + 1.56}]
+    # Y: NMOS row, P row tie band, MPU tie band and channel centre
+    set y0n 1.6 ; set yt 6.8 ; set y0p [+ $yt 1.06]
+    set ym [expr {$y0p + $w + 0.5 + 1.8 + 0.4}] ; set yc [+ $ym 1.1]
+    set xmpu [expr {([lindex $xp 1] + [lindex $xp 1] + 2 * $p) / 2.0}]
+    set H [expr {$yc + 0.5 + 0.41 + 0.8}]
+    set g [dict create]
+    foreach v {w p ln pn bx xl xr wells xp W xms xmn xmi y0n yt y0p ym yc xmpu H} { dict set g $v [set $v] }
+    set pins [dict create]
+    foreach n {VDD VBP VBN ns} { dict set pins $n [pinxy [dict get $bx $n] $H] }
+    dict set g pins [dict set pins VSS [vssxy $W $H]]
+    return $g
+}
+
+proc dv::bias_core_pins {} { dict get [bias_geom] pins }
+
+proc dv::bias_core {} {
+    variable ring
+    set g [bias_geom]
+    dict with g {}
+    newcell bias_core
+    foreach n {ns VBN su VBP VDD} { set b$n [dict get $bx $n] }
+    # NMOS ROW: gates on VBN, sources down to the ring
+    set ms [fet sg13_lv_nmos $w $ln 1 $xms $y0n 1 0]
+    set mn [fet sg13_lv_nmos $w $ln 2 $xmn $y0n 1 0]
+    set ysu [list [+ $y0n 0.3] [+ $y0n 1.8]] ; set yvbp [list [+ $y0n 2.1] [+ $y0n $w -0.28]]
+    foreach x [list [lindex $ms 1] [lindex $mn 1]] { coldown $x $y0n $ring }
+    colvia [lindex $ms 0] {*}$ysu
+    colgate [lindex $mn 0] $y0n $w
+    colvia [lindex $mn 2] {*}$yvbp
+    gatepad [lindex $mn 2] [- $xms 0.8] [+ $y0n $w 0.22] $bVBN
+    # MI: drain up to VBP, source down to the ring, gate via into su
+    set yi [+ $y0n 0.85]
+    lassign [fet sg13_lv_nmos 0.3 0.13 1 $xmi $yi 1 0] d s
+    r m1 [- $d 0.7] [+ $yi 0.07] $d [+ $yi 0.23]
+    r m1 [- $d 0.7] [+ $yi 0.07] [- $d 0.44] [+ [lindex $yvbp 0] 0.5]
+    via0 [- $d 0.57] [+ [lindex $yvbp 0] 0.3]
+    r m1 $s [+ $yi 0.07] [+ $s 0.7] [+ $yi 0.23]
+    r m1 [+ $s 0.44] $ring [+ $s 0.7] [+ $yi 0.23]
+    r m1 $d [+ $yi 0.44] $s [+ $yi 0.95]
+    via0 [expr {($d + $s) / 2}] [+ $yi 0.75]
+    track [expr {($d + $s) / 2 + 0.2}] $bsu {*}$ysu
+    track [- [lindex $mn 2] 0.3] $bVBP {*}$yvbp
+    # P ROW: wells and ties
+    foreach wl $wells v {1 0 1} {
+        lassign $wl a b
+        r nwell $a [- $yt 0.4] $b [+ $y0p $w 0.5]
+        band $a $b $yt $v
+    }
+    set yvdd [list [+ $y0p 0.3] [+ $y0p 1.8]] ; set yvbn [list [+ $y0p 2.1] [+ $y0p $w -0.28]]
+    # MP2 halves: drains VBN on even columns, sources ns down to their ties
+    foreach i {0 2} {
+        set cols [fet sg13_lv_pmos $w 1.0 8 [lindex $xp $i] $y0p 1 0]
+        foreach x $cols c {0 1 2 3 4 5 6 7 8} {
+            if {$c % 2} { coldown $x $y0p [+ $yt 0.46] } else { colvia $x {*}$yvbn }
+        }
+    }
+    # MP1: diode drains to the gate strip, source to its VDD tie and track
+    lassign [fet sg13_lv_pmos $w 1.0 2 [lindex $xp 1] $y0p 1 0] a b c
+    colgate $a $y0p $w
+    colgate $c $y0p $w
+    coldown $b $y0p [+ $yt 0.46]
+    colvia $b {*}$yvdd
+    set xe [lindex $wells 2 1]
+    track [- $xe 0.4] $bns $yt [+ $yt 0.46]
+    track $b $bVDD {*}$yvdd
+    track [- $xe 0.65] $bVBN {*}$yvbn
+    gatepad [lindex $xp 0] [+ $xe 0.15] [+ $y0p $w 0.22] $bVBP
+    # MPU: drain su on the left, source VDD on the right, gate up to the ring.
+    # Narrow device: the kit's cell is at ox oy, dogbone contacts at +-10.22;
+    # conn_gates 0 and polycov 90 keep its gate Metal1 0.18 from them (M1.b).
+    set ox $xmpu ; set oy [+ $yc 0.1]
+    fet sg13_lv_pmos 0.15 20 1 [- $ox 10.19] [- $oy 0.17] 1 0 {conn_gates 0 polycov 90}
+    set xd [- $ox 10.22] ; set xs [+ $ox 10.22]
+    r nwell [- $ox 10.9] [- $ym 0.4] [+ $ox 10.9] [+ $yc 0.6]
+    tie n [+ $ox 2.0] $ym [+ $ox 10.5] [+ $ym 0.46]
+    r via1 [+ $ox 2.3] [+ $ym 0.13] [+ $ox 10.2] [+ $ym 0.33]
+    r m1 [- $xs 0.13] [+ $ym 0.3] [+ $xs 0.13] [- $oy 0.02]
+    r m1 [- $xd 0.13] [+ $ym 0.03] [+ $xd 0.13] [- $oy 0.02]
+    via0 $xd [+ $ym 0.23]
+    track [+ $xd 0.1] $bsu $ym [+ $ym 0.46]
+    track [+ $ox 2.0] $bVDD $ym [+ $ym 0.46]
+    r m1 [- $ox 0.3] [+ $oy 0.125] [+ $ox 0.3] [- $H $ring -0.01]
+    # BUSES AND PINS
+    bus $bns $yt $H
+    bus $bVBN [+ $y0n $w 0.02] $H
+    r m1 [- $bsu 0.4] [lindex $ysu 0] [+ $bsu 0.4] [+ $ym 0.46]
+    bus $bVBP [lindex $yvbp 0] $H
+    bus $bVDD [lindex $yvdd 0] $H
+    foreach n {ns VBN VBP VDD} { pin $n [set b$n] $H }
+    ring $W $H [/ $W 2.0]
+    return $pins
+}
+
+namespace import dv::*
+
+# NMOS gain devices of the three-stage buffer, one Magic cell per block:
+# nmos_mirror, stage2_nmos, output_nmos.  Source in Magic started with the
+# kit's magicrc.  Each block proc draws its cell and returns its pins; each
+# <block>_pins returns the same dict {net {x y}} of pin centres (um, origin
+# at the lower-left corner) without drawing.
+# Style: rows of kit finger devices (4 um fingers, gate contacts on top),
+# Metal1 stripes on the columns, Metal2 tracks along the rows, buses in side
+# channels, a ptap ring and a ptap strap under every row, Metal2 pins on top.
+
+namespace eval nm {
+    namespace path ::tcl::mathop
+    namespace export nmos_mirror nmos_mirror_pins stage2_nmos stage2_nmos_pins output_nmos output_nmos_pins
+    variable defs {}
+    # no guard ring, labels or kit vias (its stripe and gate vias leave
+    # Metal2 0.15 apart, M2.b): every via is drawn here
+    variable base {guard 0 conn_gates 1 viasrc 0 viadrn 0 viagate 0 doports 0 topc 1 botc 0}
+}
+
+# PRIMITIVES
+
+proc nm::f {x} { format %.3f [expr {round($x * 200.0) / 200.0}] }
+
+proc nm::r {layer x1 y1 x2 y2} {
+    box values [f $x1] [f $y1] [f $x2] [f $y2]
+    paint $layer
+}
+
+# via1 area, pads 0.06 around on Metal1 and Metal2
+proc nm::via {x1 y1 x2 y2} {
+    r m1 [- $x1 0.06] [- $y1 0.06] [+ $x2 0.06] [+ $y2 0.06]
+    r m2 [- $x1 0.06] [- $y1 0.06] [+ $x2 0.06] [+ $y2 0.06]
+    r via1 $x1 $y1 $x2 $y2
+}
+
+# ptap under a Metal1 box; diffusion 0.17 inside it keeps pSD in the cell
+proc nm::ptap {x1 y1 x2 y2} {
+    set i 0.17 ; set c 0.24
+    r m1 $x1 $y1 $x2 $y2
+    r psd [+ $x1 $i] [+ $y1 $i] [- $x2 $i] [- $y2 $i]
+    r psc [+ $x1 $c] [+ $y1 $c] [- $x2 $c] [- $y2 $c]
+}
+
+# ptap ring around 0 0 W H; left side l wide (a bus), bottom b, others t
+proc nm::ring {W H l b t} {
+    ptap 0 0 $W $b
+    ptap 0 [- $H $t] $W $H
+    ptap 0 0 $l $H
+    ptap [- $W $t] 0 $W $H
+}
+
+proc nm::newcell {name} {
+    if {[cellname list exists $name]} { cellname delete $name }
+    load $name -silent
+    units microns
+}
+
+# KIT DEVICE
+# sg13_lv_nmos of nf fingers w x l, first contact column at x0, diffusion
+# bottom at y0; returns the x of its columns (pitch l + 0.38)
+proc nm::fet {w l nf x0 y0} {
+    variable defs ; variable base
+    set par [dict merge $base [list w $w l $l nf $nf]]
+    if {![dict exists $defs $par]} {
+        box values 0 0 0 0
+        magic::gencell sg13g2::sg13_lv_nmos nmtmp {*}[dict merge [sg13g2::sg13_lv_nmos_defaults] $par]
+        dict set defs $par [instance list celldef nmtmp]
+        select cell nmtmp
+        delete
+    }
+    set p [+ $l 0.38]
+    # the kit's cell is centred on its bounding box; the top gate contact shifts it 0.095
+    set ox [expr {$x0 + $nf * $p / 2.0}]
+    set oy [expr {$y0 + $w / 2.0 + 0.095}]
+    box values [f $ox] [f $oy] [f $ox] [f $oy]
+    getcell [dict get $defs $par] child 0 0
+    set cols {}
+    for {set k 0} {$k <= $nf} {incr k} { lappend cols [expr {$x0 + $k * $p}] }
+    return $cols
+}
+
+# COLUMN WIRING
+# Metal1 on a column; the kit's stripe spans y0+0.07 .. y0+w-0.07
+proc nm::stripe {x y1 y2} { r m1 [- $x 0.13] $y1 [+ $x 0.13] $y2 }
+# via from a column into a Metal2 track y1..y2
+proc nm::colvia {x y1 y2} { via [- $x 0.1] [+ $y1 0.12] [+ $x 0.1] [- $y2 0.12] }
+# gate line (Metal1, centre yg) from xa to xb
+proc nm::gline {xa xb yg} { r m1 $xa [- $yg 0.08] $xb [+ $yg 0.08] }
+# tab up from a gate line to a via; its Metal2 pad is yg+0.26 .. yg+0.58
+proc nm::gatetab {x yg} {
+    r m1 [- $x 0.2] [- $yg 0.08] [+ $x 0.2] [+ $yg 0.62]
+    via [- $x 0.1] [+ $yg 0.32] [+ $x 0.1] [+ $yg 0.52]
+}
+
+# PINS
+# Metal2 pin wd x ht on the top edge H, labelled in this cell
+proc nm::pin {net xc wd H {ht 1.2}} {
+    set h [/ $wd 2.0]
+    r m2 [- $xc $h] [- $H $ht] [+ $xc $h] $H
+    label $net c m2
+    port make
+}
+# VSS pin with vias down to the ring's top side (t high)
+proc nm::vsspin {xc wd H t} {
+    set h [/ $wd 2.0]
+    via [expr {$xc - $h + 0.12}] [expr {$H - $t + 0.12}] [expr {$xc + $h - 0.12}] [- $H 0.12]
+    pin VSS $xc $wd $H
+}
+proc nm::pinxy {xc H} { list [f $xc] [f [- $H 0.6]] }
+
+# FIRST-STAGE MIRROR
+# One row Dl A B B A Dr of composite_mirror_unit (A: da side, B: N1 side),
+# all units translated alike.  A unit: bottom 1/4 um beside top 4 x 4/1 um,
+# diffusion tops aligned so that one gate line runs over both.  Columns:
+# VSS mid | mid D mid D mid; the mids join by a link beside the gate and a
+# bar under the top device.  Dummy units: every column and the gate on VSS.
+proc nm::mirror_geom {} {
+    set t 0.8 ; set Y 1.5 ; set pu 11.3
+    set xa 1.8 ; set x0 3.0
+    set xe [expr {$x0 + 5 * $pu + 10.65}]
+    set xn [expr {$xe + 1.0}]
+    set W [expr {$xn + 0.4 + 0.6 + $t}]
+    set H 8.0
+    set g [dict create]
+    foreach v {t Y pu xa x0 xn W H} { dict set g $v [set $v] }
+    dict set g pins [dict create da [pinxy $xa $H] N1 [pinxy $xn $H] VSS [pinxy [/ $W 2.0] $H]]
+    return $g
+}
+
+proc nm::nmos_mirror_pins {} { dict get [mirror_geom] pins }
+
+proc nm::nmos_mirror {} {
+    set g [mirror_geom]
+    dict with g {}
+    newcell nmos_mirror
+    set yg [+ $Y 4.22] ; set ys [+ $Y 3.93]
+    # TRACKS: da low, N1 high
+    set tk [dict create A [list [+ $Y 0.3] [+ $Y 1.1]] B [list [+ $Y 1.4] [+ $Y 2.2]]]
+    foreach u {0 1 2 3 4 5} k {D A B B A D} {
+        set xu [expr {$x0 + $u * $pu}]
+        set bc [fet 1 4 1 $xu [+ $Y 3]]
+        set tc [fet 4 1 4 [+ [lindex $bc 1] 0.6] $Y]
+        set c [concat $bc $tc]
+        if {$k eq "D"} {
+            foreach x $c { stripe $x $t $ys }
+            gline [+ $xu 0.3] [+ [lindex $c end] 0.13] $yg
+            stripe [lindex $c end] $ys [+ $yg 0.08]
+            continue
+        }
+        # one gate line over all four units
+        gline [+ $xu 0.3] [expr {$u < 4 ? $xu + $pu + 0.3 : [lindex $c end]}] $yg
+        # VSS, MID LINK AND BAR, DRAINS
+        stripe [lindex $c 0] $t $ys
+        r m1 [- [lindex $c 1] 0.13] [+ $Y 3.07] [+ [lindex $c 2] 0.13] $ys
+        r m1 [- [lindex $c 2] 0.13] [- $Y 0.41] [+ [lindex $c 6] 0.13] [- $Y 0.13]
+        foreach i {2 4 6} { stripe [lindex $c $i] [- $Y 0.41] $ys }
+        foreach i {3 5} { colvia [lindex $c $i] {*}[dict get $tk $k] }
+        lappend xd$k [lindex $c 3] [lindex $c 5]
+        if {$u == 1} { set xtab [+ $xu 2.19] }
+    }
+    # GATE TO da, BUSES
+    gatetab $xtab $yg
+    r m2 [- $xa 0.4] [+ $yg 0.22] [+ $xtab 0.2] [+ $yg 0.62]
+    r m2 [- $xa 0.4] [+ $Y 0.3] [+ [lindex [lsort -real $xdA] end] 0.3] [+ $Y 1.1]
+    r m2 [- [lindex [lsort -real $xdB] 0] 0.3] [+ $Y 1.4] [+ $xn 0.4] [+ $Y 2.2]
+    r m2 [- $xa 0.4] [+ $Y 0.3] [+ $xa 0.4] $H
+    r m2 [- $xn 0.4] [+ $Y 1.4] [+ $xn 0.4] $H
+    # RING AND PINS
+    ring $W $H $t $t $t
+    pin da $xa 1.0 $H
+    pin N1 $xn 1.0 $H
+    vsspin [/ $W 2.0] 1.0 $H $t
+    return $pins
+}
+
+# STAGE 2 NMOS
+# The sink MN6 as six rows of 8 8 8 8 7 7 fingers of 4/8 um (184 um in all,
+# parallel devices that LVS merges), even columns VSS, odd columns N2; MN3
+# (4/1 um) at the end of the top row, its pins straight above it.
+proc nm::stage2_geom {} {
+    set tl 1.2 ; set t 0.8 ; set xv 2.2 ; set x0 3.4 ; set Y0 1.6 ; set py 6.2
+    set nfs {8 8 8 8 7 7}
+    set xn [expr {$x0 + 8 * 8.38 + 0.15 + 1.0}]
+    set W [expr {$xn + 0.4 + 0.6 + $t}]
+    set Y5 [expr {$Y0 + 5 * $py}]
+    set H [expr {$Y5 + 4.84 + 0.36 + $t}]
+    set m0 [expr {$x0 + 7 * 8.38 + 0.8}]
+    set xg1 [+ $m0 0.69] ; set xd3 [+ $m0 2.78]
+    set g [dict create]
+    foreach v {tl t xv x0 Y0 py nfs xn W Y5 H m0 xg1 xd3} { dict set g $v [set $v] }
+    set pins [dict create VSS [pinxy [/ $tl 2.0] $H] VBN [pinxy $xv $H] N1 [pinxy $xg1 $H] d3 [pinxy $xd3 $H] N2 [pinxy $xn $H]]
+    dict set g pins $pins
+    return $g
+}
+
+proc nm::stage2_nmos_pins {} { dict get [stage2_geom] pins }
+
+proc nm::stage2_nmos {} {
+    set g [stage2_geom]
+    dict with g {}
+    newcell stage2_nmos
+    # SINK ROWS: strap, fingers, VBN gate line
+    foreach nf $nfs i {0 1 2 3 4 5} {
+        set Y [expr {$Y0 + $i * $py}] ; set yg [+ $Y 4.22]
+        if {$i > 0} { ptap $tl [- $Y 1.6] [- $W $t] [- $Y 0.4] }
+        set c [fet 4 8 $nf $x0 $Y]
+        for {set k 0} {$k <= $nf} {incr k} {
+            set x [lindex $c $k]
+            if {$k % 2} { colvia $x [+ $Y 1.5] [+ $Y 2.5] } else { stripe $x [- $Y 0.4] [+ $Y 3.93] }
+        }
+        r m2 [- [lindex $c 1] 0.16] [+ $Y 1.5] [+ $xn 0.4] [+ $Y 2.5]
+        gline [- $xv 0.2] [lindex $c end] $yg
+        via [- $xv 0.1] [- $yg 0.1] [+ $xv 0.1] [+ $yg 0.1]
+    }
+    r m2 [- $xv 0.4] [+ $Y0 4.06] [+ $xv 0.4] $H
+    r m2 [- $xn 0.4] [+ $Y0 1.5] [+ $xn 0.4] $H
+    # MN3: source down, drain and gate up to their pins
+    set yg [+ $Y5 4.22]
+    lassign [fet 4 1 1 $m0 $Y5] s d
+    stripe $s [- $Y5 0.4] [+ $Y5 3.93]
+    colvia $d [+ $Y5 2.8] [+ $Y5 3.7]
+    r m2 [- $d 0.16] [+ $Y5 2.8] [+ $xd3 0.5] [+ $Y5 3.7]
+    r m2 [- $xd3 0.5] [+ $Y5 2.8] [+ $xd3 0.5] $H
+    gline [+ $s 0.3] [- $d 0.3] $yg
+    gatetab $xg1 $yg
+    r m2 [- $xg1 0.5] [+ $yg 0.22] [+ $xg1 0.5] $H
+    # RING AND PINS
+    ring $W $H $tl 1.2 $t
+    vsspin [/ $tl 2.0] $tl $H $t
+    pin VBN $xv 1.0 $H
+    pin N1 $xg1 1.0 $H
+    pin d3 $xd3 1.0 $H
+    pin N2 $xn 1.0 $H
+    return $pins
+}
+
+# OUTPUT NMOS
+# Three rows of three composite_output_unit, the N2 diode in the middle of
+# the middle row.  A unit is one diffusion: bottom 3 x 4/1 um, then top
+# 20 x 4/0.5 um sharing the bottom's last column (mid).  Columns: VSS mid VSS
+# mid | D mid D ... mid.  OUT on a wide Metal2 track per row into a 2.4 um
+# bus; VSS on the straps into the ring's 2.4 um left side.
+proc nm::output_geom {} {
+    set tl 2.4 ; set t 0.8 ; set xg 3.4 ; set x0 4.6 ; set pu 22.54 ; set py 6.2 ; set Y0 1.6
+    set xe [expr {$x0 + 2 * $pu + 21.89}]
+    set xo [expr {$xe + 1.8}]
+    set W [expr {$xo + 1.2 + 0.6 + $t}]
+    set H [expr {$Y0 + 2 * $py + 4.3 + 0.4 + $t}]
+    set g [dict create]
+    foreach v {tl t xg x0 pu py Y0 xo W H} { dict set g $v [set $v] }
+    dict set g pins [dict create VSS [pinxy [/ $tl 2.0] $H] N2 [pinxy $xg $H] OUT [pinxy $xo $H]]
+    return $g
+}
+
+proc nm::output_nmos_pins {} { dict get [output_geom] pins }
+
+proc nm::output_nmos {} {
+    set g [output_geom]
+    dict with g {}
+    newcell output_nmos
+    foreach i {0 1 2} {
+        set Y [expr {$Y0 + $i * $py}] ; set yg [+ $Y 4.22]
+        if {$i > 0} { ptap $tl [- $Y 1.6] [- $W $t] [- $Y 0.4] }
+        set xout {}
+        foreach u {0 1 2} {
+            set xu [expr {$x0 + $u * $pu}]
+            set diode [expr {$i == 1 && $u == 1}]
+            set bc [fet 4 1 3 $xu $Y]
+            set tc [fet 4 0.5 20 [lindex $bc 3] $Y]
+            # COLUMNS: VSS down, mid to its track, D to OUT or to the gate
+            foreach k {0 2} { stripe [lindex $bc $k] [- $Y 0.4] [+ $Y 3.93] }
+            set mids [concat [lindex $bc 1] [lindex $bc 3]]
+            for {set k 1} {$k <= 20} {incr k} {
+                set x [lindex $tc $k]
+                if {$k % 2 == 0} {
+                    lappend mids $x
+                } elseif {$diode} {
+                    stripe $x [+ $Y 3.93] $yg
+                } else {
+                    colvia $x [+ $Y 0.25] [+ $Y 2.05]
+                    lappend xout $x
+                }
+            }
+            foreach x $mids { colvia $x [+ $Y 2.35] [+ $Y 3.75] }
+            r m2 [- [lindex $bc 1] 0.16] [+ $Y 2.35] [+ [lindex $tc end] 0.16] [+ $Y 3.75]
+            set xl [lindex $tc end]
+        }
+        # OUT TRACK, N2 GATE LINE
+        r m2 [- [lindex $xout 0] 0.16] [+ $Y 0.25] $xo [+ $Y 2.05]
+        gline [- $xg 0.2] $xl $yg
+        via [- $xg 0.1] [- $yg 0.1] [+ $xg 0.1] [+ $yg 0.1]
+    }
+    r m2 [- $xg 0.4] [+ $Y0 4.06] [+ $xg 0.4] $H
+    r m2 [- $xo 1.2] [+ $Y0 0.25] [+ $xo 1.2] $H
+    # RING AND PINS
+    ring $W $H $tl 1.2 $t
+    vsspin [/ $tl 2.0] $tl $H $t
+    pin N2 $xg 1.0 $H
+    pin OUT $xo 2.4 $H
+    return $pins
+}
+
+namespace import nm::*
+
+namespace eval top {
+    namespace path {::tcl::mathop ::tcl::mathfunc}
+    variable gap 3.0
+    # CHANNEL TRACKS: net, width; bottom to top above the block row
+    variable tracks {
+        VSS 2.5  N1 0.6  da 0.6  ns 0.6  VBN 0.6  VBP 0.6  d3 0.6  N2 0.6
+        OUT 2.0  INP 0.6  INN 0.6  TRIM1 0.6  TRIM0 0.6  VDD 2.5
+    }
+    variable ports {VDD VSS INP INN OUT TRIM1 TRIM0}
+}
+
+proc top::rect {layer x1 y1 x2 y2} {
+    box [format %.3f $x1] [format %.3f $y1] [format %.3f $x2] [format %.3f $y2]
+    paint $layer
+}
+
+# via2 cuts in a column at x, centred on a track of width tw at height y
+proc top::via2 {x y tw} {
+    set n [expr {$tw >= 2.0 ? 3 : 1}]
+    set y0 [expr {$y - ($n - 1) * 0.25}]
+    for {set i 0} {$i < $n} {incr i} {
+        set yc [expr {$y0 + $i * 0.5}]
+        rect via2 [- $x 0.1] [- $yc 0.1] [+ $x 0.1] [+ $yc 0.1]
+    }
+}
+
+proc top::draw {blocks} {
+    variable gap; variable tracks; variable ports
+    # BLOCKS IN ONE ROW, TOP EDGES ALIGNED
+    set cells {}
+    foreach b $blocks {
+        lassign $b name drawcmd pinscmd
+        eval $drawcmd
+        select top cell
+        set bb [box values]
+        lappend cells [list $name [lindex $bb 2] [expr {[lindex $bb 3] - [lindex $bb 1]}] [eval $pinscmd]]
+    }
+    set Y 0
+    foreach c $cells { set Y [expr {max($Y, [lindex $c 2])}] }
+    load buffer
+    set x 0.0
+    set pins {}
+    foreach c $cells {
+        lassign $c name w h p
+        set y0 [- $Y $h]
+        box [format %.3f $x] [format %.3f $y0] [format %.3f $x] [format %.3f $y0]
+        getcell $name child 0 0
+        dict for {net xy} $p {
+            lappend pins $net [+ $x [lindex $xy 0]]
+        }
+        set x [expr {$x + $w + $gap}]
+    }
+    # CHANNEL: one Metal3 track a net; Metal2 stubs up from each pin
+    set yt [+ $Y 2.0]
+    foreach {net tw} $tracks {
+        set yc [+ $yt [/ $tw 2.0]]
+        dict set ty $net $yc
+        dict set tw_ $net $tw
+        set yt [expr {$yt + $tw + 0.8}]
+    }
+    foreach {net px} $pins {
+        set yc [dict get $ty $net]
+        set tw [dict get $tw_ $net]
+        set sw [expr {$tw >= 2.0 ? 1.0 : 0.6}]
+        rect m2 [- $px [/ $sw 2.0]] [- $Y 0.6] [+ $px [/ $sw 2.0]] [+ $yc [/ $tw 2.0]]
+        via2 $px $yc $tw
+        dict lappend span $net $px
+    }
+    dict for {net xs} $span {
+        set yc [dict get $ty $net]
+        set tw [dict get $tw_ $net]
+        set xa [expr {min(1e9, [tcl::mathfunc::min {*}$xs]) - 1.0}]
+        set xb [expr {[tcl::mathfunc::max {*}$xs] + 1.0}]
+        rect m3 $xa [- $yc [/ $tw 2.0]] $xb [+ $yc [/ $tw 2.0]]
+        if {$net in $ports} {
+            box [format %.3f $xa] [format %.3f [- $yc [/ $tw 2.0]]] [format %.3f [+ $xa 1.0]] [format %.3f [+ $yc [/ $tw 2.0]]]
+            label $net c m3
+            port make
+        }
+    }
+}
+
+set blocks {
+    {passives {load passives; passives_draw} passives_pins}
+    {bias_core {bias_core} bias_core_pins}
+    {input_pair {input_pair} input_pair_pins}
+    {nmos_mirror {nmos_mirror} nmos_mirror_pins}
+    {stage2_nmos {stage2_nmos} stage2_nmos_pins}
+    {pmos_mirror {pmos_mirror} pmos_mirror_pins}
+    {output_nmos {output_nmos} output_nmos_pins}
+    {output_load {output_load} output_load_pins}
+}
+cellname rename (UNNAMED) buffer
+top::draw $blocks
+select top cell
+puts "BBOX [box values]"
+gds write buffer.gds
+quit -noprompt
