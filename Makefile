@@ -87,11 +87,11 @@ crossings: setup
 	mkdir -p build
 	$(RUN) signoff run crossings/buffer.toml | tee build/crossings.log
 
-# Composite units at each corner's drain voltage and the local loop of the
-# inner pair; results go into the design notes.
+# Composite units at each corner's drain voltage, the local loop of the inner
+# pair and the stage gains; results go into the design notes.
 scan: setup
 	mkdir -p build
-	$(RUN) signoff sim scans/units.toml units local_loop --schematic --corner tt,slow_cold,fast_hot --out build/scan | tee build/scan.log
+	$(RUN) signoff sim scans/units.toml units local_loop stages --schematic --corner tt,slow_cold,fast_hot --out build/scan | tee build/scan.log
 
 clean:
 	rm -rf build

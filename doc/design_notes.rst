@@ -3,10 +3,27 @@ Design notes: low-voltage three-stage buffer
 
 The buffer is three plain gain stages with one Miller capacitor Cc and a nulling
 resistor Rc from OUT back to the first-stage output N1, biased by a constant-gm
-PMOS beta multiplier. Every figure below is from the schematic with estimated
-wire loads, unless a line says it is a hand calculation. Runs named "op, tt" are
-an operating-point deck at tt, 1.2 V, 27 C outside CI. Runs named "signoff run"
-are the whole ``signoff run signoff/buffer.toml`` of 2026-12-24.
+PMOS beta multiplier. The first-stage mirror, the N2 diode and the output NMOS are
+composite NMOS devices. Each figure below names the run that made it and says
+whether it comes from the schematic or from the extracted layout. The runs are:
+
+``make scan``
+  ``signoff sim scans/units.toml units local_loop stages --schematic`` at tt,
+  slow_cold and fast_hot, 2026-12-25, schematic, outside CI.
+``schematic sim``
+  ``signoff sim signoff/buffer.toml loop stability step --schematic`` at the
+  three corners, 2026-12-25, schematic, outside CI.
+``signoff run``
+  ``signoff run signoff/buffer.toml`` of 2026-12-25: every row on Magic's
+  extracted netlist of the drawn cell (capacitance only), MOS fingers merged.
+``core run``
+  ``signoff run signoff/buffer_core.toml`` of 2026-12-25: DRC, LVS, extraction
+  and the ugb row on Magic's extracted netlist as it comes, fingers not merged.
+``make crossings``
+  the whole sign-off configuration at five corners, 2026-12-25, extracted.
+
+Figures marked "hand" are hand calculations. The first cut's figures are kept
+where a design-failure note needs them and say so.
 
 Hand calculations
 -----------------
@@ -22,157 +39,224 @@ Bias
 
 Input stage
   A 4 uA tail (two bias units) gives 2 uA a side. In weak inversion
-  gm1 = Id / (n UT) = 2 uA / (1.3 x 25.8 mV) = 60 uS. The pair is W/L = 40
-  (80/2 um, 160 um2 a side) for a low inversion coefficient and offset. The NMOS
-  mirror is 8/8 um so that N1 sits at its VGS (0.28 V at tt), inside the N1
-  window of 0.15 to 0.45 V.
+  gm1 = Id / (n UT) = 2 uA / (1.3 x 25.8 mV) = 60 uS at W/L = 40
+  (80/2 um, 160 um2 a side). The mirror load is two composite mirror units a
+  side (1/4 um under 16/1 um each), with gds/Id near 0.04 /V against 0.34 /V for
+  the first cut's 8/8 um device, so gds at N1 falls to about 0.2 uS and A1 rises
+  to near 48 dB (hand).
+
+Composite NMOS
+  A narrow long bottom device under a wide short top device on one gate. The
+  bottom works near the linear region and the top holds its drain, so the unit
+  has a fraction of one device's gds/Id with no bias line and no more headroom
+  than one device. The sg13_lv NMOS cannot do this alone: its halo holds gds/Id
+  at 0.2 to 0.34 /V at 2 uA for any length from 8 to 32 um.
 
 Mirror stage
-  MN3 (12/2 um) senses N1 and carries about 9 uA at the N1 level that balances the
-  first stage. A 1:8 PMOS mirror (0.5 um channels) gives 72 uA into N2, split
-  between the diode MN5 (32 uA) and the sink MN6 (40 uA). A2 = 8 gm3 / gm5, about
-  2.4. The diode keeps R2 near 2 kOhm, which damps the inner pole pair.
+  MN3 (4/1 um) holds N1 at its gate voltage for about 16 uA: 0.33 V or more at
+  ff, 85 C, above the composite mirror's knee. A 1:8 PMOS mirror (0.35 um
+  channels) gives 130 uA into N2, 43 uA in the composite N2 diode (one output
+  unit) and 88 uA in the sink MN6. A2 = 8 gm3 / gm5, about 2.5 (hand).
 
 Output stage
-  MP8 is 175 bias units (350 uA), and MN7 is 11 times the N2 diode so that N2 sits
-  where the first stage is balanced. gm7 = 350 uA x 14 /V = 5 mS.
+  MP8 is 175 bias units (345 uA). The output NMOS is eight composite output units
+  (12/1 um under 80/0.5 um each), eight times the N2 diode, so N2 sits where the
+  first stage balances and the diode-to-output ratio holds over the corners.
+  gm7 near 4 mS; with the composite's gds/Id near 0.2 /V and the PMOS's 0.05 /V,
+  A3 is near 45, 33 dB (hand).
 
 Compensation
   UGB = gm1 / (2 pi Cc). Cc is 39 x 39 um of cap_cmim (2.3 pF), which gives
-  3.6 MHz by hand at tt. rppd and cap_cmim at their slow ends take a factor of
-  1.21 off it, which leaves 2.4 MHz at ss, 1.0 V, the target before extraction.
-  Rc is 3 to 6 units of 378 Ohm (1.13 to 2.27 kOhm over the trim codes). At the
-  nominal code 2 (TRIM1 high) Rc = 1.51 kOhm and the zero sits at 46 MHz, just
-  above the inner pole pair. The NMOS trim switches (200/1 um) read 30 Ohm at
-  ss, -20 C, 1.0 V (op run), 8 % of one unit.
+  3.6 MHz by hand at tt for 52 uS. rppd and cap_cmim at their slow ends take a
+  factor of 1.21 off it, which leaves 2.4 MHz at ss, 1.0 V, the target before
+  extraction. Rc is 3 to 6 units of 378 Ohm (1.13 to 2.27 kOhm over the trim
+  codes). At the nominal code 2 (TRIM1 high) Rc = 1.51 kOhm and the zero sits at
+  46 MHz, just above the inner pole pair. The NMOS trim switches (200/1 um) read
+  30 Ohm at ss, -20 C, 1.0 V (first cut's op run), 8 % of one unit.
 
-Budget against simulation at tt
--------------------------------
+Budget against simulation
+-------------------------
 
-Simulated values are from the op, tt run unless the source column says otherwise.
+Stage gains are the ratios of node voltages at 0.1 Hz in the loop-gain deck, at
+1.2 V (tt, 27 C), 1.0 V (slow_cold, -20 C) and 1.32 V (fast_hot, 85 C) with
+100 pF. The unit figures are each composite unit scanned alone at the current
+and drain voltage that it has in the buffer at that corner. All from
+``make scan``, schematic.
 
-==================================  ===================  ==================  =====================
-Quantity                            Budget               Simulated           Source
-==================================  ===================  ==================  =====================
-Bias core                           2 x 2 uA             1.9 / 1.7 uA        op, tt
-Tail current                        4 uA                 3.86 uA             op, tt
-gm1                                 60 uS                52 uS               op, tt
-A1                                  50 dB or more        36.5 dB             op, tt (gm / gds)
-A2                                  about 6 dB           7.1 dB              op, tt (gm / gds)
-A3                                  36 dB or more        26.8 dB             op, tt (gm / gds)
-DC gain                             92 dB                70.4 dB             loop gain, tt
-Stage-2 current                     about 40 uA          72 uA               op, tt
-Output stage current                300 uA               345 uA              op, tt
-gm7                                 4 mS                 5.0 mS              op, tt
-Supply current                      under 360 uA         433 uA              op, tt
-Power at 1.2 V                      430 uW               519 uW              signoff run, power
-Cc                                  about 3 pF           2.3 pF              drawn size
-Rc at the nominal code              1 to 2 kOhm          1.51 kOhm           drawn size
-Rc zero                             at the inner pair    46 MHz              hand
-First-stage mirror pole             not budgeted         near 5 MHz          hand, 29 uS / 0.9 pF
-Stage-2 mirror pole                 near 100 MHz         near 75 MHz         hand, 120 uS / 0.25 pF
-N2 pole                             not budgeted         near 60 MHz         hand, 460 uS / 1.2 pF
-UGB at 100 pF                       3.0 to 3.3 MHz       3.18 MHz            loop gain, tt
-Phase margin at 100 pF              50 deg or more       64.5 deg            loop gain, tt
-Inner pair damping at 50 pF         0.4 or more          about 0.34          local loop, see below
-Offset sigma                        under 2 mV           0.46 mV             signoff run, mismatch
-==================================  ===================  ==================  =====================
+=====================================  ========  ==========  ==========  ==========
+Quantity                               Budget    tt          slow_cold   fast_hot
+=====================================  ========  ==========  ==========  ==========
+N1 (V)                                 0.33-0.5  0.371       0.419       0.332
+N2 (V)                                           0.400       0.436       0.370
+gm1 (uS, one pair device)              60        51.8        43.1        58.3
+A1 (dB)                                45        48.2        49.8        44.5
+A2 (dB)                                about 6   8.07        8.09        7.97
+A3 (dB)                                32        34.5        34.6        32.8
+A1 + A2 + A3 (dB)                      82        90.8        92.5        85.2
+Mirror unit current (uA)                         0.97        0.65        1.34
+Mirror unit gds/Id at N1 (/V)          0.075     0.034       0.037       0.043
+Mirror unit knee (V, gds/Id = 0.15)    under N1  0.220       0.181       0.270
+Mirror unit middle node (V)                      0.165       0.127       0.212
+Output unit current (uA)                         43.1        29.7        59.1
+Output unit gds/Id at 0.3 V (/V)       0.21      0.166       0.208       0.157
+Output unit gds/Id at 0.2 V (/V)       0.3       0.333       0.254       0.871
+Output unit knee (V, gds/Id = 0.3)               0.206       0.177       0.248
+=====================================  ========  ==========  ==========  ==========
 
-The stage-2 current and the output current are above budget because the first
-cut missed ugb at slow_cold and pm at fast_hot (see Design failures). The power
-is still 181 uW under the 700 uW limit.
+Power at 1.2 V, tt, 27 C is 590 uW (``signoff run``, extracted) against the
+700 uW limit and the 590 uW expected. A1 is 0.5 dB under its budget at
+fast_hot and A3 is above it everywhere; the loop gain there is 84.6 dB at its
+worst condition, see Loop results.
 
-The damping of the inner pair is estimated from the local loop. We broke the
-loop between OUT and the Rc string with an AC source (outside CI) and read the
-phase margin of its downward 0 dB crossing. At 50 pF it is 34 deg at tt (25 MHz),
-38 deg at ss, -20 C, 1.0 V, and 34 deg at ff, 85 C, 1.32 V, so the damping is
-about 0.34 against the 0.4 of the budget. The rows stable, stable_crossed and pm
-pass at every corner, and the worst small-step overshoot at 50 pF is 6.4 % (fast_hot, trim code 3). Output
-and N2 diode channels of 0.5 um lift the local margin to 46 deg but cost 3.5 dB
-of DC gain, which is already short, so we kept 1 um. The damping budget stays an
-open item.
+Local loop of the inner pair
+----------------------------
 
-Junction areas
---------------
+``scans/local_loop.sp`` breaks the loop between OUT and the Rc string with an AC
+source and reads the phase margin at the last downward 0 dB crossing, at 50 pF
+(``make scan``, schematic):
 
-The netlists give no ad, as, pd or ps: the kit's sg13_lv subcircuits work them
-out from w and ng. An operating point at tt, 1.2 V (ngspice op on the psrr bench,
-run outside CI) read for the output device MN7 (176/1 um, 44 fingers): ad
-33.4 um2, as 34.6 um2, drain junction capacitance 35 fF, 345 uA at a drain of
-0.300 V; for MP8 (1400/1 um, 350 fingers) ad 266 um2 and 207 fF at 0.90 V.
-The drain junctions of the output stage therefore add about 0.25 pF to OUT,
-against the 100 pF load.
+==================  ==========  ==========  ==========
+Figure              tt          slow_cold   fast_hot
+==================  ==========  ==========  ==========
+Crossing (MHz)      23.1        21.2        23.5
+Margin (deg)        40.9        43.3        40.0
+Damping             0.38        0.40        0.37
+==================  ==========  ==========  ==========
 
-Loop results
-------------
+The damping is read from the margin by the second-order relation
+tan(PM) = 2 zeta / sqrt(sqrt(1 + 4 zeta^4) - 2 zeta^2), which gives 43.1 deg for
+a damping of 0.4. The architecture asks for 0.4 or more at every corner; tt and fast_hot
+are short of it, so the item stays in signoff/pending. The first cut read 34 deg
+(about 0.31 by the same relation). The rows it protects (pm, stable,
+stable_crossed and yield) are met at every corner on the extracted netlist.
 
-From the signoff run, schematic, nominal trim code.
+Output headroom at 0.2 V
+------------------------
 
-=====================  ==============  ==============  ==============
-Figure                 tt              slow_cold       fast_hot
-=====================  ==============  ==============  ==============
-gain_db, worst         68.8            68.9            68.3
-ugb_mhz at 1.0 V       2.92            2.43            3.54
-pm_deg, worst          57.9            61.6            53.7
-=====================  ==============  ==============  ==============
+The 0.2 to 0.4 V step takes OUT down to 0.2 V, where the composite output unit
+is in its knee at ff, 85 C: gds/Id reads 0.871 /V there against the 0.3 /V of
+the architecture. Three attempts, each the unit scanned alone at the fast_hot drain
+current with ``signoff sim scans/units.toml units --schematic --corner fast_hot``
+and the sizes changed in a copy (schematic, outside CI):
+
+==========================================  =====================  ====================================
+Unit (bottom under top)                     gds/Id at 0.2 V, ff    Cost
+==========================================  =====================  ====================================
+Design: 12/1 um under 80/0.5 um             0.871 /V               none
+1. top 160/0.5 um, or 40/0.5 um             0.841, 0.948 /V        gate area at N2 up 77 % or down 38 %
+2. top 80/0.35 um                           0.772 /V               not run in the buffer
+3. bottom 24/1 um under 80/0.5 um           0.501 /V               gate area at N2 up 23 %
+   bottom 24/1 um under 160/0.5 um          0.439 /V               gate area at N2 doubled
+   bottom 24/0.5 um under 80/0.5 um         0.433 /V               A2 down 3.6 dB, 81.9 dB at ff
+==========================================  =====================  ====================================
+
+The gate areas are by hand (52 um2 a unit in the design). The last line was
+run in the buffer too (``make scan``'s units and stages benches on a copy,
+schematic, 2026-12-25): the shorter bottom raises gds/Id at 0.3 V from 0.157 to
+0.254 /V at fast_hot, A2 falls from 7.97 to 4.42 dB, and the sum of the
+stage gains at fast_hot, 1.32 V falls from 85.2 to 81.9 dB, under the 82 dB
+target. The top width barely moves the 0.2 V figure; only more bottom width (a
+lower gate voltage for the same current) does, and that loads N2 and the inner
+pair. The best figure, 0.433 /V, is still above 0.3 /V. The design keeps
+12/1 um under 80/0.5 um. The row that this guards, settle at fast_hot on
+both edges, is met at 0.542 us against 3 us (``signoff run``, extracted).
+The item stays in signoff/pending as a target of the architecture with these figures.
+
+Loop results: schematic against extracted
+-----------------------------------------
+
+Worst value of each row over every condition it runs at each corner, at the
+nominal trim code (row stable at every code). Schematic from ``schematic sim``,
+extracted from ``signoff run``.
+
+=====================  ====================  ==========  ==========  ==========  ==================================
+Row                    Netlist               tt          slow_cold   fast_hot    Worst condition
+=====================  ====================  ==========  ==========  ==========  ==================================
+gain (dB, >= 80)       schematic             85.73       86.01       84.65       fast_hot, 85 C, 1.0 V
+                       extracted             85.73       86.01       84.64
+ugb (MHz, >= 2)        schematic             3.14        2.58        3.87        slow_cold, 85 C, 1.0 V, 100 pF
+                       extracted             3.10        2.55        3.81
+pm (deg, >= 50)        schematic             61.8        65.5        57.3        fast_hot, 150 pF, 85 C, 1.32 V
+                       extracted             59.1        62.9        54.6
+stable (%, <= 25)      schematic             6.59        2.80        13.2        fast_hot, 150 pF, trim code 3
+                       extracted             9.32        4.43        16.1
+settle (us, <= 3)      schematic             0.589       0.653       0.617       varies
+                       extracted             0.513       0.539       0.542
+=====================  ====================  ==========  ==========  ==========  ==================================
+
+The extraction costs 2.7 deg of margin and 3 % of overshoot at 150 pF, and about
+1 % of ugb. The core run's ugb on the unmerged netlist reads 2.531 MHz at
+slow_cold, 85 C, 1.0 V, against 2.552 MHz on the merged one.
+
+Floorplan
+---------
+
+``layout/buffer.tcl`` draws eight blocks in one row, top edges aligned, from left
+to right: passives (the rppd array of RB and Rc, the two trim switches and Cc),
+bias core, input pair, first-stage composite mirror, stage-2 NMOS, PMOS 1:8
+mirror, output composite NMOS and the PMOS output load. Above the row, one Metal3
+track a net joins the blocks; the ports are labelled on those tracks. The input
+pair is five blocks away from the output devices.
+
+Matching: RB and Rc share one rppd array of three rows, with Rc's six units
+symmetric about the centre of row 2 and a dummy at each row end and at the
+centre, tied to VSS; the pair is interdigitated BAAB in two rows with a
+one-finger dummy at each row end; the composite mirror is one row of units, dummy, A, B, B, A,
+dummy, with each unit's bottom and top device side by side on one gate line;
+the K device is 16 unit fingers of MP1
+in its own well on its source.
+
+The core run reads an area of 41636 um2 (about 590 x 70.5 um) and
+buffer.wiring_fF of 1893 fF, the extracted wiring capacitance summed over the
+nets. The picture is ``doc/buffer_layout.png``, made by ``make picture``.
 
 Crossings of passives against transistors
 -----------------------------------------
 
 ``make crossings`` runs the whole sign-off configuration (every row of the
 specification, the project row stable_crossed and the planted start-up fault)
-at the three corners of the specification and at two crossed corners: ff_wcs_hot (ff MOS, wcs resistors and capacitors, 1.32 V, 85 C) and
-ss_bcs_cold (ss MOS, bcs passives, 1.0 V, -20 C). Rows with supply and
-temperature ends cross them at these corners too. Run of 2026-12-24,
-schematic, verdict OPEN (gain and model_ugb open, as in the main run; the
-planted fault caught). Worst
+on the extracted netlist at the three corners of the specification and at two
+crossed corners: ff_wcs_hot (ff MOS, wcs resistors and capacitors, 1.32 V, 85 C)
+and ss_bcs_cold (ss MOS, bcs passives, 1.0 V, -20 C). Rows with supply and
+temperature ends cross them at these corners too.
+
+Run of 2026-12-25 (9 min 21 s on 8 cores), extracted, verdict OPEN (only
+model_ugb open, as in the main run; the planted start-up fault caught). Worst
 values at the two crossed corners:
 
 =====================  ==============  ==============  =========
 Row                    ff_wcs_hot      ss_bcs_cold     Limit
 =====================  ==============  ==============  =========
-gain (dB)              68.0            69.0            80, missed
-ugb (MHz)              2.57            3.36            2
-pm (deg)               61.4            53.9            50
-stable (%)             8.7             12.6            25
-stable_crossed (%)     6.9             14.0            25
-startup_off (%)        0.032           0.00029         1
-startup (us)           11.2            9.95            20
-settle (us)            0.47            0.37            3
-function (mV)          0.46            0.31            2
-psrr (dB, stretch)     64.7            63.5            40
+gain (dB)              86.6            83.7            80
+ugb (MHz)              2.72            3.58            2
+pm (deg)               62.7            54.8            50
+stable (%)             7.24            11.8            25
+stable_crossed (%)     5.30            13.5            25
+startup_off (%)        0.032           0.00030         1
+startup (us)           11.8            11.1            20
+settle (us)            0.61            0.43            3
+function (mV)          0.067           0.140           2
+psrr (dB, stretch)     70.9            72.4            40
 =====================  ==============  ==============  =========
 
-Every row but gain is met at the crossed corners. The gain is lowest at
-ff_wcs_hot, 85 C, 1.32 V: 68.0 dB, 0.3 dB below the worst of the three
-corners of the specification. Mismatch and power are not run at the crossed
-corners, because the specification states them at one corner only.
+Every row is met at the crossed corners. The gain is lowest at ss_bcs_cold
+when the row's hot end (85 C, 1.0 V) runs there: 83.7 dB, 0.9 dB under the
+worst of the three corners of the specification. Mismatch and power are not
+run at the crossed corners, because the specification states them at one
+corner only.
 
 Gain
 ----
 
-The gain row (80 dB) is missed by 11.7 dB at worst. A1 and A3 both fall short
-of their budgets because the sg13_lv NMOS has a low intrinsic gain at the drain
-voltages this circuit allows: the first-stage mirror sits at 0.28 V, only about
-0.1 V above its saturation voltage, and the output NMOS sits at the 0.3 V output.
-The NMOS mirror contributes 0.68 of the 0.78 uS at N1, and MN7 contributes
-211 of the 227 uS at OUT. We recorded three attempts with the loop deck at
-tt, ss and ff (outside CI, all other sizes as in the design):
-
-==========================================  ===============  ===========================
-Attempt                                     Gain, tt 1.2 V   Cost
-==========================================  ===============  ===========================
-Design                                      70.4 dB          none
-1. First-stage mirror 16/16 um              71.9 dB          ugb 1.85 MHz at ss, 85 C
-2. Input pair 160/4 um                      70.8 dB          pm 42 deg at ff, 150 pF
-3. MN7 and MN5 at 2 um channels             72.0 dB          pm 50.3 deg at ff, 150 pF
-All three together                          73.9 dB          ugb 1.83 MHz, pm 40 deg
-==========================================  ===============  ===========================
-
-The best figure at any condition was 75.0 dB (all three, ss, -20 C, 1.0 V), still
-5 dB short, and it broke two rows that pass. Cascodes do not fit at 1.0 V, and
-the topology is the one the specification sets, so the row stays unmet with the
-design's figure in signoff/pending.
+The first cut missed the gain row by 11.7 dB (68.3 dB worst), and its three
+recorded attempts with longer channels reached 75.0 dB at best (see the
+design-failure notes). A device scan then showed that the sg13_lv NMOS's halo
+holds its intrinsic gain down at every length. The composite NMOS devices mend
+that: the first-stage mirror contributes about 0.04 /V instead of 0.34 /V, and
+the output NMOS about 0.17 /V instead of 0.61 /V. The row is met at every corner
+and condition, 84.64 dB at worst on the extracted netlist (fast_hot, 85 C,
+1.0 V, ``signoff run``), against the 82 dB schematic target and the 84 dB
+expected.
 
 Design failures
 ---------------
@@ -183,16 +267,56 @@ Wide single-finger devices nearly off
   finger width. Every matched device now uses 4 um fingers, and ratios are set by
   the finger count.
 
-UGB at slow_cold and margin at fast_hot
+UGB at slow_cold and margin at fast_hot (first cut)
   The first cut gave 1.87 MHz at ss, 85 C, 1.0 V and 46.8 deg at ff, 85 C,
   1.32 V, 150 pF. The stage-2 input MN3 (40/8 um) put 1.85 pF on N1 next to a
   3 pF Cc, and the 1:8 PMOS mirror with 1 um channels had its pole near 25 MHz.
-  MN3 became 12/2 um (0.12 pF), the PMOS mirror got 0.5 um channels, Cc went from
-  3.0 to 2.3 pF and the output current from 300 to 350 uA. The same conditions
-  now read 2.43 MHz and 53.7 deg.
+  MN3 became 12/2 um, the PMOS mirror got shorter channels, Cc went from 3.0 to
+  2.3 pF and the output current from 300 to 350 uA.
 
-Gain short of 80 dB
-  See Gain above. Still open.
+Gain short of 80 dB with plain NMOS devices (first cut)
+  The first cut read 70.4 dB at tt, 1.2 V in its loop deck. Three attempts, all
+  other sizes as in that design (schematic, outside CI): first-stage mirror
+  16/16 um gave 71.9 dB and cost the ugb row (1.85 MHz at ss, 85 C); input pair
+  160/4 um gave 70.8 dB and pm 42 deg at ff, 150 pF; MN7 and MN5 at 2 um gave
+  72.0 dB and pm 50.3 deg. All three together gave 73.9 dB (75.0 dB at best at
+  ss, -20 C, 1.0 V). The stated cause, the 0.3 V drains, was wrong: the halo
+  limits the NMOS at any drain voltage and length. Fixed by the composite
+  devices.
+
+N1 under the composite mirror's knee
+  The first cut's MN3 (12/2 um) held N1 at 0.25 V at ff, 85 C, under the
+  composite mirror's knee (0.27 V), where the unit reads 0.19 to 0.26 /V. MN3 of
+  4/2 um raised N1 to 0.417 V at ff, 85 C, but the loop gain there read 60.8 dB.
+  MN3 of 4/1 um holds N1 at 0.332 V at fast_hot and 0.419 V at slow_cold, inside
+  the 0.33 to 0.5 V window, with the mirror's knee at 0.270 V.
+
+N2 diode at a 4:1 ratio
+  The architecture's ratio of four output units to one diode unit, with the
+  diode taking near 80 uA, gave A2 of 2 dB and a phase margin of 36 deg at
+  150 pF in the loop deck (schematic, outside CI); the cause was not taken
+  further than the A2 figure. Eight output units against one diode unit, with an 88 uA sink MN6 and 130 uA from the 1:8
+  PMOS mirror, hold A2 near 8 dB and the margin at 57.3 deg on the schematic.
+
+Longer input pair
+  A 160/4 um pair halves the pair's gds at ff, 85 C and gives 3 dB more A1, but
+  its drain capacitance at N1 costs 12 deg of margin at 150 pF. The pair stays at
+  80/2 um.
+
+Floating centre dummy
+  Row 2 of the rppd array has 48 active units in 51 slots; the spare centre unit
+  was first drawn with both ends open. Its floating body node made the extracted
+  netlist's operating point singular, and every bench stopped at op. The dummy's
+  ends now go to VSS on Metal3, as the end dummies do.
+
+Run time on the extracted netlist
+  Magic writes every finger as its own device (823 of them), and ngspice's
+  default sparse solver took 15.6 s for a 3 us stability run. KLU
+  (``.option klu`` in every bench) and ``layout/fingers.py``, which merges
+  fingers that share all four nodes, size and model into one multi-finger device
+  (823 fingers into 46 devices), bring it to 0.95 s. The raw Magic netlist runs
+  about nine times slower than the merged one; buffer_core's ugb row runs on the
+  raw one.
 
 Operating point read with a bench parameter
   The core current in the AC benches is the drop across RB over its nominal

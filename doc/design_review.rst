@@ -1,11 +1,15 @@
 Design review
 =============
 
-The plan was reviewed before design work and again by a second reading of the
-plan against the specification. Each finding below gives the failing case, its
-severity, the fix, the test or run that covers it, and its state on the schematic
-after the signoff run of 2026-12-24. "Met" means the covering rows and tests ran
-and passed. Figures are worst cases over the three corners.
+The architecture was reviewed before design work, again by a second reading of
+it against the specification, and once more when the gain was moved to
+composite NMOS devices and the cell was drawn. Each finding below gives the
+failing case, its severity, the fix, the test or run that covers it, and its
+state after ``signoff run signoff/buffer.toml`` and ``signoff run
+signoff/buffer_core.toml`` of 2026-12-25, both on Magic's extracted netlist of
+the drawn cell. "Met" means the covering rows and tests ran and passed. Figures
+are worst cases over the three corners. Runs outside CI are named as in the
+design notes.
 
 First review
 ------------
@@ -30,16 +34,15 @@ First review
        sample.
      - Rows pm, stable and yield; the two-crossing cases in
        tests/test_measure_loop.py.
-     - Met: 53.7 deg, 16.4 %, yield 1.0.
+     - Met: 54.6 deg, 16.1 %, yield 1.0 (extracted).
    * - 2
      - A2 of 12 to 14 dB cannot be built, because the N2 diode shares its gate
        voltage with the output device.
      - serious
-     - A2 near 6 dB with R2 under 4 kOhm (7.1 dB and 2.2 kOhm at tt); A1 and A3
-       from longer channels.
+     - A2 near 6 dB (7.97 to 8.09 dB over the corners, make scan); A1 and A3
+       from composite NMOS devices (finding 10), not longer channels.
      - Row gain at every corner, 1.0 and 1.32 V, both temperature ends.
-     - Pending: 68.3 dB against 80 dB, three attempts recorded in the design
-       notes.
+     - Met: 84.6 dB at fast_hot, 85 C, 1.0 V (extracted).
    * - 3
      - Rc set against an output pole that this topology does not have gives
        8 kOhm, which adds lag in the local loop and a second crossing at 50 pF.
@@ -58,7 +61,7 @@ First review
        design current; row startup_off.
      - Rows startup and startup_off; the wrong-current cases in
        tests/test_measure_startup.py; the planted fault startup_short_pullup.
-     - Met: 11.1 us worst, 0.029 %; the fault is caught.
+     - Met: 11.7 us worst, 0.029 % (extracted); the fault is caught.
    * - 5
      - A failed operating point becomes the end of a transient, so AC figures
        can come from a dead bias; the 0.1 % band is below the default tolerance.
@@ -67,7 +70,7 @@ First review
        run fails outside 1.5x or beyond 20 mV; the step bench runs at reltol 1e-4.
      - Rows function and function_typical; the dead-bias cases in
        tests/test_measure_oppoint.py and tests/test_measure_loop.py.
-     - Met: 0.44 mV and 0.042 mV.
+     - Met: 0.105 mV and 0.011 mV (extracted).
    * - 6
      - UGB falls to 1.89 MHz at ss, wcs, 85 C, 1.0 V with a small pair and an
        NMOS core with its well at the rail.
@@ -75,23 +78,23 @@ First review
      - PMOS core with the K device's well on its source; pair W/L of 40; Cc set
        from the simulated UGB at that condition.
      - Row ugb at every corner at 1.0 V, both temperature ends.
-     - Met: 2.43 MHz.
+     - Met: 2.55 MHz (extracted); 2.53 MHz on buffer_core's unmerged netlist.
    * - 7
      - Transmission-gate trim switches do not conduct at the N1 level at 1.0 V,
        slow and cold.
      - moderate
      - NMOS-only switches of 200/1 um; 30 Ohm at ss, -20 C, 1.0 V, 8 % of one
-       unit (op run outside CI).
+       unit (first cut's op run outside CI; the switches are unchanged).
      - Row stable at every trim code and 50, 100 and 150 pF.
      - Met.
    * - 8
      - Headroom is tightest at both ends; a long weak NMOS mirror would leave N1
        below 0.1 V at ff, 85 C.
      - moderate
-     - N1 window of 0.15 to 0.45 V; mirror 8/8 um. N1 reads 0.23 V at ff, 85 C,
-       1.32 V and 0.34 V at ss, -20 C, 1.0 V.
+     - N1 window, raised to 0.33 to 0.5 V for the composite mirror (finding
+       11). N1 reads 0.332 V at fast_hot and 0.419 V at slow_cold (make scan).
      - Rows settle and gain at fast_hot.
-     - Settle met (0.53 us); gain pending as in 2.
+     - Met: settle 0.542 us, gain 84.6 dB at fast_hot (extracted).
    * - 9
      - Start-up leakage is worst at ff MOS with wcs passives, 85 C, 1.32 V, a
        crossing the plan did not list.
@@ -100,11 +103,12 @@ First review
        (85 C, 1.32 V) and ss MOS with bcs passives (-20 C, 1.0 V).
      - Every row of the specification at those two corners, recorded in the
        design notes.
-     - Run: startup_off met (0.032 % injector); every row met there except
-       gain (68.0 dB), which is pending as in 2.
+     - Run (make crossings of 2026-12-25, extracted): every row met at both
+       crossed corners; startup_off 0.032 % at ff_wcs_hot; gain 83.7 dB at
+       its lowest (ss_bcs_cold, 85 C, 1.0 V).
 
-Second review
--------------
+Second reading (the project's own findings)
+-------------------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -116,15 +120,15 @@ Second review
      - Fix
      - Covered by
      - State
-   * - 10
+   * - 16
      - The 10 mV step runs only across load and trim, so a pair that rings at
        50 pF on a low supply or a hot die (ff, 85 C, 1.0 V) would go unseen.
      - moderate
      - Project row stable_crossed: the step at 50 and 150 pF at both supply and
        both temperature ends, at every corner.
      - Row stable_crossed in CI.
-     - Met: 14.2 % worst (fast_hot, 150 pF, 85 C, 1.32 V), 5.1 % at 50 pF.
-   * - 11
+     - Met: 13.9 % worst (fast_hot, 150 pF, 85 C, 1.32 V, extracted).
+   * - 17
      - Trim switches sized for their resistance would put several pF on N1 if
        they sat on the Cc side, and the lag of the inner pair would eat the
        margin at 150 pF.
@@ -133,3 +137,81 @@ Second review
        where the switch capacitance adds to the load.
      - Rows pm and stable at every trim code.
      - Met; built this way from the first cut.
+
+Review of the gain change and the drawn cell
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 22 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - 10
+     - The first cut's three attempts with longer channels reached 75 dB at
+       most, and the row was closed as out of reach with the wrong cause (the
+       0.3 V drains). The sg13_lv NMOS's halo limits its intrinsic gain at every
+       length.
+     - serious
+     - Composite NMOS devices in the first-stage mirror and its diode, at the
+       output and in the N2 diode.
+     - Row gain at every corner and condition; A1, A2, A3 at each corner in the
+       design notes (make scan).
+     - Met: 84.6 dB at worst (extracted); A1 44.5 to 49.8 dB, A3 32.8 to
+       34.6 dB (schematic).
+   * - 11
+     - The first cut's stage-2 input held N1 at 0.25 V at ff, 85 C, under the
+       composite mirror's knee, where it reads 0.19 to 0.26 /V.
+     - serious
+     - MN3 of 4/1 um: N1 of 0.33 V or more at ff, 85 C and 0.5 V or less at ss,
+       -20 C, 1.0 V; units scanned at each corner's simulated drain voltage.
+     - Row gain at fast_hot; N1 and the knees in the design notes (make scan).
+     - Met: N1 0.332 V against a knee of 0.270 V at fast_hot, 0.419 V at
+       slow_cold; mirror unit gds/Id 0.034 to 0.043 /V.
+   * - 12
+     - The composite N2 diode has less gm than a plain one, so A2 rises and the
+       inner pair's damping falls to about 0.25.
+     - serious
+     - The architecture asked for a 4:1 output-to-diode ratio with about 80 uA in
+       the diode. That ratio gave 36 deg at 150 pF (design notes, design
+       failures), so the design uses eight output units to one diode unit with
+       an 88 uA sink; A2 7.97 to 8.09 dB.
+     - Rows pm, stable, stable_crossed and yield; the local-loop run at every
+       corner (make scan); pm of 55 deg or more on the schematic (schematic
+       sim).
+     - Rows met (pm 54.6 deg extracted, 57.3 deg schematic). Damping 0.38,
+       0.40 and 0.37 at tt, slow_cold and fast_hot against 0.4: pending in
+       signoff/pending as inner_pair_damping.
+   * - 13
+     - Cc near 3 pF would break the ugb row at ss, wcs, 85 C, 1.0 V.
+     - serious
+     - Cc stays 2.3 pF (39 x 39 um cap_cmim).
+     - Row ugb; the drawn cell's ugb row in buffer_core on the extracted
+       netlist.
+     - Met: 2.55 MHz (buffer, extracted, merged) and 2.53 MHz (buffer_core,
+       extracted).
+   * - 14
+     - The composite output device leaves saturation at 0.2 V drain at ff,
+       85 C and reads worse than a plain device there.
+     - moderate
+     - A wider top device, gds/Id under 0.3 /V at 0.2 V drain at ff, 85 C.
+     - Row settle at fast_hot, both edges of the 0.2 to 0.4 V step; the unit
+       scan at 0.2 V (make scan).
+     - Settle met (0.542 us, extracted). The unit reads 0.871 /V; three
+       recorded attempts reached 0.433 /V at best, with the top width of
+       little use (design notes, Output headroom at 0.2 V): pending as
+       output_headroom.
+   * - 15
+     - Common-centroid placement splits each composite device into stacks with
+       separate middle nodes, which LVS cannot merge.
+     - moderate
+     - Each composite device is a subcircuit of one bottom and one top device,
+       repeated in the schematic as drawn (two units a side in the first-stage
+       mirror, eight at the output, one in the N2 diode); the scans run on the
+       drawn units.
+     - lvs of the drawn cell in buffer_core.
+     - Met: LVS matches; DRC clean in the kit's deck.

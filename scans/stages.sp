@@ -1,0 +1,36 @@
+Stage gains of the buffer at the operating point of the unity-gain connection
+.param vdd=1.2 cload=100p trim=2
+.include $ROOT/ip/buffer.spice
+
+* BUFFER WITH THE LOOP BROKEN AT INN, AS IN THE LOOP BENCH
+vsup vdd 0 {vdd}
+vref ref 0 0.3
+rin ref inp 1k
+etrim1 trim1_drive 0 vdd 0 {floor(trim/2)}
+etrim0 trim0_drive 0 vdd 0 {trim-2*floor(trim/2)}
+rtrim1 trim1_drive trim1 1k
+rtrim0 trim0_drive trim0 1k
+xdut vdd 0 inp inn out trim1 trim0 buffer
+vinject inn out dc 0 ac 1
+cload out 0 {cload}
+
+.control
+set num_threads=1
+
+* OPERATING POINT: N1, N2 AND THE TRANSCONDUCTANCE OF ONE PAIR DEVICE
+op
+let n1_v = v(xdut.n1)
+let n2_v = v(xdut.n2)
+let gm1_us = @n.xdut.xin.xmpb.nsg13_lv_pmos[gm]*1e6
+print n1_v n2_v gm1_us
+
+* STAGE GAINS AT 0.1 HZ, WELL BELOW THE DOMINANT POLE
+* A1 from the differential input to N1, A2 from N1 to N2, A3 from N2 to OUT
+ac lin 1 0.1 0.1
+let a1_db = db(v(xdut.n1)/(v(inp)-v(inn)))
+let a2_db = db(v(xdut.n2)/v(xdut.n1))
+let a3_db = db(v(out)/v(xdut.n2))
+let total_db = a1_db + a2_db + a3_db
+print a1_db a2_db a3_db total_db
+.endc
+.end

@@ -22,27 +22,41 @@ This IP is a unity-gain buffer on sg13_lv MOS that holds the 0.3 V electrode-bia
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, in the run `signoff run signoff/buffer.toml` of 2026-12-24 (CI, schematic). Each cell is the worst value over the conditions that the row runs at that corner. Nothing has been drawn or extracted yet.
+Every figure below is from Magic's extracted netlist of the drawn cell (wiring capacitance only, MOS fingers merged by `layout/fingers.py`), in the run `signoff run signoff/buffer.toml` of 2026-12-25, unless its line says otherwise. Each cell is the worst value over the conditions that the row runs at that corner.
 
 | Row | Limit | tt | slow_cold | fast_hot | State |
 |---|---|---|---|---|---|
-| gain (dB) | at least 80 | 68.8 | 68.9 | 68.3 | pending, out of reach in three attempts |
-| ugb (MHz, 1.0 V) | at least 2 | 2.92 | 2.43 | 3.54 | met |
-| pm (deg, 50 to 150 pF) | at least 50 | 57.9 | 61.6 | 53.7 | met |
-| stable (% overshoot, every trim code) | at most 25 | 10.4 | 5.75 | 16.4 | met |
+| gain (dB) | at least 80 | 85.7 | 86.0 | 84.6 | met |
+| ugb (MHz, 1.0 V) | at least 2 | 3.10 | 2.55 | 3.81 | met |
+| pm (deg, 50 to 150 pF) | at least 50 | 59.1 | 62.9 | 54.6 | met |
+| stable (% overshoot, every trim code) | at most 25 | 9.32 | 4.43 | 16.1 | met |
 | startup_off (% of core) | at most 1 | 0.0046 | 0.00032 | 0.029 | met |
-| settle (us) | at most 3 | 0.42 | 0.53 | 0.37 | met |
-| startup (us) | at most 20 | 10.3 | 9.97 | 11.1 | met |
+| settle (us) | at most 3 | 0.51 | 0.54 | 0.54 | met |
+| startup (us) | at most 20 | 11.0 | 11.2 | 11.7 | met |
 | yield (share of 40 samples) | at least 0.95 | not run | 1.0 | not run | met |
-| offset (mV sigma, 40 samples) | at most 4 | not run | 0.46 | not run | met |
-| power (uW at 1.2 V) | at most 700 | 519 | not run | not run | met |
-| function_typical (mV) | at most 2 | 0.042 | not run | not run | met |
-| function (mV) | at most 2 | 0.23 | 0.31 | 0.44 | met |
+| offset (mV sigma, 40 samples) | at most 4 | not run | 0.93 | not run | met |
+| power (uW at 1.2 V) | at most 700 | 590 | not run | not run | met |
+| function_typical (mV) | at most 2 | 0.011 | not run | not run | met |
+| function (mV) | at most 2 | 0.074 | 0.105 | 0.062 | met |
 | model_ugb (%) | at most 15 | no model | no model | no model | pending, model not built |
-| psrr (dB at 10 kHz, stretch) | at least 40 | 65.2 | 63.6 | 64.9 | met, gates nothing |
-| stable_crossed (% overshoot, project row) | at most 25 | 10.0 | 6.75 | 14.2 | met |
+| psrr (dB at 10 kHz, stretch) | at least 40 | 73.2 | 72.5 | 70.0 | met, gates nothing |
+| stable_crossed (% overshoot, project row) | at most 25 | 8.85 | 5.21 | 13.9 | met |
 
-The planted start-up fault `tests/faults/startup_short_pullup.patch` is caught by the row startup_off. The open items, with their figures and reasons, are in `signoff/pending`, which CI prints. The design notes (`doc/design_notes.rst`) hold the hand calculations, the budget against simulation, the gain attempts and each design failure. The review findings and their coverage are in `doc/design_review.rst`.
+The same rows on the schematic (`signoff sim signoff/buffer.toml loop stability step --schematic` of 2026-12-25, outside CI) read gain 84.65 dB, ugb 2.58 MHz, pm 57.3 deg, stable 13.2 % and settle 0.65 us at worst; the design notes hold the table of both.
+
+The drawn cell, `signoff run signoff/buffer_core.toml` of 2026-12-25 (extracted, Magic's netlist as it comes):
+
+| Item | Figure | State |
+|---|---|---|
+| DRC, the kit's KLayout decks (front end, back end and the extra rules; density and antenna rules not run) | no marker | pass |
+| LVS against `ip/buffer.spice` | match | pass |
+| Extraction | wiring 1893 fF | pass |
+| Area | 41636 um2, about 590 x 70.5 um | |
+| ugb on the extracted cell (MHz, 1.0 V, limit at least 2) | 3.07 tt, 2.53 slow_cold, 3.77 fast_hot | met |
+
+The planted start-up fault `tests/faults/startup_short_pullup.patch` is caught by the row startup_off, and the planted layout fault `tests/faults/bias_well_merged.patch` (the bias core's n-wells drawn as one, so the K device's well is tied to VDD instead of its own source) is caught by lvs. The open items, with their figures and reasons, are in `signoff/pending`, which CI prints. The design notes (`doc/design_notes.rst`) hold the hand calculations, the budget against simulation, the schematic against extracted figures, the floorplan and each design failure. The review findings and their coverage are in `doc/design_review.rst`.
+
+![Layout of the buffer](doc/buffer_layout.png)
 
 ## Use
 
@@ -50,25 +64,30 @@ Two commands do everything on a fresh machine with the kit and tools of this pro
 
 ```
 make          # installs the Python packages, then runs the hold bench at tt and prints its figures
-make test     # what CI runs: the generated netlist check, the pytest tests and signoff run, whole
+make test     # what CI runs: the generated netlist check, the layout and its extraction,
+              # the pytest tests and signoff run on every configuration, whole
 ```
 
-`.ci/run` installs the system packages it needs, calls `make test`, prints `signoff/pending`, the sign-off verdict and a closing line `N passed, N failed`. The last CI run on a clean clone took 3 minutes on 8 cores (2 min 58 s on 2026-12-24, with an empty HOME).
+`make layout` draws the cell with Magic (`layout/buffer.tcl`) into `build/layout/buffer.gds`, extracts it with `signoff extract` and merges the extracted MOS fingers into `build/merged/buffer.spice`, the netlist that every row of `signoff/buffer.toml` simulates. No GDS, Magic view or extracted netlist is committed. The benches run ngspice's KLU solver (`.option klu`).
 
-`make crossings` runs every row of the specification at two more corners, where MOS and passives are skewed against each other (ff MOS with wcs passives at 85 C and 1.32 V, ss MOS with bcs passives at -20 C and 1.0 V). It includes the whole sign-off configuration, so the planted fault runs there too. It is not part of CI; it took 3 minutes on 8 cores on 2026-12-24, and its results are in the design notes.
+`.ci/run` installs the system packages it needs, calls `make test`, prints `signoff/pending`, the sign-off verdicts and a closing line `N passed, N failed`. The last CI run on a clean clone took 11 minutes on 8 cores (see the commit that records it).
+
+Outside CI: `make crossings` runs every row of the specification at two more corners, where MOS and passives are skewed against each other (ff MOS with wcs passives at 85 C and 1.32 V, ss MOS with bcs passives at -20 C and 1.0 V), on the extracted netlist. It includes the whole sign-off configuration, so the planted start-up fault runs there too. It took 9 min 21 s on 8 cores on 2026-12-25, and its results are in the design notes. `make scan` scans the composite units, the local loop of the inner pair and the stage gains at the three corners on the schematic, and `make picture` draws `doc/buffer_layout.png` from the GDS.
 
 ## Tools
 
-The project needs ngspice with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with numpy, scipy and pytest (installed by `make`), and `signoff`, the project's sign-off command, which runs the benches at every corner and judges each figure against the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything still failing is listed in `signoff/pending`; it is the current verdict.
+The project needs ngspice and Magic with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with numpy, scipy, pytest and klayout (installed by `make`), and `signoff`, the project's sign-off command, which runs the kit's DRC decks, LVS and extraction of the drawn cell, runs the benches at every corner and judges each figure against the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything still failing is listed in `signoff/pending`; it is the current verdict of both configurations.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | ip/ | the subcircuits; `rb_string.spice` is generated by `rb_string.py` |
+| layout/ | `buffer.tcl`, the Magic script of the cell; `extblock.py` (adds the rppd EXTBlock layer Magic does not write), `fingers.py` (merges extracted fingers) and `picture.py` |
 | benches/ | ngspice decks, one for each bench |
 | measure/ | post-processing scripts that signoff runs after a deck |
-| tests/ | pytest tests of the scripts; `tests/faults/` holds the planted fault |
-| signoff/ | the configuration, the locked limits and the pending list |
+| scans/ | decks run by `make scan`, outside CI |
+| tests/ | pytest tests of the scripts; `tests/cases/` holds their inputs, `tests/faults/` the planted faults |
+| signoff/ | the two configurations (`buffer`, every row; `buffer_core`, the drawn cell), the locked limits and the pending list |
 | crossings/ | the configuration of the crossed corners, run by `make crossings` |
-| doc/ | design notes and design review |
+| doc/ | design notes, design review and the layout picture |
