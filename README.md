@@ -70,7 +70,7 @@ make test     # what CI runs: the generated netlist check, the layout and its ex
 
 `make layout` draws the cell with Magic (`layout/buffer.tcl`) into `build/layout/buffer.gds`, extracts it with `signoff extract` and merges the extracted MOS fingers into `build/merged/buffer.spice`, the netlist that every row of `signoff/buffer.toml` simulates. No GDS, Magic view or extracted netlist is committed. The benches run ngspice's KLU solver (`.option klu`).
 
-`.ci/run` installs the system packages it needs, calls `make test`, prints `signoff/pending`, the sign-off verdicts and a closing line `N passed, N failed`. The last CI run on a clean clone took 11 minutes on 8 cores (see the commit that records it).
+`.ci/run` installs the system packages it needs, calls `make test`, prints `signoff/pending`, the sign-off verdicts and a closing line `N passed, N failed`. The last CI run on a clean clone took 10 minutes on 8 cores (9 min 57 s on 2026-12-25, with an empty HOME: 195 passed, 0 failed; buffer SIGNOFF OPEN, buffer_core SIGNOFF PASS).
 
 Outside CI: `make crossings` runs every row of the specification at two more corners, where MOS and passives are skewed against each other (ff MOS with wcs passives at 85 C and 1.32 V, ss MOS with bcs passives at -20 C and 1.0 V), on the extracted netlist. It includes the whole sign-off configuration, so the planted start-up fault runs there too. It took 9 min 21 s on 8 cores on 2026-12-25, and its results are in the design notes. `make scan` scans the composite units, the local loop of the inner pair and the stage gains at the three corners on the schematic, and `make picture` draws `doc/buffer_layout.png` from the GDS.
 
