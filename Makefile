@@ -12,7 +12,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIG := signoff/buffer.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup hold generated layout gds merged picture pytest signoff test crossings scan clean
+.PHONY: all setup hold generated layout gds merged picture pytest rules signoff test crossings scan clean
 
 all: hold
 
@@ -65,6 +65,12 @@ pytest: setup
 	mkdir -p build
 	$(RUN) python -m pytest -q -rxX --junitxml=build/pytest.xml tests
 
+# Our own measure of two of the kit's rules on the drawn cell: every part of an
+# N+ area outside a well within 20 um of a substrate tie (LU.b), and the space
+# beside wide metal lines. Non-zero on a violation or when it cannot measure.
+rules: setup gds
+	$(BIN)/python layout/rules.py build/layout/buffer.gds buffer | tee build/rules.log
+
 # Every configuration runs whole, even after one fails; each log ends in its verdict.
 signoff: setup
 	mkdir -p build
@@ -78,6 +84,7 @@ signoff: setup
 test: generated layout
 	@status=0; \
 	$(MAKE) --no-print-directory pytest || status=1; \
+	$(MAKE) --no-print-directory rules || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	exit $$status
 
