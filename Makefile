@@ -12,7 +12,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIG := signoff/buffer.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup hold generated layout gds merged picture pytest rules signoff test crossings scan clean
+.PHONY: all setup hold generated layout gds merged picture model pytest rules signoff test crossings scan model-sweep datasheet clean
 
 all: hold
 
@@ -60,6 +60,15 @@ merged: gds
 picture: layout
 	$(BIN)/python layout/picture.py build/layout/buffer.gds doc/buffer_layout.png
 
+# MODEL
+# The Verilog-A macromodel, compiled by OpenVAF; the model bench of
+# signoff/buffer.toml loads it into its own decks.
+model: build/buffer.osdi
+
+build/buffer.osdi: model/buffer.va
+	mkdir -p build
+	openvaf model/buffer.va -o $@
+
 # CHECKS
 pytest: setup
 	mkdir -p build
@@ -72,7 +81,7 @@ rules: setup gds
 	$(BIN)/python layout/rules.py build/layout/buffer.gds buffer | tee build/rules.log
 
 # Every configuration runs whole, even after one fails; each log ends in its verdict.
-signoff: setup
+signoff: setup model
 	mkdir -p build
 	@status=0; \
 	for config in $(CONFIGS); do \
@@ -81,7 +90,7 @@ signoff: setup
 	done; \
 	exit $$status
 
-test: generated layout
+test: generated layout model
 	@status=0; \
 	$(MAKE) --no-print-directory pytest || status=1; \
 	$(MAKE) --no-print-directory rules || status=1; \
@@ -90,7 +99,7 @@ test: generated layout
 
 # RECORDED SWEEPS
 # Passives against transistors, outside CI; results go into the design notes.
-crossings: setup
+crossings: setup model
 	mkdir -p build
 	$(RUN) signoff run crossings/buffer.toml | tee build/crossings.log
 
@@ -99,6 +108,27 @@ crossings: setup
 scan: setup
 	mkdir -p build
 	$(RUN) signoff sim scans/units.toml units local_loop stages --schematic --corner tt,slow_cold,fast_hot --out build/scan | tee build/scan.log
+
+# The model, fitted at each corner, over loads and trim codes: loop gain and
+# closed-loop response on the extracted netlist's fit, outside CI.
+model-sweep: setup model
+	@test -s build/merged/buffer.spice || { echo "build/merged/buffer.spice is missing: make layout first"; exit 1; }
+	rm -rf build/model_sweep
+	$(RUN) signoff sim model/sweep.toml model_sweep --corner tt,slow_cold,fast_hot -j 2 --out build/model_sweep | tee build/model_sweep.log
+	$(RUN) python model/sweep.py --collect build/model_sweep --table build/model_sweep.md
+
+# DATASHEET
+# The curves of the datasheet on the extracted netlist of the drawn cell, outside
+# CI: noise, the rppd noise check, supply rejection, start-up, loop gain and the
+# 200 mV step at the three corners of the specification, and the offset of the
+# 40 mismatch samples at slow_cold; doc/plots.py draws them into doc/ and prints
+# the noise figures.
+datasheet: layout
+	rm -rf build/sheet
+	mkdir -p build/sheet
+	$(RUN) signoff sim sheet/buffer.toml noise rppd_noise psrr_curve startup_curve loop_curve step_curve -j 2 --corner tt,slow_cold,fast_hot --out build/sheet/curves | tee build/sheet/curves.log
+	$(RUN) signoff sim sheet/buffer.toml mismatch -j 2 --corner slow_cold --out build/sheet/mismatch | tee build/sheet/mismatch.log
+	$(BIN)/python doc/plots.py --curves build/sheet/curves --mismatch build/sheet/mismatch --out doc | tee build/sheet/plots.log
 
 clean:
 	rm -rf build

@@ -21,6 +21,20 @@ whether it comes from the schematic or from the extracted layout. The runs are:
   and the ugb row on Magic's extracted netlist as it comes, fingers not merged.
 ``make crossings``
   the whole sign-off configuration at five corners, 2026-12-25, extracted.
+``model sim``
+  ``signoff sim signoff/buffer.toml model --corner tt,slow_cold,fast_hot -j 2``
+  of 2026-12-25: the model bench, fitted on the extracted netlist.
+``make datasheet``
+  the datasheet's curves, the .noise estimate and the rppd noise check at the
+  three corners, and the 40 mismatch samples at slow_cold, 2026-12-25,
+  extracted, outside CI.
+``make model-sweep``
+  the fitted model over loads and trim codes at the three corners, 2026-12-25,
+  outside CI.
+``spot checks``
+  ``benches/loop.sp`` and ``benches/model_blocks.sp`` on the extracted netlist at
+  fast_hot with the load and trim code set by hand, through the model bench's
+  own functions (``model/agreement.py``), 2026-12-25, outside CI.
 
 Figures marked "hand" are hand calculations. The first cut's figures are kept
 where a design-failure note needs them and say so.
@@ -258,6 +272,122 @@ and condition, 84.64 dB at worst on the extracted netlist (fast_hot, 85 C,
 1.0 V, ``signoff run``), against the 82 dB schematic target and the 84 dB
 expected.
 
+Model
+-----
+
+``model/buffer.va`` is the Verilog-A macromodel of the IP, compiled by OpenVAF
+(``make model``); its header gives its equations. A tanh transconductor (gm1,
+itail, vos) drives the dominant node N1 (r1, c1) through the first-stage pole
+fin. A second-order section takes N1 to N2: the N2 pole f2 and the stage-2
+mirror pole fm, with the stage-2 gain a2. The inverting output transconductor
+gm3 drives OUT with the finite output resistance ro, the capacitance co and the
+bias line seen from OUT (rb, cb). Cc runs from N1 through the Rc string to OUT;
+the string's units follow the trim pins through a tanh of their voltages,
+(3 + 2 !TRIM1 + !TRIM0) units. The quiescent supply current completes it.
+
+The bench ``model`` (``model/agreement.py``) fits every parameter at its corner
+from runs of the extracted cell at that corner, then runs the cell in the loop
+bench's own deck and the model in the same circuit (``benches/model_loop.sp``),
+both at 100 pF and the nominal code 2:
+
+- ``benches/model_op.sp``: the operating point of the unity-gain connection,
+  with the core-current and offset checks of the loop bench.
+- ``benches/model_blocks.sp``: INN, N1, N2 and OUT held at that operating
+  point by sources, one of them driven at a time, which gives the port
+  admittance matrix; ``model/fit.py`` reads each element at the frequency
+  where it shows, and checks that the holding sources carry no current. INN is
+  then swept 0.3 V either side with N1 held, and half the swing of N1's
+  current is the tail current; slew is the tail current over Cc.
+
+Fitted figures (``model sim``, extracted, each corner at its own supply and
+temperature):
+
+==========================  ==========  ==========  ==========
+Figure                      tt          slow_cold   fast_hot
+==========================  ==========  ==========  ==========
+gm1 (uS)                    51.6        42.9        57.8
+A1 (dB)                     48.1        49.8        44.1
+A2 (dB)                     8.08        8.09        8.08
+A3 (dB)                     34.5        34.6        32.8
+R1 (MOhm)                   4.94        7.21        2.76
+R2 (kOhm)                   1.85        2.03        1.77
+Ro (kOhm)                   13.5        15.1        10.7
+Pole at N1, Miller (Hz)     104         64          250
+First-stage pole (MHz)      13.7        12.6        13.9
+N2 pole (MHz)               39.1        37.0        38.8
+Stage-2 mirror pole (MHz)   157         149         166
+OUT pole, 100 pF (kHz)      115         103         144
+Cc (pF)                     2.28        2.52        2.05
+Rc at code 2 (kOhm)         1.97        2.09        1.86
+Rc zero (MHz)               37.2        32.0        44.0
+Bias line cb (pF)           115         118         112
+Bias line rb (kOhm)         2.91        3.09        2.82
+Tail current (uA)           3.87        2.64        5.12
+Slew, itail / Cc (V/us)     1.69        1.05        2.50
+Offset (mV)                 0.011       0.066       -0.062
+Loop gain, IP (dB)          90.75       92.46       85.17
+Loop gain, model (dB)       90.72       92.46       84.97
+UGB, IP (MHz)               3.365       2.568       4.107
+UGB, model (MHz)            3.346       2.540       4.109
+model_ugb error (%)         0.59        1.10        0.041
+Margin, IP (deg)            66.5        70.6        61.2
+Margin, model (deg)         67.6        71.5        62.4
+==========================  ==========  ==========  ==========
+
+The row model_ugb (at most 15 %) is met at every corner. At 1.0 V
+(``signoff sim signoff/buffer.toml model --corner tt,fast_hot --at vdd=1.0``)
+the error reads 0.65 % at tt and 0.054 % at fast_hot.
+
+Two effects that the hand calculation leaves out show in the fit. The input
+pair's mirror node and the tail node put a pole near 13 MHz on the
+first-stage transconductance, 13 deg of lag at the unity-gain frequency. And
+the series resistance of the Cc branch at the nominal code reads 1.97 kOhm at
+tt, not the 1.51 kOhm of four units: the trim switch that is on (200/1 um, its
+gate at a rail through the pin) hangs its channel capacitance on the string
+one unit from OUT. At fast_hot the branch reads 357, 354, 465 and 363 Ohm a
+unit at codes 0 to 3 (``spot checks``); only code 2 has a switch on in
+mid-string. The model takes its unit from the nominal code, so at codes 0, 1
+and 3 its Rc is about 30 % high.
+
+``make model-sweep`` gives the model's phase margin (deg) over loads and trim
+codes:
+
+=========  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======
+Corner     tt                              slow_cold                       fast_hot
+---------  ------------------------------  ------------------------------  ------------------------------
+Code       0       1       2       3       0       1       2       3       0       1       2       3
+=========  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======
+10 pF      81.7    80.4    79.1    77.7    83.4    82.3    81.1    79.9    78.8    77.5    76.1    74.7
+22 pF      80.1    78.8    77.5    76.2    82.1    81.0    79.8    78.6    76.9    75.6    74.2    72.8
+47 pF      76.9    75.6    74.2    72.9    79.4    78.3    77.1    75.9    73.0    71.6    70.3    68.9
+100 pF     70.1    68.9    67.6    66.3    73.8    72.7    71.5    70.4    65.0    63.7    62.4    61.0
+150 pF     64.3    63.1    61.9    60.6    68.8    67.7    66.6    65.5    58.3    57.1    55.8    54.6
+220 pF     57.4    56.3    55.1    53.9    62.7    61.6    60.5    59.5    50.8    49.7    48.5    47.4
+300 pF     51.2    50.1    49.0    47.9    56.8    55.8    54.8    53.7    44.5    43.5    42.4    41.3
+=========  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======
+
+The margin falls under 45 deg at 300 pF at fast_hot, at every code (41.3 deg
+at code 3), twice the largest load of the specification; every other point
+holds 47 deg or more. The closed-loop bandwidth runs from 2.9 to 7.7 MHz and
+the peaking reaches 3.2 dB (fast_hot, 300 pF, code 3). The ``spot checks`` of
+the IP at fast_hot read 42.4, 41.0 and 39.7 deg at 300 pF and codes 0, 2 and 3
+against the model's 44.5, 42.4 and 41.3 deg, and 76.5 deg at 10 pF, code 0,
+against 78.8: the model reads 1.4 to 2.3 deg more margin than the transistors,
+most at code 0, where its Rc is high. The pm row's 54.6 deg (fast_hot,
+150 pF, code 2, ``signoff run``) compares with the model's 55.8.
+
+The project row model_pm holds the fitted model's phase margin at 100 pF and
+code 2 to the 50 deg of row pm, at each corner's own supply and temperature:
+67.6, 71.5 and 62.4 deg at tt, slow_cold and fast_hot (``signoff run``). The
+bench reads Cc and Rc from the cell's port admittances, so a compensation
+network drawn wrong moves the model with it. The planted compensation fault
+(``tests/faults/cc_half_area.patch``, Cc drawn at half its area) reads a fitted
+Cc of 1.14 pF at tt, a model unity-gain frequency of 6.20 MHz at tt and
+7.40 MHz at fast_hot against the cell's 6.11 and 7.23 MHz (``signoff sim
+signoff/buffer.toml model --corner tt,fast_hot`` on a patched copy,
+2026-12-25), and a model margin of 34.7 deg at fast_hot, caught by model_pm;
+row pm catches it on the transistors at 26.3 deg (``signoff run``).
+
 Design failures
 ---------------
 
@@ -308,6 +438,19 @@ Floating centre dummy
   was first drawn with both ends open. Its floating body node made the extracted
   netlist's operating point singular, and every bench stopped at op. The dummy's
   ends now go to VSS on Metal3, as the end dummies do.
+
+Model without the first-stage pole or the bias line
+  A first model held only the elements that the architecture names: the tanh
+  transconductor straight into N1, the second-order section, the Rc zero and
+  the output resistance with co. On the tt figures it read 80.8 deg of margin
+  against the transistors' 66.5 deg, and a unity-gain frequency 6.2 % high at
+  tt and 8.3 % at fast_hot (``fit.loop_gain`` on the ``model sim`` figures).
+  The input pair's transconductance lags 13 deg at the unity-gain frequency,
+  and the OUT admittance carries 0.28 mS more there than ro gives: the PMOS
+  load's gate-drain capacitance into the shared bias line VBP returns current
+  to OUT, so the OUT admittance reads 115 pF at 1 kHz and falls above 500 kHz
+  to a conductance of 1 / 2.9 kOhm. The first-stage pole fin and the series
+  rb, cb at OUT bring the error to 0.6 % and the margin to 67.6 deg at tt.
 
 Run time on the extracted netlist
   Magic writes every finger as its own device (823 of them), and ngspice's

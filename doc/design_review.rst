@@ -215,3 +215,38 @@ Review of the gain change and the drawn cell
        drawn units.
      - lvs of the drawn cell in buffer_core.
      - Met: LVS matches; DRC clean in the kit's deck.
+
+Planted faults
+--------------
+
+The architecture's Verification section asks for a start-up slip and a
+compensation slip in the circuit and one slip in the layout script, each a
+patch applied to a copy of the project. Each is listed as a [[fault]] and ran
+in the sign-off runs of 2026-12-25:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - Patch
+     - Slip
+     - Caught by (sign-off run)
+   * - tests/faults/startup_short_pullup.patch
+     - The start-up's pull-up drawn with a 2 um channel instead of 20 um, so
+       the sense device cannot pull the sense node low and the injector keeps
+       sinking current after start-up.
+     - Row startup_off: 320 % of the core current at fast_hot.
+   * - tests/faults/cc_half_area.patch
+     - Cc sized for 3 fF/um2 instead of the 1.5 fF/um2 of cap_cmim, so it is
+       drawn at half its area (1.14 pF fitted at tt), in the schematic and the
+       layout alike.
+     - Two entries. Row pm: 26.3 deg at fast_hot, 150 pF, 85 C, 1.32 V. Project
+       row model_pm: the model fitted to the faulty cell reads 34.7 deg at
+       fast_hot. On a patched copy the model bench (``signoff sim`` at tt and
+       fast_hot) read a model unity-gain frequency of 6.20 and 7.40 MHz
+       against 3.35 and 4.11 MHz clean, within 2.4 % of the faulty cell's own,
+       so the model follows the fault.
+   * - tests/faults/bias_well_merged.patch (buffer_core)
+     - The bias core's n-wells drawn as one, so the K device's well is tied to
+       VDD instead of its own source.
+     - LVS of the drawn cell (core run).

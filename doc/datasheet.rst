@@ -1,0 +1,278 @@
+Low-voltage three-stage buffer on IHP SG13G2
+=============================================
+
+The buffer holds the 0.3 V electrode-bias and ADC common-mode node of a wearable
+ECG and bioimpedance front end while it drives 50 to 150 pF of on-chip
+decoupling and sampling capacitance. It runs from a rail of 1.0 to 1.32 V on
+sg13_lv MOS. Three plain gain stages give the gain that a cascode can no longer
+give at 1.0 V, and one Miller capacitor Cc with a nulling resistor Rc, from the
+output back to the first-stage output, compensates them. A constant-gm bias sets
+every transconductance by 1/RB, with RB and Rc in the same rppd units, so the
+bandwidth and the Rc zero track each other over process and temperature.
+
+Every figure here names its run and says whether it comes from the extracted
+layout, the schematic or the model. "Sign-off run" is ``signoff run
+signoff/buffer.toml`` of 2026-12-25: every row on Magic's extracted netlist of
+the drawn cell (wiring capacitance only, MOS fingers merged), with its three
+planted faults, ending SIGNOFF PASS. "Core run" is ``signoff run
+signoff/buffer_core.toml`` of 2026-12-25: DRC, LVS, extraction and the drawn
+cell's ugb row on Magic's netlist as it comes. The README gives the time and
+outcome of the last clean-clone CI run, which runs both.
+
+Pins
+----
+
+============  ==========  =================================================
+Pin           Direction   Function
+============  ==========  =================================================
+VDD           supply      1.0 to 1.32 V
+VSS           supply      ground and substrate
+INP           input       reference input, 0.2 to 0.4 V (0.3 V nominal)
+INN           input       feedback input, tied to OUT by the user
+OUT           output      buffered node, 50 to 150 pF to VSS
+TRIM1, TRIM0  input       static Rc trim, tied to VDD or VSS
+============  ==========  =================================================
+
+Operating conditions
+--------------------
+
+- Supply 1.0 to 1.32 V, temperature -20 to 85 C, at the tt, ss and ff MOS
+  corners with their resistor and capacitor corners (slow_cold: ss, wcs,
+  1.0 V, -20 C; fast_hot: ff, bcs, 1.32 V, 85 C; each row also runs the supply
+  and temperature ends that the specification names).
+- Unity-gain connection (INN to OUT), load 50 to 150 pF, input driven through
+  1 kOhm with 10 ns edges.
+- The cell is 590 x 70.5 um (41636 um2, core run).
+
+Trim
+----
+
+Rc is 3 to 6 rppd units of 378 Ohm. The nominal code is 2 (TRIM1 high, TRIM0
+low), Rc = 1.51 kOhm of rppd. Every code is stable over the load range (row
+stable). In the cell the Cc branch reads 1.97 kOhm at code 2 and tt (model
+bench, sign-off run): the trim switch that is on hangs its channel capacitance on the
+string one unit from OUT.
+
+=====  =======  =======  ==========
+Code   TRIM1    TRIM0    Rc (kOhm)
+=====  =======  =======  ==========
+0      low      low      2.27
+1      low      high     1.89
+2      high     low      1.51
+3      high     high     1.13
+=====  =======  =======  ==========
+
+Specification table
+-------------------
+
+Worst value of each row at each corner over the conditions that the row runs
+there, extracted (rows model_ugb and model_pm: the model fitted to the
+extracted cell), from the sign-off run.
+
+=============================================  ===============  ========  ==========  ========
+Row                                            Limit            tt        slow_cold   fast_hot
+=============================================  ===============  ========  ==========  ========
+gain, open-loop DC (dB)                        at least 80      85.7      86.0        84.6
+ugb, 100 pF, 1.0 V (MHz)                       at least 2       3.10      2.55        3.81
+pm, 50 to 150 pF (deg)                         at least 50      59.1      62.9        54.6
+stable, 10 mV step, every code (% overshoot)   at most 25       9.32      4.43        16.1
+startup_off (% of the core current)            at most 1        0.0046    0.00032     0.029
+settle, 200 mV step to 0.1 % (us)              at most 3        0.51      0.54        0.54
+startup, bias within 5 % (us)                  at most 20       11.0      11.2        11.7
+yield, 40 mismatch samples (share)             at least 0.95    not run   1.0         not run
+offset, 40 samples (mV sigma)                  at most 4        not run   0.93        not run
+power at 1.2 V, 27 C (uW)                      at most 700      590       not run     not run
+function_typical (mV)                          at most 2        0.011     not run     not run
+function (mV)                                  at most 2        0.074     0.105       0.062
+model_ugb, model against cell (%)              at most 15       0.59      1.10        0.041
+psrr at 10 kHz (dB, stretch)                   at least 40      73.2      72.5        70.0
+stable_crossed (% overshoot, project row)      at most 25       8.85      5.21        13.9
+model_pm, fitted model (deg, project row)      at least 50      67.6      71.5        62.4
+=============================================  ===============  ========  ==========  ========
+
+"Not run" marks a row that the specification runs at one corner only. The
+conditions of each row (supply, temperature, load, trim code) are those of the
+specification; the worst condition of each is in the sign-off run's table.
+
+The drawn cell (core run): DRC clean in the kit's KLayout decks
+(front end, back end and the extra rules; density and antenna rules not run),
+LVS match, and ugb on Magic's unmerged extracted netlist of 3.07, 2.53 and
+3.77 MHz at tt, slow_cold and fast_hot (1.0 V, limit 2 MHz). Our own rule
+script (``make rules``) reads 6.38 um as the largest distance from N+ to a
+substrate tie (LU.b, at most 20 um) and no wide-metal spacing violation.
+
+Power
+-----
+
+The supply power of bias and amplifier at 100 pF while the cell holds 0.3 V,
+from the hold bench runs of rows function and power in the sign-off run
+(extracted; ``power_uw`` in each run's log). The specification limits it at
+1.2 V, tt, 27 C only (700 uW).
+
+==========  =============  =============  =============  =============  =============
+Corner      1.2 V, 27 C    1.0 V, -20 C   1.0 V, 85 C    1.32 V, -20 C  1.32 V, 85 C
+==========  =============  =============  =============  =============  =============
+tt          590 uW         389 uW         553 uW         575 uW         789 uW
+slow_cold   not run        344 uW         495 uW         511 uW         709 uW
+fast_hot    not run        443 uW         623 uW         650 uW         885 uW
+==========  =============  =============  =============  =============  =============
+
+The power grows with temperature because the constant-gm core current does
+(1.36 uA at slow_cold, -20 C, 1.72 uA at tt, 27 C and 2.14 uA at fast_hot,
+85 C, each at its own supply, ``make datasheet`` of 2026-12-25), and with the
+supply because every branch runs from VDD.
+
+Typical curves
+--------------
+
+Drawn by ``doc/plots.py`` from the runs of ``make datasheet`` of 2026-12-25
+(``signoff sim sheet/buffer.toml``, extracted netlist, 100 pF, code 2, each
+corner at its own supply and temperature: tt 1.2 V, 27 C; slow_cold 1.0 V,
+-20 C; fast_hot 1.32 V, 85 C). Each plot's foot names its run.
+
+Loop gain and phase in the unity-gain connection: 90.8, 92.5 and 85.2 dB of DC
+gain, unity-gain frequency 3.37, 2.57 and 4.11 MHz and phase margin 66.5, 70.6
+and 61.2 deg at tt, slow_cold and fast_hot, one 0 dB crossing each.
+
+.. image:: loop_gain.png
+
+The 200 mV step (both edges): settling to 0.1 % in 0.35, 0.44 and 0.54 us,
+overshoot 2.7, 1.1 and 4.5 %.
+
+.. image:: step.png
+
+Start-up from a 10 us supply ramp: the bias core current is within 5 % of its
+final value at 9.0, 9.9 and 9.5 us from the start of the ramp, and the
+start-up injector then carries 0.00035, 0.0000006 and 0.029 % of the core
+current.
+
+.. image:: startup.png
+
+Supply rejection against frequency: 73.2, 72.5 and 70.1 dB at 10 kHz.
+
+.. image:: psrr.png
+
+Input offset before trim of the 40 mismatch samples of rows yield and offset at
+slow_cold, 1.0 V, -20 C (``signoff sim sheet/buffer.toml mismatch``): mean
+0.21 mV, sigma 0.93 mV.
+
+.. image:: offset_histogram.png
+
+The layout, 590 x 70.5 um (``make picture``):
+
+.. image:: buffer_layout.png
+
+Noise
+-----
+
+Input-referred noise of the buffer in unity gain at 100 pF and the nominal
+code, an estimate from ngspice's .noise on the extracted netlist at each
+corner's own supply and temperature (``make datasheet`` of 2026-12-25,
+``sheet/noise.sp``; the fixture's resistors are noiseless, so all of it is the
+buffer's). Flicker noise sets the spectrum at low frequency: the density falls
+tenfold from 1 Hz to 100 Hz, as 1/f noise power does, and flattens towards
+10 kHz. Which devices contribute how much was not broken down.
+
+===========================================  ========  ==========  ==========
+Figure                                       tt        slow_cold   fast_hot
+===========================================  ========  ==========  ==========
+Integrated, ECG band 0.05 to 150 Hz (uVrms)  11.7      11.4        12.1
+Integrated, 0.05 Hz to 100 kHz (uVrms)       18.6      18.3        19.2
+Density at 1 Hz (nV/sqrt(Hz))                4145      4028        4267
+Density at 100 Hz (nV/sqrt(Hz))              416       404         428
+Density at 10 kHz (nV/sqrt(Hz))              51.9      51.1        53.5
+===========================================  ========  ==========  ==========
+
+The kit's rppd model makes its full thermal noise in .noise: one Rc unit
+(1 x 1.2 um, 378 Ohm at tt) against an ideal resistor of the same value reads a
+noise ratio of 1.00 at all three corners (``sheet/rppd_noise.sp``, same run), so
+the figures above include the thermal noise of RB and of the Rc string.
+
+.. image:: noise.png
+
+Model
+-----
+
+``model/buffer.va`` is a Verilog-A macromodel with the same pins as the cell,
+compiled by OpenVAF (``make model``): a tanh transconductor into the dominant
+node N1 behind a first-stage pole, a second-order section from N1 to N2 for the
+inner pole pair, an inverting output transconductor with its finite output
+resistance, Cc with the trimmed Rc string from N1 to OUT, an input offset and
+the quiescent supply current. The model bench fits it at each corner from block
+runs of the extracted cell at that corner and runs it and the cell in the loop
+bench's circuit at 100 pF and code 2 (row model_ugb, sign-off run):
+
+===========================  ==========  ==========  ==========
+Figure                       tt          slow_cold   fast_hot
+===========================  ==========  ==========  ==========
+UGB, cell (MHz)              3.365       2.568       4.107
+UGB, model (MHz)             3.346       2.540       4.109
+Error (%, limit 15)          0.59        1.10        0.041
+Phase margin, cell (deg)     66.5        70.6        61.2
+Phase margin, model (deg)    67.6        71.5        62.4
+Loop gain, model (dB)        90.7        92.5        85.0
+Slew, itail / Cc (V/us)      1.69        1.05        2.50
+===========================  ==========  ==========  ==========
+
+``make model-sweep`` (2026-12-25, outside CI) runs the fitted model at loads of
+10 to 300 pF and every trim code at the three corners, each at its own supply
+and temperature. Phase margin (deg):
+
+=========  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======
+Corner     tt                              slow_cold                       fast_hot
+---------  ------------------------------  ------------------------------  ------------------------------
+Code       0       1       2       3       0       1       2       3       0       1       2       3
+=========  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======
+10 pF      81.7    80.4    79.1    77.7    83.4    82.3    81.1    79.9    78.8    77.5    76.1    74.7
+22 pF      80.1    78.8    77.5    76.2    82.1    81.0    79.8    78.6    76.9    75.6    74.2    72.8
+47 pF      76.9    75.6    74.2    72.9    79.4    78.3    77.1    75.9    73.0    71.6    70.3    68.9
+100 pF     70.1    68.9    67.6    66.3    73.8    72.7    71.5    70.4    65.0    63.7    62.4    61.0
+150 pF     64.3    63.1    61.9    60.6    68.8    67.7    66.6    65.5    58.3    57.1    55.8    54.6
+220 pF     57.4    56.3    55.1    53.9    62.7    61.6    60.5    59.5    50.8    49.7    48.5    47.4
+300 pF     51.2    50.1    49.0    47.9    56.8    55.8    54.8    53.7    44.5    43.5    42.4    41.3
+=========  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======
+
+Of the 84 points none failed to run, and 4 fall under 45 deg: 300 pF at
+fast_hot, every code (41.3 deg at code 3). That load is twice the largest of
+the specification. The closed-loop bandwidth runs from 2.9 to 7.7 MHz and the
+peaking reaches 3.2 dB (fast_hot, 300 pF, code 3). Spot runs of the extracted
+cell at fast_hot and 300 pF read 42.4, 41.0 and 39.7 deg at codes 0, 2 and 3,
+1.4 to 2.3 deg under the model: the model takes one Rc unit from the nominal
+code, where a switch's channel capacitance in mid-string raises the apparent
+Rc, so at codes 0, 1 and 3 its Rc is about 30 % high (design notes, Model).
+
+What changed from the published design
+--------------------------------------
+
+The design starts from the three-stage amplifier with a single RC
+compensation in Op-Amps and OTAs, part 3 (Radivoje Đurić, 2015, course
+"Analog Integrated Circuits"), section "Three-stage amplifier with a single
+RC compensation". We kept its topology of three simple stages, one RcCc
+network and a constant-gm bias in which RB tracks Rc. We changed the following,
+each for the 1.0 V rail and the sg13_lv devices.
+
+- Composite NMOS devices. The first-stage mirror and its diode, the N2 diode and
+  the output NMOS are each built of units of a narrow long bottom device under a
+  wide short top device on one gate. The sg13_lv NMOS holds gds/Id near 0.3 /V at
+  any length because of its halo, and a first cut with plain devices read
+  68.3 dB of loop gain at worst on the schematic. The composite units give
+  84.6 dB (extracted) with no bias line and no cascode headroom.
+- A diode-loaded second stage. N2 carries a composite diode (one output unit
+  against eight in the output device) beside an 88 uA sink, so A2 stays near
+  8 dB and the inner pole pair of N2 and OUT keeps its damping at 50 pF. A
+  high-gain second stage would leave that pair ringing inside the Miller loop.
+- Cc on N1 and the Rc string on OUT. The trim switches then load OUT, where
+  100 pF already sits, instead of adding several pF to the first-stage output.
+- NMOS-only trim switches. The Rc string sits near 0.3 V, where a PMOS half of a
+  transmission gate never conducts at 1.0 V, so each switch is one 200/1 um
+  NMOS (30 Ohm at ss, -20 C, 1.0 V).
+- A PMOS beta multiplier with the K device's well on its own source. The core
+  current is then n UT ln(K) / RB with the same slope factor n as the PMOS input
+  pair, so gm1 tracks 1/RB. An NMOS core with its wells on the substrate would
+  give UT ln(K) / RB, a factor 1/n (about 0.77, hand) less current and
+  bandwidth.
+- The start-up. The published start-up releases on a gate difference of two
+  NMOS thresholds, which a weak-inversion core at 1.0 V never reaches. Ours
+  senses a copy of the NMOS diode current against a long weak pull-up and sinks
+  current from the PMOS gate line until the core carries it, then leaves
+  0.03 % of the core current flowing at worst.

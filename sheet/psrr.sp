@@ -1,0 +1,37 @@
+Supply rejection of the buffer in unity gain, against frequency
+.param vdd=1.2 cload=100p trim=2 rb_ohm=52.9k
+.csparam rb_ohm=rb_ohm
+
+* SUPPLY AND REFERENCE
+vsup vdd 0 dc {vdd} ac 1
+vref ref 0 0.3
+rin ref inp 1k
+
+* TRIM PINS
+etrim1 trim1_drive 0 vdd 0 {floor(trim/2)}
+etrim0 trim0_drive 0 vdd 0 {trim-2*floor(trim/2)}
+rtrim1 trim1_drive trim1 1k
+rtrim0 trim0_drive trim0 1k
+
+xdut vdd 0 inp out out trim1 trim0 buffer
+cload out 0 {cload}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* OPERATING POINT
+op
+let core_ua = (v(vdd)-v(xdut.xbias.ns))/rb_ohm*1e6
+let offset_mv = (v(out)-v(ref))*1000
+wrdata op.txt core_ua offset_mv
+
+* SUPPLY TO OUTPUT
+* From 1 Hz, two decades below the sign-off bench's sweep, for the curve
+ac dec 20 1 100meg
+let rejection_db = -db(v(out))
+wrdata psrr_ac.txt rejection_db
+meas ac psrr_db find rejection_db at=10k
+.endc
+.end

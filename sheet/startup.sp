@@ -1,0 +1,43 @@
+Start-up of the buffer on a 10 us supply ramp: supply, output and bias core current
+.param vdd=1.2 cload=100p trim=2 rb_ohm=52.9k
+* KLU, as in the sign-off transient benches: the same waveform many times faster
+* on the extracted netlist
+.option klu
+.csparam rb_ohm=rb_ohm
+
+* SUPPLY AND REFERENCE
+vsup vdd 0 pwl(0 0 10u {vdd})
+vref ref 0 0.3
+rin ref inp 1k
+
+* TRIM PINS
+etrim1 trim1_drive 0 vdd 0 {floor(trim/2)}
+etrim0 trim0_drive 0 vdd 0 {trim-2*floor(trim/2)}
+rtrim1 trim1_drive trim1 1k
+rtrim0 trim0_drive trim0 1k
+
+xdut vdd 0 inp out out trim1 trim0 buffer
+cload out 0 {cload}
+
+* INJECTOR REPLICA
+* The extracted netlist numbers its devices, so the injector's current is read
+* from a copy of it (same size as xmi in the bias) held at the injector's own
+* gate and drain voltages; it loads no node of the buffer.
+egate_rep gate_rep 0 xdut.xbias.su 0 1
+edrain_rep drain_rep 0 xdut.vbp 0 1
+vinj_rep drain_rep drain_rep_s 0
+xmi_rep drain_rep_s gate_rep 0 0 sg13_lv_nmos w=0.3u l=0.13u
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vdd) v(out) v(xdut.xbias.ns) i(vinj_rep)
+tran 20n 40u
+let vdd_v = v(vdd)
+let out_v = v(out)
+let core_ua = (v(vdd)-v(xdut.xbias.ns))/rb_ohm*1e6
+let inj_ua = i(vinj_rep)*1e6
+wrdata startup.txt vdd_v out_v core_ua inj_ua
+.endc
+.end

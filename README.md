@@ -38,9 +38,12 @@ Every figure below is from Magic's extracted netlist of the drawn cell (wiring c
 | power (uW at 1.2 V) | at most 700 | 590 | not run | not run | met |
 | function_typical (mV) | at most 2 | 0.011 | not run | not run | met |
 | function (mV) | at most 2 | 0.074 | 0.105 | 0.062 | met |
-| model_ugb (%) | at most 15 | no model | no model | no model | pending, model not built |
+| model_ugb (%, model against transistors) | at most 15 | 0.59 | 1.10 | 0.041 | met |
 | psrr (dB at 10 kHz, stretch) | at least 40 | 73.2 | 72.5 | 70.0 | met, gates nothing |
 | stable_crossed (% overshoot, project row) | at most 25 | 8.85 | 5.21 | 13.9 | met |
+| model_pm (deg, fitted model at 100 pF, project row) | at least 50 | 67.6 | 71.5 | 62.4 | met |
+
+The row model_ugb holds the Verilog-A macromodel `model/buffer.va` to the extracted cell: the bench fits the model at each corner from block runs of the cell at that corner, then runs both in the loop bench's circuit at 100 pF and the nominal trim code. The unity-gain frequencies read 3.365 MHz on the transistors against 3.346 MHz on the model at tt, 2.568 against 2.540 at slow_cold and 4.107 against 4.109 at fast_hot (the same sign-off run); the design notes hold the fitted figures. The project row model_pm holds the fitted model's phase margin to the 50 deg of row pm, so that a compensation network drawn wrong shows in the model too.
 
 The same rows on the schematic (`signoff sim signoff/buffer.toml loop stability step --schematic` of 2026-12-25, outside CI) read gain 84.65 dB, ugb 2.58 MHz, pm 57.3 deg, stable 13.2 % and settle 0.65 us at worst; the design notes hold the table of both.
 
@@ -54,7 +57,7 @@ The drawn cell, `signoff run signoff/buffer_core.toml` of 2026-12-25 (extracted,
 | Area | 41636 um2, about 590 x 70.5 um | |
 | ugb on the extracted cell (MHz, 1.0 V, limit at least 2) | 3.07 tt, 2.53 slow_cold, 3.77 fast_hot | met |
 
-The planted start-up fault `tests/faults/startup_short_pullup.patch` is caught by the row startup_off, and the planted layout fault `tests/faults/bias_well_merged.patch` (the bias core's n-wells drawn as one, so the K device's well is tied to VDD instead of its own source) is caught by lvs. The open items, with their figures and reasons, are in `signoff/pending`, which CI prints. The design notes (`doc/design_notes.rst`) hold the hand calculations, the budget against simulation, the schematic against extracted figures, the floorplan and each design failure. The review findings and their coverage are in `doc/design_review.rst`.
+The planted start-up fault `tests/faults/startup_short_pullup.patch` is caught by the row startup_off, and the planted layout fault `tests/faults/bias_well_merged.patch` (the bias core's n-wells drawn as one, so the K device's well is tied to VDD instead of its own source) is caught by lvs. The planted compensation fault `tests/faults/cc_half_area.patch` (Cc drawn at half its area) is caught twice: by row pm on the transistors (26.3 deg at fast_hot, 150 pF) and by the project row model_pm on the model fitted to the faulty cell (34.7 deg at fast_hot). The open items, with their figures and reasons, are in `signoff/pending`, which CI prints. The design notes (`doc/design_notes.rst`) hold the hand calculations, the budget against simulation, the schematic against extracted figures, the floorplan and each design failure. The review findings, their coverage and the planted faults are in `doc/design_review.rst`. The datasheet, `doc/datasheet.rst`, gives the pins, operating conditions, trim codes, every row at each corner, power at each corner and condition, typical curves, the .noise estimate, the model and what changed from the published design.
 
 ![Layout of the buffer](doc/buffer_layout.png)
 
@@ -72,11 +75,13 @@ make test     # what CI runs: the generated netlist check, the layout and its ex
 
 `.ci/run` installs the system packages it needs, calls `make test`, prints `signoff/pending`, the sign-off verdicts and a closing line `N passed, N failed`. The last CI run on a clean clone took 10 minutes on 8 cores (9 min 57 s on 2026-12-25, with an empty HOME: 195 passed, 0 failed; buffer SIGNOFF OPEN, buffer_core SIGNOFF PASS).
 
-Outside CI: `make crossings` runs every row of the specification at two more corners, where MOS and passives are skewed against each other (ff MOS with wcs passives at 85 C and 1.32 V, ss MOS with bcs passives at -20 C and 1.0 V), on the extracted netlist. It includes the whole sign-off configuration, so the planted start-up fault runs there too. It took 9 min 21 s on 8 cores on 2026-12-25, and its results are in the design notes. `make scan` scans the composite units, the local loop of the inner pair and the stage gains at the three corners on the schematic, and `make picture` draws `doc/buffer_layout.png` from the GDS.
+Outside CI: `make crossings` runs every row of the specification at two more corners, where MOS and passives are skewed against each other (ff MOS with wcs passives at 85 C and 1.32 V, ss MOS with bcs passives at -20 C and 1.0 V), on the extracted netlist. It includes the whole sign-off configuration, so the planted start-up fault runs there too. It took 9 min 21 s on 8 cores on 2026-12-25, and its results are in the design notes. `make scan` scans the composite units, the local loop of the inner pair and the stage gains at the three corners on the schematic, and `make picture` draws `doc/buffer_layout.png` from the GDS. `make model-sweep` fits the model at the three corners, as the row model_ugb does, and runs it at loads of 10 to 300 pF and every trim code: loop gain, phase margin and closed-loop response, in a table written to `build/model_sweep.md` and printed (25 s on 2 simulations at a time, after `make layout`); its results are in the design notes and the datasheet. `make datasheet` runs the datasheet's curve benches (`sheet/buffer.toml`, which includes the sign-off configuration) on the extracted netlist at the three corners, the .noise estimate, the rppd noise check and the 40 mismatch samples, then draws the PNGs in `doc/` with `doc/plots.py` (11 min 18 s on 2 simulations at a time on 2026-12-25).
+
+`make model` compiles the model with OpenVAF into `build/buffer.osdi`, which the model bench loads into its own decks; `make test` does it before signoff runs.
 
 ## Tools
 
-The project needs ngspice and Magic with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with numpy, scipy, pytest and klayout (installed by `make`), and `signoff`, the project's sign-off command, which runs the kit's DRC decks, LVS and extraction of the drawn cell, runs the benches at every corner and judges each figure against the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything still failing is listed in `signoff/pending`; it is the current verdict of both configurations.
+The project needs ngspice, OpenVAF and Magic with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with numpy, scipy, pytest, klayout and matplotlib (installed by `make`), and `signoff`, the project's sign-off command, which runs the kit's DRC decks, LVS and extraction of the drawn cell, runs the benches at every corner and judges each figure against the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything still failing is listed in `signoff/pending`. Both configurations now end `SIGNOFF PASS`; `signoff/pending` still lists the later modes, which are not built, and two design budgets of the architecture that are missed while every row passes.
 
 ## Files
 
@@ -84,10 +89,12 @@ The project needs ngspice and Magic with the IHP SG13G2 kit under `$PDK_ROOT`, P
 |---|---|
 | ip/ | the subcircuits; `rb_string.spice` is generated by `rb_string.py` |
 | layout/ | `buffer.tcl`, the Magic script of the cell; `extblock.py` (adds the rppd EXTBlock layer Magic does not write), `fingers.py` (merges extracted fingers), `rules.py` (our measure of LU.b and the wide-metal spacing rules) and `picture.py` |
-| benches/ | ngspice decks, one for each bench |
+| benches/ | ngspice decks, one for each bench, and the model bench's decks (`model_*.sp`) |
 | measure/ | post-processing scripts that signoff runs after a deck |
+| model/ | `buffer.va`, the Verilog-A macromodel; `fit.py` (block figures and the model's parameters), `agreement.py` (the model bench), `sweep.py` and `sweep.toml` (make model-sweep), `spice.py` (puts the decks together and runs them) |
 | scans/ | decks run by `make scan`, outside CI |
 | tests/ | pytest tests of the scripts; `tests/cases/` holds their inputs, `tests/faults/` the planted faults |
 | signoff/ | the two configurations (`buffer`, every row; `buffer_core`, the drawn cell), the locked limits and the pending list |
 | crossings/ | the configuration of the crossed corners, run by `make crossings` |
-| doc/ | design notes, design review and the layout picture |
+| sheet/ | the datasheet's configuration and its extra decks (noise, rppd noise, supply rejection and start-up curves), run by `make datasheet` |
+| doc/ | datasheet, design notes, design review, `plots.py` (draws the datasheet's PNGs) and the PNGs |
