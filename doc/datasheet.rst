@@ -50,8 +50,8 @@ Trim
 Rc is 3 to 6 rppd units of 378 Ohm. The nominal code is 2 (TRIM1 high, TRIM0
 low), Rc = 1.51 kOhm of rppd. Every code is stable over the load range (row
 stable). In the cell the Cc branch reads 1.97 kOhm at code 2 and tt (model
-bench, sign-off run): the trim switch that is on hangs its channel capacitance on the
-string one unit from OUT.
+bench, sign-off run): the trim switch that is on hangs its channel
+capacitance on the string one unit from OUT.
 
 =====  =======  =======  ==========
 Code   TRIM1    TRIM0    Rc (kOhm)

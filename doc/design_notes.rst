@@ -228,15 +228,17 @@ Crossings of passives against transistors
 -----------------------------------------
 
 ``make crossings`` runs the whole sign-off configuration (every row of the
-specification, the project row stable_crossed and the planted start-up fault)
+specification, the project rows stable_crossed and model_pm, and the three
+planted faults of the circuit)
 on the extracted netlist at the three corners of the specification and at two
 crossed corners: ff_wcs_hot (ff MOS, wcs resistors and capacitors, 1.32 V, 85 C)
 and ss_bcs_cold (ss MOS, bcs passives, 1.0 V, -20 C). Rows with supply and
 temperature ends cross them at these corners too.
 
-Run of 2026-12-25 (9 min 21 s on 8 cores), extracted, verdict OPEN (only
-model_ugb open, as in the main run; the planted start-up fault caught). Worst
-values at the two crossed corners:
+Run of 2026-12-25 with the model bench and the compensation fault (17 min 2 s
+on 8 cores), extracted, verdict SIGNOFF PASS; the start-up fault and both
+entries of the compensation fault caught. Worst values at the two crossed
+corners:
 
 =====================  ==============  ==============  =========
 Row                    ff_wcs_hot      ss_bcs_cold     Limit
@@ -251,6 +253,8 @@ startup (us)           11.8            11.1            20
 settle (us)            0.61            0.43            3
 function (mV)          0.067           0.140           2
 psrr (dB, stretch)     70.9            72.4            40
+model_ugb (%)          0.86            0.35            15
+model_pm (deg)         69.4            65.2            50
 =====================  ==============  ==============  =========
 
 Every row is met at the crossed corners. The gain is lowest at ss_bcs_cold
