@@ -34,7 +34,10 @@ whether it comes from the schematic or from the extracted layout. The runs are:
 ``spot checks``
   ``benches/loop.sp`` and ``benches/model_blocks.sp`` on the extracted netlist at
   fast_hot with the load and trim code set by hand, through the model bench's
-  own functions (``model/agreement.py``), 2026-12-25, outside CI.
+  own functions (``model/agreement.py``), 2026-12-25, outside CI. The loop
+  margins at 300 pF were run again with ``signoff sim signoff/buffer.toml loop
+  --corner fast_hot --at cload=300p --at trim=N`` for N = 0, 2 and 3
+  (2026-12-25): 42.40, 40.97 and 39.73 deg at 1.32 V, 85 C.
 
 Figures marked "hand" are hand calculations. The first cut's figures are kept
 where a design-failure note needs them and say so.
