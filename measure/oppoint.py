@@ -3,16 +3,13 @@ import os
 import bench
 import table
 from bench import Failed
-from table import DataError
 
 OFFSET_LIMIT_MV = 20.0
 CURRENT_RATIO = 1.5
 
 
 def read(path):
-    data = table.read(path, 1)
-    if len(data) != 1:
-        raise DataError(f"{path}: {len(data)} rows, an operating point has one")
+    data = table.read_point(path)
     return float(data.real("core_ua")[0]), float(data.real("offset_mv")[0])
 
 

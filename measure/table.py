@@ -84,3 +84,11 @@ def read(path, minimum_rows):
         index += width
 
     return Table(path, names[0], data[:, 0], columns)
+
+
+def read_point(path):
+    """A file of one operating point: exactly one row."""
+    data = read(path, 1)
+    if len(data) != 1:
+        raise DataError(f"{path}: {len(data)} rows, an operating point has one")
+    return data

@@ -157,15 +157,5 @@ def main():
     bench.figure("ugb_error_pct", error)
 
 
-def run():
-    script = Path(sys.argv[0]).name
-    try:
-        main()
-    except (fit.DataError, bench.Undecided, bench.Failed, spice.SimulationError) as error:
-        sys.stdout.flush()
-        print(f"{script}: {error}", file=sys.stderr)
-        sys.exit(1)
-
-
 if __name__ == "__main__":
-    run()
+    bench.run(main)

@@ -223,9 +223,7 @@ def check_held(folder):
     """The holding sources of the blocks deck must carry no current: then the
     IP sits at the operating point of the closed loop."""
     path = os.path.join(folder, "model_held.txt")
-    data = table.read(path, 1)
-    if len(data) != 1:
-        raise DataError(f"{path}: {len(data)} rows, an operating point has one")
+    data = table.read_point(path)
     for port in PORTS:
         current = float(data.real(f"{port}_a")[0])
         if abs(current) > HELD_LIMIT_A:
@@ -277,9 +275,7 @@ class OperatingPoint:
 
 def read_operating_point(folder):
     path = os.path.join(folder, "model_op.txt")
-    data = table.read(path, 1)
-    if len(data) != 1:
-        raise DataError(f"{path}: {len(data)} rows, an operating point has one")
+    data = table.read_point(path)
     return OperatingPoint(**{name: float(data.real(name)[0]) for name in OperatingPoint.__dataclass_fields__})
 
 

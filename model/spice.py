@@ -3,10 +3,15 @@ header and netlist, and run in ngspice, one thread and one run at a time."""
 import os
 import re
 import subprocess
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "measure"))
+
+import bench  # noqa: E402
+
 OSDI = ROOT / "build" / "buffer.osdi"
 
 # ngspice ends with status 0 after many failures, so its log is read too. A
@@ -18,8 +23,8 @@ FAILURES = re.compile(r"^\s*(error\b|.*simulation interrupted|.*timestep too sma
                       re.IGNORECASE | re.MULTILINE)
 
 
-class SimulationError(Exception):
-    pass
+class SimulationError(bench.Failed):
+    """A simulation that failed fails its bench."""
 
 
 @dataclass

@@ -188,15 +188,5 @@ def main():
         raise DataError("give --core-ua to sweep at signoff's corner, or --collect FOLDER")
 
 
-def run():
-    script = Path(sys.argv[0]).name
-    try:
-        main()
-    except (DataError, bench.Undecided, bench.Failed, spice.SimulationError) as error:
-        sys.stdout.flush()
-        print(f"{script}: {error}", file=sys.stderr)
-        sys.exit(1)
-
-
 if __name__ == "__main__":
-    run()
+    bench.run(main)
