@@ -12,6 +12,9 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIG := signoff/buffer.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# A recipe that fails leaves no half-made file behind
+.DELETE_ON_ERROR:
+
 .PHONY: all setup hold generated layout gds merged picture model pytest rules signoff test crossings scan model-sweep datasheet clean
 
 all: hold
@@ -40,8 +43,13 @@ generated: setup
 layout: setup
 	$(MAKE) --no-print-directory merged
 
-# The drawing alone, for a planted fault's copy that already holds the venv
+# The drawing alone, always redrawn, for a planted fault's copy that already
+# holds the venv
 gds:
+	rm -f build/layout/buffer.gds
+	$(MAKE) --no-print-directory build/layout/buffer.gds
+
+build/layout/buffer.gds: layout/buffer.tcl layout/extblock.py
 	rm -rf build/layout
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/buffer.tcl < /dev/null > magic.log 2>&1
@@ -77,7 +85,9 @@ pytest: setup
 # Our own measure of two of the kit's rules on the drawn cell: every part of an
 # N+ area outside a well within 20 um of a substrate tie (LU.b), and the space
 # beside wide metal lines. Non-zero on a violation or when it cannot measure.
-rules: setup gds
+# The GDS that make layout drew is measured as it is; it is drawn only when it
+# is missing or older than its script.
+rules: setup build/layout/buffer.gds
 	$(BIN)/python layout/rules.py build/layout/buffer.gds buffer | tee build/rules.log
 
 # Every configuration runs whole, even after one fails; each log ends in its verdict.
