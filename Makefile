@@ -15,7 +15,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # A recipe that fails leaves no half-made file behind
 .DELETE_ON_ERROR:
 
-.PHONY: all setup hold generated layout gds merged picture model pytest rules signoff test crossings scan model-sweep datasheet clean
+.PHONY: all setup hold generated layout gds merged picture model pytest rules signoff test crossings scan model-sweep rc datasheet clean
 
 all: hold
 
@@ -126,6 +126,24 @@ model-sweep: setup model
 	rm -rf build/model_sweep
 	$(RUN) signoff sim model/sweep.toml model_sweep --corner tt,slow_cold,fast_hot -j 2 --out build/model_sweep | tee build/model_sweep.log
 	$(RUN) python model/sweep.py --collect build/model_sweep --table build/model_sweep.md
+
+# Wiring resistance, outside CI: Magic's extraction with resistance, the supply
+# drop from the bias block to the output stage at every corner and supply and
+# temperature end, and the worst cases of pm (fast_hot, 150 pF) and ugb
+# (slow_cold, 1.0 V) on that netlist, on the unmerged capacitance-only one and
+# on the merged one that sign-off simulates. Results go into the design notes.
+RC_NETLISTS := rc/netlist extracted merged
+
+rc: layout
+	rm -rf build/rc
+	mkdir -p build/rc
+	$(RUN) signoff extract rc/buffer.toml buffer -D netlist= --to build/rc/netlist --out build/rc/extract
+	$(RUN) signoff sim rc/buffer.toml rails --corner tt,slow_cold,fast_hot --at vdd=1.0,1.32 --at temp=-20,85 -j 2 --out build/rc/rails | tee build/rc/rails.log
+	for netlist in $(RC_NETLISTS); do \
+		name=$$(echo $$netlist | tr / _); \
+		$(RUN) signoff sim rc/buffer.toml loop -D netlist=build/$$netlist/buffer.spice --corner fast_hot --at cload=150p --at vdd=1.0,1.32 --at temp=-20,85 -j 2 --out build/rc/pm_$$name | tee build/rc/pm_$$name.log || exit 1; \
+		$(RUN) signoff sim rc/buffer.toml loop -D netlist=build/$$netlist/buffer.spice --corner slow_cold --at vdd=1.0 --at temp=-20,85 -j 2 --out build/rc/ugb_$$name | tee build/rc/ugb_$$name.log || exit 1; \
+	done
 
 # DATASHEET
 # The curves of the datasheet on the extracted netlist of the drawn cell, outside

@@ -1,0 +1,31 @@
+Supply rails of the drawn buffer at the operating point of the unity-gain connection
+.param vdd=1.2 trim=2 rb_ohm=52.9k
+.csparam rb_ohm=rb_ohm
+.option klu
+
+* SUPPLY AND REFERENCE
+vsup vdd 0 {vdd}
+vref ref 0 0.3
+rin ref inp 1k
+
+* TRIM PINS
+etrim1 trim1_drive 0 vdd 0 {floor(trim/2)}
+etrim0 trim0_drive 0 vdd 0 {trim-2*floor(trim/2)}
+rtrim1 trim1_drive trim1 1k
+rtrim0 trim0_drive trim0 1k
+
+* UNITY GAIN
+* The load carries no DC current, so it is left out.
+xdut vdd 0 inp out out trim1 trim0 buffer
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let core_ua = (v(vdd)-v(xdut.xbias.ns))/rb_ohm*1e6
+let offset_mv = (v(out)-v(ref))*1000
+wrdata op.txt core_ua offset_mv
+* RAIL NODES
+.endc
+.end
