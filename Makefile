@@ -15,7 +15,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # A recipe that fails leaves no half-made file behind
 .DELETE_ON_ERROR:
 
-.PHONY: all setup hold generated layout gds merged picture model pytest rules signoff test crossings scan model-sweep datasheet clean
+.PHONY: all setup hold generated layout gds merged picture xor model pytest rules signoff test crossings scan model-sweep datasheet clean
 
 all: hold
 
@@ -67,6 +67,12 @@ merged: gds
 # The layout picture of the README and the design notes, outside CI
 picture: layout
 	$(BIN)/python layout/picture.py build/layout/buffer.gds doc/buffer_layout.png
+
+# The drawn cell against an earlier GDS of it (REFERENCE=path), flattened, layer
+# by layer and label by label, outside CI. Non-zero on any difference.
+xor: setup build/layout/buffer.gds
+	@test -n "$(REFERENCE)" || { echo "name the earlier GDS: make xor REFERENCE=path/to/buffer.gds"; exit 2; }
+	$(BIN)/python layout/xor.py $(REFERENCE) build/layout/buffer.gds buffer | tee build/xor.log
 
 # MODEL
 # The Verilog-A macromodel, compiled by OpenVAF; the model bench of
