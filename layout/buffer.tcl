@@ -1,3 +1,207 @@
+# PRIMITIVES (um, on Magic's 5 nm grid)
+# Each block proc draws its cell and returns its pins; each <block>_pins returns
+# them without drawing: a dict {net {x y}} of pin centres from the lower left.
+namespace eval primitive {
+    namespace path {::tcl::mathop ::tcl::mathfunc}
+    variable devices {}
+    # kit finger devices: no guard ring, labels or kit vias (its stripe and gate
+    # vias leave Metal2 0.15 apart, M2.b); every via is drawn here
+    variable base {guard 0 conn_gates 1 viasrc 0 viadrn 0 viagate 0 doports 0}
+    # via n: cut, lower and upper metal, half sizes of the cut and of the pads.
+    # Magic cuts a 0.19 via from the 0.2 area; TopVia1 is a 0.42 cut with Metal5
+    # 0.1 around and TopMetal1 at its 1.64 um minimum width
+    variable vias {
+        1 {via1 m1 m2 0.1 0.16 0.16}
+        2 {via2 m2 m3 0.1 0.2 0.2}
+        3 {via3 m3 m4 0.1 0.2 0.2}
+        4 {via4 m4 m5 0.1 0.2 0.2}
+        5 {via5 m5 m6 0.31 0.5 0.82}
+    }
+}
+
+# RECTANGLES AND STRAPS
+proc primitive::coord {x} { format %.3f [expr {round($x * 200.0) / 200.0}] }
+
+proc primitive::rect {layer x1 y1 x2 y2} {
+    box values [coord $x1] [coord $y1] [coord $x2] [coord $y2]
+    paint $layer
+}
+
+# wd wide along a horizontal (y1 = y2) or vertical line
+proc primitive::strap {layer wd x1 y1 x2 y2} {
+    set h [/ $wd 2.0]
+    if {$y1 == $y2} {
+        rect $layer $x1 [- $y1 $h] $x2 [+ $y1 $h]
+    } else {
+        rect $layer [- $x1 $h] $y1 [+ $x1 $h] $y2
+    }
+}
+
+proc primitive::newcell {name} {
+    if {[cellname list exists $name]} { cellname delete $name }
+    load $name -silent
+    units microns
+}
+
+# VIAS
+# via1 over a cut area, Metal1 and Metal2 pads 0.06 around it
+proc primitive::via1 {x1 y1 x2 y2} {
+    rect m1 [- $x1 0.06] [- $y1 0.06] [+ $x2 0.06] [+ $y2 0.06]
+    rect m2 [- $x1 0.06] [- $y1 0.06] [+ $x2 0.06] [+ $y2 0.06]
+    rect via1 $x1 $y1 $x2 $y2
+}
+
+# one cut of via n at a point, with square pads
+proc primitive::via {n x y} {
+    variable vias
+    lassign [dict get $vias $n] cut lo hi c plo phi
+    rect $lo [- $x $plo] [- $y $plo] [+ $x $plo] [+ $y $plo]
+    rect $hi [- $x $phi] [- $y $phi] [+ $x $phi] [+ $y $phi]
+    rect $cut [- $x $c] [- $y $c] [+ $x $c] [+ $y $c]
+}
+
+# vias n1 up to n2 at one point
+proc primitive::stack {x y n1 n2} {
+    for {set n $n1} {$n <= $n2} {incr n} { via $n $x $y }
+}
+
+# TIES AND TAPS
+# kind p or n over a diffusion box: one row of contacts along its long side,
+# end in from its ends; Metal1 mx and my beyond the box (negative: inside)
+proc primitive::tie {kind x1 y1 x2 y2 {end 0.07} {mx 0} {my 0}} {
+    rect m1 [- $x1 $mx] [- $y1 $my] [+ $x2 $mx] [+ $y2 $my]
+    rect ${kind}sd $x1 $y1 $x2 $y2
+    if {$x2 - $x1 >= $y2 - $y1} {
+        set ym [expr {($y1 + $y2) / 2.0}]
+        rect ${kind}sc [+ $x1 $end] [- $ym 0.08] [- $x2 $end] [+ $ym 0.08]
+    } else {
+        set xm [expr {($x1 + $x2) / 2.0}]
+        rect ${kind}sc [- $xm 0.08] [+ $y1 $end] [+ $xm 0.08] [- $y2 $end]
+    }
+}
+
+# ptap under a Metal1 box; diffusion 0.17 inside it keeps pSD in the cell
+proc primitive::tap {x1 y1 x2 y2} {
+    rect m1 $x1 $y1 $x2 $y2
+    rect psd [+ $x1 0.17] [+ $y1 0.17] [- $x2 0.17] [- $y2 0.17]
+    rect psc [+ $x1 0.24] [+ $y1 0.24] [- $x2 0.24] [- $y2 0.24]
+}
+
+# n-well tie band 0.46 high at yt inside a well a..b; vias up to a Metal2 track
+proc primitive::band {a b yt {vias 1}} {
+    tie n [+ $a 0.4] $yt [- $b 0.4] [+ $yt 0.46]
+    if {$vias} { rect via1 [+ $a 0.7] [+ $yt 0.13] [- $b 0.7] [+ $yt 0.33] }
+}
+
+# RINGS around 0 0 W H
+# ptaps: left side l wide (a bus), bottom b, top and right t
+proc primitive::ring {W H l b t} {
+    tap 0 0 $W $b
+    tap 0 [- $H $t] $W $H
+    tap 0 0 $l $H
+    tap [- $W $t] 0 $W $H
+}
+
+# ptap strips under Metal1 sides t wide, the side strips clear of the corners,
+# and the VSS pin at xv on the top edge
+proc primitive::tiering {W H t xv} {
+    foreach {x1 y1 x2 y2} [list 0 0 $W $t  0 [- $H $t] $W $H  0 0 $t $H  [- $W $t] 0 $W $H] {
+        rect m1 $x1 $y1 $x2 $y2
+    }
+    # diffusion 0.17 inside the Metal1, so that its implant stays in the cell
+    set i 0.17
+    set o [- $t $i]
+    foreach {x1 y1 x2 y2} [list $i $i [- $W $i] $o  $i [- $H $o] [- $W $i] [- $H $i] \
+            $i [+ $o 0.3] $o [- $H $o 0.3]  [- $W $o] [+ $o 0.3] [- $W $i] [- $H $o 0.3]] {
+        tie p $x1 $y1 $x2 $y2
+    }
+    pin VSS m2 $xv 1.0 $H 1.0
+    via1 [- $xv 0.3] [- $H 0.6] [+ $xv 0.3] [- $H 0.2]
+}
+
+# KIT FINGER DEVICE
+# nf fingers w x l of the kit's type, first contact column at x0, diffusion
+# bottom at y0; topc, botc: gate contacts. Returns the x of its contact columns.
+proc primitive::fet {type w l nf x0 y0 {topc 1} {botc 0} {more {}}} {
+    variable devices
+    variable base
+    set key [list $type [dict merge $base [list w $w l $l nf $nf topc $topc botc $botc] $more]]
+    if {![dict exists $devices $key]} {
+        box values 0 0 0 0
+        magic::gencell sg13g2::$type fettmp {*}[dict merge [sg13g2::${type}_defaults] [lindex $key 1]]
+        dict set devices $key [instance list celldef fettmp]
+        select cell fettmp
+        delete
+    }
+    set p [+ $l 0.38]
+    # the kit's cell is centred on its core; one gate contact shifts it 0.095
+    set ox [expr {$x0 + $nf * $p / 2.0}]
+    set oy [expr {$y0 + $w / 2.0 + ($topc - $botc) * 0.095}]
+    box values [coord $ox] [coord $oy] [coord $ox] [coord $oy]
+    getcell [dict get $devices $key] child 0 0
+    set cols {}
+    for {set k 0} {$k <= $nf} {incr k} { lappend cols [expr {$x0 + $k * $p}] }
+    return $cols
+}
+
+# COLUMNS AND GATE LINES
+# Metal1 on a column; the kit's stripe spans y0+0.07 .. y0+w-0.07
+proc primitive::stripe {x y1 y2} { strap m1 0.26 $x $y1 $x $y2 }
+# via from a column into a Metal2 track y1..y2
+proc primitive::colvia {x y1 y2} { via1 [- $x 0.1] [+ $y1 0.12] [+ $x 0.1] [- $y2 0.12] }
+# stripe into the gate strip above (top) or below the diffusion: diode or dummy
+proc primitive::colgate {x y0 w {side top}} {
+    if {$side eq "top"} { stripe $x [+ $y0 $w -0.1] [+ $y0 $w 0.3] } else { stripe $x [- $y0 0.3] [+ $y0 0.1] }
+}
+# Metal1 gate line, centre yg, from xa to xb
+proc primitive::gline {xa xb yg} { strap m1 0.16 $xa $yg $xb $yg }
+# gate line from xa to a via pad at xv; Metal2 on to the bus at xb
+proc primitive::gatepad {xa xv yg xb} {
+    gline [min $xa $xv] [max $xa $xv] $yg
+    rect m1 [- $xv 0.2] [- $yg 0.2] [+ $xv 0.2] [+ $yg 0.2]
+    via 1 $xv $yg
+    track $xv $xb [- $yg 0.2] [+ $yg 0.2]
+}
+# tab up from a gate line to a via; its Metal2 pad is yg+0.26 .. yg+0.58
+proc primitive::gatetab {x yg} {
+    rect m1 [- $x 0.2] [- $yg 0.08] [+ $x 0.2] [+ $yg 0.62]
+    via1 [- $x 0.1] [+ $yg 0.32] [+ $x 0.1] [+ $yg 0.52]
+}
+
+# TRACKS AND BUSES
+# Metal2 track y1..y2 from xa to the bus at xb (b wide), with a via on the bus
+# no wider than two cuts (V1.b1 wants wider spacing in larger arrays)
+proc primitive::track {xa xb y1 y2 {b 0.8}} {
+    set h [/ $b 2.0]
+    set v [min [- $h 0.1] 0.3]
+    rect m2 [min $xa [- $xb $h]] $y1 [max $xa [+ $xb $h]] $y2
+    via1 [- $xb $v] [+ $y1 0.06] [+ $xb $v] [- $y2 0.06]
+}
+# Metal1 bus b wide, centre xb, from y1 up to the pin at the top edge H
+proc primitive::bus {xb y1 H {b 0.8}} { strap m1 $b $xb $y1 $xb [- $H 1.2] }
+
+# PINS
+# pad wd x ht on a layer, top edge at y, labelled as a port of this cell
+proc primitive::pin {net layer xc wd y ht} {
+    rect $layer [- $xc [/ $wd 2.0]] [- $y $ht] [+ $xc [/ $wd 2.0]] $y
+    label $net c $layer
+    port make
+}
+# Metal2 pin 1.6 high on the top edge H over the end of a bus
+proc primitive::buspin {net xc H {wd 1.0}} {
+    pin $net m2 $xc $wd $H 1.6
+    set v [- [max [/ $wd 2.0] 0.4] 0.1]
+    via1 [- $xc $v] [- $H 1.45] [+ $xc $v] [- $H 1.25]
+}
+# Metal2 VSS pin 1.2 high with vias down to the ring's top side (t high)
+proc primitive::vsspin {xc wd H t} {
+    set h [/ $wd 2.0]
+    via1 [expr {$xc - $h + 0.12}] [expr {$H - $t + 0.12}] [expr {$xc + $h - 0.12}] [- $H 0.12]
+    pin VSS m2 $xc $wd $H 1.2
+}
+# centre of a pin ht high at the top edge H
+proc primitive::pinxy {xc H ht} { list [coord $xc] [coord [- $H [/ $ht 2.0]]] }
+
 namespace eval passives {
     namespace path {::tcl::mathop ::tcl::mathfunc}
 
@@ -874,114 +1078,14 @@ proc dv::bias_core {} {
 
 namespace import dv::*
 
-# NMOS gain devices of the three-stage buffer, one Magic cell per block:
-# nmos_mirror, stage2_nmos, output_nmos.  Source in Magic started with the
-# kit's magicrc.  Each block proc draws its cell and returns its pins; each
-# <block>_pins returns the same dict {net {x y}} of pin centres (um, origin
-# at the lower-left corner) without drawing.
-# Style: rows of kit finger devices (4 um fingers, gate contacts on top),
-# Metal1 stripes on the columns, Metal2 tracks along the rows, buses in side
-# channels, a ptap ring and a ptap strap under every row, Metal2 pins on top.
-
+# NMOS GAIN BLOCKS
+# Rows of kit finger devices (4 um fingers, gate contacts on top), Metal1
+# stripes on the columns, Metal2 tracks along the rows, buses in side channels,
+# a ptap ring and a ptap strap under every row, Metal2 pins on top.
 namespace eval nm {
-    namespace path ::tcl::mathop
+    namespace path {::primitive ::tcl::mathop}
     namespace export nmos_mirror nmos_mirror_pins stage2_nmos stage2_nmos_pins output_nmos output_nmos_pins
-    variable defs {}
-    # no guard ring, labels or kit vias (its stripe and gate vias leave
-    # Metal2 0.15 apart, M2.b): every via is drawn here
-    variable base {guard 0 conn_gates 1 viasrc 0 viadrn 0 viagate 0 doports 0 topc 1 botc 0}
 }
-
-# PRIMITIVES
-
-proc nm::f {x} { format %.3f [expr {round($x * 200.0) / 200.0}] }
-
-proc nm::r {layer x1 y1 x2 y2} {
-    box values [f $x1] [f $y1] [f $x2] [f $y2]
-    paint $layer
-}
-
-# via1 area, pads 0.06 around on Metal1 and Metal2
-proc nm::via {x1 y1 x2 y2} {
-    r m1 [- $x1 0.06] [- $y1 0.06] [+ $x2 0.06] [+ $y2 0.06]
-    r m2 [- $x1 0.06] [- $y1 0.06] [+ $x2 0.06] [+ $y2 0.06]
-    r via1 $x1 $y1 $x2 $y2
-}
-
-# ptap under a Metal1 box; diffusion 0.17 inside it keeps pSD in the cell
-proc nm::ptap {x1 y1 x2 y2} {
-    set i 0.17 ; set c 0.24
-    r m1 $x1 $y1 $x2 $y2
-    r psd [+ $x1 $i] [+ $y1 $i] [- $x2 $i] [- $y2 $i]
-    r psc [+ $x1 $c] [+ $y1 $c] [- $x2 $c] [- $y2 $c]
-}
-
-# ptap ring around 0 0 W H; left side l wide (a bus), bottom b, others t
-proc nm::ring {W H l b t} {
-    ptap 0 0 $W $b
-    ptap 0 [- $H $t] $W $H
-    ptap 0 0 $l $H
-    ptap [- $W $t] 0 $W $H
-}
-
-proc nm::newcell {name} {
-    if {[cellname list exists $name]} { cellname delete $name }
-    load $name -silent
-    units microns
-}
-
-# KIT DEVICE
-# sg13_lv_nmos of nf fingers w x l, first contact column at x0, diffusion
-# bottom at y0; returns the x of its columns (pitch l + 0.38)
-proc nm::fet {w l nf x0 y0} {
-    variable defs ; variable base
-    set par [dict merge $base [list w $w l $l nf $nf]]
-    if {![dict exists $defs $par]} {
-        box values 0 0 0 0
-        magic::gencell sg13g2::sg13_lv_nmos nmtmp {*}[dict merge [sg13g2::sg13_lv_nmos_defaults] $par]
-        dict set defs $par [instance list celldef nmtmp]
-        select cell nmtmp
-        delete
-    }
-    set p [+ $l 0.38]
-    # the kit's cell is centred on its bounding box; the top gate contact shifts it 0.095
-    set ox [expr {$x0 + $nf * $p / 2.0}]
-    set oy [expr {$y0 + $w / 2.0 + 0.095}]
-    box values [f $ox] [f $oy] [f $ox] [f $oy]
-    getcell [dict get $defs $par] child 0 0
-    set cols {}
-    for {set k 0} {$k <= $nf} {incr k} { lappend cols [expr {$x0 + $k * $p}] }
-    return $cols
-}
-
-# COLUMN WIRING
-# Metal1 on a column; the kit's stripe spans y0+0.07 .. y0+w-0.07
-proc nm::stripe {x y1 y2} { r m1 [- $x 0.13] $y1 [+ $x 0.13] $y2 }
-# via from a column into a Metal2 track y1..y2
-proc nm::colvia {x y1 y2} { via [- $x 0.1] [+ $y1 0.12] [+ $x 0.1] [- $y2 0.12] }
-# gate line (Metal1, centre yg) from xa to xb
-proc nm::gline {xa xb yg} { r m1 $xa [- $yg 0.08] $xb [+ $yg 0.08] }
-# tab up from a gate line to a via; its Metal2 pad is yg+0.26 .. yg+0.58
-proc nm::gatetab {x yg} {
-    r m1 [- $x 0.2] [- $yg 0.08] [+ $x 0.2] [+ $yg 0.62]
-    via [- $x 0.1] [+ $yg 0.32] [+ $x 0.1] [+ $yg 0.52]
-}
-
-# PINS
-# Metal2 pin wd x ht on the top edge H, labelled in this cell
-proc nm::pin {net xc wd H {ht 1.2}} {
-    set h [/ $wd 2.0]
-    r m2 [- $xc $h] [- $H $ht] [+ $xc $h] $H
-    label $net c m2
-    port make
-}
-# VSS pin with vias down to the ring's top side (t high)
-proc nm::vsspin {xc wd H t} {
-    set h [/ $wd 2.0]
-    via [expr {$xc - $h + 0.12}] [expr {$H - $t + 0.12}] [expr {$xc + $h - 0.12}] [- $H 0.12]
-    pin VSS $xc $wd $H
-}
-proc nm::pinxy {xc H} { list [f $xc] [f [- $H 0.6]] }
 
 # FIRST-STAGE MIRROR
 # One row Dl A B B A Dr of composite_mirror_unit (A: da side, B: N1 side),
@@ -998,7 +1102,7 @@ proc nm::mirror_geom {} {
     set H 8.0
     set g [dict create]
     foreach v {t Y pu xa x0 xn W H} { dict set g $v [set $v] }
-    dict set g pins [dict create da [pinxy $xa $H] N1 [pinxy $xn $H] VSS [pinxy [/ $W 2.0] $H]]
+    dict set g pins [dict create da [pinxy $xa $H 1.2] N1 [pinxy $xn $H 1.2] VSS [pinxy [/ $W 2.0] $H 1.2]]
     return $g
 }
 
@@ -1013,8 +1117,8 @@ proc nm::nmos_mirror {} {
     set tk [dict create A [list [+ $Y 0.3] [+ $Y 1.1]] B [list [+ $Y 1.4] [+ $Y 2.2]]]
     foreach u {0 1 2 3 4 5} k {D A B B A D} {
         set xu [expr {$x0 + $u * $pu}]
-        set bc [fet 1 4 1 $xu [+ $Y 3]]
-        set tc [fet 4 1 4 [+ [lindex $bc 1] 0.6] $Y]
+        set bc [fet sg13_lv_nmos 1 4 1 $xu [+ $Y 3]]
+        set tc [fet sg13_lv_nmos 4 1 4 [+ [lindex $bc 1] 0.6] $Y]
         set c [concat $bc $tc]
         if {$k eq "D"} {
             foreach x $c { stripe $x $t $ys }
@@ -1026,8 +1130,8 @@ proc nm::nmos_mirror {} {
         gline [+ $xu 0.3] [expr {$u < 4 ? $xu + $pu + 0.3 : [lindex $c end]}] $yg
         # VSS, MID LINK AND BAR, DRAINS
         stripe [lindex $c 0] $t $ys
-        r m1 [- [lindex $c 1] 0.13] [+ $Y 3.07] [+ [lindex $c 2] 0.13] $ys
-        r m1 [- [lindex $c 2] 0.13] [- $Y 0.41] [+ [lindex $c 6] 0.13] [- $Y 0.13]
+        rect m1 [- [lindex $c 1] 0.13] [+ $Y 3.07] [+ [lindex $c 2] 0.13] $ys
+        rect m1 [- [lindex $c 2] 0.13] [- $Y 0.41] [+ [lindex $c 6] 0.13] [- $Y 0.13]
         foreach i {2 4 6} { stripe [lindex $c $i] [- $Y 0.41] $ys }
         foreach i {3 5} { colvia [lindex $c $i] {*}[dict get $tk $k] }
         lappend xd$k [lindex $c 3] [lindex $c 5]
@@ -1035,15 +1139,15 @@ proc nm::nmos_mirror {} {
     }
     # GATE TO da, BUSES
     gatetab $xtab $yg
-    r m2 [- $xa 0.4] [+ $yg 0.22] [+ $xtab 0.2] [+ $yg 0.62]
-    r m2 [- $xa 0.4] [+ $Y 0.3] [+ [lindex [lsort -real $xdA] end] 0.3] [+ $Y 1.1]
-    r m2 [- [lindex [lsort -real $xdB] 0] 0.3] [+ $Y 1.4] [+ $xn 0.4] [+ $Y 2.2]
-    r m2 [- $xa 0.4] [+ $Y 0.3] [+ $xa 0.4] $H
-    r m2 [- $xn 0.4] [+ $Y 1.4] [+ $xn 0.4] $H
+    rect m2 [- $xa 0.4] [+ $yg 0.22] [+ $xtab 0.2] [+ $yg 0.62]
+    rect m2 [- $xa 0.4] [+ $Y 0.3] [+ [lindex [lsort -real $xdA] end] 0.3] [+ $Y 1.1]
+    rect m2 [- [lindex [lsort -real $xdB] 0] 0.3] [+ $Y 1.4] [+ $xn 0.4] [+ $Y 2.2]
+    rect m2 [- $xa 0.4] [+ $Y 0.3] [+ $xa 0.4] $H
+    rect m2 [- $xn 0.4] [+ $Y 1.4] [+ $xn 0.4] $H
     # RING AND PINS
     ring $W $H $t $t $t
-    pin da $xa 1.0 $H
-    pin N1 $xn 1.0 $H
+    pin da m2 $xa 1.0 $H 1.2
+    pin N1 m2 $xn 1.0 $H 1.2
     vsspin [/ $W 2.0] 1.0 $H $t
     return $pins
 }
@@ -1063,7 +1167,7 @@ proc nm::stage2_geom {} {
     set xg1 [+ $m0 0.69] ; set xd3 [+ $m0 2.78]
     set g [dict create]
     foreach v {tl t xv x0 Y0 py nfs xn W Y5 H m0 xg1 xd3} { dict set g $v [set $v] }
-    set pins [dict create VSS [pinxy [/ $tl 2.0] $H] VBN [pinxy $xv $H] N1 [pinxy $xg1 $H] d3 [pinxy $xd3 $H] N2 [pinxy $xn $H]]
+    set pins [dict create VSS [pinxy [/ $tl 2.0] $H 1.2] VBN [pinxy $xv $H 1.2] N1 [pinxy $xg1 $H 1.2] d3 [pinxy $xd3 $H 1.2] N2 [pinxy $xn $H 1.2]]
     dict set g pins $pins
     return $g
 }
@@ -1077,35 +1181,35 @@ proc nm::stage2_nmos {} {
     # SINK ROWS: strap, fingers, VBN gate line
     foreach nf $nfs i {0 1 2 3 4 5} {
         set Y [expr {$Y0 + $i * $py}] ; set yg [+ $Y 4.22]
-        if {$i > 0} { ptap $tl [- $Y 1.6] [- $W $t] [- $Y 0.4] }
-        set c [fet 4 8 $nf $x0 $Y]
+        if {$i > 0} { tap $tl [- $Y 1.6] [- $W $t] [- $Y 0.4] }
+        set c [fet sg13_lv_nmos 4 8 $nf $x0 $Y]
         for {set k 0} {$k <= $nf} {incr k} {
             set x [lindex $c $k]
             if {$k % 2} { colvia $x [+ $Y 1.5] [+ $Y 2.5] } else { stripe $x [- $Y 0.4] [+ $Y 3.93] }
         }
-        r m2 [- [lindex $c 1] 0.16] [+ $Y 1.5] [+ $xn 0.4] [+ $Y 2.5]
+        rect m2 [- [lindex $c 1] 0.16] [+ $Y 1.5] [+ $xn 0.4] [+ $Y 2.5]
         gline [- $xv 0.2] [lindex $c end] $yg
-        via [- $xv 0.1] [- $yg 0.1] [+ $xv 0.1] [+ $yg 0.1]
+        via 1 $xv $yg
     }
-    r m2 [- $xv 0.4] [+ $Y0 4.06] [+ $xv 0.4] $H
-    r m2 [- $xn 0.4] [+ $Y0 1.5] [+ $xn 0.4] $H
+    rect m2 [- $xv 0.4] [+ $Y0 4.06] [+ $xv 0.4] $H
+    rect m2 [- $xn 0.4] [+ $Y0 1.5] [+ $xn 0.4] $H
     # MN3: source down, drain and gate up to their pins
     set yg [+ $Y5 4.22]
-    lassign [fet 4 1 1 $m0 $Y5] s d
+    lassign [fet sg13_lv_nmos 4 1 1 $m0 $Y5] s d
     stripe $s [- $Y5 0.4] [+ $Y5 3.93]
     colvia $d [+ $Y5 2.8] [+ $Y5 3.7]
-    r m2 [- $d 0.16] [+ $Y5 2.8] [+ $xd3 0.5] [+ $Y5 3.7]
-    r m2 [- $xd3 0.5] [+ $Y5 2.8] [+ $xd3 0.5] $H
+    rect m2 [- $d 0.16] [+ $Y5 2.8] [+ $xd3 0.5] [+ $Y5 3.7]
+    rect m2 [- $xd3 0.5] [+ $Y5 2.8] [+ $xd3 0.5] $H
     gline [+ $s 0.3] [- $d 0.3] $yg
     gatetab $xg1 $yg
-    r m2 [- $xg1 0.5] [+ $yg 0.22] [+ $xg1 0.5] $H
+    rect m2 [- $xg1 0.5] [+ $yg 0.22] [+ $xg1 0.5] $H
     # RING AND PINS
     ring $W $H $tl 1.2 $t
     vsspin [/ $tl 2.0] $tl $H $t
-    pin VBN $xv 1.0 $H
-    pin N1 $xg1 1.0 $H
-    pin d3 $xd3 1.0 $H
-    pin N2 $xn 1.0 $H
+    pin VBN m2 $xv 1.0 $H 1.2
+    pin N1 m2 $xg1 1.0 $H 1.2
+    pin d3 m2 $xd3 1.0 $H 1.2
+    pin N2 m2 $xn 1.0 $H 1.2
     return $pins
 }
 
@@ -1123,7 +1227,7 @@ proc nm::output_geom {} {
     set H [expr {$Y0 + 2 * $py + 4.3 + 0.4 + $t}]
     set g [dict create]
     foreach v {tl t xg x0 pu py Y0 xo W H} { dict set g $v [set $v] }
-    dict set g pins [dict create VSS [pinxy [/ $tl 2.0] $H] N2 [pinxy $xg $H] OUT [pinxy $xo $H]]
+    dict set g pins [dict create VSS [pinxy [/ $tl 2.0] $H 1.2] N2 [pinxy $xg $H 1.2] OUT [pinxy $xo $H 1.2]]
     return $g
 }
 
@@ -1135,13 +1239,13 @@ proc nm::output_nmos {} {
     newcell output_nmos
     foreach i {0 1 2} {
         set Y [expr {$Y0 + $i * $py}] ; set yg [+ $Y 4.22]
-        if {$i > 0} { ptap $tl [- $Y 1.6] [- $W $t] [- $Y 0.4] }
+        if {$i > 0} { tap $tl [- $Y 1.6] [- $W $t] [- $Y 0.4] }
         set xout {}
         foreach u {0 1 2} {
             set xu [expr {$x0 + $u * $pu}]
             set diode [expr {$i == 1 && $u == 1}]
-            set bc [fet 4 1 3 $xu $Y]
-            set tc [fet 4 0.5 20 [lindex $bc 3] $Y]
+            set bc [fet sg13_lv_nmos 4 1 3 $xu $Y]
+            set tc [fet sg13_lv_nmos 4 0.5 20 [lindex $bc 3] $Y]
             # COLUMNS: VSS down, mid to its track, D to OUT or to the gate
             foreach k {0 2} { stripe [lindex $bc $k] [- $Y 0.4] [+ $Y 3.93] }
             set mids [concat [lindex $bc 1] [lindex $bc 3]]
@@ -1157,21 +1261,21 @@ proc nm::output_nmos {} {
                 }
             }
             foreach x $mids { colvia $x [+ $Y 2.35] [+ $Y 3.75] }
-            r m2 [- [lindex $bc 1] 0.16] [+ $Y 2.35] [+ [lindex $tc end] 0.16] [+ $Y 3.75]
+            rect m2 [- [lindex $bc 1] 0.16] [+ $Y 2.35] [+ [lindex $tc end] 0.16] [+ $Y 3.75]
             set xl [lindex $tc end]
         }
         # OUT TRACK, N2 GATE LINE
-        r m2 [- [lindex $xout 0] 0.16] [+ $Y 0.25] $xo [+ $Y 2.05]
+        rect m2 [- [lindex $xout 0] 0.16] [+ $Y 0.25] $xo [+ $Y 2.05]
         gline [- $xg 0.2] $xl $yg
-        via [- $xg 0.1] [- $yg 0.1] [+ $xg 0.1] [+ $yg 0.1]
+        via 1 $xg $yg
     }
-    r m2 [- $xg 0.4] [+ $Y0 4.06] [+ $xg 0.4] $H
-    r m2 [- $xo 1.2] [+ $Y0 0.25] [+ $xo 1.2] $H
+    rect m2 [- $xg 0.4] [+ $Y0 4.06] [+ $xg 0.4] $H
+    rect m2 [- $xo 1.2] [+ $Y0 0.25] [+ $xo 1.2] $H
     # RING AND PINS
     ring $W $H $tl 1.2 $t
     vsspin [/ $tl 2.0] $tl $H $t
-    pin N2 $xg 1.0 $H
-    pin OUT $xo 2.4 $H
+    pin N2 m2 $xg 1.0 $H 1.2
+    pin OUT m2 $xo 2.4 $H 1.2
     return $pins
 }
 
