@@ -553,166 +553,19 @@ proc passives_draw {} {
     property FIXED_BBOX [list 0 0 $passives::W $passives::H]
 }
 
-# PMOS devices and bias of the three-stage buffer, one Magic cell per block.
-# Source in Magic started with the kit's magicrc; each block proc draws its cell
-# and returns its pins, each <block>_pins returns them without drawing:
-# a dict {net {x y}} of pin centres in um, origin at the lower-left corner.
-# Style: rows of finger devices in the middle, Metal1 stripes on each finger,
-# Metal2 tracks along the rows, Metal1 buses in side channels, Metal2 pins on top.
-
+# PMOS AND BIAS BLOCKS
+# Rows of finger devices in the middle, Metal1 stripes on each finger, Metal2
+# tracks along the rows, Metal1 buses in side channels, Metal2 pins on top.
 namespace eval dv {
-    namespace path ::tcl::mathop
+    namespace path {::primitive ::tcl::mathop}
     namespace export bias_core bias_core_pins input_pair input_pair_pins pmos_mirror pmos_mirror_pins output_load output_load_pins
-    variable defs {}
-    # generator options: no guard ring, no port labels, and no vias (the kit's
-    # gate and stripe vias leave Metal2 0.15 apart, M2.b); all drawn here
-    variable base {guard 0 conn_gates 1 viasrc 0 viadrn 0 viagate 0 doports 0}
     variable ring 0.8      ;# ptap ring, Metal1 width
     variable bw 0.8        ;# bus width
     variable bp 1.4        ;# bus pitch
 }
 
-# PRIMITIVES
-
-proc dv::f {x} { return [format %.3f $x] }
-
-proc dv::r {layer x1 y1 x2 y2} {
-    box values [f $x1] [f $y1] [f $x2] [f $y2]
-    paint $layer
-}
-
-# via1 cut area; Metal1 and Metal2 pads 0.06 around it
-proc dv::via {x1 y1 x2 y2} {
-    r m1 [- $x1 0.06] [- $y1 0.06] [+ $x2 0.06] [+ $y2 0.06]
-    r m2 [- $x1 0.06] [- $y1 0.06] [+ $x2 0.06] [+ $y2 0.06]
-    r via1 $x1 $y1 $x2 $y2
-}
-
-# via1 of one cut at a point
-proc dv::via0 {x y} { via [- $x 0.1] [- $y 0.1] [+ $x 0.1] [+ $y 0.1] }
-
-# tie strip: diffusion, one row of contacts, Metal1
-proc dv::tie {kind x1 y1 x2 y2} {
-    set ym [expr {($y1 + $y2) / 2.0}]
-    r m1 $x1 $y1 $x2 $y2
-    r ${kind}sd $x1 $y1 $x2 $y2
-    r ${kind}sc [+ $x1 0.07] [- $ym 0.08] [- $x2 0.07] [+ $ym 0.08]
-}
-
-# n-well tie band 0.46 high at yt inside a well a..b; vias up to a Metal2 track
-proc dv::band {a b yt {vias 1}} {
-    tie n [+ $a 0.4] $yt [- $b 0.4] [+ $yt 0.46]
-    if {$vias} { r via1 [+ $a 0.7] [+ $yt 0.13] [- $b 0.7] [+ $yt 0.33] }
-}
-
-# KIT DEVICE
-# Finger device with its first contact column at x0 and its diffusion bottom
-# at y0; returns the x of its contact columns.  topc/botc: gate contacts.
-proc dv::fet {type w l nf x0 y0 topc botc {more {}}} {
-    variable defs
-    variable base
-    set par [dict merge $base [list w $w l $l nf $nf topc $topc botc $botc] $more]
-    set key "$type $par"
-    if {![dict exists $defs $key]} {
-        box values 0 0 0 0
-        magic::gencell sg13g2::$type dvtmp {*}[dict merge [sg13g2::${type}_defaults] $par]
-        dict set defs $key [instance list celldef dvtmp]
-        select cell dvtmp
-        delete
-    }
-    set p [expr {$l + 0.38}]
-    # the kit's cell is centred on its core; one gate contact shifts it 0.095
-    set ox [expr {$x0 + $nf * $p / 2.0}]
-    set oy [expr {$y0 + $w / 2.0 + ($topc - $botc) * 0.095}]
-    box values [f $ox] [f $oy] [f $ox] [f $oy]
-    getcell [dict get $defs $key] child 0 0
-    set cols {}
-    for {set k 0} {$k <= $nf} {incr k} { lappend cols [expr {$x0 + $k * $p}] }
-    return $cols
-}
-
-# STRIPE CONNECTIONS (columns of a finger device with diffusion y0..y0+w)
-# via from a column stripe into a Metal2 track y1..y2
-proc dv::colvia {x y1 y2} { via [- $x 0.1] [+ $y1 0.12] [+ $x 0.1] [- $y2 0.12] }
-# stripe down to a tie strip whose top is yt
-proc dv::coldown {x y0 yt} { r m1 [- $x 0.13] $yt [+ $x 0.13] [+ $y0 0.1] }
-# stripe up to the top gate strip (diode or dummy)
-proc dv::colgate {x y0 w} { r m1 [- $x 0.13] [+ $y0 $w -0.1] [+ $x 0.13] [+ $y0 $w 0.3] }
-proc dv::colgatebot {x y0} { r m1 [- $x 0.13] [- $y0 0.3] [+ $x 0.13] [+ $y0 0.1] }
-
-# gate strip from xa to a via pad at xv, strip centre yg; Metal2 on to xb
-proc dv::gatepad {xa xv yg xb} {
-    r m1 [expr {min($xa, $xv)}] [- $yg 0.08] [expr {max($xa, $xv)}] [+ $yg 0.08]
-    r m1 [- $xv 0.2] [- $yg 0.2] [+ $xv 0.2] [+ $yg 0.2]
-    via0 $xv $yg
-    track $xv $xb [- $yg 0.2] [+ $yg 0.2]
-}
-
-# Metal2 track y1..y2 from xa to the bus at xb (width b), with a via on the bus
-# no wider than two cuts (V1.b1 wants wider spacing in larger arrays)
-proc dv::track {xa xb y1 y2 {b 0}} {
-    variable bw
-    if {!$b} { set b $bw }
-    set h [expr {$b / 2.0}]
-    set v [expr {min($h - 0.1, 0.3)}]
-    r m2 [expr {min($xa, $xb - $h)}] $y1 [expr {max($xa, $xb + $h)}] $y2
-    via [- $xb $v] [+ $y1 0.06] [+ $xb $v] [- $y2 0.06]
-}
-
-# PINS
-# Metal2 pad wd x 1.6 on the top edge H over the end of a bus, labelled
-proc dv::pin {net xc H {wd 1.0}} {
-    variable bw
-    set h [expr {$wd / 2.0}]
-    set v [expr {max($h, $bw / 2.0) - 0.1}]
-    r m2 [- $xc $h] [- $H 1.6] [+ $xc $h] $H
-    via [- $xc $v] [- $H 1.45] [+ $xc $v] [- $H 1.25]
-    box values [f [- $xc $h]] [f [- $H 1.6]] [f [+ $xc $h]] [f $H]
-    label $net c m2
-    port make
-}
-proc dv::pinxy {xc H} { list [f $xc] [f [- $H 0.8]] }
-proc dv::vssxy {W H} { list [f [/ $W 2.0]] [f [- $H 0.5]] }
-
-# bus: Metal1 column y1..top, centre xb
-proc dv::bus {xb y1 H {b 0}} {
-    variable bw
-    if {!$b} { set b $bw }
-    r m1 [- $xb [/ $b 2.0]] $y1 [+ $xb [/ $b 2.0]] [- $H 1.2]
-}
-
-# ptap ring of width ring around 0 0 W H, and the VSS pin at xv on the top edge
-proc dv::ring {W H xv} {
-    variable ring
-    set t $ring
-    foreach {x1 y1 x2 y2} [list 0 0 $W $t  0 [- $H $t] $W $H  0 0 $t $H  [- $W $t] 0 $W $H] {
-        r m1 $x1 $y1 $x2 $y2
-    }
-    # diffusion 0.17 inside the Metal1, so that its implant stays in the cell
-    set i 0.17
-    set o [- $t $i]
-    foreach {x1 y1 x2 y2} [list $i $i [- $W $i] $o  $i [- $H $o] [- $W $i] [- $H $i]] {
-        tie p $x1 $y1 $x2 $y2
-    }
-    foreach {x1 y1 x2 y2} [list $i [+ $o 0.3] $o [- $H $o 0.3]  [- $W $o] [+ $o 0.3] [- $W $i] [- $H $o 0.3]] {
-        r m1 $x1 $y1 $x2 $y2
-        r psd $x1 $y1 $x2 $y2
-        r psc [expr {($x1 + $x2) / 2 - 0.08}] [+ $y1 0.07] [expr {($x1 + $x2) / 2 + 0.08}] [- $y2 0.07]
-    }
-    r m2 [- $xv 0.5] [- $H 1.0] [+ $xv 0.5] $H
-    via [- $xv 0.3] [- $H 0.6] [+ $xv 0.3] [- $H 0.2]
-    box values [f [- $xv 0.5]] [f [- $H 1.0]] [f [+ $xv 0.5]] [f $H]
-    label VSS c m2
-    port make
-}
-
-proc dv::newcell {name} {
-    if {[cellname list exists $name]} { cellname delete $name }
-    load $name -silent
-}
-
 # PMOS MIRROR
-# MP3 (diode, d3) in the middle of MP4 (N2), one VDD well; 4 um fingers, l 0.5.
+# MP3 (diode, d3) in the middle of MP4 (N2), one VDD well; 4 um fingers, l 0.35.
 # Halves of MP4 and MP3 meet on source columns, so nf3 and nf4 are even.
 proc dv::mirror_geom {nf3 nf4} {
     variable bp ; variable bw ; variable ring
@@ -733,18 +586,19 @@ proc dv::mirror_geom {nf3 nf4} {
     set H [expr {$yg + 0.2 + 0.3 + 1.6 + 0.1}]
     set g [dict create]
     foreach v {w l nf k xvdd xd3 wl x0 xn wr xn2 W yt y0 yg H} { dict set g $v [set $v] }
-    dict set g pins [dict create VDD [pinxy $xvdd $H] d3 [pinxy $xd3 $H] N2 [pinxy $xn2 $H] VSS [vssxy $W $H]]
+    dict set g pins [dict create VDD [pinxy $xvdd $H 1.6] d3 [pinxy $xd3 $H 1.6] N2 [pinxy $xn2 $H 1.6] VSS [pinxy [/ $W 2.0] $H 1.0]]
     return $g
 }
 
 proc dv::pmos_mirror_pins {{nf3 2} {nf4 16}} { dict get [mirror_geom $nf3 $nf4] pins }
 
 proc dv::pmos_mirror {{nf3 2} {nf4 16}} {
+    variable ring
     set g [mirror_geom $nf3 $nf4]
     dict with g {}
     newcell pmos_mirror
     # WELL AND TIE
-    r nwell $wl [- $yt 0.4] $wr [+ $y0 $w 0.5]
+    rect nwell $wl [- $yt 0.4] $wr [+ $y0 $w 0.5]
     band $wl $wr $yt
     set cols [fet sg13_lv_pmos $w $l $nf $x0 $y0 1 0]
     # COLUMNS: VDD at an even distance from each inner boundary
@@ -758,7 +612,7 @@ proc dv::pmos_mirror {{nf3 2} {nf4 16}} {
             set net [expr {($c - $k - $nf3) % 2 ? "N2" : "VDD"}]
         }
         switch $net {
-            VDD { coldown $x $y0 [+ $yt 0.46] }
+            VDD { stripe $x [+ $yt 0.46] [+ $y0 0.1] }
             d3 { colgate $x $y0 $w }
             N2 { colvia $x [+ $y0 0.3] [+ $y0 $w -0.28] }
         }
@@ -771,10 +625,10 @@ proc dv::pmos_mirror {{nf3 2} {nf4 16}} {
     bus $xd3 [- $yg 0.2] $H
     bus $xn2 [+ $y0 0.3] $H
     # PINS
-    pin VDD $xvdd $H
-    pin d3 $xd3 $H
-    pin N2 $xn2 $H
-    ring $W $H [/ $W 2.0]
+    buspin VDD $xvdd $H
+    buspin d3 $xd3 $H
+    buspin N2 $xn2 $H
+    tiering $W $H $ring [/ $W 2.0]
     return $pins
 }
 
@@ -802,17 +656,18 @@ proc dv::load_geom {nf nr} {
     set H [expr {$ytop + 0.3 + 1.6}]
     set g [dict create]
     foreach v {w l nfr nr bwide xvdd xvbp wl x0 xn wr xout W yb py ytop H} { dict set g $v [set $v] }
-    dict set g pins [dict create VDD [pinxy $xvdd $H] VBP [pinxy $xvbp $H] OUT [pinxy $xout $H] VSS [vssxy $W $H]]
+    dict set g pins [dict create VDD [pinxy $xvdd $H 1.6] VBP [pinxy $xvbp $H 1.6] OUT [pinxy $xout $H 1.6] VSS [pinxy [/ $W 2.0] $H 1.0]]
     return $g
 }
 
 proc dv::output_load_pins {{nf 350} {nr 7}} { dict get [load_geom $nf $nr] pins }
 
 proc dv::output_load {{nf 350} {nr 7}} {
+    variable ring
     set g [load_geom $nf $nr]
     dict with g {}
     newcell output_load
-    r nwell $wl [- $yb 0.4] $wr [- $ytop 0.42 -0.5]
+    rect nwell $wl [- $yb 0.4] $wr [- $ytop 0.42 -0.5]
     for {set i 0} {$i < $nr} {incr i} {
         set yt [expr {$yb + $i * $py}] ; set y0 [+ $yt 1.06] ; set yg [+ $y0 $w 0.22]
         band $wl $wr $yt
@@ -821,7 +676,7 @@ proc dv::output_load {{nf 350} {nr 7}} {
         for {set c 0} {$c <= $nfr} {incr c} {
             set x [lindex $cols $c]
             if {$c % 2} {
-                coldown $x $y0 [+ $yt 0.46]
+                stripe $x [+ $yt 0.46] [+ $y0 0.1]
                 colvia $x [+ $y0 0.3] [+ $y0 1.6]
             } else {
                 colvia $x [+ $y0 1.9] [+ $y0 $w -0.28]
@@ -836,10 +691,10 @@ proc dv::output_load {{nf 350} {nr 7}} {
     bus $xvdd $yb $H $bwide
     bus $xvbp [+ $yb 1.06 $w 0.02] $H
     bus $xout [+ $yb 1.06 1.9] $H $bwide
-    pin VDD $xvdd $H $bwide
-    pin VBP $xvbp $H
-    pin OUT $xout $H $bwide
-    ring $W $H [/ $W 2.0]
+    buspin VDD $xvdd $H $bwide
+    buspin VBP $xvbp $H
+    buspin OUT $xout $H $bwide
+    tiering $W $H $ring [/ $W 2.0]
     return $pins
 }
 
@@ -876,19 +731,20 @@ proc dv::pair_geom {} {
     set g [dict create]
     foreach v {w l p nu xs xe wl wr bx W yb y1 y2 ytt ymt xmt lmt H} { dict set g $v [set $v] }
     set pins [dict create]
-    foreach n {VDD VBP INN INP da N1} { dict set pins $n [pinxy [dict get $bx $n] $H] }
-    dict set g pins [dict set pins VSS [vssxy $W $H]]
+    foreach n {VDD VBP INN INP da N1} { dict set pins $n [pinxy [dict get $bx $n] $H 1.6] }
+    dict set g pins [dict set pins VSS [pinxy [/ $W 2.0] $H 1.0]]
     return $g
 }
 
 proc dv::input_pair_pins {} { dict get [pair_geom] pins }
 
 proc dv::input_pair {} {
+    variable ring
     set g [pair_geom]
     dict with g {}
     newcell input_pair
     # TAIL WELL AND TIES
-    r nwell $wl [- $yb 0.4] $wr [+ $ytt 0.86]
+    rect nwell $wl [- $yb 0.4] $wr [+ $ytt 0.86]
     foreach yt [list $yb $ytt] {
         band $wl $wr $yt
         track [- $wr 0.4] [dict get $bx tail] $yt [+ $yt 0.46]
@@ -913,7 +769,7 @@ proc dv::input_pair {} {
         # DUMMIES: gate strip joined to a stripe, all on tail
         set cl [fet sg13_lv_pmos $w $l 1 [lindex $xs 0] $y0 0 1]
         set cr [fet sg13_lv_pmos $w $l 1 [lindex $xs 5] $y0 1 0]
-        colgatebot [lindex $cl 0] $y0
+        colgate [lindex $cl 0] $y0 $w bottom
         colgate [lindex $cr 1] $y0 $w
         foreach x [concat $cl $cr] {
             lassign [dict get $tk tail] ya yz
@@ -921,8 +777,8 @@ proc dv::input_pair {} {
         }
         # GATE LINES: INN out to the left, INP out to the right
         set ygt [+ $y0 $w 0.22] ; set ygb [- $y0 0.22]
-        r m1 [lindex [lsort -real $xa] 0] [- $ygt 0.08] [lindex [lsort -real $xa] end] [+ $ygt 0.08]
-        r m1 [lindex [lsort -real $xbl] 0] [- $ygb 0.08] [lindex [lsort -real $xbl] end] [+ $ygb 0.08]
+        gline [lindex [lsort -real $xa] 0] [lindex [lsort -real $xa] end] $ygt
+        gline [lindex [lsort -real $xbl] 0] [lindex [lsort -real $xbl] end] $ygb
         gatepad [lindex [lsort -real $xa] end] [- [lindex $xs 0] 0.8] $ygt [dict get $bx INN]
         gatepad [lindex [lsort -real $xbl] 0] [+ $xe 0.8] $ygb [dict get $bx INP]
         # TRACKS
@@ -934,11 +790,11 @@ proc dv::input_pair {} {
     # TAIL DEVICE: 4 fingers, drains tail, sources VDD
     set ml [- $xmt 0.65] ; set mr [expr {$xmt + 4 * ($lmt + 0.38) + 0.65}]
     set y0 [+ $ymt 1.06]
-    r nwell $ml [- $ymt 0.4] $mr [+ $y0 $w 0.5]
+    rect nwell $ml [- $ymt 0.4] $mr [+ $y0 $w 0.5]
     band $ml $mr $ymt
     set cols [fet sg13_lv_pmos $w $lmt 4 $xmt $y0 1 0]
     foreach x $cols c {0 1 2 3 4} {
-        if {$c % 2} { coldown $x $y0 [+ $ymt 0.46] } else { colvia $x [+ $y0 0.3] [+ $y0 $w -0.28] }
+        if {$c % 2} { stripe $x [+ $ymt 0.46] [+ $y0 0.1] } else { colvia $x [+ $y0 0.3] [+ $y0 $w -0.28] }
     }
     track [- $mr 0.4] [dict get $bx VDD] $ymt [+ $ymt 0.46]
     track [lindex $cols end] [dict get $bx tail] [+ $y0 0.3] [+ $y0 $w -0.28]
@@ -946,13 +802,13 @@ proc dv::input_pair {} {
     # BUSES AND PINS
     bus [dict get $bx VDD] $ymt $H
     bus [dict get $bx VBP] [+ $y0 $w 0.02] $H
-    r m1 [- [dict get $bx tail] 0.4] $yb [+ [dict get $bx tail] 0.4] [+ $y0 $w -0.28]
+    rect m1 [- [dict get $bx tail] 0.4] $yb [+ [dict get $bx tail] 0.4] [+ $y0 $w -0.28]
     bus [dict get $bx INN] [+ $y2 $w 0.02] $H
     bus [dict get $bx INP] [- $y2 0.42] $H
     bus [dict get $bx da] [+ $y2 1.53] $H
     bus [dict get $bx N1] [+ $y2 2.78] $H
-    foreach n {VDD VBP INN INP da N1} { pin $n [dict get $bx $n] $H }
-    ring $W $H [/ $W 2.0]
+    foreach n {VDD VBP INN INP da N1} { buspin $n [dict get $bx $n] $H }
+    tiering $W $H $ring [/ $W 2.0]
     return $pins
 }
 
@@ -991,8 +847,8 @@ proc dv::bias_geom {} {
     set g [dict create]
     foreach v {w p ln pn bx xl xr wells xp W xms xmn xmi y0n yt y0p ym yc xmpu H} { dict set g $v [set $v] }
     set pins [dict create]
-    foreach n {VDD VBP VBN ns} { dict set pins $n [pinxy [dict get $bx $n] $H] }
-    dict set g pins [dict set pins VSS [vssxy $W $H]]
+    foreach n {VDD VBP VBN ns} { dict set pins $n [pinxy [dict get $bx $n] $H 1.6] }
+    dict set g pins [dict set pins VSS [pinxy [/ $W 2.0] $H 1.0]]
     return $g
 }
 
@@ -1008,7 +864,7 @@ proc dv::bias_core {} {
     set ms [fet sg13_lv_nmos $w $ln 1 $xms $y0n 1 0]
     set mn [fet sg13_lv_nmos $w $ln 2 $xmn $y0n 1 0]
     set ysu [list [+ $y0n 0.3] [+ $y0n 1.8]] ; set yvbp [list [+ $y0n 2.1] [+ $y0n $w -0.28]]
-    foreach x [list [lindex $ms 1] [lindex $mn 1]] { coldown $x $y0n $ring }
+    foreach x [list [lindex $ms 1] [lindex $mn 1]] { stripe $x $ring [+ $y0n 0.1] }
     colvia [lindex $ms 0] {*}$ysu
     colgate [lindex $mn 0] $y0n $w
     colvia [lindex $mn 2] {*}$yvbp
@@ -1016,19 +872,19 @@ proc dv::bias_core {} {
     # MI: drain up to VBP, source down to the ring, gate via into su
     set yi [+ $y0n 0.85]
     lassign [fet sg13_lv_nmos 0.3 0.13 1 $xmi $yi 1 0] d s
-    r m1 [- $d 0.7] [+ $yi 0.07] $d [+ $yi 0.23]
-    r m1 [- $d 0.7] [+ $yi 0.07] [- $d 0.44] [+ [lindex $yvbp 0] 0.5]
-    via0 [- $d 0.57] [+ [lindex $yvbp 0] 0.3]
-    r m1 $s [+ $yi 0.07] [+ $s 0.7] [+ $yi 0.23]
-    r m1 [+ $s 0.44] $ring [+ $s 0.7] [+ $yi 0.23]
-    r m1 $d [+ $yi 0.44] $s [+ $yi 0.95]
-    via0 [expr {($d + $s) / 2}] [+ $yi 0.75]
+    rect m1 [- $d 0.7] [+ $yi 0.07] $d [+ $yi 0.23]
+    rect m1 [- $d 0.7] [+ $yi 0.07] [- $d 0.44] [+ [lindex $yvbp 0] 0.5]
+    via 1 [- $d 0.57] [+ [lindex $yvbp 0] 0.3]
+    rect m1 $s [+ $yi 0.07] [+ $s 0.7] [+ $yi 0.23]
+    rect m1 [+ $s 0.44] $ring [+ $s 0.7] [+ $yi 0.23]
+    rect m1 $d [+ $yi 0.44] $s [+ $yi 0.95]
+    via 1 [expr {($d + $s) / 2}] [+ $yi 0.75]
     track [expr {($d + $s) / 2 + 0.2}] $bsu {*}$ysu
     track [- [lindex $mn 2] 0.3] $bVBP {*}$yvbp
     # P ROW: wells and ties
     foreach wl $wells v {1 0 1} {
         lassign $wl a b
-        r nwell $a [- $yt 0.4] $b [+ $y0p $w 0.5]
+        rect nwell $a [- $yt 0.4] $b [+ $y0p $w 0.5]
         band $a $b $yt $v
     }
     set yvdd [list [+ $y0p 0.3] [+ $y0p 1.8]] ; set yvbn [list [+ $y0p 2.1] [+ $y0p $w -0.28]]
@@ -1036,14 +892,14 @@ proc dv::bias_core {} {
     foreach i {0 2} {
         set cols [fet sg13_lv_pmos $w 1.0 8 [lindex $xp $i] $y0p 1 0]
         foreach x $cols c {0 1 2 3 4 5 6 7 8} {
-            if {$c % 2} { coldown $x $y0p [+ $yt 0.46] } else { colvia $x {*}$yvbn }
+            if {$c % 2} { stripe $x [+ $yt 0.46] [+ $y0p 0.1] } else { colvia $x {*}$yvbn }
         }
     }
     # MP1: diode drains to the gate strip, source to its VDD tie and track
     lassign [fet sg13_lv_pmos $w 1.0 2 [lindex $xp 1] $y0p 1 0] a b c
     colgate $a $y0p $w
     colgate $c $y0p $w
-    coldown $b $y0p [+ $yt 0.46]
+    stripe $b [+ $yt 0.46] [+ $y0p 0.1]
     colvia $b {*}$yvdd
     set xe [lindex $wells 2 1]
     track [- $xe 0.4] $bns $yt [+ $yt 0.46]
@@ -1056,23 +912,23 @@ proc dv::bias_core {} {
     set ox $xmpu ; set oy [+ $yc 0.1]
     fet sg13_lv_pmos 0.15 20 1 [- $ox 10.19] [- $oy 0.17] 1 0 {conn_gates 0 polycov 90}
     set xd [- $ox 10.22] ; set xs [+ $ox 10.22]
-    r nwell [- $ox 10.9] [- $ym 0.4] [+ $ox 10.9] [+ $yc 0.6]
+    rect nwell [- $ox 10.9] [- $ym 0.4] [+ $ox 10.9] [+ $yc 0.6]
     tie n [+ $ox 2.0] $ym [+ $ox 10.5] [+ $ym 0.46]
-    r via1 [+ $ox 2.3] [+ $ym 0.13] [+ $ox 10.2] [+ $ym 0.33]
-    r m1 [- $xs 0.13] [+ $ym 0.3] [+ $xs 0.13] [- $oy 0.02]
-    r m1 [- $xd 0.13] [+ $ym 0.03] [+ $xd 0.13] [- $oy 0.02]
-    via0 $xd [+ $ym 0.23]
+    rect via1 [+ $ox 2.3] [+ $ym 0.13] [+ $ox 10.2] [+ $ym 0.33]
+    rect m1 [- $xs 0.13] [+ $ym 0.3] [+ $xs 0.13] [- $oy 0.02]
+    rect m1 [- $xd 0.13] [+ $ym 0.03] [+ $xd 0.13] [- $oy 0.02]
+    via 1 $xd [+ $ym 0.23]
     track [+ $xd 0.1] $bsu $ym [+ $ym 0.46]
     track [+ $ox 2.0] $bVDD $ym [+ $ym 0.46]
-    r m1 [- $ox 0.3] [+ $oy 0.125] [+ $ox 0.3] [- $H $ring -0.01]
+    rect m1 [- $ox 0.3] [+ $oy 0.125] [+ $ox 0.3] [- $H $ring -0.01]
     # BUSES AND PINS
     bus $bns $yt $H
     bus $bVBN [+ $y0n $w 0.02] $H
-    r m1 [- $bsu 0.4] [lindex $ysu 0] [+ $bsu 0.4] [+ $ym 0.46]
+    rect m1 [- $bsu 0.4] [lindex $ysu 0] [+ $bsu 0.4] [+ $ym 0.46]
     bus $bVBP [lindex $yvbp 0] $H
     bus $bVDD [lindex $yvdd 0] $H
-    foreach n {ns VBN VBP VDD} { pin $n [set b$n] $H }
-    ring $W $H [/ $W 2.0]
+    foreach n {ns VBN VBP VDD} { buspin $n [set b$n] $H }
+    tiering $W $H $ring [/ $W 2.0]
     return $pins
 }
 
