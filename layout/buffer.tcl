@@ -202,8 +202,9 @@ proc primitive::vsspin {xc wd H t} {
 # centre of a pin ht high at the top edge H
 proc primitive::pinxy {xc H ht} { list [coord $xc] [coord [- $H [/ $ht 2.0]]] }
 
+# PASSIVES
 namespace eval passives {
-    namespace path {::tcl::mathop ::tcl::mathfunc}
+    namespace path {::primitive ::tcl::mathop ::tcl::mathfunc}
 
     # BLOCK
     variable W 129.5
@@ -236,7 +237,6 @@ namespace eval passives {
     variable ys1 15.0
     variable ys0 21.05
     variable nf 50
-    variable fp 1.38          ;# finger pitch of the generator at l = 1 um
 
     # CORRIDORS (x of M2 verticals)
     variable xN1 42.1
@@ -252,43 +252,6 @@ namespace eval passives {
     variable pinx {N1 42.1 ns 50.0 TRIM1 55.0 TRIM0 60.0 VSS 90.0 OUT 110.0 VDD 118.0}
 }
 
-# PAINT HELPERS
-proc passives::snap {v} { return [format %.3f [expr {round($v / 0.005) * 0.005}]] }
-
-proc passives::rect {layer x1 y1 x2 y2} {
-    box [snap $x1] [snap $y1] [snap $x2] [snap $y2]
-    paint $layer
-}
-
-# one via cut at (x, y) with square metal pads; Magic cuts a 0.19 via from the 0.2 area
-proc passives::via {cut lo hi x y {plo 0.16} {phi 0.16}} {
-    rect $lo [- $x $plo] [- $y $plo] [+ $x $plo] [+ $y $plo]
-    rect $hi [- $x $phi] [- $y $phi] [+ $x $phi] [+ $y $phi]
-    rect $cut [- $x 0.1] [- $y 0.1] [+ $x 0.1] [+ $y 0.1]
-}
-proc passives::v1 {x y} { via via1 m1 m2 $x $y }
-proc passives::v2 {x y} { via via2 m2 m3 $x $y 0.2 0.2 }
-proc passives::v3 {x y} { via via3 m3 m4 $x $y 0.2 0.2 }
-proc passives::v4 {x y} { via via4 m4 m5 $x $y 0.2 0.2 }
-
-# TopVia1: 0.42 cut, Metal5 0.1 around, TopMetal1 at its 1.64 um minimum width
-proc passives::tv1 {x y} {
-    rect m5 [- $x 0.5] [- $y 0.5] [+ $x 0.5] [+ $y 0.5]
-    rect m6 [- $x 0.82] [- $y 0.82] [+ $x 0.82] [+ $y 0.82]
-    rect via5 [- $x 0.31] [- $y 0.31] [+ $x 0.31] [+ $y 0.31]
-}
-
-# M2 wire of width 0.4 between two points on one axis
-proc passives::m2h {x1 x2 y} { rect m2 $x1 [- $y 0.2] $x2 [+ $y 0.2] }
-proc passives::m2v {x y1 y2} { rect m2 [- $x 0.2] $y1 [+ $x 0.2] $y2 }
-
-# substrate tie strip: contacts on p+ diffusion, Metal1 over them
-proc passives::tie {x1 x2 yc} {
-    rect psd $x1 [- $yc 0.15] $x2 [+ $yc 0.15]
-    rect psc [+ $x1 0.1] [- $yc 0.08] [- $x2 0.1] [+ $yc 0.08]
-    rect m1 [+ $x1 0.05] [- $yc 0.13] [- $x2 0.05] [+ $yc 0.13]
-}
-
 # ARRAY GEOMETRY
 proc passives::ux {s} { variable ax; variable P; return [expr {$ax + $s * $P}] }
 proc passives::uc {s} { return [expr {[ux $s] + 0.5}] }
@@ -298,7 +261,7 @@ proc passives::padc {row side} {
     set y [lindex $ry [expr {$row - 1}]]
     return [expr {$side eq "b" ? $y + 0.15 : $y + 1.91}]
 }
-proc passives::track {ch name} {
+proc passives::channel {ch name} {
     variable ry
     set y2 [lindex $ry 1]
     return [dict get [dict create \
@@ -351,8 +314,8 @@ proc passives::links {} {
                 set s [expr {min($a, $b)}]
                 rect m1 [+ [ux $s] 0.02] [- $yc 0.08] [+ [ux [+ $s 1]] 0.98] [+ $yc 0.08]
             } else {
-                v1 [uc $a] $yc
-                v1 [uc $b] $yc
+                via 1 [uc $a] $yc
+                via 1 [uc $b] $yc
                 rect m2 [- [uc [expr {min($a, $b)}]] 0.16] [- $yc 0.16] \
                         [+ [uc [expr {max($a, $b)}]] 0.16] [+ $yc 0.16]
             }
@@ -361,8 +324,8 @@ proc passives::links {} {
     # ROW 1 TO ROW 2 (slot 1, across C1)
     rect m1 [- [uc 1] 0.15] [padc 1 t] [+ [uc 1] 0.15] [padc 2 b]
     # ROW 2 TO ROW 3 (slot 49, Metal2 over the last unit of row 2)
-    v1 [uc 49] [padc 2 b]
-    v1 [uc 49] [padc 3 b]
+    via 1 [uc 49] [padc 2 b]
+    via 1 [uc 49] [padc 3 b]
     rect m2 [- [uc 49] 0.16] [padc 2 b] [+ [uc 49] 0.16] [padc 3 b]
 }
 
@@ -378,8 +341,8 @@ proc passives::dummies {} {
     set y [lindex $ry 1]
     rect m1 [+ [ux $mid] 0.02] [+ $y 0.07] [+ [ux $mid] 0.98] [+ $y 1.99]
     set x [uc $mid]; set yd [+ $y 1.03]; set t0 [lindex $tiey 0]
-    v1 $x $yd; v2 $x $yd
-    v1 $x $t0; v2 $x $t0
+    stack $x $yd 1 2
+    stack $x $t0 1 2
     rect m3 [- $x 0.2] [- $t0 0.2] [+ $x 0.2] [+ $yd 0.2]
 }
 
@@ -388,19 +351,19 @@ proc passives::rctaps {} {
     variable rc
     foreach {slot name lo hi} $rc {
         set x [uc $slot]
-        set yt [track C1 [lindex $lo 0]]
+        set yt [channel C1 [lindex $lo 0]]
         rect m1 [- $x 0.15] $yt [+ $x 0.15] [+ [padc 2 b] 0.08]
-        v1 $x $yt
-        set yt [track C2 [lindex $hi 0]]
+        via 1 $x $yt
+        set yt [channel C2 [lindex $hi 0]]
         rect m1 [- $x 0.15] [- [padc 2 t] 0.08] [+ $x 0.15] $yt
-        v1 $x $yt
+        via 1 $x $yt
     }
 }
 
 # TRACKS: one M2 segment per net and channel, 0.3 um wide
 proc passives::seg {ch name x1 x2} {
-    set y [track $ch $name]
-    rect m2 $x1 [- $y 0.15] $x2 [+ $y 0.15]
+    set y [channel $ch $name]
+    strap m2 0.3 $x1 $y $x2 $y
 }
 proc passives::tracks {} {
     variable xN1; variable xout
@@ -416,22 +379,20 @@ proc passives::tracks {} {
 # SWITCHES: one sg13_lv_nmos each, 50 fingers of 4 um, gate contacts on top joined
 # by the generator's Metal1 strap. Even S/D stripes go down, odd ones up, on Metal2.
 proc passives::switches {} {
-    variable xsw; variable ys1; variable ys0; variable nf; variable fp
-    set p [dict merge [sg13g2::sg13_lv_nmos_defaults] [list w 4 l 1 nf $nf \
-        topc 1 botc 0 conn_gates 1 viagate 0 guard 0 doports 0]]
-    foreach name {xs1 xs0} y [list $ys1 $ys0] {
-        box $xsw $y $xsw $y
-        magic::gencell sg13g2::sg13_lv_nmos $name {*}$p
+    variable xsw; variable ys1; variable ys0; variable nf
+    # the kit's own stripe vias; the cell's lower left at xsw, y
+    foreach y [list $ys1 $ys0] {
+        set cols [fet sg13_lv_nmos 4 1 $nf [+ $xsw 0.15] [+ $y 0.18] 1 0 {viasrc 100 viadrn 100}]
         for {set i 0} {$i <= $nf} {incr i} {
-            set x [expr {$xsw + $i * $fp + 0.05}]
+            set x [lindex $cols $i]
             if {$i % 2 == 0} {
-                rect m2 $x [- $y 0.6] [+ $x 0.2] [+ $y 0.3]
+                strap m2 0.2 $x [- $y 0.6] $x [+ $y 0.3]
             } else {
-                rect m2 $x [+ $y 4.05] [+ $x 0.2] [+ $y 5.15]
+                strap m2 0.2 $x [+ $y 4.05] $x [+ $y 5.15]
             }
         }
     }
-    set xe [expr {$xsw + $nf * $fp + 0.3}]
+    set xe [+ [lindex $cols end] 0.15]
     variable xna; variable xout
     rect m2 $xsw [- $ys1 1.0] $xe [- $ys1 0.5]              ;# nb bus
     rect m2 $xsw [+ $ys1 5.05] [+ $xna 0.2] [+ $ys1 5.55]   ;# na bus
@@ -451,12 +412,11 @@ proc passives::cc {} {
 proc passives::ccterms {} {
     variable xN1; variable H
     rect m6 39.0 37.0 [+ $xN1 0.9] 39.0
-    tv1 $xN1 38.0
-    v4 $xN1 38.0; v3 $xN1 38.0; v2 $xN1 38.0
-    m2v $xN1 38.0 $H
-    set y [track C1 A]
+    stack $xN1 38.0 2 5
+    strap m2 0.4 $xN1 38.0 $xN1 $H
+    set y [channel C1 A]
     rect m5 40.5 [- $y 0.5] [+ $xN1 0.5] [+ $y 0.5]
-    v4 $xN1 $y; v3 $xN1 $y; v2 $xN1 $y
+    stack $xN1 $y 2 4
 }
 
 # TIES AND VSS
@@ -464,11 +424,12 @@ proc passives::ties {} {
     variable ax; variable xvss; variable tiey
     lassign $tiey t0 t1 t2
     set x1 [- $ax 0.4]; set x2 [+ [ux 50] 1.4]
-    foreach y $tiey { tie $x1 $x2 $y }
-    v1 $xvss $t1
-    v1 $xvss $t2
-    m2v $xvss $t1 $t2
-    set xc [snap [expr {($x1 + $x2) / 2.0}]]
+    # strips 0.3 high, Metal1 0.05 inside their ends
+    foreach y $tiey { tie p $x1 [- $y 0.15] $x2 [+ $y 0.15] 0.1 -0.05 -0.02 }
+    via 1 $xvss $t1
+    via 1 $xvss $t2
+    strap m2 0.4 $xvss $t1 $xvss $t2
+    set xc [coord [expr {($x1 + $x2) / 2.0}]]
     box $xc $t0 $xc $t0
     label VSS c m1
 }
@@ -477,53 +438,49 @@ proc passives::ties {} {
 proc passives::routes {} {
     variable ys1; variable ys0; variable xns; variable xT1; variable xT0
     variable xna; variable xout; variable xvdd; variable xsw; variable H
-    variable pinx; variable mid
+    variable pinx; variable mid; variable tiey
     # VDD: row 1 slot 49 bottom, along C0 to the right corridor
-    v1 [uc 49] [padc 1 b]
+    via 1 [uc 49] [padc 1 b]
     rect m2 [- [uc 49] 0.15] 1.55 [+ [uc 49] 0.15] [padc 1 b]
-    m2h [- [uc 49] 0.15] [+ $xvdd 0.2] 1.75
-    m2v $xvdd 1.55 30.7
+    strap m2 0.4 [- [uc 49] 0.15] 1.75 [+ $xvdd 0.2] 1.75
+    strap m2 0.4 $xvdd 1.55 $xvdd 30.7
     # ns: row 3 slot 1 top, along C3 to the left corridor
-    v1 [uc 1] [padc 3 t]
+    via 1 [uc 1] [padc 3 t]
     rect m2 [- $xns 0.2] [- [padc 3 t] 0.16] [uc 1] [+ [padc 3 t] 0.16]
-    m2v $xns [- [padc 3 t] 0.16] 32.2
+    strap m2 0.4 $xns [- [padc 3 t] 0.16] $xns 32.2
     # nb: up from its C2 track into the nb bus
-    rect m2 [- [uc $mid] 0.2] [- [track C2 B] 0.15] [+ [uc $mid] 0.2] [- $ys1 0.5]
+    rect m2 [- [uc $mid] 0.2] [- [channel C2 B] 0.15] [+ [uc $mid] 0.2] [- $ys1 0.5]
     # na: up from C2 under the nb bus, right, then up into the na bus
-    rect m2 [- [uc 45] 0.16] [- [track C2 A] 0.15] [+ [uc 45] 0.16] 13.5
+    rect m2 [- [uc 45] 0.16] [- [channel C2 A] 0.15] [+ [uc 45] 0.16] 13.5
     rect m2 [- [uc 45] 0.16] 13.2 [+ $xna 0.2] 13.5
-    m2v $xna 13.2 [+ $ys1 5.55]
+    strap m2 0.4 $xna 13.2 $xna [+ $ys1 5.55]
     # OUT: from its C1 track up the right corridor past the OUT bus
-    m2v $xout [- [track C1 A] 0.15] 29.2
+    strap m2 0.4 $xout [- [channel C1 A] 0.15] $xout 29.2
     # TRIM1, TRIM0: gate straps out to the left corridor
     foreach y [list $ys1 $ys0] x [list $xT1 $xT0] top {30.7 29.2} {
         rect m1 [- $x 0.16] [+ $y 4.32] [+ $xsw 0.5] [+ $y 4.48]
-        v1 $x [+ $y 4.4]
-        m2v $x [+ $y 4.24] $top
+        via 1 $x [+ $y 4.4]
+        strap m2 0.4 $x [+ $y 4.24] $x $top
     }
     # FAN-OUT to the pins over the empty area above the switches
     foreach {net x y} [list ns $xns 32.0 TRIM1 $xT1 30.5 TRIM0 $xT0 29.0 \
                            OUT $xout 29.0 VDD $xvdd 30.5] {
         set px [dict get $pinx $net]
-        m2h [expr {min($x, $px) - 0.2}] [expr {max($x, $px) + 0.2}] $y
-        m2v $px [- $y 0.2] $H
+        strap m2 0.4 [- [min $x $px] 0.2] $y [+ [max $x $px] 0.2] $y
+        strap m2 0.4 $px [- $y 0.2] $px $H
     }
     # VSS pin from the top tie strip
     set px [dict get $pinx VSS]
-    set yt [lindex $passives::tiey 2]
-    v1 $px $yt
-    m2v $px $yt $H
+    set yt [lindex $tiey 2]
+    via 1 $px $yt
+    strap m2 0.4 $px $yt $px $H
 }
 
 # PINS: 1 x 1 um Metal2 pads on the top edge, labelled in this cell
 proc passives::pins {} {
     variable pinx; variable H
     foreach {net x} $pinx {
-        rect m2 [- $x 0.5] [- $H 1.0] [+ $x 0.5] $H
-        label $net c m2
-        select area label
-        port make
-        select clear
+        pin $net m2 $x 1.0 $H 1.0
     }
 }
 
@@ -531,13 +488,14 @@ proc passives::pins {} {
 proc passives_pins {} {
     set d [dict create]
     foreach {net x} $passives::pinx {
-        dict set d $net [list $x [expr {$passives::H - 0.5}]]
+        dict set d $net [primitive::pinxy $x $passives::H 1.0]
     }
     return $d
 }
 
-# the whole cell, in the current edit cell
+# the whole cell
 proc passives_draw {} {
+    primitive::newcell passives
     passives::rows
     passives::switches
     passives::cc
@@ -1220,7 +1178,7 @@ proc top::draw {blocks} {
 }
 
 set blocks {
-    {passives {load passives; passives_draw} passives_pins}
+    {passives {passives_draw} passives_pins}
     {bias_core {bias_core} bias_core_pins}
     {input_pair {input_pair} input_pair_pins}
     {nmos_mirror {nmos_mirror} nmos_mirror_pins}
