@@ -1095,8 +1095,9 @@ proc nm::output_nmos {} {
 
 namespace import nm::*
 
+# TOP CELL
 namespace eval top {
-    namespace path {::tcl::mathop ::tcl::mathfunc}
+    namespace path {::primitive ::tcl::mathop ::tcl::mathfunc}
     variable gap 3.0
     # CHANNEL TRACKS: net, width; bottom to top above the block row
     variable tracks {
@@ -1104,21 +1105,6 @@ namespace eval top {
         OUT 2.0  INP 0.6  INN 0.6  TRIM1 0.6  TRIM0 0.6  VDD 2.5
     }
     variable ports {VDD VSS INP INN OUT TRIM1 TRIM0}
-}
-
-proc top::rect {layer x1 y1 x2 y2} {
-    box [format %.3f $x1] [format %.3f $y1] [format %.3f $x2] [format %.3f $y2]
-    paint $layer
-}
-
-# via2 cuts in a column at x, centred on a track of width tw at height y
-proc top::via2 {x y tw} {
-    set n [expr {$tw >= 2.0 ? 3 : 1}]
-    set y0 [expr {$y - ($n - 1) * 0.25}]
-    for {set i 0} {$i < $n} {incr i} {
-        set yc [expr {$y0 + $i * 0.5}]
-        rect via2 [- $x 0.1] [- $yc 0.1] [+ $x 0.1] [+ $yc 0.1]
-    }
 }
 
 proc top::draw {blocks} {
@@ -1140,7 +1126,7 @@ proc top::draw {blocks} {
     foreach c $cells {
         lassign $c name w h p
         set y0 [- $Y $h]
-        box [format %.3f $x] [format %.3f $y0] [format %.3f $x] [format %.3f $y0]
+        box values [coord $x] [coord $y0] [coord $x] [coord $y0]
         getcell $name child 0 0
         dict for {net xy} $p {
             lappend pins $net [+ $x [lindex $xy 0]]
@@ -1160,19 +1146,19 @@ proc top::draw {blocks} {
         set tw [dict get $tw_ $net]
         set sw [expr {$tw >= 2.0 ? 1.0 : 0.6}]
         rect m2 [- $px [/ $sw 2.0]] [- $Y 0.6] [+ $px [/ $sw 2.0]] [+ $yc [/ $tw 2.0]]
-        via2 $px $yc $tw
+        # via2 cuts: three on a wide track
+        set n [expr {$tw >= 2.0 ? 3 : 1}]
+        for {set i 0} {$i < $n} {incr i} { via 2 $px [expr {$yc + ($i - ($n - 1) / 2.0) * 0.5}] }
         dict lappend span $net $px
     }
     dict for {net xs} $span {
         set yc [dict get $ty $net]
         set tw [dict get $tw_ $net]
-        set xa [expr {min(1e9, [tcl::mathfunc::min {*}$xs]) - 1.0}]
-        set xb [expr {[tcl::mathfunc::max {*}$xs] + 1.0}]
+        set xa [- [min {*}$xs] 1.0]
+        set xb [+ [max {*}$xs] 1.0]
         rect m3 $xa [- $yc [/ $tw 2.0]] $xb [+ $yc [/ $tw 2.0]]
         if {$net in $ports} {
-            box [format %.3f $xa] [format %.3f [- $yc [/ $tw 2.0]]] [format %.3f [+ $xa 1.0]] [format %.3f [+ $yc [/ $tw 2.0]]]
-            label $net c m3
-            port make
+            pin $net m3 [+ $xa 0.5] 1.0 [+ $yc [/ $tw 2.0]] $tw
         }
     }
 }
