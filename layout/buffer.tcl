@@ -233,7 +233,7 @@ namespace eval passives {
     variable tiey {0.8 12.65 27.3}
 
     # SWITCHES
-    variable xsw 51.0         ;# left edge of xs1 and xs0
+    variable xsw 51.0         ;# left edge of the two switches
     variable ys1 15.0
     variable ys0 21.05
     variable nf 50
