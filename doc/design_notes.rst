@@ -227,6 +227,18 @@ The core run reads an area of 41636 um2 (about 590 x 70.5 um) and
 buffer.wiring_fF of 1893 fF, the extracted wiring capacitance summed over the
 nets. The picture is ``doc/buffer_layout.png``, made by ``make picture``.
 
+The script draws every block with one set of primitives: the rectangle on the
+5 nm grid, via1 and the via stacks, ties and taps, the kit finger device placed
+by its first contact column, the column and gate-line helpers, tracks, pins and
+the new cell. Before, the passives, the PMOS and bias blocks, the NMOS blocks
+and the top cell each carried their own. On 2026-12-25,
+``make xor REFERENCE=<GDS>``, with <GDS> the cell that ``make layout`` drew at
+commit d89bb70, compared the flattened GDS of the two scripts layer by layer
+and label by label (text and position): no difference on any of the 28 layers.
+Magic's extracted netlist came out the same byte for byte, and the kit's DRC
+decks and LVS (``signoff run signoff/buffer_core.toml --only drc,lvs``) still
+pass.
+
 Crossings of passives against transistors
 -----------------------------------------
 
