@@ -1,5 +1,210 @@
-namespace eval passives {
+# PRIMITIVES (um, on Magic's 5 nm grid)
+# Each block proc draws its cell and returns its pins; each <block>_pins returns
+# them without drawing: a dict {net {x y}} of pin centres from the lower left.
+namespace eval primitive {
     namespace path {::tcl::mathop ::tcl::mathfunc}
+    variable devices {}
+    # kit finger devices: no guard ring, labels or kit vias (its stripe and gate
+    # vias leave Metal2 0.15 apart, M2.b); every via is drawn here
+    variable base {guard 0 conn_gates 1 viasrc 0 viadrn 0 viagate 0 doports 0}
+    # via n: cut, lower and upper metal, half sizes of the cut and of the pads.
+    # Magic cuts a 0.19 via from the 0.2 area; TopVia1 is a 0.42 cut with Metal5
+    # 0.1 around and TopMetal1 at its 1.64 um minimum width
+    variable vias {
+        1 {via1 m1 m2 0.1 0.16 0.16}
+        2 {via2 m2 m3 0.1 0.2 0.2}
+        3 {via3 m3 m4 0.1 0.2 0.2}
+        4 {via4 m4 m5 0.1 0.2 0.2}
+        5 {via5 m5 m6 0.31 0.5 0.82}
+    }
+}
+
+# RECTANGLES AND STRAPS
+proc primitive::coord {x} { format %.3f [expr {round($x * 200.0) / 200.0}] }
+
+proc primitive::rect {layer x1 y1 x2 y2} {
+    box values [coord $x1] [coord $y1] [coord $x2] [coord $y2]
+    paint $layer
+}
+
+# wd wide along a horizontal (y1 = y2) or vertical line
+proc primitive::strap {layer wd x1 y1 x2 y2} {
+    set h [/ $wd 2.0]
+    if {$y1 == $y2} {
+        rect $layer $x1 [- $y1 $h] $x2 [+ $y1 $h]
+    } else {
+        rect $layer [- $x1 $h] $y1 [+ $x1 $h] $y2
+    }
+}
+
+proc primitive::newcell {name} {
+    if {[cellname list exists $name]} { cellname delete $name }
+    load $name -silent
+    units microns
+}
+
+# VIAS
+# via1 over a cut area, Metal1 and Metal2 pads 0.06 around it
+proc primitive::via1 {x1 y1 x2 y2} {
+    rect m1 [- $x1 0.06] [- $y1 0.06] [+ $x2 0.06] [+ $y2 0.06]
+    rect m2 [- $x1 0.06] [- $y1 0.06] [+ $x2 0.06] [+ $y2 0.06]
+    rect via1 $x1 $y1 $x2 $y2
+}
+
+# one cut of via n at a point, with square pads
+proc primitive::via {n x y} {
+    variable vias
+    lassign [dict get $vias $n] cut lo hi c plo phi
+    rect $lo [- $x $plo] [- $y $plo] [+ $x $plo] [+ $y $plo]
+    rect $hi [- $x $phi] [- $y $phi] [+ $x $phi] [+ $y $phi]
+    rect $cut [- $x $c] [- $y $c] [+ $x $c] [+ $y $c]
+}
+
+# vias n1 up to n2 at one point
+proc primitive::stack {x y n1 n2} {
+    for {set n $n1} {$n <= $n2} {incr n} { via $n $x $y }
+}
+
+# TIES AND TAPS
+# kind p or n over a diffusion box: one row of contacts along its long side,
+# end in from its ends; Metal1 mx and my beyond the box (negative: inside)
+proc primitive::tie {kind x1 y1 x2 y2 {end 0.07} {mx 0} {my 0}} {
+    rect m1 [- $x1 $mx] [- $y1 $my] [+ $x2 $mx] [+ $y2 $my]
+    rect ${kind}sd $x1 $y1 $x2 $y2
+    if {$x2 - $x1 >= $y2 - $y1} {
+        set ym [expr {($y1 + $y2) / 2.0}]
+        rect ${kind}sc [+ $x1 $end] [- $ym 0.08] [- $x2 $end] [+ $ym 0.08]
+    } else {
+        set xm [expr {($x1 + $x2) / 2.0}]
+        rect ${kind}sc [- $xm 0.08] [+ $y1 $end] [+ $xm 0.08] [- $y2 $end]
+    }
+}
+
+# ptap under a Metal1 box; diffusion 0.17 inside it keeps pSD in the cell
+proc primitive::tap {x1 y1 x2 y2} {
+    rect m1 $x1 $y1 $x2 $y2
+    rect psd [+ $x1 0.17] [+ $y1 0.17] [- $x2 0.17] [- $y2 0.17]
+    rect psc [+ $x1 0.24] [+ $y1 0.24] [- $x2 0.24] [- $y2 0.24]
+}
+
+# n-well tie band 0.46 high at yt inside a well a..b; vias up to a Metal2 track
+proc primitive::band {a b yt {vias 1}} {
+    tie n [+ $a 0.4] $yt [- $b 0.4] [+ $yt 0.46]
+    if {$vias} { rect via1 [+ $a 0.7] [+ $yt 0.13] [- $b 0.7] [+ $yt 0.33] }
+}
+
+# RINGS around 0 0 W H
+# ptaps: left side l wide (a bus), bottom b, top and right t
+proc primitive::ring {W H l b t} {
+    tap 0 0 $W $b
+    tap 0 [- $H $t] $W $H
+    tap 0 0 $l $H
+    tap [- $W $t] 0 $W $H
+}
+
+# ptap strips under Metal1 sides t wide, the side strips clear of the corners,
+# and the VSS pin at xv on the top edge
+proc primitive::tiering {W H t xv} {
+    foreach {x1 y1 x2 y2} [list 0 0 $W $t  0 [- $H $t] $W $H  0 0 $t $H  [- $W $t] 0 $W $H] {
+        rect m1 $x1 $y1 $x2 $y2
+    }
+    # diffusion 0.17 inside the Metal1, so that its implant stays in the cell
+    set i 0.17
+    set o [- $t $i]
+    foreach {x1 y1 x2 y2} [list $i $i [- $W $i] $o  $i [- $H $o] [- $W $i] [- $H $i] \
+            $i [+ $o 0.3] $o [- $H $o 0.3]  [- $W $o] [+ $o 0.3] [- $W $i] [- $H $o 0.3]] {
+        tie p $x1 $y1 $x2 $y2
+    }
+    pin VSS m2 $xv 1.0 $H 1.0
+    via1 [- $xv 0.3] [- $H 0.6] [+ $xv 0.3] [- $H 0.2]
+}
+
+# KIT FINGER DEVICE
+# nf fingers w x l of the kit's type, first contact column at x0, diffusion
+# bottom at y0; topc, botc: gate contacts. Returns the x of its contact columns.
+proc primitive::fet {type w l nf x0 y0 {topc 1} {botc 0} {more {}}} {
+    variable devices
+    variable base
+    set key [list $type [dict merge $base [list w $w l $l nf $nf topc $topc botc $botc] $more]]
+    if {![dict exists $devices $key]} {
+        box values 0 0 0 0
+        magic::gencell sg13g2::$type fettmp {*}[dict merge [sg13g2::${type}_defaults] [lindex $key 1]]
+        dict set devices $key [instance list celldef fettmp]
+        select cell fettmp
+        delete
+    }
+    set p [+ $l 0.38]
+    # the kit's cell is centred on its core; one gate contact shifts it 0.095
+    set ox [expr {$x0 + $nf * $p / 2.0}]
+    set oy [expr {$y0 + $w / 2.0 + ($topc - $botc) * 0.095}]
+    box values [coord $ox] [coord $oy] [coord $ox] [coord $oy]
+    getcell [dict get $devices $key] child 0 0
+    set cols {}
+    for {set k 0} {$k <= $nf} {incr k} { lappend cols [expr {$x0 + $k * $p}] }
+    return $cols
+}
+
+# COLUMNS AND GATE LINES
+# Metal1 on a column; the kit's stripe spans y0+0.07 .. y0+w-0.07
+proc primitive::stripe {x y1 y2} { strap m1 0.26 $x $y1 $x $y2 }
+# via from a column into a Metal2 track y1..y2
+proc primitive::colvia {x y1 y2} { via1 [- $x 0.1] [+ $y1 0.12] [+ $x 0.1] [- $y2 0.12] }
+# stripe into the gate strip above (top) or below the diffusion: diode or dummy
+proc primitive::colgate {x y0 w {side top}} {
+    if {$side eq "top"} { stripe $x [+ $y0 $w -0.1] [+ $y0 $w 0.3] } else { stripe $x [- $y0 0.3] [+ $y0 0.1] }
+}
+# Metal1 gate line, centre yg, from xa to xb
+proc primitive::gline {xa xb yg} { strap m1 0.16 $xa $yg $xb $yg }
+# gate line from xa to a via pad at xv; Metal2 on to the bus at xb
+proc primitive::gatepad {xa xv yg xb} {
+    gline [min $xa $xv] [max $xa $xv] $yg
+    rect m1 [- $xv 0.2] [- $yg 0.2] [+ $xv 0.2] [+ $yg 0.2]
+    via 1 $xv $yg
+    track $xv $xb [- $yg 0.2] [+ $yg 0.2]
+}
+# tab up from a gate line to a via; its Metal2 pad is yg+0.26 .. yg+0.58
+proc primitive::gatetab {x yg} {
+    rect m1 [- $x 0.2] [- $yg 0.08] [+ $x 0.2] [+ $yg 0.62]
+    via1 [- $x 0.1] [+ $yg 0.32] [+ $x 0.1] [+ $yg 0.52]
+}
+
+# TRACKS AND BUSES
+# Metal2 track y1..y2 from xa to the bus at xb (b wide), with a via on the bus
+# no wider than two cuts (V1.b1 wants wider spacing in larger arrays)
+proc primitive::track {xa xb y1 y2 {b 0.8}} {
+    set h [/ $b 2.0]
+    set v [min [- $h 0.1] 0.3]
+    rect m2 [min $xa [- $xb $h]] $y1 [max $xa [+ $xb $h]] $y2
+    via1 [- $xb $v] [+ $y1 0.06] [+ $xb $v] [- $y2 0.06]
+}
+# Metal1 bus b wide, centre xb, from y1 up to the pin at the top edge H
+proc primitive::bus {xb y1 H {b 0.8}} { strap m1 $b $xb $y1 $xb [- $H 1.2] }
+
+# PINS
+# pad wd x ht on a layer, top edge at y, labelled as a port of this cell
+proc primitive::pin {net layer xc wd y ht} {
+    rect $layer [- $xc [/ $wd 2.0]] [- $y $ht] [+ $xc [/ $wd 2.0]] $y
+    label $net c $layer
+    port make
+}
+# Metal2 pin 1.6 high on the top edge H over the end of a bus
+proc primitive::buspin {net xc H {wd 1.0}} {
+    pin $net m2 $xc $wd $H 1.6
+    set v [- [max [/ $wd 2.0] 0.4] 0.1]
+    via1 [- $xc $v] [- $H 1.45] [+ $xc $v] [- $H 1.25]
+}
+# Metal2 VSS pin 1.2 high with vias down to the ring's top side (t high)
+proc primitive::vsspin {xc wd H t} {
+    set h [/ $wd 2.0]
+    via1 [expr {$xc - $h + 0.12}] [expr {$H - $t + 0.12}] [expr {$xc + $h - 0.12}] [- $H 0.12]
+    pin VSS m2 $xc $wd $H 1.2
+}
+# centre of a pin ht high at the top edge H
+proc primitive::pinxy {xc H ht} { list [coord $xc] [coord [- $H [/ $ht 2.0]]] }
+
+# PASSIVES
+namespace eval passives {
+    namespace path {::primitive ::tcl::mathop ::tcl::mathfunc}
 
     # BLOCK
     variable W 129.5
@@ -28,11 +233,10 @@ namespace eval passives {
     variable tiey {0.8 12.65 27.3}
 
     # SWITCHES
-    variable xsw 51.0         ;# left edge of xs1 and xs0
+    variable xsw 51.0         ;# left edge of the two switches
     variable ys1 15.0
     variable ys0 21.05
     variable nf 50
-    variable fp 1.38          ;# finger pitch of the generator at l = 1 um
 
     # CORRIDORS (x of M2 verticals)
     variable xN1 42.1
@@ -48,43 +252,6 @@ namespace eval passives {
     variable pinx {N1 42.1 ns 50.0 TRIM1 55.0 TRIM0 60.0 VSS 90.0 OUT 110.0 VDD 118.0}
 }
 
-# PAINT HELPERS
-proc passives::snap {v} { return [format %.3f [expr {round($v / 0.005) * 0.005}]] }
-
-proc passives::rect {layer x1 y1 x2 y2} {
-    box [snap $x1] [snap $y1] [snap $x2] [snap $y2]
-    paint $layer
-}
-
-# one via cut at (x, y) with square metal pads; Magic cuts a 0.19 via from the 0.2 area
-proc passives::via {cut lo hi x y {plo 0.16} {phi 0.16}} {
-    rect $lo [- $x $plo] [- $y $plo] [+ $x $plo] [+ $y $plo]
-    rect $hi [- $x $phi] [- $y $phi] [+ $x $phi] [+ $y $phi]
-    rect $cut [- $x 0.1] [- $y 0.1] [+ $x 0.1] [+ $y 0.1]
-}
-proc passives::v1 {x y} { via via1 m1 m2 $x $y }
-proc passives::v2 {x y} { via via2 m2 m3 $x $y 0.2 0.2 }
-proc passives::v3 {x y} { via via3 m3 m4 $x $y 0.2 0.2 }
-proc passives::v4 {x y} { via via4 m4 m5 $x $y 0.2 0.2 }
-
-# TopVia1: 0.42 cut, Metal5 0.1 around, TopMetal1 at its 1.64 um minimum width
-proc passives::tv1 {x y} {
-    rect m5 [- $x 0.5] [- $y 0.5] [+ $x 0.5] [+ $y 0.5]
-    rect m6 [- $x 0.82] [- $y 0.82] [+ $x 0.82] [+ $y 0.82]
-    rect via5 [- $x 0.31] [- $y 0.31] [+ $x 0.31] [+ $y 0.31]
-}
-
-# M2 wire of width 0.4 between two points on one axis
-proc passives::m2h {x1 x2 y} { rect m2 $x1 [- $y 0.2] $x2 [+ $y 0.2] }
-proc passives::m2v {x y1 y2} { rect m2 [- $x 0.2] $y1 [+ $x 0.2] $y2 }
-
-# substrate tie strip: contacts on p+ diffusion, Metal1 over them
-proc passives::tie {x1 x2 yc} {
-    rect psd $x1 [- $yc 0.15] $x2 [+ $yc 0.15]
-    rect psc [+ $x1 0.1] [- $yc 0.08] [- $x2 0.1] [+ $yc 0.08]
-    rect m1 [+ $x1 0.05] [- $yc 0.13] [- $x2 0.05] [+ $yc 0.13]
-}
-
 # ARRAY GEOMETRY
 proc passives::ux {s} { variable ax; variable P; return [expr {$ax + $s * $P}] }
 proc passives::uc {s} { return [expr {[ux $s] + 0.5}] }
@@ -94,7 +261,7 @@ proc passives::padc {row side} {
     set y [lindex $ry [expr {$row - 1}]]
     return [expr {$side eq "b" ? $y + 0.15 : $y + 1.91}]
 }
-proc passives::track {ch name} {
+proc passives::channel {ch name} {
     variable ry
     set y2 [lindex $ry 1]
     return [dict get [dict create \
@@ -147,8 +314,8 @@ proc passives::links {} {
                 set s [expr {min($a, $b)}]
                 rect m1 [+ [ux $s] 0.02] [- $yc 0.08] [+ [ux [+ $s 1]] 0.98] [+ $yc 0.08]
             } else {
-                v1 [uc $a] $yc
-                v1 [uc $b] $yc
+                via 1 [uc $a] $yc
+                via 1 [uc $b] $yc
                 rect m2 [- [uc [expr {min($a, $b)}]] 0.16] [- $yc 0.16] \
                         [+ [uc [expr {max($a, $b)}]] 0.16] [+ $yc 0.16]
             }
@@ -157,8 +324,8 @@ proc passives::links {} {
     # ROW 1 TO ROW 2 (slot 1, across C1)
     rect m1 [- [uc 1] 0.15] [padc 1 t] [+ [uc 1] 0.15] [padc 2 b]
     # ROW 2 TO ROW 3 (slot 49, Metal2 over the last unit of row 2)
-    v1 [uc 49] [padc 2 b]
-    v1 [uc 49] [padc 3 b]
+    via 1 [uc 49] [padc 2 b]
+    via 1 [uc 49] [padc 3 b]
     rect m2 [- [uc 49] 0.16] [padc 2 b] [+ [uc 49] 0.16] [padc 3 b]
 }
 
@@ -174,8 +341,8 @@ proc passives::dummies {} {
     set y [lindex $ry 1]
     rect m1 [+ [ux $mid] 0.02] [+ $y 0.07] [+ [ux $mid] 0.98] [+ $y 1.99]
     set x [uc $mid]; set yd [+ $y 1.03]; set t0 [lindex $tiey 0]
-    v1 $x $yd; v2 $x $yd
-    v1 $x $t0; v2 $x $t0
+    stack $x $yd 1 2
+    stack $x $t0 1 2
     rect m3 [- $x 0.2] [- $t0 0.2] [+ $x 0.2] [+ $yd 0.2]
 }
 
@@ -184,19 +351,19 @@ proc passives::rctaps {} {
     variable rc
     foreach {slot name lo hi} $rc {
         set x [uc $slot]
-        set yt [track C1 [lindex $lo 0]]
+        set yt [channel C1 [lindex $lo 0]]
         rect m1 [- $x 0.15] $yt [+ $x 0.15] [+ [padc 2 b] 0.08]
-        v1 $x $yt
-        set yt [track C2 [lindex $hi 0]]
+        via 1 $x $yt
+        set yt [channel C2 [lindex $hi 0]]
         rect m1 [- $x 0.15] [- [padc 2 t] 0.08] [+ $x 0.15] $yt
-        v1 $x $yt
+        via 1 $x $yt
     }
 }
 
 # TRACKS: one M2 segment per net and channel, 0.3 um wide
 proc passives::seg {ch name x1 x2} {
-    set y [track $ch $name]
-    rect m2 $x1 [- $y 0.15] $x2 [+ $y 0.15]
+    set y [channel $ch $name]
+    strap m2 0.3 $x1 $y $x2 $y
 }
 proc passives::tracks {} {
     variable xN1; variable xout
@@ -212,22 +379,20 @@ proc passives::tracks {} {
 # SWITCHES: one sg13_lv_nmos each, 50 fingers of 4 um, gate contacts on top joined
 # by the generator's Metal1 strap. Even S/D stripes go down, odd ones up, on Metal2.
 proc passives::switches {} {
-    variable xsw; variable ys1; variable ys0; variable nf; variable fp
-    set p [dict merge [sg13g2::sg13_lv_nmos_defaults] [list w 4 l 1 nf $nf \
-        topc 1 botc 0 conn_gates 1 viagate 0 guard 0 doports 0]]
-    foreach name {xs1 xs0} y [list $ys1 $ys0] {
-        box $xsw $y $xsw $y
-        magic::gencell sg13g2::sg13_lv_nmos $name {*}$p
+    variable xsw; variable ys1; variable ys0; variable nf
+    # the kit's own stripe vias; the cell's lower left at xsw, y
+    foreach y [list $ys1 $ys0] {
+        set cols [fet sg13_lv_nmos 4 1 $nf [+ $xsw 0.15] [+ $y 0.18] 1 0 {viasrc 100 viadrn 100}]
         for {set i 0} {$i <= $nf} {incr i} {
-            set x [expr {$xsw + $i * $fp + 0.05}]
+            set x [lindex $cols $i]
             if {$i % 2 == 0} {
-                rect m2 $x [- $y 0.6] [+ $x 0.2] [+ $y 0.3]
+                strap m2 0.2 $x [- $y 0.6] $x [+ $y 0.3]
             } else {
-                rect m2 $x [+ $y 4.05] [+ $x 0.2] [+ $y 5.15]
+                strap m2 0.2 $x [+ $y 4.05] $x [+ $y 5.15]
             }
         }
     }
-    set xe [expr {$xsw + $nf * $fp + 0.3}]
+    set xe [+ [lindex $cols end] 0.15]
     variable xna; variable xout
     rect m2 $xsw [- $ys1 1.0] $xe [- $ys1 0.5]              ;# nb bus
     rect m2 $xsw [+ $ys1 5.05] [+ $xna 0.2] [+ $ys1 5.55]   ;# na bus
@@ -247,12 +412,11 @@ proc passives::cc {} {
 proc passives::ccterms {} {
     variable xN1; variable H
     rect m6 39.0 37.0 [+ $xN1 0.9] 39.0
-    tv1 $xN1 38.0
-    v4 $xN1 38.0; v3 $xN1 38.0; v2 $xN1 38.0
-    m2v $xN1 38.0 $H
-    set y [track C1 A]
+    stack $xN1 38.0 2 5
+    strap m2 0.4 $xN1 38.0 $xN1 $H
+    set y [channel C1 A]
     rect m5 40.5 [- $y 0.5] [+ $xN1 0.5] [+ $y 0.5]
-    v4 $xN1 $y; v3 $xN1 $y; v2 $xN1 $y
+    stack $xN1 $y 2 4
 }
 
 # TIES AND VSS
@@ -260,11 +424,12 @@ proc passives::ties {} {
     variable ax; variable xvss; variable tiey
     lassign $tiey t0 t1 t2
     set x1 [- $ax 0.4]; set x2 [+ [ux 50] 1.4]
-    foreach y $tiey { tie $x1 $x2 $y }
-    v1 $xvss $t1
-    v1 $xvss $t2
-    m2v $xvss $t1 $t2
-    set xc [snap [expr {($x1 + $x2) / 2.0}]]
+    # strips 0.3 high, Metal1 0.05 inside their ends
+    foreach y $tiey { tie p $x1 [- $y 0.15] $x2 [+ $y 0.15] 0.1 -0.05 -0.02 }
+    via 1 $xvss $t1
+    via 1 $xvss $t2
+    strap m2 0.4 $xvss $t1 $xvss $t2
+    set xc [coord [expr {($x1 + $x2) / 2.0}]]
     box $xc $t0 $xc $t0
     label VSS c m1
 }
@@ -273,53 +438,49 @@ proc passives::ties {} {
 proc passives::routes {} {
     variable ys1; variable ys0; variable xns; variable xT1; variable xT0
     variable xna; variable xout; variable xvdd; variable xsw; variable H
-    variable pinx; variable mid
+    variable pinx; variable mid; variable tiey
     # VDD: row 1 slot 49 bottom, along C0 to the right corridor
-    v1 [uc 49] [padc 1 b]
+    via 1 [uc 49] [padc 1 b]
     rect m2 [- [uc 49] 0.15] 1.55 [+ [uc 49] 0.15] [padc 1 b]
-    m2h [- [uc 49] 0.15] [+ $xvdd 0.2] 1.75
-    m2v $xvdd 1.55 30.7
+    strap m2 0.4 [- [uc 49] 0.15] 1.75 [+ $xvdd 0.2] 1.75
+    strap m2 0.4 $xvdd 1.55 $xvdd 30.7
     # ns: row 3 slot 1 top, along C3 to the left corridor
-    v1 [uc 1] [padc 3 t]
+    via 1 [uc 1] [padc 3 t]
     rect m2 [- $xns 0.2] [- [padc 3 t] 0.16] [uc 1] [+ [padc 3 t] 0.16]
-    m2v $xns [- [padc 3 t] 0.16] 32.2
+    strap m2 0.4 $xns [- [padc 3 t] 0.16] $xns 32.2
     # nb: up from its C2 track into the nb bus
-    rect m2 [- [uc $mid] 0.2] [- [track C2 B] 0.15] [+ [uc $mid] 0.2] [- $ys1 0.5]
+    rect m2 [- [uc $mid] 0.2] [- [channel C2 B] 0.15] [+ [uc $mid] 0.2] [- $ys1 0.5]
     # na: up from C2 under the nb bus, right, then up into the na bus
-    rect m2 [- [uc 45] 0.16] [- [track C2 A] 0.15] [+ [uc 45] 0.16] 13.5
+    rect m2 [- [uc 45] 0.16] [- [channel C2 A] 0.15] [+ [uc 45] 0.16] 13.5
     rect m2 [- [uc 45] 0.16] 13.2 [+ $xna 0.2] 13.5
-    m2v $xna 13.2 [+ $ys1 5.55]
+    strap m2 0.4 $xna 13.2 $xna [+ $ys1 5.55]
     # OUT: from its C1 track up the right corridor past the OUT bus
-    m2v $xout [- [track C1 A] 0.15] 29.2
+    strap m2 0.4 $xout [- [channel C1 A] 0.15] $xout 29.2
     # TRIM1, TRIM0: gate straps out to the left corridor
     foreach y [list $ys1 $ys0] x [list $xT1 $xT0] top {30.7 29.2} {
         rect m1 [- $x 0.16] [+ $y 4.32] [+ $xsw 0.5] [+ $y 4.48]
-        v1 $x [+ $y 4.4]
-        m2v $x [+ $y 4.24] $top
+        via 1 $x [+ $y 4.4]
+        strap m2 0.4 $x [+ $y 4.24] $x $top
     }
     # FAN-OUT to the pins over the empty area above the switches
     foreach {net x y} [list ns $xns 32.0 TRIM1 $xT1 30.5 TRIM0 $xT0 29.0 \
                            OUT $xout 29.0 VDD $xvdd 30.5] {
         set px [dict get $pinx $net]
-        m2h [expr {min($x, $px) - 0.2}] [expr {max($x, $px) + 0.2}] $y
-        m2v $px [- $y 0.2] $H
+        strap m2 0.4 [- [min $x $px] 0.2] $y [+ [max $x $px] 0.2] $y
+        strap m2 0.4 $px [- $y 0.2] $px $H
     }
     # VSS pin from the top tie strip
     set px [dict get $pinx VSS]
-    set yt [lindex $passives::tiey 2]
-    v1 $px $yt
-    m2v $px $yt $H
+    set yt [lindex $tiey 2]
+    via 1 $px $yt
+    strap m2 0.4 $px $yt $px $H
 }
 
 # PINS: 1 x 1 um Metal2 pads on the top edge, labelled in this cell
 proc passives::pins {} {
     variable pinx; variable H
     foreach {net x} $pinx {
-        rect m2 [- $x 0.5] [- $H 1.0] [+ $x 0.5] $H
-        label $net c m2
-        select area label
-        port make
-        select clear
+        pin $net m2 $x 1.0 $H 1.0
     }
 }
 
@@ -327,13 +488,14 @@ proc passives::pins {} {
 proc passives_pins {} {
     set d [dict create]
     foreach {net x} $passives::pinx {
-        dict set d $net [list $x [expr {$passives::H - 0.5}]]
+        dict set d $net [primitive::pinxy $x $passives::H 1.0]
     }
     return $d
 }
 
-# the whole cell, in the current edit cell
+# the whole cell
 proc passives_draw {} {
+    primitive::newcell passives
     passives::rows
     passives::switches
     passives::cc
@@ -349,166 +511,19 @@ proc passives_draw {} {
     property FIXED_BBOX [list 0 0 $passives::W $passives::H]
 }
 
-# PMOS devices and bias of the three-stage buffer, one Magic cell per block.
-# Source in Magic started with the kit's magicrc; each block proc draws its cell
-# and returns its pins, each <block>_pins returns them without drawing:
-# a dict {net {x y}} of pin centres in um, origin at the lower-left corner.
-# Style: rows of finger devices in the middle, Metal1 stripes on each finger,
-# Metal2 tracks along the rows, Metal1 buses in side channels, Metal2 pins on top.
-
+# PMOS AND BIAS BLOCKS
+# Rows of finger devices in the middle, Metal1 stripes on each finger, Metal2
+# tracks along the rows, Metal1 buses in side channels, Metal2 pins on top.
 namespace eval dv {
-    namespace path ::tcl::mathop
+    namespace path {::primitive ::tcl::mathop}
     namespace export bias_core bias_core_pins input_pair input_pair_pins pmos_mirror pmos_mirror_pins output_load output_load_pins
-    variable defs {}
-    # generator options: no guard ring, no port labels, and no vias (the kit's
-    # gate and stripe vias leave Metal2 0.15 apart, M2.b); all drawn here
-    variable base {guard 0 conn_gates 1 viasrc 0 viadrn 0 viagate 0 doports 0}
     variable ring 0.8      ;# ptap ring, Metal1 width
     variable bw 0.8        ;# bus width
     variable bp 1.4        ;# bus pitch
 }
 
-# PRIMITIVES
-
-proc dv::f {x} { return [format %.3f $x] }
-
-proc dv::r {layer x1 y1 x2 y2} {
-    box values [f $x1] [f $y1] [f $x2] [f $y2]
-    paint $layer
-}
-
-# via1 cut area; Metal1 and Metal2 pads 0.06 around it
-proc dv::via {x1 y1 x2 y2} {
-    r m1 [- $x1 0.06] [- $y1 0.06] [+ $x2 0.06] [+ $y2 0.06]
-    r m2 [- $x1 0.06] [- $y1 0.06] [+ $x2 0.06] [+ $y2 0.06]
-    r via1 $x1 $y1 $x2 $y2
-}
-
-# via1 of one cut at a point
-proc dv::via0 {x y} { via [- $x 0.1] [- $y 0.1] [+ $x 0.1] [+ $y 0.1] }
-
-# tie strip: diffusion, one row of contacts, Metal1
-proc dv::tie {kind x1 y1 x2 y2} {
-    set ym [expr {($y1 + $y2) / 2.0}]
-    r m1 $x1 $y1 $x2 $y2
-    r ${kind}sd $x1 $y1 $x2 $y2
-    r ${kind}sc [+ $x1 0.07] [- $ym 0.08] [- $x2 0.07] [+ $ym 0.08]
-}
-
-# n-well tie band 0.46 high at yt inside a well a..b; vias up to a Metal2 track
-proc dv::band {a b yt {vias 1}} {
-    tie n [+ $a 0.4] $yt [- $b 0.4] [+ $yt 0.46]
-    if {$vias} { r via1 [+ $a 0.7] [+ $yt 0.13] [- $b 0.7] [+ $yt 0.33] }
-}
-
-# KIT DEVICE
-# Finger device with its first contact column at x0 and its diffusion bottom
-# at y0; returns the x of its contact columns.  topc/botc: gate contacts.
-proc dv::fet {type w l nf x0 y0 topc botc {more {}}} {
-    variable defs
-    variable base
-    set par [dict merge $base [list w $w l $l nf $nf topc $topc botc $botc] $more]
-    set key "$type $par"
-    if {![dict exists $defs $key]} {
-        box values 0 0 0 0
-        magic::gencell sg13g2::$type dvtmp {*}[dict merge [sg13g2::${type}_defaults] $par]
-        dict set defs $key [instance list celldef dvtmp]
-        select cell dvtmp
-        delete
-    }
-    set p [expr {$l + 0.38}]
-    # the kit's cell is centred on its core; one gate contact shifts it 0.095
-    set ox [expr {$x0 + $nf * $p / 2.0}]
-    set oy [expr {$y0 + $w / 2.0 + ($topc - $botc) * 0.095}]
-    box values [f $ox] [f $oy] [f $ox] [f $oy]
-    getcell [dict get $defs $key] child 0 0
-    set cols {}
-    for {set k 0} {$k <= $nf} {incr k} { lappend cols [expr {$x0 + $k * $p}] }
-    return $cols
-}
-
-# STRIPE CONNECTIONS (columns of a finger device with diffusion y0..y0+w)
-# via from a column stripe into a Metal2 track y1..y2
-proc dv::colvia {x y1 y2} { via [- $x 0.1] [+ $y1 0.12] [+ $x 0.1] [- $y2 0.12] }
-# stripe down to a tie strip whose top is yt
-proc dv::coldown {x y0 yt} { r m1 [- $x 0.13] $yt [+ $x 0.13] [+ $y0 0.1] }
-# stripe up to the top gate strip (diode or dummy)
-proc dv::colgate {x y0 w} { r m1 [- $x 0.13] [+ $y0 $w -0.1] [+ $x 0.13] [+ $y0 $w 0.3] }
-proc dv::colgatebot {x y0} { r m1 [- $x 0.13] [- $y0 0.3] [+ $x 0.13] [+ $y0 0.1] }
-
-# gate strip from xa to a via pad at xv, strip centre yg; Metal2 on to xb
-proc dv::gatepad {xa xv yg xb} {
-    r m1 [expr {min($xa, $xv)}] [- $yg 0.08] [expr {max($xa, $xv)}] [+ $yg 0.08]
-    r m1 [- $xv 0.2] [- $yg 0.2] [+ $xv 0.2] [+ $yg 0.2]
-    via0 $xv $yg
-    track $xv $xb [- $yg 0.2] [+ $yg 0.2]
-}
-
-# Metal2 track y1..y2 from xa to the bus at xb (width b), with a via on the bus
-# no wider than two cuts (V1.b1 wants wider spacing in larger arrays)
-proc dv::track {xa xb y1 y2 {b 0}} {
-    variable bw
-    if {!$b} { set b $bw }
-    set h [expr {$b / 2.0}]
-    set v [expr {min($h - 0.1, 0.3)}]
-    r m2 [expr {min($xa, $xb - $h)}] $y1 [expr {max($xa, $xb + $h)}] $y2
-    via [- $xb $v] [+ $y1 0.06] [+ $xb $v] [- $y2 0.06]
-}
-
-# PINS
-# Metal2 pad wd x 1.6 on the top edge H over the end of a bus, labelled
-proc dv::pin {net xc H {wd 1.0}} {
-    variable bw
-    set h [expr {$wd / 2.0}]
-    set v [expr {max($h, $bw / 2.0) - 0.1}]
-    r m2 [- $xc $h] [- $H 1.6] [+ $xc $h] $H
-    via [- $xc $v] [- $H 1.45] [+ $xc $v] [- $H 1.25]
-    box values [f [- $xc $h]] [f [- $H 1.6]] [f [+ $xc $h]] [f $H]
-    label $net c m2
-    port make
-}
-proc dv::pinxy {xc H} { list [f $xc] [f [- $H 0.8]] }
-proc dv::vssxy {W H} { list [f [/ $W 2.0]] [f [- $H 0.5]] }
-
-# bus: Metal1 column y1..top, centre xb
-proc dv::bus {xb y1 H {b 0}} {
-    variable bw
-    if {!$b} { set b $bw }
-    r m1 [- $xb [/ $b 2.0]] $y1 [+ $xb [/ $b 2.0]] [- $H 1.2]
-}
-
-# ptap ring of width ring around 0 0 W H, and the VSS pin at xv on the top edge
-proc dv::ring {W H xv} {
-    variable ring
-    set t $ring
-    foreach {x1 y1 x2 y2} [list 0 0 $W $t  0 [- $H $t] $W $H  0 0 $t $H  [- $W $t] 0 $W $H] {
-        r m1 $x1 $y1 $x2 $y2
-    }
-    # diffusion 0.17 inside the Metal1, so that its implant stays in the cell
-    set i 0.17
-    set o [- $t $i]
-    foreach {x1 y1 x2 y2} [list $i $i [- $W $i] $o  $i [- $H $o] [- $W $i] [- $H $i]] {
-        tie p $x1 $y1 $x2 $y2
-    }
-    foreach {x1 y1 x2 y2} [list $i [+ $o 0.3] $o [- $H $o 0.3]  [- $W $o] [+ $o 0.3] [- $W $i] [- $H $o 0.3]] {
-        r m1 $x1 $y1 $x2 $y2
-        r psd $x1 $y1 $x2 $y2
-        r psc [expr {($x1 + $x2) / 2 - 0.08}] [+ $y1 0.07] [expr {($x1 + $x2) / 2 + 0.08}] [- $y2 0.07]
-    }
-    r m2 [- $xv 0.5] [- $H 1.0] [+ $xv 0.5] $H
-    via [- $xv 0.3] [- $H 0.6] [+ $xv 0.3] [- $H 0.2]
-    box values [f [- $xv 0.5]] [f [- $H 1.0]] [f [+ $xv 0.5]] [f $H]
-    label VSS c m2
-    port make
-}
-
-proc dv::newcell {name} {
-    if {[cellname list exists $name]} { cellname delete $name }
-    load $name -silent
-}
-
 # PMOS MIRROR
-# MP3 (diode, d3) in the middle of MP4 (N2), one VDD well; 4 um fingers, l 0.5.
+# MP3 (diode, d3) in the middle of MP4 (N2), one VDD well; 4 um fingers, l 0.35.
 # Halves of MP4 and MP3 meet on source columns, so nf3 and nf4 are even.
 proc dv::mirror_geom {nf3 nf4} {
     variable bp ; variable bw ; variable ring
@@ -529,18 +544,19 @@ proc dv::mirror_geom {nf3 nf4} {
     set H [expr {$yg + 0.2 + 0.3 + 1.6 + 0.1}]
     set g [dict create]
     foreach v {w l nf k xvdd xd3 wl x0 xn wr xn2 W yt y0 yg H} { dict set g $v [set $v] }
-    dict set g pins [dict create VDD [pinxy $xvdd $H] d3 [pinxy $xd3 $H] N2 [pinxy $xn2 $H] VSS [vssxy $W $H]]
+    dict set g pins [dict create VDD [pinxy $xvdd $H 1.6] d3 [pinxy $xd3 $H 1.6] N2 [pinxy $xn2 $H 1.6] VSS [pinxy [/ $W 2.0] $H 1.0]]
     return $g
 }
 
 proc dv::pmos_mirror_pins {{nf3 2} {nf4 16}} { dict get [mirror_geom $nf3 $nf4] pins }
 
 proc dv::pmos_mirror {{nf3 2} {nf4 16}} {
+    variable ring
     set g [mirror_geom $nf3 $nf4]
     dict with g {}
     newcell pmos_mirror
     # WELL AND TIE
-    r nwell $wl [- $yt 0.4] $wr [+ $y0 $w 0.5]
+    rect nwell $wl [- $yt 0.4] $wr [+ $y0 $w 0.5]
     band $wl $wr $yt
     set cols [fet sg13_lv_pmos $w $l $nf $x0 $y0 1 0]
     # COLUMNS: VDD at an even distance from each inner boundary
@@ -554,7 +570,7 @@ proc dv::pmos_mirror {{nf3 2} {nf4 16}} {
             set net [expr {($c - $k - $nf3) % 2 ? "N2" : "VDD"}]
         }
         switch $net {
-            VDD { coldown $x $y0 [+ $yt 0.46] }
+            VDD { stripe $x [+ $yt 0.46] [+ $y0 0.1] }
             d3 { colgate $x $y0 $w }
             N2 { colvia $x [+ $y0 0.3] [+ $y0 $w -0.28] }
         }
@@ -567,10 +583,10 @@ proc dv::pmos_mirror {{nf3 2} {nf4 16}} {
     bus $xd3 [- $yg 0.2] $H
     bus $xn2 [+ $y0 0.3] $H
     # PINS
-    pin VDD $xvdd $H
-    pin d3 $xd3 $H
-    pin N2 $xn2 $H
-    ring $W $H [/ $W 2.0]
+    buspin VDD $xvdd $H
+    buspin d3 $xd3 $H
+    buspin N2 $xn2 $H
+    tiering $W $H $ring [/ $W 2.0]
     return $pins
 }
 
@@ -598,17 +614,18 @@ proc dv::load_geom {nf nr} {
     set H [expr {$ytop + 0.3 + 1.6}]
     set g [dict create]
     foreach v {w l nfr nr bwide xvdd xvbp wl x0 xn wr xout W yb py ytop H} { dict set g $v [set $v] }
-    dict set g pins [dict create VDD [pinxy $xvdd $H] VBP [pinxy $xvbp $H] OUT [pinxy $xout $H] VSS [vssxy $W $H]]
+    dict set g pins [dict create VDD [pinxy $xvdd $H 1.6] VBP [pinxy $xvbp $H 1.6] OUT [pinxy $xout $H 1.6] VSS [pinxy [/ $W 2.0] $H 1.0]]
     return $g
 }
 
 proc dv::output_load_pins {{nf 350} {nr 7}} { dict get [load_geom $nf $nr] pins }
 
 proc dv::output_load {{nf 350} {nr 7}} {
+    variable ring
     set g [load_geom $nf $nr]
     dict with g {}
     newcell output_load
-    r nwell $wl [- $yb 0.4] $wr [- $ytop 0.42 -0.5]
+    rect nwell $wl [- $yb 0.4] $wr [- $ytop 0.42 -0.5]
     for {set i 0} {$i < $nr} {incr i} {
         set yt [expr {$yb + $i * $py}] ; set y0 [+ $yt 1.06] ; set yg [+ $y0 $w 0.22]
         band $wl $wr $yt
@@ -617,7 +634,7 @@ proc dv::output_load {{nf 350} {nr 7}} {
         for {set c 0} {$c <= $nfr} {incr c} {
             set x [lindex $cols $c]
             if {$c % 2} {
-                coldown $x $y0 [+ $yt 0.46]
+                stripe $x [+ $yt 0.46] [+ $y0 0.1]
                 colvia $x [+ $y0 0.3] [+ $y0 1.6]
             } else {
                 colvia $x [+ $y0 1.9] [+ $y0 $w -0.28]
@@ -632,10 +649,10 @@ proc dv::output_load {{nf 350} {nr 7}} {
     bus $xvdd $yb $H $bwide
     bus $xvbp [+ $yb 1.06 $w 0.02] $H
     bus $xout [+ $yb 1.06 1.9] $H $bwide
-    pin VDD $xvdd $H $bwide
-    pin VBP $xvbp $H
-    pin OUT $xout $H $bwide
-    ring $W $H [/ $W 2.0]
+    buspin VDD $xvdd $H $bwide
+    buspin VBP $xvbp $H
+    buspin OUT $xout $H $bwide
+    tiering $W $H $ring [/ $W 2.0]
     return $pins
 }
 
@@ -672,19 +689,20 @@ proc dv::pair_geom {} {
     set g [dict create]
     foreach v {w l p nu xs xe wl wr bx W yb y1 y2 ytt ymt xmt lmt H} { dict set g $v [set $v] }
     set pins [dict create]
-    foreach n {VDD VBP INN INP da N1} { dict set pins $n [pinxy [dict get $bx $n] $H] }
-    dict set g pins [dict set pins VSS [vssxy $W $H]]
+    foreach n {VDD VBP INN INP da N1} { dict set pins $n [pinxy [dict get $bx $n] $H 1.6] }
+    dict set g pins [dict set pins VSS [pinxy [/ $W 2.0] $H 1.0]]
     return $g
 }
 
 proc dv::input_pair_pins {} { dict get [pair_geom] pins }
 
 proc dv::input_pair {} {
+    variable ring
     set g [pair_geom]
     dict with g {}
     newcell input_pair
     # TAIL WELL AND TIES
-    r nwell $wl [- $yb 0.4] $wr [+ $ytt 0.86]
+    rect nwell $wl [- $yb 0.4] $wr [+ $ytt 0.86]
     foreach yt [list $yb $ytt] {
         band $wl $wr $yt
         track [- $wr 0.4] [dict get $bx tail] $yt [+ $yt 0.46]
@@ -709,7 +727,7 @@ proc dv::input_pair {} {
         # DUMMIES: gate strip joined to a stripe, all on tail
         set cl [fet sg13_lv_pmos $w $l 1 [lindex $xs 0] $y0 0 1]
         set cr [fet sg13_lv_pmos $w $l 1 [lindex $xs 5] $y0 1 0]
-        colgatebot [lindex $cl 0] $y0
+        colgate [lindex $cl 0] $y0 $w bottom
         colgate [lindex $cr 1] $y0 $w
         foreach x [concat $cl $cr] {
             lassign [dict get $tk tail] ya yz
@@ -717,8 +735,8 @@ proc dv::input_pair {} {
         }
         # GATE LINES: INN out to the left, INP out to the right
         set ygt [+ $y0 $w 0.22] ; set ygb [- $y0 0.22]
-        r m1 [lindex [lsort -real $xa] 0] [- $ygt 0.08] [lindex [lsort -real $xa] end] [+ $ygt 0.08]
-        r m1 [lindex [lsort -real $xbl] 0] [- $ygb 0.08] [lindex [lsort -real $xbl] end] [+ $ygb 0.08]
+        gline [lindex [lsort -real $xa] 0] [lindex [lsort -real $xa] end] $ygt
+        gline [lindex [lsort -real $xbl] 0] [lindex [lsort -real $xbl] end] $ygb
         gatepad [lindex [lsort -real $xa] end] [- [lindex $xs 0] 0.8] $ygt [dict get $bx INN]
         gatepad [lindex [lsort -real $xbl] 0] [+ $xe 0.8] $ygb [dict get $bx INP]
         # TRACKS
@@ -730,11 +748,11 @@ proc dv::input_pair {} {
     # TAIL DEVICE: 4 fingers, drains tail, sources VDD
     set ml [- $xmt 0.65] ; set mr [expr {$xmt + 4 * ($lmt + 0.38) + 0.65}]
     set y0 [+ $ymt 1.06]
-    r nwell $ml [- $ymt 0.4] $mr [+ $y0 $w 0.5]
+    rect nwell $ml [- $ymt 0.4] $mr [+ $y0 $w 0.5]
     band $ml $mr $ymt
     set cols [fet sg13_lv_pmos $w $lmt 4 $xmt $y0 1 0]
     foreach x $cols c {0 1 2 3 4} {
-        if {$c % 2} { coldown $x $y0 [+ $ymt 0.46] } else { colvia $x [+ $y0 0.3] [+ $y0 $w -0.28] }
+        if {$c % 2} { stripe $x [+ $ymt 0.46] [+ $y0 0.1] } else { colvia $x [+ $y0 0.3] [+ $y0 $w -0.28] }
     }
     track [- $mr 0.4] [dict get $bx VDD] $ymt [+ $ymt 0.46]
     track [lindex $cols end] [dict get $bx tail] [+ $y0 0.3] [+ $y0 $w -0.28]
@@ -742,13 +760,13 @@ proc dv::input_pair {} {
     # BUSES AND PINS
     bus [dict get $bx VDD] $ymt $H
     bus [dict get $bx VBP] [+ $y0 $w 0.02] $H
-    r m1 [- [dict get $bx tail] 0.4] $yb [+ [dict get $bx tail] 0.4] [+ $y0 $w -0.28]
+    rect m1 [- [dict get $bx tail] 0.4] $yb [+ [dict get $bx tail] 0.4] [+ $y0 $w -0.28]
     bus [dict get $bx INN] [+ $y2 $w 0.02] $H
     bus [dict get $bx INP] [- $y2 0.42] $H
     bus [dict get $bx da] [+ $y2 1.53] $H
     bus [dict get $bx N1] [+ $y2 2.78] $H
-    foreach n {VDD VBP INN INP da N1} { pin $n [dict get $bx $n] $H }
-    ring $W $H [/ $W 2.0]
+    foreach n {VDD VBP INN INP da N1} { buspin $n [dict get $bx $n] $H }
+    tiering $W $H $ring [/ $W 2.0]
     return $pins
 }
 
@@ -787,8 +805,8 @@ proc dv::bias_geom {} {
     set g [dict create]
     foreach v {w p ln pn bx xl xr wells xp W xms xmn xmi y0n yt y0p ym yc xmpu H} { dict set g $v [set $v] }
     set pins [dict create]
-    foreach n {VDD VBP VBN ns} { dict set pins $n [pinxy [dict get $bx $n] $H] }
-    dict set g pins [dict set pins VSS [vssxy $W $H]]
+    foreach n {VDD VBP VBN ns} { dict set pins $n [pinxy [dict get $bx $n] $H 1.6] }
+    dict set g pins [dict set pins VSS [pinxy [/ $W 2.0] $H 1.0]]
     return $g
 }
 
@@ -804,7 +822,7 @@ proc dv::bias_core {} {
     set ms [fet sg13_lv_nmos $w $ln 1 $xms $y0n 1 0]
     set mn [fet sg13_lv_nmos $w $ln 2 $xmn $y0n 1 0]
     set ysu [list [+ $y0n 0.3] [+ $y0n 1.8]] ; set yvbp [list [+ $y0n 2.1] [+ $y0n $w -0.28]]
-    foreach x [list [lindex $ms 1] [lindex $mn 1]] { coldown $x $y0n $ring }
+    foreach x [list [lindex $ms 1] [lindex $mn 1]] { stripe $x $ring [+ $y0n 0.1] }
     colvia [lindex $ms 0] {*}$ysu
     colgate [lindex $mn 0] $y0n $w
     colvia [lindex $mn 2] {*}$yvbp
@@ -812,19 +830,19 @@ proc dv::bias_core {} {
     # MI: drain up to VBP, source down to the ring, gate via into su
     set yi [+ $y0n 0.85]
     lassign [fet sg13_lv_nmos 0.3 0.13 1 $xmi $yi 1 0] d s
-    r m1 [- $d 0.7] [+ $yi 0.07] $d [+ $yi 0.23]
-    r m1 [- $d 0.7] [+ $yi 0.07] [- $d 0.44] [+ [lindex $yvbp 0] 0.5]
-    via0 [- $d 0.57] [+ [lindex $yvbp 0] 0.3]
-    r m1 $s [+ $yi 0.07] [+ $s 0.7] [+ $yi 0.23]
-    r m1 [+ $s 0.44] $ring [+ $s 0.7] [+ $yi 0.23]
-    r m1 $d [+ $yi 0.44] $s [+ $yi 0.95]
-    via0 [expr {($d + $s) / 2}] [+ $yi 0.75]
+    rect m1 [- $d 0.7] [+ $yi 0.07] $d [+ $yi 0.23]
+    rect m1 [- $d 0.7] [+ $yi 0.07] [- $d 0.44] [+ [lindex $yvbp 0] 0.5]
+    via 1 [- $d 0.57] [+ [lindex $yvbp 0] 0.3]
+    rect m1 $s [+ $yi 0.07] [+ $s 0.7] [+ $yi 0.23]
+    rect m1 [+ $s 0.44] $ring [+ $s 0.7] [+ $yi 0.23]
+    rect m1 $d [+ $yi 0.44] $s [+ $yi 0.95]
+    via 1 [expr {($d + $s) / 2}] [+ $yi 0.75]
     track [expr {($d + $s) / 2 + 0.2}] $bsu {*}$ysu
     track [- [lindex $mn 2] 0.3] $bVBP {*}$yvbp
     # P ROW: wells and ties
     foreach wl $wells v {1 0 1} {
         lassign $wl a b
-        r nwell $a [- $yt 0.4] $b [+ $y0p $w 0.5]
+        rect nwell $a [- $yt 0.4] $b [+ $y0p $w 0.5]
         band $a $b $yt $v
     }
     set yvdd [list [+ $y0p 0.3] [+ $y0p 1.8]] ; set yvbn [list [+ $y0p 2.1] [+ $y0p $w -0.28]]
@@ -832,14 +850,14 @@ proc dv::bias_core {} {
     foreach i {0 2} {
         set cols [fet sg13_lv_pmos $w 1.0 8 [lindex $xp $i] $y0p 1 0]
         foreach x $cols c {0 1 2 3 4 5 6 7 8} {
-            if {$c % 2} { coldown $x $y0p [+ $yt 0.46] } else { colvia $x {*}$yvbn }
+            if {$c % 2} { stripe $x [+ $yt 0.46] [+ $y0p 0.1] } else { colvia $x {*}$yvbn }
         }
     }
     # MP1: diode drains to the gate strip, source to its VDD tie and track
     lassign [fet sg13_lv_pmos $w 1.0 2 [lindex $xp 1] $y0p 1 0] a b c
     colgate $a $y0p $w
     colgate $c $y0p $w
-    coldown $b $y0p [+ $yt 0.46]
+    stripe $b [+ $yt 0.46] [+ $y0p 0.1]
     colvia $b {*}$yvdd
     set xe [lindex $wells 2 1]
     track [- $xe 0.4] $bns $yt [+ $yt 0.46]
@@ -852,136 +870,36 @@ proc dv::bias_core {} {
     set ox $xmpu ; set oy [+ $yc 0.1]
     fet sg13_lv_pmos 0.15 20 1 [- $ox 10.19] [- $oy 0.17] 1 0 {conn_gates 0 polycov 90}
     set xd [- $ox 10.22] ; set xs [+ $ox 10.22]
-    r nwell [- $ox 10.9] [- $ym 0.4] [+ $ox 10.9] [+ $yc 0.6]
+    rect nwell [- $ox 10.9] [- $ym 0.4] [+ $ox 10.9] [+ $yc 0.6]
     tie n [+ $ox 2.0] $ym [+ $ox 10.5] [+ $ym 0.46]
-    r via1 [+ $ox 2.3] [+ $ym 0.13] [+ $ox 10.2] [+ $ym 0.33]
-    r m1 [- $xs 0.13] [+ $ym 0.3] [+ $xs 0.13] [- $oy 0.02]
-    r m1 [- $xd 0.13] [+ $ym 0.03] [+ $xd 0.13] [- $oy 0.02]
-    via0 $xd [+ $ym 0.23]
+    rect via1 [+ $ox 2.3] [+ $ym 0.13] [+ $ox 10.2] [+ $ym 0.33]
+    rect m1 [- $xs 0.13] [+ $ym 0.3] [+ $xs 0.13] [- $oy 0.02]
+    rect m1 [- $xd 0.13] [+ $ym 0.03] [+ $xd 0.13] [- $oy 0.02]
+    via 1 $xd [+ $ym 0.23]
     track [+ $xd 0.1] $bsu $ym [+ $ym 0.46]
     track [+ $ox 2.0] $bVDD $ym [+ $ym 0.46]
-    r m1 [- $ox 0.3] [+ $oy 0.125] [+ $ox 0.3] [- $H $ring -0.01]
+    rect m1 [- $ox 0.3] [+ $oy 0.125] [+ $ox 0.3] [- $H $ring -0.01]
     # BUSES AND PINS
     bus $bns $yt $H
     bus $bVBN [+ $y0n $w 0.02] $H
-    r m1 [- $bsu 0.4] [lindex $ysu 0] [+ $bsu 0.4] [+ $ym 0.46]
+    rect m1 [- $bsu 0.4] [lindex $ysu 0] [+ $bsu 0.4] [+ $ym 0.46]
     bus $bVBP [lindex $yvbp 0] $H
     bus $bVDD [lindex $yvdd 0] $H
-    foreach n {ns VBN VBP VDD} { pin $n [set b$n] $H }
-    ring $W $H [/ $W 2.0]
+    foreach n {ns VBN VBP VDD} { buspin $n [set b$n] $H }
+    tiering $W $H $ring [/ $W 2.0]
     return $pins
 }
 
 namespace import dv::*
 
-# NMOS gain devices of the three-stage buffer, one Magic cell per block:
-# nmos_mirror, stage2_nmos, output_nmos.  Source in Magic started with the
-# kit's magicrc.  Each block proc draws its cell and returns its pins; each
-# <block>_pins returns the same dict {net {x y}} of pin centres (um, origin
-# at the lower-left corner) without drawing.
-# Style: rows of kit finger devices (4 um fingers, gate contacts on top),
-# Metal1 stripes on the columns, Metal2 tracks along the rows, buses in side
-# channels, a ptap ring and a ptap strap under every row, Metal2 pins on top.
-
+# NMOS GAIN BLOCKS
+# Rows of kit finger devices (4 um fingers, gate contacts on top), Metal1
+# stripes on the columns, Metal2 tracks along the rows, buses in side channels,
+# a ptap ring and a ptap strap under every row, Metal2 pins on top.
 namespace eval nm {
-    namespace path ::tcl::mathop
+    namespace path {::primitive ::tcl::mathop}
     namespace export nmos_mirror nmos_mirror_pins stage2_nmos stage2_nmos_pins output_nmos output_nmos_pins
-    variable defs {}
-    # no guard ring, labels or kit vias (its stripe and gate vias leave
-    # Metal2 0.15 apart, M2.b): every via is drawn here
-    variable base {guard 0 conn_gates 1 viasrc 0 viadrn 0 viagate 0 doports 0 topc 1 botc 0}
 }
-
-# PRIMITIVES
-
-proc nm::f {x} { format %.3f [expr {round($x * 200.0) / 200.0}] }
-
-proc nm::r {layer x1 y1 x2 y2} {
-    box values [f $x1] [f $y1] [f $x2] [f $y2]
-    paint $layer
-}
-
-# via1 area, pads 0.06 around on Metal1 and Metal2
-proc nm::via {x1 y1 x2 y2} {
-    r m1 [- $x1 0.06] [- $y1 0.06] [+ $x2 0.06] [+ $y2 0.06]
-    r m2 [- $x1 0.06] [- $y1 0.06] [+ $x2 0.06] [+ $y2 0.06]
-    r via1 $x1 $y1 $x2 $y2
-}
-
-# ptap under a Metal1 box; diffusion 0.17 inside it keeps pSD in the cell
-proc nm::ptap {x1 y1 x2 y2} {
-    set i 0.17 ; set c 0.24
-    r m1 $x1 $y1 $x2 $y2
-    r psd [+ $x1 $i] [+ $y1 $i] [- $x2 $i] [- $y2 $i]
-    r psc [+ $x1 $c] [+ $y1 $c] [- $x2 $c] [- $y2 $c]
-}
-
-# ptap ring around 0 0 W H; left side l wide (a bus), bottom b, others t
-proc nm::ring {W H l b t} {
-    ptap 0 0 $W $b
-    ptap 0 [- $H $t] $W $H
-    ptap 0 0 $l $H
-    ptap [- $W $t] 0 $W $H
-}
-
-proc nm::newcell {name} {
-    if {[cellname list exists $name]} { cellname delete $name }
-    load $name -silent
-    units microns
-}
-
-# KIT DEVICE
-# sg13_lv_nmos of nf fingers w x l, first contact column at x0, diffusion
-# bottom at y0; returns the x of its columns (pitch l + 0.38)
-proc nm::fet {w l nf x0 y0} {
-    variable defs ; variable base
-    set par [dict merge $base [list w $w l $l nf $nf]]
-    if {![dict exists $defs $par]} {
-        box values 0 0 0 0
-        magic::gencell sg13g2::sg13_lv_nmos nmtmp {*}[dict merge [sg13g2::sg13_lv_nmos_defaults] $par]
-        dict set defs $par [instance list celldef nmtmp]
-        select cell nmtmp
-        delete
-    }
-    set p [+ $l 0.38]
-    # the kit's cell is centred on its bounding box; the top gate contact shifts it 0.095
-    set ox [expr {$x0 + $nf * $p / 2.0}]
-    set oy [expr {$y0 + $w / 2.0 + 0.095}]
-    box values [f $ox] [f $oy] [f $ox] [f $oy]
-    getcell [dict get $defs $par] child 0 0
-    set cols {}
-    for {set k 0} {$k <= $nf} {incr k} { lappend cols [expr {$x0 + $k * $p}] }
-    return $cols
-}
-
-# COLUMN WIRING
-# Metal1 on a column; the kit's stripe spans y0+0.07 .. y0+w-0.07
-proc nm::stripe {x y1 y2} { r m1 [- $x 0.13] $y1 [+ $x 0.13] $y2 }
-# via from a column into a Metal2 track y1..y2
-proc nm::colvia {x y1 y2} { via [- $x 0.1] [+ $y1 0.12] [+ $x 0.1] [- $y2 0.12] }
-# gate line (Metal1, centre yg) from xa to xb
-proc nm::gline {xa xb yg} { r m1 $xa [- $yg 0.08] $xb [+ $yg 0.08] }
-# tab up from a gate line to a via; its Metal2 pad is yg+0.26 .. yg+0.58
-proc nm::gatetab {x yg} {
-    r m1 [- $x 0.2] [- $yg 0.08] [+ $x 0.2] [+ $yg 0.62]
-    via [- $x 0.1] [+ $yg 0.32] [+ $x 0.1] [+ $yg 0.52]
-}
-
-# PINS
-# Metal2 pin wd x ht on the top edge H, labelled in this cell
-proc nm::pin {net xc wd H {ht 1.2}} {
-    set h [/ $wd 2.0]
-    r m2 [- $xc $h] [- $H $ht] [+ $xc $h] $H
-    label $net c m2
-    port make
-}
-# VSS pin with vias down to the ring's top side (t high)
-proc nm::vsspin {xc wd H t} {
-    set h [/ $wd 2.0]
-    via [expr {$xc - $h + 0.12}] [expr {$H - $t + 0.12}] [expr {$xc + $h - 0.12}] [- $H 0.12]
-    pin VSS $xc $wd $H
-}
-proc nm::pinxy {xc H} { list [f $xc] [f [- $H 0.6]] }
 
 # FIRST-STAGE MIRROR
 # One row Dl A B B A Dr of composite_mirror_unit (A: da side, B: N1 side),
@@ -998,7 +916,7 @@ proc nm::mirror_geom {} {
     set H 8.0
     set g [dict create]
     foreach v {t Y pu xa x0 xn W H} { dict set g $v [set $v] }
-    dict set g pins [dict create da [pinxy $xa $H] N1 [pinxy $xn $H] VSS [pinxy [/ $W 2.0] $H]]
+    dict set g pins [dict create da [pinxy $xa $H 1.2] N1 [pinxy $xn $H 1.2] VSS [pinxy [/ $W 2.0] $H 1.2]]
     return $g
 }
 
@@ -1013,8 +931,8 @@ proc nm::nmos_mirror {} {
     set tk [dict create A [list [+ $Y 0.3] [+ $Y 1.1]] B [list [+ $Y 1.4] [+ $Y 2.2]]]
     foreach u {0 1 2 3 4 5} k {D A B B A D} {
         set xu [expr {$x0 + $u * $pu}]
-        set bc [fet 1 4 1 $xu [+ $Y 3]]
-        set tc [fet 4 1 4 [+ [lindex $bc 1] 0.6] $Y]
+        set bc [fet sg13_lv_nmos 1 4 1 $xu [+ $Y 3]]
+        set tc [fet sg13_lv_nmos 4 1 4 [+ [lindex $bc 1] 0.6] $Y]
         set c [concat $bc $tc]
         if {$k eq "D"} {
             foreach x $c { stripe $x $t $ys }
@@ -1026,8 +944,8 @@ proc nm::nmos_mirror {} {
         gline [+ $xu 0.3] [expr {$u < 4 ? $xu + $pu + 0.3 : [lindex $c end]}] $yg
         # VSS, MID LINK AND BAR, DRAINS
         stripe [lindex $c 0] $t $ys
-        r m1 [- [lindex $c 1] 0.13] [+ $Y 3.07] [+ [lindex $c 2] 0.13] $ys
-        r m1 [- [lindex $c 2] 0.13] [- $Y 0.41] [+ [lindex $c 6] 0.13] [- $Y 0.13]
+        rect m1 [- [lindex $c 1] 0.13] [+ $Y 3.07] [+ [lindex $c 2] 0.13] $ys
+        rect m1 [- [lindex $c 2] 0.13] [- $Y 0.41] [+ [lindex $c 6] 0.13] [- $Y 0.13]
         foreach i {2 4 6} { stripe [lindex $c $i] [- $Y 0.41] $ys }
         foreach i {3 5} { colvia [lindex $c $i] {*}[dict get $tk $k] }
         lappend xd$k [lindex $c 3] [lindex $c 5]
@@ -1035,15 +953,15 @@ proc nm::nmos_mirror {} {
     }
     # GATE TO da, BUSES
     gatetab $xtab $yg
-    r m2 [- $xa 0.4] [+ $yg 0.22] [+ $xtab 0.2] [+ $yg 0.62]
-    r m2 [- $xa 0.4] [+ $Y 0.3] [+ [lindex [lsort -real $xdA] end] 0.3] [+ $Y 1.1]
-    r m2 [- [lindex [lsort -real $xdB] 0] 0.3] [+ $Y 1.4] [+ $xn 0.4] [+ $Y 2.2]
-    r m2 [- $xa 0.4] [+ $Y 0.3] [+ $xa 0.4] $H
-    r m2 [- $xn 0.4] [+ $Y 1.4] [+ $xn 0.4] $H
+    rect m2 [- $xa 0.4] [+ $yg 0.22] [+ $xtab 0.2] [+ $yg 0.62]
+    rect m2 [- $xa 0.4] [+ $Y 0.3] [+ [lindex [lsort -real $xdA] end] 0.3] [+ $Y 1.1]
+    rect m2 [- [lindex [lsort -real $xdB] 0] 0.3] [+ $Y 1.4] [+ $xn 0.4] [+ $Y 2.2]
+    rect m2 [- $xa 0.4] [+ $Y 0.3] [+ $xa 0.4] $H
+    rect m2 [- $xn 0.4] [+ $Y 1.4] [+ $xn 0.4] $H
     # RING AND PINS
     ring $W $H $t $t $t
-    pin da $xa 1.0 $H
-    pin N1 $xn 1.0 $H
+    pin da m2 $xa 1.0 $H 1.2
+    pin N1 m2 $xn 1.0 $H 1.2
     vsspin [/ $W 2.0] 1.0 $H $t
     return $pins
 }
@@ -1063,7 +981,7 @@ proc nm::stage2_geom {} {
     set xg1 [+ $m0 0.69] ; set xd3 [+ $m0 2.78]
     set g [dict create]
     foreach v {tl t xv x0 Y0 py nfs xn W Y5 H m0 xg1 xd3} { dict set g $v [set $v] }
-    set pins [dict create VSS [pinxy [/ $tl 2.0] $H] VBN [pinxy $xv $H] N1 [pinxy $xg1 $H] d3 [pinxy $xd3 $H] N2 [pinxy $xn $H]]
+    set pins [dict create VSS [pinxy [/ $tl 2.0] $H 1.2] VBN [pinxy $xv $H 1.2] N1 [pinxy $xg1 $H 1.2] d3 [pinxy $xd3 $H 1.2] N2 [pinxy $xn $H 1.2]]
     dict set g pins $pins
     return $g
 }
@@ -1077,35 +995,35 @@ proc nm::stage2_nmos {} {
     # SINK ROWS: strap, fingers, VBN gate line
     foreach nf $nfs i {0 1 2 3 4 5} {
         set Y [expr {$Y0 + $i * $py}] ; set yg [+ $Y 4.22]
-        if {$i > 0} { ptap $tl [- $Y 1.6] [- $W $t] [- $Y 0.4] }
-        set c [fet 4 8 $nf $x0 $Y]
+        if {$i > 0} { tap $tl [- $Y 1.6] [- $W $t] [- $Y 0.4] }
+        set c [fet sg13_lv_nmos 4 8 $nf $x0 $Y]
         for {set k 0} {$k <= $nf} {incr k} {
             set x [lindex $c $k]
             if {$k % 2} { colvia $x [+ $Y 1.5] [+ $Y 2.5] } else { stripe $x [- $Y 0.4] [+ $Y 3.93] }
         }
-        r m2 [- [lindex $c 1] 0.16] [+ $Y 1.5] [+ $xn 0.4] [+ $Y 2.5]
+        rect m2 [- [lindex $c 1] 0.16] [+ $Y 1.5] [+ $xn 0.4] [+ $Y 2.5]
         gline [- $xv 0.2] [lindex $c end] $yg
-        via [- $xv 0.1] [- $yg 0.1] [+ $xv 0.1] [+ $yg 0.1]
+        via 1 $xv $yg
     }
-    r m2 [- $xv 0.4] [+ $Y0 4.06] [+ $xv 0.4] $H
-    r m2 [- $xn 0.4] [+ $Y0 1.5] [+ $xn 0.4] $H
+    rect m2 [- $xv 0.4] [+ $Y0 4.06] [+ $xv 0.4] $H
+    rect m2 [- $xn 0.4] [+ $Y0 1.5] [+ $xn 0.4] $H
     # MN3: source down, drain and gate up to their pins
     set yg [+ $Y5 4.22]
-    lassign [fet 4 1 1 $m0 $Y5] s d
+    lassign [fet sg13_lv_nmos 4 1 1 $m0 $Y5] s d
     stripe $s [- $Y5 0.4] [+ $Y5 3.93]
     colvia $d [+ $Y5 2.8] [+ $Y5 3.7]
-    r m2 [- $d 0.16] [+ $Y5 2.8] [+ $xd3 0.5] [+ $Y5 3.7]
-    r m2 [- $xd3 0.5] [+ $Y5 2.8] [+ $xd3 0.5] $H
+    rect m2 [- $d 0.16] [+ $Y5 2.8] [+ $xd3 0.5] [+ $Y5 3.7]
+    rect m2 [- $xd3 0.5] [+ $Y5 2.8] [+ $xd3 0.5] $H
     gline [+ $s 0.3] [- $d 0.3] $yg
     gatetab $xg1 $yg
-    r m2 [- $xg1 0.5] [+ $yg 0.22] [+ $xg1 0.5] $H
+    rect m2 [- $xg1 0.5] [+ $yg 0.22] [+ $xg1 0.5] $H
     # RING AND PINS
     ring $W $H $tl 1.2 $t
     vsspin [/ $tl 2.0] $tl $H $t
-    pin VBN $xv 1.0 $H
-    pin N1 $xg1 1.0 $H
-    pin d3 $xd3 1.0 $H
-    pin N2 $xn 1.0 $H
+    pin VBN m2 $xv 1.0 $H 1.2
+    pin N1 m2 $xg1 1.0 $H 1.2
+    pin d3 m2 $xd3 1.0 $H 1.2
+    pin N2 m2 $xn 1.0 $H 1.2
     return $pins
 }
 
@@ -1123,7 +1041,7 @@ proc nm::output_geom {} {
     set H [expr {$Y0 + 2 * $py + 4.3 + 0.4 + $t}]
     set g [dict create]
     foreach v {tl t xg x0 pu py Y0 xo W H} { dict set g $v [set $v] }
-    dict set g pins [dict create VSS [pinxy [/ $tl 2.0] $H] N2 [pinxy $xg $H] OUT [pinxy $xo $H]]
+    dict set g pins [dict create VSS [pinxy [/ $tl 2.0] $H 1.2] N2 [pinxy $xg $H 1.2] OUT [pinxy $xo $H 1.2]]
     return $g
 }
 
@@ -1135,13 +1053,13 @@ proc nm::output_nmos {} {
     newcell output_nmos
     foreach i {0 1 2} {
         set Y [expr {$Y0 + $i * $py}] ; set yg [+ $Y 4.22]
-        if {$i > 0} { ptap $tl [- $Y 1.6] [- $W $t] [- $Y 0.4] }
+        if {$i > 0} { tap $tl [- $Y 1.6] [- $W $t] [- $Y 0.4] }
         set xout {}
         foreach u {0 1 2} {
             set xu [expr {$x0 + $u * $pu}]
             set diode [expr {$i == 1 && $u == 1}]
-            set bc [fet 4 1 3 $xu $Y]
-            set tc [fet 4 0.5 20 [lindex $bc 3] $Y]
+            set bc [fet sg13_lv_nmos 4 1 3 $xu $Y]
+            set tc [fet sg13_lv_nmos 4 0.5 20 [lindex $bc 3] $Y]
             # COLUMNS: VSS down, mid to its track, D to OUT or to the gate
             foreach k {0 2} { stripe [lindex $bc $k] [- $Y 0.4] [+ $Y 3.93] }
             set mids [concat [lindex $bc 1] [lindex $bc 3]]
@@ -1157,28 +1075,29 @@ proc nm::output_nmos {} {
                 }
             }
             foreach x $mids { colvia $x [+ $Y 2.35] [+ $Y 3.75] }
-            r m2 [- [lindex $bc 1] 0.16] [+ $Y 2.35] [+ [lindex $tc end] 0.16] [+ $Y 3.75]
+            rect m2 [- [lindex $bc 1] 0.16] [+ $Y 2.35] [+ [lindex $tc end] 0.16] [+ $Y 3.75]
             set xl [lindex $tc end]
         }
         # OUT TRACK, N2 GATE LINE
-        r m2 [- [lindex $xout 0] 0.16] [+ $Y 0.25] $xo [+ $Y 2.05]
+        rect m2 [- [lindex $xout 0] 0.16] [+ $Y 0.25] $xo [+ $Y 2.05]
         gline [- $xg 0.2] $xl $yg
-        via [- $xg 0.1] [- $yg 0.1] [+ $xg 0.1] [+ $yg 0.1]
+        via 1 $xg $yg
     }
-    r m2 [- $xg 0.4] [+ $Y0 4.06] [+ $xg 0.4] $H
-    r m2 [- $xo 1.2] [+ $Y0 0.25] [+ $xo 1.2] $H
+    rect m2 [- $xg 0.4] [+ $Y0 4.06] [+ $xg 0.4] $H
+    rect m2 [- $xo 1.2] [+ $Y0 0.25] [+ $xo 1.2] $H
     # RING AND PINS
     ring $W $H $tl 1.2 $t
     vsspin [/ $tl 2.0] $tl $H $t
-    pin N2 $xg 1.0 $H
-    pin OUT $xo 2.4 $H
+    pin N2 m2 $xg 1.0 $H 1.2
+    pin OUT m2 $xo 2.4 $H 1.2
     return $pins
 }
 
 namespace import nm::*
 
+# TOP CELL
 namespace eval top {
-    namespace path {::tcl::mathop ::tcl::mathfunc}
+    namespace path {::primitive ::tcl::mathop ::tcl::mathfunc}
     variable gap 3.0
     # CHANNEL TRACKS: net, width; bottom to top above the block row
     variable tracks {
@@ -1186,21 +1105,6 @@ namespace eval top {
         OUT 2.0  INP 0.6  INN 0.6  TRIM1 0.6  TRIM0 0.6  VDD 2.5
     }
     variable ports {VDD VSS INP INN OUT TRIM1 TRIM0}
-}
-
-proc top::rect {layer x1 y1 x2 y2} {
-    box [format %.3f $x1] [format %.3f $y1] [format %.3f $x2] [format %.3f $y2]
-    paint $layer
-}
-
-# via2 cuts in a column at x, centred on a track of width tw at height y
-proc top::via2 {x y tw} {
-    set n [expr {$tw >= 2.0 ? 3 : 1}]
-    set y0 [expr {$y - ($n - 1) * 0.25}]
-    for {set i 0} {$i < $n} {incr i} {
-        set yc [expr {$y0 + $i * 0.5}]
-        rect via2 [- $x 0.1] [- $yc 0.1] [+ $x 0.1] [+ $yc 0.1]
-    }
 }
 
 proc top::draw {blocks} {
@@ -1222,7 +1126,7 @@ proc top::draw {blocks} {
     foreach c $cells {
         lassign $c name w h p
         set y0 [- $Y $h]
-        box [format %.3f $x] [format %.3f $y0] [format %.3f $x] [format %.3f $y0]
+        box values [coord $x] [coord $y0] [coord $x] [coord $y0]
         getcell $name child 0 0
         dict for {net xy} $p {
             lappend pins $net [+ $x [lindex $xy 0]]
@@ -1242,25 +1146,25 @@ proc top::draw {blocks} {
         set tw [dict get $tw_ $net]
         set sw [expr {$tw >= 2.0 ? 1.0 : 0.6}]
         rect m2 [- $px [/ $sw 2.0]] [- $Y 0.6] [+ $px [/ $sw 2.0]] [+ $yc [/ $tw 2.0]]
-        via2 $px $yc $tw
+        # via2 cuts: three on a wide track
+        set n [expr {$tw >= 2.0 ? 3 : 1}]
+        for {set i 0} {$i < $n} {incr i} { via 2 $px [expr {$yc + ($i - ($n - 1) / 2.0) * 0.5}] }
         dict lappend span $net $px
     }
     dict for {net xs} $span {
         set yc [dict get $ty $net]
         set tw [dict get $tw_ $net]
-        set xa [expr {min(1e9, [tcl::mathfunc::min {*}$xs]) - 1.0}]
-        set xb [expr {[tcl::mathfunc::max {*}$xs] + 1.0}]
+        set xa [- [min {*}$xs] 1.0]
+        set xb [+ [max {*}$xs] 1.0]
         rect m3 $xa [- $yc [/ $tw 2.0]] $xb [+ $yc [/ $tw 2.0]]
         if {$net in $ports} {
-            box [format %.3f $xa] [format %.3f [- $yc [/ $tw 2.0]]] [format %.3f [+ $xa 1.0]] [format %.3f [+ $yc [/ $tw 2.0]]]
-            label $net c m3
-            port make
+            pin $net m3 [+ $xa 0.5] 1.0 [+ $yc [/ $tw 2.0]] $tw
         }
     }
 }
 
 set blocks {
-    {passives {load passives; passives_draw} passives_pins}
+    {passives {passives_draw} passives_pins}
     {bias_core {bias_core} bias_core_pins}
     {input_pair {input_pair} input_pair_pins}
     {nmos_mirror {nmos_mirror} nmos_mirror_pins}
