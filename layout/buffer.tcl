@@ -9,13 +9,15 @@ namespace eval primitive {
     variable base {guard 0 conn_gates 1 viasrc 0 viadrn 0 viagate 0 doports 0}
     # via n: cut, lower and upper metal, half sizes of the cut and of the pads.
     # Magic cuts a 0.19 via from the 0.2 area; TopVia1 is a 0.42 cut with Metal5
-    # 0.1 around and TopMetal1 at its 1.64 um minimum width
+    # 0.1 around and TopMetal1 at its 1.64 um minimum width; TopVia2 is a 0.9
+    # cut 0.5 inside its area, which both top metals cover
     variable vias {
         1 {via1 m1 m2 0.1 0.16 0.16}
         2 {via2 m2 m3 0.1 0.2 0.2}
         3 {via3 m3 m4 0.1 0.2 0.2}
         4 {via4 m4 m5 0.1 0.2 0.2}
         5 {via5 m5 m6 0.31 0.5 0.82}
+        6 {via6 m6 m7 0.95 0.95 0.95}
     }
 }
 
@@ -38,31 +40,54 @@ proc primitive::strap {layer wd x1 y1 x2 y2} {
 }
 
 proc primitive::newcell {name} {
+    variable rails {}
     if {[cellname list exists $name]} { cellname delete $name }
     load $name -silent
     units microns
 }
 
-# VIAS
-# via1 over a cut area, Metal1 and Metal2 pads 0.06 around it
-proc primitive::via1 {x1 y1 x2 y2} {
-    rect m1 [- $x1 0.06] [- $y1 0.06] [+ $x2 0.06] [+ $y2 0.06]
-    rect m2 [- $x1 0.06] [- $y1 0.06] [+ $x2 0.06] [+ $y2 0.06]
-    rect via1 $x1 $y1 $x2 $y2
+# rail spot of the cell being drawn, for the top cell's straps: net, lowest via,
+# landing area on that via's lower metal and the area of the vias above
+proc primitive::rail {net n land {up {}}} {
+    variable rails
+    lappend rails [list $net $n $land [expr {$up eq {} ? $land : $up}]]
 }
+
+# box {x1 y1 x2 y2} grown by g on every side
+proc primitive::grow {box g} {
+    lassign $box x1 y1 x2 y2
+    list [- $x1 $g] [- $y1 $g] [+ $x2 $g] [+ $y2 $g]
+}
+
+# VIAS
+# via n over a cut area, each metal as far around it as the point via's pads
+proc primitive::vias {n x1 y1 x2 y2} {
+    variable vias
+    lassign [dict get $vias $n] cut lo hi c plo phi
+    rect $lo {*}[grow [list $x1 $y1 $x2 $y2] [- $plo $c]]
+    rect $hi {*}[grow [list $x1 $y1 $x2 $y2] [- $phi $c]]
+    rect $cut $x1 $y1 $x2 $y2
+}
+proc primitive::via1 {x1 y1 x2 y2} { vias 1 $x1 $y1 $x2 $y2 }
 
 # one cut of via n at a point, with square pads
 proc primitive::via {n x y} {
     variable vias
-    lassign [dict get $vias $n] cut lo hi c plo phi
-    rect $lo [- $x $plo] [- $y $plo] [+ $x $plo] [+ $y $plo]
-    rect $hi [- $x $phi] [- $y $phi] [+ $x $phi] [+ $y $phi]
-    rect $cut [- $x $c] [- $y $c] [+ $x $c] [+ $y $c]
+    set c [lindex [dict get $vias $n] 3]
+    vias $n [- $x $c] [- $y $c] [+ $x $c] [+ $y $c]
 }
 
 # vias n1 up to n2 at one point
 proc primitive::stack {x y n1 n2} {
     for {set n $n1} {$n <= $n2} {incr n} { via $n $x $y }
+}
+
+# via n1 over a landing area, n1+1 .. n2 over an upper area (by default the
+# same); TopVia2 over the whole TopMetal1 pad of TopVia1
+proc primitive::drop {n1 n2 land {up {}}} {
+    if {$up eq {}} { set up $land }
+    vias $n1 {*}$land
+    for {set n [+ $n1 1]} {$n <= $n2} {incr n} { vias $n {*}[grow $up [expr {$n == 6 ? 0.32 : 0}]] }
 }
 
 # TIES AND TAPS
