@@ -1057,15 +1057,18 @@ proc nm::stage2_nmos {} {
 # the middle row.  A unit is one diffusion: bottom 3 x 4/1 um, then top
 # 20 x 4/0.5 um sharing the bottom's last column (mid).  Columns: VSS mid VSS
 # mid | D mid D ... mid.  OUT on a wide Metal2 track per row into a 2.4 um
-# bus; VSS on the straps into the ring's 2.4 um left side.
+# bus; VSS on the straps into the ring's 2.4 um left side.  A dummy group of
+# two fingers at each row end, 0.8 from the units as they are from each other:
+# the bottom device's length on the left, the top device's on the right.
 proc nm::output_geom {} {
-    set tl 2.4 ; set t 0.8 ; set xg 3.4 ; set x0 4.6 ; set pu 22.54 ; set py 6.2 ; set Y0 1.6
-    set xe [expr {$x0 + 2 * $pu + 21.89}]
+    set tl 2.4 ; set t 0.8 ; set xg 3.4 ; set xd 4.6 ; set pu 22.54 ; set py 6.2 ; set Y0 1.6
+    set x0 [expr {$xd + 2 * 1.38 + 0.8}]
+    set xe [expr {$x0 + 3 * $pu + 1.91}]
     set xo [expr {$xe + 1.8}]
     set W [expr {$xo + 1.2 + 0.6 + $t}]
     set H [expr {$Y0 + 2 * $py + 4.3 + 0.4 + $t}]
     set g [dict create]
-    foreach v {tl t xg x0 pu py Y0 xo W H} { dict set g $v [set $v] }
+    foreach v {tl t xg xd x0 pu py Y0 xo W H} { dict set g $v [set $v] }
     dict set g pins [dict create VSS [pinxy [/ $tl 2.0] $H 1.2] N2 [pinxy $xg $H 1.2] OUT [pinxy $xo $H 1.2]]
     return $g
 }
@@ -1102,6 +1105,12 @@ proc nm::output_nmos {} {
             foreach x $mids { colvia $x [+ $Y 2.35] [+ $Y 3.75] }
             rect m2 [- [lindex $bc 1] 0.16] [+ $Y 2.35] [+ [lindex $tc end] 0.16] [+ $Y 3.75]
             set xl [lindex $tc end]
+        }
+        # DUMMY GROUPS, every terminal on VSS: gates by their bottom contacts
+        # and columns down into the strap below
+        foreach x [list $xd [expr {$x0 + 3 * $pu}]] l {1 0.5} {
+            foreach c [fet sg13_lv_nmos 4 $l 2 $x $Y 0 1] { stripe $c [- $Y 0.4] [+ $Y 3.93] }
+            rect m1 [- $x 0.13] [- $Y 0.4] [expr {$x + 2 * ($l + 0.38) + 0.13}] [- $Y 0.14]
         }
         # OUT TRACK, N2 GATE LINE
         rect m2 [- [lindex $xout 0] 0.16] [+ $Y 0.25] $xo [+ $Y 2.05]
