@@ -233,13 +233,13 @@ namespace eval passives {
 
     # BLOCK
     variable W 129.5
-    variable H 41.2
+    variable H 44.5
 
     # ARRAY
     variable P 1.48           ;# rppd pitch: 1 um body + 0.48 um, as the generator tiles
     variable NS 51            ;# slots in a row: 49 active + 2 end dummies
     variable ax 49.0          ;# left edge of slot 0
-    variable ry {2.5 6.1 9.7} ;# bottom of the poly of rows 1..3
+    variable ry {2.5 6.1 9.7 13.3 16.9} ;# bottom of the poly of rows 0..4; 0 and 4 are dummies
     variable mid 25           ;# centre dummy of row 2
     # RC UNITS in row 2: slot, name, {C1 track, net} of the lower end, {C2 track, net}
     # of the upper. Symmetric about slot 25, as are the nominal set (xr1 xr2 xr3 xr6)
@@ -255,12 +255,12 @@ namespace eval passives {
     }
 
     # TIES (y of the three substrate tie strips)
-    variable tiey {0.8 12.65 27.3}
+    variable tiey {0.8 19.85 34.5}
 
     # SWITCHES
     variable xsw 51.0         ;# left edge of the two switches
-    variable ys1 15.0
-    variable ys0 21.05
+    variable ys1 22.2
+    variable ys0 28.25
     variable nf 50
 
     # CORRIDORS (x of M2 verticals)
@@ -283,12 +283,12 @@ proc passives::uc {s} { return [expr {[ux $s] + 0.5}] }
 # pad centre of a unit: side b (bottom) or t (top)
 proc passives::padc {row side} {
     variable ry
-    set y [lindex $ry [expr {$row - 1}]]
+    set y [lindex $ry $row]
     return [expr {$side eq "b" ? $y + 0.15 : $y + 1.91}]
 }
 proc passives::channel {ch name} {
     variable ry
-    set y2 [lindex $ry 1]
+    set y2 [lindex $ry 2]
     return [dict get [dict create \
         C1A [expr {$y2 - 0.42}] C1B [expr {$y2 - 0.94}] \
         C2A [expr {$y2 + 2.45}] C2B [expr {$y2 + 2.97}]] $ch$name]
@@ -318,7 +318,7 @@ proc passives::rows {} {
     variable ax; variable ry; variable NS
     set p [dict merge [sg13g2::rppd_defaults] \
         [list w 1 l 1.2 nx $NS m 1 guard 0 bar 0 vias 0 doports 0]]
-    foreach row {1 2 3} y $ry {
+    foreach row {0 1 2 3 4} y $ry {
         box $ax $y $ax $y
         magic::gencell sg13g2::rppd rrow$row {*}$p
     }
@@ -327,10 +327,8 @@ proc passives::rows {} {
 # RB SERIES LINKS: each row's first unit enters at the bottom, so link k (from 0)
 # is on top when k is even. M1 between neighbours; M2 over an Rc unit or the dummy.
 proc passives::links {} {
-    variable ry
     foreach row {1 2 3} {
         set u [chain $row]
-        set y [lindex $ry [expr {$row - 1}]]
         for {set k 0} {$k < [llength $u] - 1} {incr k} {
             set a [lindex $u $k]; set b [lindex $u [expr {$k + 1}]]
             set side [expr {$k % 2 == 0 ? "t" : "b"}]
@@ -354,16 +352,20 @@ proc passives::links {} {
     rect m2 [- [uc 49] 0.16] [padc 2 b] [+ [uc 49] 0.16] [padc 3 b]
 }
 
-# DUMMIES: both ends of the end dummies on VSS bars that join the tie strips;
-# the centre dummy of row 2 is shorted on itself and taken to VSS on Metal3,
-# over the C1 tracks and row 1, down to the bottom tie strip: a floating dummy
-# leaves a node with no DC path, and the operating point fails on it
+# DUMMIES: both ends of the end dummies on VSS bars that join the tie strips,
+# as are both ends of every unit of the dummy rows 0 and 4, by Metal1 over the
+# row; the centre dummy of row 2 is shorted on itself and taken to VSS on
+# Metal3, over the C1 tracks and rows 1 and 0, down to the bottom tie strip: a
+# floating dummy leaves a node with no DC path, and the operating point fails on it
 proc passives::dummies {} {
     variable NS; variable ry; variable mid; variable tiey
     foreach s [list 0 [expr {$NS - 1}]] {
         rect m1 [+ [ux $s] 0.02] [- [lindex $tiey 0] 0.13] [+ [ux $s] 0.98] [+ [lindex $tiey 1] 0.13]
     }
-    set y [lindex $ry 1]
+    foreach y [list [lindex $ry 0] [lindex $ry 4]] {
+        rect m1 [+ [ux 0] 0.02] [+ $y 0.07] [+ [ux [- $NS 1]] 0.98] [+ $y 1.99]
+    }
+    set y [lindex $ry 2]
     rect m1 [+ [ux $mid] 0.02] [+ $y 0.07] [+ [ux $mid] 0.98] [+ $y 1.99]
     set x [uc $mid]; set yd [+ $y 1.03]; set t0 [lindex $tiey 0]
     stack $x $yd 1 2
@@ -464,32 +466,32 @@ proc passives::routes {} {
     variable ys1; variable ys0; variable xns; variable xT1; variable xT0
     variable xna; variable xout; variable xvdd; variable xsw; variable H
     variable pinx; variable mid; variable tiey
-    # VDD: row 1 slot 49 bottom, along C0 to the right corridor
+    # VDD: row 1 slot 49 bottom, along C0 (under row 1) to the right corridor
     via 1 [uc 49] [padc 1 b]
-    rect m2 [- [uc 49] 0.15] 1.55 [+ [uc 49] 0.15] [padc 1 b]
-    strap m2 0.4 [- [uc 49] 0.15] 1.75 [+ $xvdd 0.2] 1.75
-    strap m2 0.4 $xvdd 1.55 $xvdd 30.7
+    rect m2 [- [uc 49] 0.15] 5.13 [+ [uc 49] 0.15] [padc 1 b]
+    strap m2 0.4 [- [uc 49] 0.15] 5.33 [+ $xvdd 0.2] 5.33
+    strap m2 0.4 $xvdd 5.13 $xvdd 37.9
     # ns: row 3 slot 1 top, along C3 to the left corridor
     via 1 [uc 1] [padc 3 t]
     rect m2 [- $xns 0.2] [- [padc 3 t] 0.16] [uc 1] [+ [padc 3 t] 0.16]
-    strap m2 0.4 $xns [- [padc 3 t] 0.16] $xns 32.2
+    strap m2 0.4 $xns [- [padc 3 t] 0.16] $xns 39.4
     # nb: up from its C2 track into the nb bus
     rect m2 [- [uc $mid] 0.2] [- [channel C2 B] 0.15] [+ [uc $mid] 0.2] [- $ys1 0.5]
     # na: up from C2 under the nb bus, right, then up into the na bus
-    rect m2 [- [uc 45] 0.16] [- [channel C2 A] 0.15] [+ [uc 45] 0.16] 13.5
-    rect m2 [- [uc 45] 0.16] 13.2 [+ $xna 0.2] 13.5
-    strap m2 0.4 $xna 13.2 $xna [+ $ys1 5.55]
+    rect m2 [- [uc 45] 0.16] [- [channel C2 A] 0.15] [+ [uc 45] 0.16] 20.7
+    rect m2 [- [uc 45] 0.16] 20.4 [+ $xna 0.2] 20.7
+    strap m2 0.4 $xna 20.4 $xna [+ $ys1 5.55]
     # OUT: from its C1 track up the right corridor past the OUT bus
-    strap m2 0.4 $xout [- [channel C1 A] 0.15] $xout 29.2
+    strap m2 0.4 $xout [- [channel C1 A] 0.15] $xout 36.4
     # TRIM1, TRIM0: gate straps out to the left corridor
-    foreach y [list $ys1 $ys0] x [list $xT1 $xT0] top {30.7 29.2} {
+    foreach y [list $ys1 $ys0] x [list $xT1 $xT0] top {37.9 36.4} {
         rect m1 [- $x 0.16] [+ $y 4.32] [+ $xsw 0.5] [+ $y 4.48]
         via 1 $x [+ $y 4.4]
         strap m2 0.4 $x [+ $y 4.24] $x $top
     }
     # FAN-OUT to the pins over the empty area above the switches
-    foreach {net x y} [list ns $xns 32.0 TRIM1 $xT1 30.5 TRIM0 $xT0 29.0 \
-                           OUT $xout 29.0 VDD $xvdd 30.5] {
+    foreach {net x y} [list ns $xns 39.2 TRIM1 $xT1 37.7 TRIM0 $xT0 36.2 \
+                           OUT $xout 36.2 VDD $xvdd 37.7] {
         set px [dict get $pinx $net]
         strap m2 0.4 [- [min $x $px] 0.2] $y [+ [max $x $px] 0.2] $y
         strap m2 0.4 $px [- $y 0.2] $px $H
