@@ -1,6 +1,7 @@
 # PRIMITIVES (um, on Magic's 5 nm grid)
-# Each block proc draws its cell and returns its pins; each <block>_pins returns
-# them without drawing: a dict {net {x y}} of pin centres from the lower left.
+# Each block proc draws its cell and notes its rail spots (rail); each
+# <block>_pins returns its pins without drawing: a dict {net {x y}} of pin
+# centres from the lower left.
 namespace eval primitive {
     namespace path {::tcl::mathop ::tcl::mathfunc}
     variable devices {}
@@ -48,16 +49,10 @@ proc primitive::newcell {name} {
 
 # rail spot of the cell being drawn, for the top cell's straps: net, lowest via,
 # landing area on that via's lower metal and the area of the vias above
-proc primitive::rail {net n land {up {}}} {
-    variable rails
-    lappend rails [list $net $n $land [expr {$up eq {} ? $land : $up}]]
-}
+proc primitive::rail {net n land {up {}}} { variable rails; lappend rails [list $net $n $land [expr {$up eq {} ? $land : $up}]] }
 
 # box {x1 y1 x2 y2} grown by g on every side
-proc primitive::grow {box g} {
-    lassign $box x1 y1 x2 y2
-    list [- $x1 $g] [- $y1 $g] [+ $x2 $g] [+ $y2 $g]
-}
+proc primitive::grow {box g} { lassign $box x1 y1 x2 y2; list [- $x1 $g] [- $y1 $g] [+ $x2 $g] [+ $y2 $g] }
 
 # VIAS
 # via n over a cut area, each metal as far around it as the point via's pads
@@ -71,21 +66,16 @@ proc primitive::vias {n x1 y1 x2 y2} {
 proc primitive::via1 {x1 y1 x2 y2} { vias 1 $x1 $y1 $x2 $y2 }
 
 # one cut of via n at a point, with square pads
-proc primitive::via {n x y} {
-    variable vias
-    set c [lindex [dict get $vias $n] 3]
-    vias $n [- $x $c] [- $y $c] [+ $x $c] [+ $y $c]
-}
+proc primitive::via {n x y} { variable vias; vias $n {*}[grow [list $x $y $x $y] [lindex [dict get $vias $n] 3]] }
 
 # vias n1 up to n2 at one point
 proc primitive::stack {x y n1 n2} {
     for {set n $n1} {$n <= $n2} {incr n} { via $n $x $y }
 }
 
-# via n1 over a landing area, n1+1 .. n2 over an upper area (by default the
-# same); TopVia2 over the whole TopMetal1 pad of TopVia1
-proc primitive::drop {n1 n2 land {up {}}} {
-    if {$up eq {}} { set up $land }
+# via n1 over a landing area, n1+1 .. n2 over an upper area; TopVia2 over the
+# whole TopMetal1 pad of TopVia1
+proc primitive::drop {n1 n2 land up} {
     vias $n1 {*}$land
     for {set n [+ $n1 1]} {$n <= $n2} {incr n} { vias $n {*}[grow $up [expr {$n == 6 ? 0.32 : 0}]] }
 }
@@ -177,6 +167,16 @@ proc primitive::colvia {x y1 y2} { via1 [- $x 0.1] [+ $y1 0.12] [+ $x 0.1] [- $y
 # stripe into the gate strip above (top) or below the diffusion: diode or dummy
 proc primitive::colgate {x y0 w {side top}} {
     if {$side eq "top"} { stripe $x [+ $y0 $w -0.1] [+ $y0 $w 0.3] } else { stripe $x [- $y0 0.3] [+ $y0 0.1] }
+}
+# dummy finger beyond a device's end column xe (side -1 left, 1 right): its gate
+# contact on the side of yr, joined to both columns, the outer one run to yr
+proc primitive::dummy {type w l xe y0 side yr} {
+    set xo [expr {$xe + $side * ($l + 0.38)}]
+    set up [expr {$yr > $y0}]
+    fet $type $w $l 1 [min $xe $xo] $y0 $up [- 1 $up]
+    set yg [expr {$up ? $y0 + $w + 0.22 : $y0 - 0.22}]
+    rect m1 [- [min $xe $xo] 0.13] [- $yg 0.08] [+ [max $xe $xo] 0.13] [+ $yg 0.08]
+    stripe $xo [min $yr [+ $y0 0.1]] [max $yr [+ $y0 $w -0.1]]
 }
 # Metal1 gate line, centre yg, from xa to xb
 proc primitive::gline {xa xb yg} { strap m1 0.16 $xa $yg $xb $yg }
@@ -294,12 +294,7 @@ proc passives::channel {ch name} {
         C2A [expr {$y2 + 2.45}] C2B [expr {$y2 + 2.97}]] $ch$name]
 }
 
-proc passives::rcslots {} {
-    variable rc
-    set s {}
-    foreach {slot name lo hi} $rc { lappend s $slot }
-    return $s
-}
+proc passives::rcslots {} { variable rc; lmap {slot name lo hi} $rc {set slot} }
 
 # chain order of the RB units of a row
 proc passives::chain {row} {
@@ -506,17 +501,13 @@ proc passives::routes {} {
 # PINS: 1 x 1 um Metal2 pads on the top edge, labelled in this cell
 proc passives::pins {} {
     variable pinx; variable H
-    foreach {net x} $pinx {
-        pin $net m2 $x 1.0 $H 1.0
-    }
+    foreach {net x} $pinx { pin $net m2 $x 1.0 $H 1.0 }
 }
 
 # {net {x y}}: pin centres in the cell's coordinates (um)
 proc passives_pins {} {
     set d [dict create]
-    foreach {net x} $passives::pinx {
-        dict set d $net [primitive::pinxy $x $passives::H 1.0]
-    }
+    foreach {net x} $passives::pinx { dict set d $net [primitive::pinxy $x $passives::H 1.0] }
     return $d
 }
 
@@ -542,7 +533,7 @@ proc passives_draw {} {
 # Rows of finger devices in the middle, Metal1 stripes on each finger, Metal2
 # tracks along the rows, Metal1 buses in side channels, Metal2 pins on top.
 namespace eval dv {
-    namespace path {::primitive ::tcl::mathop}
+    namespace path {::primitive ::tcl::mathop ::tcl::mathfunc}
     namespace export bias_core bias_core_pins input_pair input_pair_pins pmos_mirror pmos_mirror_pins output_load output_load_pins
     variable ring 0.8      ;# ptap ring, Metal1 width
     variable bw 0.8        ;# bus width
@@ -798,22 +789,24 @@ proc dv::input_pair {} {
 }
 
 # BIAS CORE
-# Bottom: NMOS row MS | MN1 MN2 (one 2-finger device, shared source) | MI.
-# Middle: MP2a | MP1 | MP2b, unit 4 um fingers, l 1: MP2 in two halves of 8
-# fingers, each in its own well on ns, MP1 in a VDD well between them.
+# Bottom: NMOS rows of 2 um fingers, l 8, with sources at both ends and a
+# dummy beyond each: MS and MI; MN1 upside down, sharing the VBN gate line; a
+# ptap strip; MN2, mirroring MN1 about the strip.  Middle: MP2a | MP1 | MP2b,
+# unit 4 um fingers, l 1, sources at both ends and a dummy beyond each: MP2 in
+# two halves of 8 fingers, each in its own well on ns, MP1 in a VDD well.
 # Top: the pull-up MPU in a VDD well, its gate strapped to the ring (VSS).
 proc dv::bias_geom {} {
     variable bp ; variable bw ; variable ring
-    set w 4.0 ; set p [expr {1.0 + 0.38}] ; set ln 8.0 ; set pn [expr {$ln + 0.38}]
+    set w 4.0 ; set p [expr {1.0 + 0.38}] ; set wn 2.0 ; set pn [expr {8.0 + 0.38}]
     # X: ring, buses ns VBN su, the rows, buses VBP VDD
     set xb [expr {$ring + 0.6 + $bw / 2}]
     foreach n {ns VBN su} { dict set bx $n $xb ; set xb [+ $xb $bp] }
     set xl [expr {$xb - $bp + $bw / 2 + 0.8}]
-    # P row: well edges and first columns of MP2a MP1 MP2b
+    # P row: well edges and first active columns of MP2a MP1 MP2b
     set wells {} ; set xp {} ; set x $xl
     foreach nf {8 2 8} {
-        lappend xp [+ $x 0.65]
-        set x2 [expr {$x + 0.65 + $nf * $p + 0.65}]
+        lappend xp [expr {$x + 0.65 + $p}]
+        set x2 [expr {$x + 0.65 + ($nf + 2) * $p + 0.65}]
         lappend wells [list $x $x2]
         set x [+ $x2 1.8]
     }
@@ -821,16 +814,18 @@ proc dv::bias_geom {} {
     set xb [expr {$xr + 0.8 + $bw / 2}]
     foreach n {VBP VDD} { dict set bx $n $xb ; set xb [+ $xb $bp] }
     set W [expr {$xb - $bp + $bw / 2 + 0.6 + $ring}]
-    # NMOS row: first columns of MS, MN, MI
-    set xms [+ $xl 1.2] ; set xmn [expr {$xms + $pn + 1.3}]
-    set xmi [expr {$xmn + 2 * $pn + 1.56}]
-    # Y: NMOS row, P row tie band, MPU tie band and channel centre
-    set y0n 1.6 ; set yt 6.8 ; set y0p [+ $yt 1.06]
+    # NMOS rows: first active column; MI beyond the dummy of MS
+    set xn [expr {$xl + 1.2 + $pn}] ; set xmi [expr {$xn + 3 * $pn + 1.56}]
+    # Y: rows MS, MN1 (gate contacts on one Metal1 line, their poly 0.18
+    # apart), ptap strip, MN2; P row tie band 0.8 above MN2's gate, MPU tie
+    # band and channel centre
+    set y0s 1.6 ; set y0a [expr {$y0s + $wn + 0.92}] ; set y0b [expr {$y0a + $wn + 1.5}]
+    set yt [expr {$y0b + $wn + 1.26}] ; set y0p [+ $yt 1.06]
     set ym [expr {$y0p + $w + 0.5 + 1.8 + 0.4}] ; set yc [+ $ym 1.1]
     set xmpu [expr {([lindex $xp 1] + [lindex $xp 1] + 2 * $p) / 2.0}]
     set H [expr {$yc + 0.5 + 0.41 + 0.8}]
     set g [dict create]
-    foreach v {w p ln pn bx xl xr wells xp W xms xmn xmi y0n yt y0p ym yc xmpu H} { dict set g $v [set $v] }
+    foreach v {w p wn pn bx xl xr wells xp W xn xmi y0s y0a y0b yt y0p ym yc xmpu H} { dict set g $v [set $v] }
     set pins [dict create]
     foreach n {VDD VBP VBN ns} { dict set pins $n [pinxy [dict get $bx $n] $H 1.6] }
     dict set g pins [dict set pins VSS [pinxy [/ $W 2.0] $H 1.0]]
@@ -845,17 +840,31 @@ proc dv::bias_core {} {
     dict with g {}
     newcell bias_core
     foreach n {ns VBN su VBP VDD} { set b$n [dict get $bx $n] }
-    # NMOS ROW: gates on VBN, sources down to the ring
-    set ms [fet sg13_lv_nmos $w $ln 1 $xms $y0n 1 0]
-    set mn [fet sg13_lv_nmos $w $ln 2 $xmn $y0n 1 0]
-    set ysu [list [+ $y0n 0.3] [+ $y0n 1.8]] ; set yvbp [list [+ $y0n 2.1] [+ $y0n $w -0.28]]
-    foreach x [list [lindex $ms 1] [lindex $mn 1]] { stripe $x $ring [+ $y0n 0.1] }
-    colvia [lindex $ms 0] {*}$ysu
-    colgate [lindex $mn 0] $y0n $w
-    colvia [lindex $mn 2] {*}$yvbp
-    gatepad [lindex $mn 2] [- $xms 0.8] [+ $y0n $w 0.22] $bVBN
+    # NMOS ROWS: gates on VBN; outer columns VSS, down to the ring (MS), up
+    # (MN1) or down (MN2) to the strip, which Metal2 takes over the buses to
+    # the ring; middle columns su, VBN, VBP
+    set ys [list [+ $y0a $wn 0.12] [- $y0b 0.12]]
+    set ysu [list [+ $y0s 0.25] [+ $y0s 0.85]] ; set yvbp [list [+ $y0s 1.1] [+ $y0s 1.75]]
+    foreach y0 [list $y0s $y0a $y0b] yr [list $ring {*}$ys] {
+        set up [expr {$yr > $y0}]
+        set c [fet sg13_lv_nmos $wn 8.0 2 $xn $y0 [- 1 $up] $up]
+        dummy sg13_lv_nmos $wn 8.0 [lindex $c 0] $y0 -1 $yr
+        dummy sg13_lv_nmos $wn 8.0 [lindex $c 2] $y0 1 $yr
+        foreach x [list [lindex $c 0] [lindex $c 2]] { stripe $x [min $yr [+ $y0 0.1]] [max $yr [+ $y0 $wn -0.1]] }
+    }
+    set xd [expr {$xn - $pn}] ; set xm [+ $xn $pn]
+    rect m1 [- $xd 0.13] [lindex $ys 0] [expr {$xn + 3 * $pn + 0.13}] [lindex $ys 1]
+    tap [- $xd 0.13] [+ [lindex $ys 0] 0.28] [expr {$xn + 3 * $pn + 0.13}] [- [lindex $ys 1] 0.28]
+    colvia $xd [+ [lindex $ys 0] 0.2] [- [lindex $ys 1] 0.2]
+    track $xd [/ $ring 2.0] [+ [lindex $ys 0] 0.2] [- [lindex $ys 1] 0.2]
+    colvia $xm {*}$ysu
+    colgate $xm $y0a $wn bottom
+    colvia $xm [+ $y0b 0.3] [+ $y0b $wn -0.28]
+    rect m1 $xn [+ $y0s $wn 0.14] [+ $xn $pn $pn] [- $y0a 0.14]
+    gatepad [+ $xn $pn $pn] [- $xd 0.8] [+ $y0s $wn 0.46] $bVBN
+    gatepad [+ $xn $pn $pn] [- $xd 0.8] [+ $y0b $wn 0.22] $bVBN
     # MI: drain up to VBP, source down to the ring, gate via into su
-    set yi [+ $y0n 0.85]
+    set yi [- $y0s 0.2]
     lassign [fet sg13_lv_nmos 0.3 0.13 1 $xmi $yi 1 0] d s
     rect m1 [- $d 0.7] [+ $yi 0.07] $d [+ $yi 0.23]
     rect m1 [- $d 0.7] [+ $yi 0.07] [- $d 0.44] [+ [lindex $yvbp 0] 0.5]
@@ -865,7 +874,8 @@ proc dv::bias_core {} {
     rect m1 $d [+ $yi 0.44] $s [+ $yi 0.95]
     via 1 [expr {($d + $s) / 2}] [+ $yi 0.75]
     track [expr {($d + $s) / 2 + 0.2}] $bsu {*}$ysu
-    track [- [lindex $mn 2] 0.3] $bVBP {*}$yvbp
+    track [- $d 0.77] $bVBP {*}$yvbp
+    track $xm $bVBP [+ $y0b 0.3] [+ $y0b $wn -0.28]
     # P ROW: wells and ties
     foreach wl $wells v {1 0 1} {
         lassign $wl a b
@@ -873,22 +883,20 @@ proc dv::bias_core {} {
         band $a $b $yt $v
     }
     set yvdd [list [+ $y0p 0.3] [+ $y0p 1.8]] ; set yvbn [list [+ $y0p 2.1] [+ $y0p $w -0.28]]
-    # MP2 halves: drains VBN on even columns, sources ns down to their ties
-    foreach i {0 2} {
-        set cols [fet sg13_lv_pmos $w 1.0 8 [lindex $xp $i] $y0p 1 0]
-        foreach x $cols c {0 1 2 3 4 5 6 7 8} {
-            if {$c % 2} { stripe $x [+ $yt 0.46] [+ $y0p 0.1] } else { colvia $x {*}$yvbn }
+    # DEVICES: even columns sources (ns, VDD) down to their ties, odd ones
+    # drains: VBN to its track, MP1's VBP to the gate strip; a dummy each end
+    foreach x0 $xp nf {8 2 8} {
+        set cols [fet sg13_lv_pmos $w 1.0 $nf $x0 $y0p 1 0]
+        foreach x $cols c [lrange {0 1 2 3 4 5 6 7 8} 0 $nf] {
+            if {$c % 2 == 0} { stripe $x [+ $yt 0.46] [+ $y0p 0.1] } elseif {$nf == 2} { colgate $x $y0p $w } else { colvia $x {*}$yvbn }
+            if {$c % 2 == 0 && $nf == 2} { colvia $x {*}$yvdd }
         }
+        dummy sg13_lv_pmos $w 1.0 $x0 $y0p -1 [+ $yt 0.46]
+        dummy sg13_lv_pmos $w 1.0 [lindex $cols end] $y0p 1 [+ $yt 0.46]
     }
-    # MP1: diode drains to the gate strip, source to its VDD tie and track
-    lassign [fet sg13_lv_pmos $w 1.0 2 [lindex $xp 1] $y0p 1 0] a b c
-    colgate $a $y0p $w
-    colgate $c $y0p $w
-    stripe $b [+ $yt 0.46] [+ $y0p 0.1]
-    colvia $b {*}$yvdd
     set xe [lindex $wells 2 1]
     track [- $xe 0.4] $bns $yt [+ $yt 0.46]
-    track $b $bVDD {*}$yvdd
+    track [lindex $xp 1] $bVDD {*}$yvdd
     track [- $xe 0.65] $bVBN {*}$yvbn
     gatepad [lindex $xp 0] [+ $xe 0.15] [+ $y0p $w 0.22] $bVBP
     # MPU: drain su on the left, source VDD on the right, gate up to the ring.
@@ -908,7 +916,7 @@ proc dv::bias_core {} {
     rect m1 [- $ox 0.3] [+ $oy 0.125] [+ $ox 0.3] [- $H $ring -0.01]
     # BUSES AND PINS
     bus $bns $yt $H
-    bus $bVBN [+ $y0n $w 0.02] $H
+    bus $bVBN [+ $y0s $wn 0.26] $H
     rect m1 [- $bsu 0.4] [lindex $ysu 0] [+ $bsu 0.4] [+ $ym 0.46]
     bus $bVBP [lindex $yvbp 0] $H
     bus $bVDD [lindex $yvdd 0] $H
