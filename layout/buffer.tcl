@@ -171,8 +171,7 @@ proc primitive::colgate {x y0 w {side top}} {
 # dummy finger beyond a device's end column xe (side -1 left, 1 right): its gate
 # contact on the side of yr, joined to both columns, the outer one run to yr
 proc primitive::dummy {type w l xe y0 side yr} {
-    set xo [expr {$xe + $side * ($l + 0.38)}]
-    set up [expr {$yr > $y0}]
+    set xo [expr {$xe + $side * ($l + 0.38)}] ; set up [expr {$yr > $y0}]
     fet $type $w $l 1 [min $xe $xo] $y0 $up [- 1 $up]
     set yg [expr {$up ? $y0 + $w + 0.22 : $y0 - 0.22}]
     rect m1 [- [min $xe $xo] 0.13] [- $yg 0.08] [+ [max $xe $xo] 0.13] [+ $yg 0.08]
@@ -573,9 +572,10 @@ proc dv::pmos_mirror {{nf3 2} {nf4 16}} {
     set g [mirror_geom $nf3 $nf4]
     dict with g {}
     newcell pmos_mirror
-    # WELL AND TIE
+    # WELL AND TIE; a rail spot over the whole tie, Metal3 up wider
     rect nwell $wl [- $yt 0.4] $wr [+ $y0 $w 0.5]
     band $wl $wr $yt
+    rail VDD 2 [list [+ $wl 0.7] [+ $yt 0.13] [- $wr 0.7] [+ $yt 0.33]] [list [+ $wl 0.7] [- $yt 0.9] [- $wr 0.7] [+ $yt 1.36]]
     set cols [fet sg13_lv_pmos $w $l $nf $x0 $y0 1 0]
     # COLUMNS: VDD at an even distance from each inner boundary
     for {set c 0} {$c <= $nf} {incr c} {
@@ -658,8 +658,13 @@ proc dv::output_load {{nf 350} {nr 7}} {
                 colvia $x [+ $y0 1.9] [+ $y0 $w -0.28]
             }
         }
-        # TRACKS
+        # TRACKS; rail spots on the VDD track at the bus and over the fingers,
+        # 2.2 Ohm a stack (30 cuts a level, 9 of TopVia1, one of TopVia2), so
+        # 0.45 Ohm for a row's 50 uA: 22 uV
         track [- $wr 0.4] $xvdd $yt [+ $y0 1.6] $bwide
+        foreach xc [concat $xvdd [lmap k {1 3 5 7} {expr {$x0 + $k * ($xn - $x0) / 8.0}}]] {
+            rail VDD 2 [list [- $xc 1.5] [+ $yt 0.15] [+ $xc 1.5] [+ $yt 2.51]]
+        }
         track $x0 $xout [+ $y0 1.9] [+ $y0 $w -0.28] $bwide
         gatepad $x0 [- $x0 0.8] $yg $xvbp
     }
@@ -768,6 +773,7 @@ proc dv::input_pair {} {
     set y0 [+ $ymt 1.06]
     rect nwell $ml [- $ymt 0.4] $mr [+ $y0 $w 0.5]
     band $ml $mr $ymt
+    rail VDD 2 [list [+ $ml 0.7] [+ $ymt 0.13] [- $mr 0.7] [+ $ymt 0.33]] [list [+ $ml 0.7] [- $ymt 0.9] [- $mr 0.7] [+ $ymt 1.36]]
     set cols [fet sg13_lv_pmos $w $lmt 4 $xmt $y0 1 0]
     foreach x $cols c {0 1 2 3 4} {
         if {$c % 2} { stripe $x [+ $ymt 0.46] [+ $y0 0.1] } else { colvia $x [+ $y0 0.3] [+ $y0 $w -0.28] }
@@ -863,6 +869,8 @@ proc dv::bias_core {} {
     rect m1 $xn [+ $y0s $wn 0.14] [+ $xn $pn $pn] [- $y0a 0.14]
     gatepad [+ $xn $pn $pn] [- $xd 0.8] [+ $y0s $wn 0.46] $bVBN
     gatepad [+ $xn $pn $pn] [- $xd 0.8] [+ $y0b $wn 0.22] $bVBN
+    rail VSS 1 [list [+ $xd 0.6] [+ [lindex $ys 0] 0.06] [expr {$xn + 3 * $pn}] [- [lindex $ys 1] 0.06]]
+    rail VSS 1 [list $xd 0.06 [expr {$xn + 3 * $pn}] 0.74]
     # MI: drain up to VBP, source down to the ring, gate via into su
     set yi [- $y0s 0.2]
     lassign [fet sg13_lv_nmos 0.3 0.13 1 $xmi $yi 1 0] d s
@@ -899,6 +907,7 @@ proc dv::bias_core {} {
     track [lindex $xp 1] $bVDD {*}$yvdd
     track [- $xe 0.65] $bVBN {*}$yvbn
     gatepad [lindex $xp 0] [+ $xe 0.15] [+ $y0p $w 0.22] $bVBP
+    rail VDD 2 [list [+ [lindex $xp 1] 0.2] [+ $y0p 0.4] [- $xe 0.5] [+ $y0p 1.7]]
     # MPU: drain su on the left, source VDD on the right, gate up to the ring.
     # Narrow device: the kit's cell is at ox oy, dogbone contacts at +-10.22;
     # conn_gates 0 and polycov 90 keep its gate Metal1 0.18 from them (M1.b).
@@ -993,8 +1002,9 @@ proc nm::nmos_mirror {} {
     rect m2 [- [lindex [lsort -real $xdB] 0] 0.3] [+ $Y 1.4] [+ $xn 0.4] [+ $Y 2.2]
     rect m2 [- $xa 0.4] [+ $Y 0.3] [+ $xa 0.4] $H
     rect m2 [- $xn 0.4] [+ $Y 1.4] [+ $xn 0.4] $H
-    # RING AND PINS
+    # RING, RAIL SPOTS ON ITS BOTTOM, PINS
     ring $W $H $t $t $t
+    foreach k {1 2 3} { rail VSS 1 [list [expr {$k * $W / 4.0 - 1.5}] 0.06 [expr {$k * $W / 4.0 + 1.5}] 0.74] }
     pin da m2 $xa 1.0 $H 1.2
     pin N1 m2 $xn 1.0 $H 1.2
     vsspin [/ $W 2.0] 1.0 $H $t
@@ -1031,6 +1041,7 @@ proc nm::stage2_nmos {} {
     foreach nf $nfs i {0 1 2 3 4 5} {
         set Y [expr {$Y0 + $i * $py}] ; set yg [+ $Y 4.22]
         if {$i > 0} { tap $tl [- $Y 1.6] [- $W $t] [- $Y 0.4] }
+        foreach xc [list [+ $x0 16.76] [+ $x0 50.28]] { rail VSS 1 [list [- $xc 2] [- $Y 1.54] [+ $xc 2] [- $Y 0.46]] }
         set c [fet sg13_lv_nmos 4 8 $nf $x0 $Y]
         for {set k 0} {$k <= $nf} {incr k} {
             set x [lindex $c $k]
@@ -1113,6 +1124,9 @@ proc nm::output_nmos {} {
                 }
             }
             foreach x $mids { colvia $x [+ $Y 2.35] [+ $Y 3.75] }
+            # rail spot on the strap under the unit's sources: 33 cuts a level, 5
+            # of TopVia1, 1.5 Ohm up to the band, 65 uV at 43 uA
+            rail VSS 1 [list [- $xu 0.9] [- $Y 1.54] [+ $xu 3.6] [- $Y 0.46]]
             rect m2 [- [lindex $bc 1] 0.16] [+ $Y 2.35] [+ [lindex $tc end] 0.16] [+ $Y 3.75]
             set xl [lindex $tc end]
         }
@@ -1148,11 +1162,18 @@ namespace eval top {
         VSS 2.5  N1 0.6  da 0.6  ns 0.6  VBN 0.6  VBP 0.6  d3 0.6  N2 0.6
         OUT 2.0  INP 0.6  INN 0.6  TRIM1 0.6  TRIM0 0.6  VDD 2.5
     }
-    variable ports {VDD VSS INP INN OUT TRIM1 TRIM0}
+    variable ports {INP INN OUT TRIM1 TRIM0}
+    # STRAPS from x0, 2 um clear of Cc's TopMetal1: VSS on a TopMetal1 band over
+    # the blocks' tops and the VSS track, VDD on TopMetal2 over the channel, both
+    # under 30 um (no slits). Kit: TopMetal1 18, TopMetal2 11 mOhm/sq; 9 Ohm a
+    # cut of Via1 to Via4, 2.2 of TopVia1, 1.1 of TopVia2.
+    variable x0 45.0
+    variable vss 24.5         ;# 0.73 mOhm/um: stage 2's 90 uA over 100 um, 7 uV
+    variable vdd 19.0         ;# 0.58 mOhm/um: stage 2's 150 uA over 170 um, 15 uV
 }
 
 proc top::draw {blocks} {
-    variable gap; variable tracks; variable ports
+    variable gap; variable tracks; variable ports; variable x0; variable vss; variable vdd
     # BLOCKS IN ONE ROW, TOP EDGES ALIGNED
     set cells {}
     foreach b $blocks {
@@ -1160,21 +1181,23 @@ proc top::draw {blocks} {
         eval $drawcmd
         select top cell
         set bb [box values]
-        lappend cells [list $name [lindex $bb 2] [expr {[lindex $bb 3] - [lindex $bb 1]}] [eval $pinscmd]]
+        lappend cells [list $name [lindex $bb 2] [expr {[lindex $bb 3] - [lindex $bb 1]}] [eval $pinscmd] $primitive::rails]
     }
     set Y 0
     foreach c $cells { set Y [expr {max($Y, [lindex $c 2])}] }
     load buffer
-    set x 0.0
-    set pins {}
+    set x 0.0 ; set pins {} ; set spots {}
     foreach c $cells {
-        lassign $c name w h p
+        lassign $c name w h p r
         set y0 [- $Y $h]
         box values [coord $x] [coord $y0] [coord $x] [coord $y0]
         getcell $name child 0 0
-        dict for {net xy} $p {
-            lappend pins $net [+ $x [lindex $xy 0]]
+        dict for {net xy} $p { lappend pins $net [+ $x [lindex $xy 0]] }
+        foreach s $r {
+            lassign $s net n land up
+            lappend spots [list $net $n {*}[lmap b [list $land $up] {lmap a $b d [list $x $y0 $x $y0] {+ $a $d}}]]
         }
+        set xl $x
         set x [expr {$x + $w + $gap}]
     }
     # CHANNEL: one Metal3 track a net; Metal2 stubs up from each pin
@@ -1185,6 +1208,11 @@ proc top::draw {blocks} {
         dict set tw_ $net $tw
         set yt [expr {$yt + $tw + 0.8}]
     }
+    # STRAPS: the VSS band 0.46 over its track, ending half a gap before the last block
+    set bvss [list $x0 [expr {[dict get $ty VSS] + 1.71 - $vss}] [- $xl [/ $gap 2.0]] [+ [dict get $ty VSS] 1.71]]
+    set svdd [list $x0 [expr {$yt - 0.8 - $vdd}] [- $x $gap] [- $yt 0.8]]
+    rect m6 {*}$bvss
+    rect m7 {*}$svdd
     foreach {net px} $pins {
         set yc [dict get $ty $net]
         set tw [dict get $tw_ $net]
@@ -1194,6 +1222,11 @@ proc top::draw {blocks} {
         set n [expr {$tw >= 2.0 ? 3 : 1}]
         for {set i 0} {$i < $n} {incr i} { via 2 $px [expr {$yc + ($i - ($n - 1) / 2.0) * 0.5}] }
         dict lappend span $net $px
+        # rail tracks stacked up to their straps at each pin, inside the band
+        if {$net eq "VDD" || ($net eq "VSS" && $px < [lindex $bvss 2] - 1.5)} {
+            set land [list [- $px 0.9] [- $yc 0.65] [+ $px 0.9] [+ $yc 0.65]]
+            lappend spots [list $net 3 $land $land]
+        }
     }
     dict for {net xs} $span {
         set yc [dict get $ty $net]
@@ -1201,10 +1234,28 @@ proc top::draw {blocks} {
         set xa [- [min {*}$xs] 1.0]
         set xb [+ [max {*}$xs] 1.0]
         rect m3 $xa [- $yc [/ $tw 2.0]] $xb [+ $yc [/ $tw 2.0]]
-        if {$net in $ports} {
-            pin $net m3 [+ $xa 0.5] 1.0 [+ $yc [/ $tw 2.0]] $tw
+        if {$net in $ports} { pin $net m3 [+ $xa 0.5] 1.0 [+ $yc [/ $tw 2.0]] $tw }
+    }
+    # RAIL STACKS, VSS first: up to the band, under it or through a TopMetal1
+    # column. VDD: up to TopMetal2 through a hole in the band (its TopMetal1 pad
+    # 0.51 around the upper area, then TM1.b, 1.64), a TopMetal2 column on up.
+    foreach s [lsort -index 0 -decreasing $spots] {
+        lassign $s net n land up
+        if {$net eq "VSS"} {
+            drop $n 5 $land $up
+            lassign [grow $up 0.51] a b c d
+            if {$b < [lindex $bvss 1]} { rect m6 $a $b $c [lindex $bvss 1] }
+        } else {
+            box values {*}[lmap v [grow $up 2.15] {coord $v}]
+            erase m6
+            drop $n 6 $land $up
+            lassign [grow $up 0.32] a b c d
+            if {$d < [lindex $svdd 1]} { rect m7 $a $b $c [lindex $svdd 1] }
         }
     }
+    # PORTS OF THE RAILS at the output stage's end of their straps
+    pin VSS m6 [- [lindex $bvss 2] 1.5] 2.0 [lindex $bvss 3] 2.0
+    pin VDD m7 [- [lindex $svdd 2] 1.5] 2.0 [lindex $svdd 3] 2.0
 }
 
 set blocks {
