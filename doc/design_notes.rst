@@ -212,8 +212,9 @@ Floorplan
 to right: passives (the rppd array of RB and Rc, the two trim switches and Cc),
 bias core, input pair, first-stage composite mirror, stage-2 NMOS, PMOS 1:8
 mirror, output composite NMOS and the PMOS output load. Above the row, one Metal3
-track a net joins the blocks; the ports are labelled on those tracks. The input
-pair is five blocks away from the output devices.
+track a net joins the blocks; the ports are labelled on those tracks, VDD and
+VSS on their straps (below). The input pair is five blocks away from the output
+devices.
 
 Matching: RB and Rc share one rppd array of three rows, with Rc's six units
 symmetric about the centre of row 2 and a dummy at each row end and at the
@@ -223,15 +224,59 @@ dummy, with each unit's bottom and top device side by side on one gate line;
 the K device is 16 unit fingers of MP1
 in its own well on its source.
 
-The core run reads an area of 41636 um2 (about 590 x 70.5 um) and
-buffer.wiring_fF of 1893 fF, the extracted wiring capacitance summed over the
-nets. The picture is ``doc/buffer_layout.png``, made by ``make picture``.
+Dummies: every diffusion of the bias core ends in a dummy finger at each end,
+with gate, source, drain and bulk on the net of the end column it shares. MP2's
+halves (ns) and MP1 (VDD) have their sources at both ends; MS, MN1 and MN2, one
+4 um finger each in the schematic, are drawn as two 2 um fingers each (same w
+and l, sources at both ends) in three rows: MS with MI, MN1 upside down on MS's
+gate line, a ptap strip, MN2 mirroring MN1 about it. The rppd array has a dummy
+row below and above (both ends of every unit on VSS), and each row of the output
+NMOS a two-finger dummy group at both ends (l 1 um beside the bottom devices,
+0.5 um beside the top ones), every terminal on VSS. LVS drops these shorted
+dummies, so the schematic is unchanged.
+
+Supply straps: VSS on a TopMetal1 band 24.5 um high over the blocks' upper part
+and the VSS track, VDD on TopMetal2 19 um high over the channel, both from 2 um
+right of Cc's TopMetal1 (no strap crosses Cc) and under 30 um wide (no slits).
+The ports VDD and VSS are labelled on the straps at the output stage's end,
+where the current enters. Via stacks join each block's rail to its strap, through
+a TopMetal1 or TopMetal2 column where the strap is not above, and for VDD
+through a hole in the VSS band: five on each of the output load's seven VDD
+tracks, one under each output unit's sources, two on each VSS strap of the
+stage-2 sink, one along the PMOS mirror's tie, and a few in the other blocks and
+on the Metal3 rail tracks at every pin. Hand figures (the kit's typical values:
+TopMetal1 18 and TopMetal2 11 mOhm/sq, 9 Ohm a cut of Via1 to Via4, 2.2 Ohm a
+TopVia1, 1.1 Ohm a TopVia2): the old 2.5 um Metal3 track was 35 mOhm/um, the
+band is 0.73 and the VDD strap 0.58 mOhm/um, so stage 2's 90 and 150 uA drop 7
+and 15 uV on them; a stack on the output load is 2.2 Ohm, 22 uV for a row's
+50 uA on five, and one under an output unit 1.5 Ohm, 65 uV at 43 uA.
+
+On the resistance-extracted layout (``make rc`` of 2026-12-25, whose rails step
+is ``signoff sim rc/buffer.toml rails --corner tt,slow_cold,fast_hot --at
+vdd=1.0,1.32 --at temp=-20,85`` on ``signoff extract rc/buffer.toml buffer -D
+netlist=``) vdd_drop_mv reads 0.010 to 0.022 and vss_drop_mv 0.079 to 0.159 over
+the 12 points, both worst at fast_hot, 1.32 V, 85 C (4.8 to 9.2 and 3.9 to
+7.4 mV with the Metal3 tracks alone). In the same run the worst phase margin
+(fast_hot, 150 pF, 1.32 V, 85 C) reads 54.47 deg on the resistance-extracted
+netlist, 53.71 deg on the unmerged and 54.87 deg on the merged capacitance-only
+one (51.2 against 54.6 deg before), and the worst ugb (slow_cold, 1.0 V, 85 C)
+2.512, 2.525 and 2.546 MHz.
+
+``signoff run signoff/buffer_core.toml --only drc,lvs,pex`` of 2026-12-25 reads
+an area of 42652 um2 (604.65 x 70.54 um; 41636 um2 before) and buffer.wiring_fF
+of 2164 fF (1893 fF before), the extracted wiring capacitance summed over the
+nets; the rise sits mostly on VSS and VDD, while OUT gains 32, N2 16 and N1
+7.5 fF. ``signoff sim signoff/buffer.toml loop --corner slow_cold,fast_hot -j 2``
+on the merged extracted netlist (2026-12-25) reads 84.54 dB gain, 2.546 MHz ugb
+and 54.87 deg margin at worst (84.6 dB, 2.55 MHz and 54.6 deg before). The
+picture is ``doc/buffer_layout.png``, made by ``make picture``.
 
 The script draws every block with one set of primitives: the rectangle on the
-5 nm grid, via1 and the via stacks, ties and taps, the kit finger device placed
-by its first contact column, the column and gate-line helpers, tracks, pins and
-the new cell. Before, the passives, the PMOS and bias blocks, the NMOS blocks
-and the top cell each carried their own. On 2026-12-25,
+5 nm grid, vias over an area and their stacks, ties and taps, the kit finger
+device placed by its first contact column, the dummy finger, the column and
+gate-line helpers, tracks, pins, rail spots and the new cell. Before, the
+passives, the PMOS and bias blocks, the NMOS blocks and the top cell each carried
+their own. On 2026-12-25,
 ``make xor REFERENCE=<GDS>``, with <GDS> the cell that ``make layout`` drew at
 commit d89bb70, compared the flattened GDS of the two scripts layer by layer
 and label by label (text and position): no difference on any of the 28 layers.
