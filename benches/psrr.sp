@@ -1,5 +1,8 @@
 Supply rejection of the buffer in unity gain
 .param vdd=1.2 cload=100p trim=2 rb_ohm=52.9k
+* KLU: on the extracted netlist it gives the default solver's figures to the
+* printed digit at the three corners, in 3.7 s against 12.6 s for the three runs
+.option klu
 .csparam rb_ohm=rb_ohm
 
 * SUPPLY AND REFERENCE
