@@ -1,12 +1,12 @@
 Loop gain of the buffer in the unity-gain connection
-.param vdd=1.2 cload=100p trim=2 rb_ohm=52.9k
+.param vdd=1.2 cload=100p trim=2 rb_ohm=52.9k vin=0.3
 * No KLU here: on the extracted netlist it moved the sixth digit of gain_db,
 * ugb_mhz or offset_mv in 21 of the 48 runs against the default solver
 .csparam rb_ohm=rb_ohm
 
 * SUPPLY AND REFERENCE
 vsup vdd 0 {vdd}
-vref ref 0 0.3
+vref ref 0 {vin}
 rin ref inp 1k
 
 * TRIM PINS

@@ -1,10 +1,10 @@
 Stage gains of the buffer at the operating point of the unity-gain connection
-.param vdd=1.2 cload=100p trim=2
+.param vdd=1.2 cload=100p trim=2 vin=0.3
 .include $ROOT/ip/buffer.spice
 
 * BUFFER WITH THE LOOP BROKEN AT INN, AS IN THE LOOP BENCH
 vsup vdd 0 {vdd}
-vref ref 0 0.3
+vref ref 0 {vin}
 rin ref inp 1k
 etrim1 trim1_drive 0 vdd 0 {floor(trim/2)}
 etrim0 trim0_drive 0 vdd 0 {trim-2*floor(trim/2)}
@@ -23,6 +23,19 @@ let n1_v = v(xdut.n1)
 let n2_v = v(xdut.n2)
 let gm1_us = @n.xdut.xin.xmpb.nsg13_lv_pmos[gm]*1e6
 print n1_v n2_v gm1_us
+
+* SATURATION MARGINS, VDS - VDSAT
+* The tail, both pair devices and the top device of each composite unit: the
+* first-stage mirror on the diode and the N1 side, the N2 diode and one output unit
+let tail_margin_v = @n.xdut.xin.xmt.nsg13_lv_pmos[vds] - @n.xdut.xin.xmt.nsg13_lv_pmos[vdss]
+let pair_inn_margin_v = @n.xdut.xin.xmpa.nsg13_lv_pmos[vds] - @n.xdut.xin.xmpa.nsg13_lv_pmos[vdss]
+let pair_inp_margin_v = @n.xdut.xin.xmpb.nsg13_lv_pmos[vds] - @n.xdut.xin.xmpb.nsg13_lv_pmos[vdss]
+let mirror_diode_top_margin_v = @n.xdut.xin.xmna1.xtop.nsg13_lv_nmos[vds] - @n.xdut.xin.xmna1.xtop.nsg13_lv_nmos[vdss]
+let mirror_n1_top_margin_v = @n.xdut.xin.xmnb1.xtop.nsg13_lv_nmos[vds] - @n.xdut.xin.xmnb1.xtop.nsg13_lv_nmos[vdss]
+let n2_diode_top_margin_v = @n.xdut.xmid.xmn5.xtop.nsg13_lv_nmos[vds] - @n.xdut.xmid.xmn5.xtop.nsg13_lv_nmos[vdss]
+let output_top_margin_v = @n.xdut.xout.xmn7a.xtop.nsg13_lv_nmos[vds] - @n.xdut.xout.xmn7a.xtop.nsg13_lv_nmos[vdss]
+print tail_margin_v pair_inn_margin_v pair_inp_margin_v
+print mirror_diode_top_margin_v mirror_n1_top_margin_v n2_diode_top_margin_v output_top_margin_v
 
 * STAGE GAINS AT 0.1 HZ, WELL BELOW THE DOMINANT POLE
 * A1 from the differential input to N1, A2 from N1 to N2, A3 from N2 to OUT
