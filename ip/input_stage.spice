@@ -14,8 +14,12 @@ xmt tail VBP VDD VDD sg13_lv_pmos w=16u l=1u ng=4  ; 2 x the bias unit for 4 uA
 * PAIR
 * A 4 um channel halves the pair's gds at ff, 85 C, but its drain capacitance
 * costs 12 deg of margin at 150 pF, so the pair stays at 2 um.
-xmpa da INN tail tail sg13_lv_pmos w=80u l=2u ng=20 ; W/L 40 keeps the inversion coefficient low, 160 um2 for offset
-xmpb N1 INP tail tail sg13_lv_pmos w=80u l=2u ng=20
+* Wells on VDD, not on the tail: the body effect lifts the source, so with the
+* input at 0.2 V at ff, 85 C the N1-side device keeps about 0.1 V over its
+* saturation voltage while N1 sits at MN3's gate. At 0.4 V, ss, -20 C, 1.0 V the
+* tail is left 78 mV over its own (scans/stages.sp at vin = 0.2 and 0.4).
+xmpa da INN tail VDD sg13_lv_pmos w=80u l=2u ng=20 ; W/L 40 keeps the inversion coefficient low, 160 um2 for offset
+xmpb N1 INP tail VDD sg13_lv_pmos w=80u l=2u ng=20
 
 * MIRROR LOAD
 * Two composite units a side, placed common-centroid
