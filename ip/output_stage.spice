@@ -2,9 +2,9 @@
 *
 * Hand calculation (tt, 27 C)
 *   345 uA from the PMOS load (175 x the bias unit), 43 uA a composite unit
-*   gm3 near 4 mS; composite gds/Id near 0.2 /V and PMOS 0.05 /V give about 90 uS at OUT
-*   A3 = gm3 / (gds7 + gds8) near 45 (33 dB)
-*   eight units against the one unit of the N2 diode hold A2 near 2.5
+*   gm3 near 5.3 mS; composite gds/Id near 0.2 /V and PMOS 0.05 /V give about 86 uS at OUT
+*   A3 = gm3 / (gds7 + gds8) near 62 (36 dB)
+*   eight units against the one unit of the N2 diode hold A2 near 1.9
 
 .subckt output_stage VDD VSS N2 VBP OUT
 
