@@ -2,13 +2,15 @@
 *
 * Hand calculation (tt, 27 C)
 *   I = n UT ln(K) / RB, K = 8: n UT ln(K) is 70 mV for n = 1.3, but the simulated
-*   drop across RB is 91 mV, because MP2 sits nearer moderate inversion than MP1
+*   drop across RB is 91 mV, because MP1, at eight times MP2's current density,
+*   sits nearer moderate inversion (gm/Id 18.9 /V against 29.0 /V, make scan)
 *   RB = 140 rppd units of 378 Ohm = 53 kOhm, so 1.7 uA flows in RB and 1.9 uA in MP1
 *   MP2's well is tied to its own source, so the core current is n UT ln(K) / RB
 *   and gm1 = I / (n UT) tracks ln(K) / RB. The pair's wells sit on VDD, which lowers
 *   its n a little and raises gm1 by 0.4 to 1.9 % over the three corners (make scan)
-*   Start-up: MS carries a copy of the core current (2 uA) against the pull-up MPU
-*   (0.1 uA at ff, 85 C, 1.32 V), so the release ratio stays above 3 at every corner
+*   Start-up: MS sinks up to a copy of the core current against the pull-up MPU,
+*   which carries 0.29 uA at tt and 0.35 uA at ff, 85 C, 1.32 V. The release ratio
+*   reads 6.0 at tt, 7.8 at ss, -20 C, 1.0 V and 6.6 at ff, 85 C, 1.32 V (make scan)
 
 .subckt bias VDD VSS VBP VBN
 

@@ -37,6 +37,17 @@ let output_top_margin_v = @n.xdut.xout.xmn7a.xtop.nsg13_lv_nmos[vds] - @n.xdut.x
 print tail_margin_v pair_inn_margin_v pair_inp_margin_v
 print mirror_diode_top_margin_v mirror_n1_top_margin_v n2_diode_top_margin_v output_top_margin_v
 
+* BIAS CORE AND START-UP
+* gm/Id of the unit MP1 and of the K device MP2 shows which sits nearer moderate
+* inversion. The sense device copies the NMOS diode MN1, so the release ratio is
+* MN1's current over the pull-up's.
+let rb_drop_mv = (v(vdd) - v(xdut.xbias.ns))*1000
+let mp1_gm_per_id = @n.xdut.xbias.xmp1.nsg13_lv_pmos[gm]/@n.xdut.xbias.xmp1.nsg13_lv_pmos[ids]
+let mp2_gm_per_id = @n.xdut.xbias.xmp2.nsg13_lv_pmos[gm]/@n.xdut.xbias.xmp2.nsg13_lv_pmos[ids]
+let pullup_ua = @n.xdut.xbias.xmpu.nsg13_lv_pmos[ids]*1e6
+let release_ratio = @n.xdut.xbias.xmn1.nsg13_lv_nmos[ids]*1e6/pullup_ua
+print rb_drop_mv mp1_gm_per_id mp2_gm_per_id pullup_ua release_ratio
+
 * STAGE GAINS AT 0.1 HZ, WELL BELOW THE DOMINANT POLE
 * A1 from the differential input to N1, A2 from N1 to N2, A3 from N2 to OUT
 ac lin 1 0.1 0.1
