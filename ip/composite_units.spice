@@ -5,13 +5,14 @@
 * drawn, because LVS merges MOS devices only in parallel.
 
 * FIRST-STAGE MIRROR UNIT
-* 1 uA a unit: gds/Id 0.045, 0.057 and 0.035 /V at tt, ff 85 C and ss -20 C at
-* N1, knee 0.16 to 0.23 V (make scan). At ff, 85 C the top device keeps 60 mV
+* 1 uA a unit: gds/Id 0.071, 0.070 and 0.072 /V at tt, ff 85 C and ss -20 C at
+* N1, knee 0.17 to 0.24 V (make scan). At ff, 85 C the top device keeps 66 mV
 * over its saturation voltage on the N1 side. On the diode side its drain is its
 * gate, so it sits about 10 mV under it whatever the bottom, and only a top in
-* moderate inversion lifts that, at 4 dB of A1.
+* moderate inversion lifts that, at 4 dB of A1. A 1/1.2 um bottom gives the same
+* middle node but 2.4 mV of offset sigma against 1.05 mV (40 samples, slow_cold).
 .subckt composite_mirror_unit D G S
-xbottom mid G S S sg13_lv_nmos w=1u l=1.2u     ; narrow, near the linear region; short for a low middle node
+xbottom mid G S S sg13_lv_nmos w=2u l=2.8u     ; narrow, near the linear region; W/L for a low middle node, area for offset
 xtop D G mid S sg13_lv_nmos w=16u l=1.5u ng=4  ; wide, four 4 um fingers, shields the bottom drain
 .ends composite_mirror_unit
 
