@@ -18,11 +18,11 @@
 xmp1 VBP VBP VDD VDD sg13_lv_pmos w=8u l=1u ng=2   ; unit, two 4 um fingers; every VBP device uses 4 um fingers
 xmp2 VBN VBP ns ns sg13_lv_pmos w=64u l=1u ng=16  ; K = 8, well on its own source
 xrb VDD ns VSS rb_string                          ; RB, 140 rppd units
-xmn1 VBN VBN VSS VSS sg13_lv_nmos w=4u l=8u       ; NMOS diode; long, so the two branches match despite unequal VDS
-xmn2 VBP VBN VSS VSS sg13_lv_nmos w=4u l=8u       ; closes the loop on the PMOS diode
+xmn1 VBN VBN VSS VSS sg13_lv_nmos w=4u l=8u ng=2  ; NMOS diode; long, so the two branches match despite unequal VDS; two fingers, sources at both ends
+xmn2 VBP VBN VSS VSS sg13_lv_nmos w=4u l=8u ng=2  ; closes the loop on the PMOS diode
 
 * START-UP
-xms su VBN VSS VSS sg13_lv_nmos w=4u l=8u         ; sense, copy of the NMOS diode
+xms su VBN VSS VSS sg13_lv_nmos w=4u l=8u ng=2    ; sense, copy of the NMOS diode
 xmpu su VSS VDD VDD sg13_lv_pmos w=0.15u l=20u    ; long weak pull-up, well under a third of the sense current
 xmi VBP su VSS VSS sg13_lv_nmos w=0.3u l=0.13u    ; short injector, low leakage once released
 
