@@ -519,7 +519,8 @@ Model without the first-stage pole or the bias line
 Run time on the extracted netlist
   Magic writes every finger as its own device (823 of them), and ngspice's
   default sparse solver took 15.6 s for a 3 us stability run. KLU
-  (``.option klu`` in every bench) and ``layout/fingers.py``, which merges
+  (``.option klu`` in every bench but the loop deck, see below) and
+  ``layout/fingers.py``, which merges
   fingers that share all four nodes, size and model into one multi-finger device
   (823 fingers into 46 devices), bring it to 0.95 s. The raw Magic netlist runs
   about nine times slower than the merged one; buffer_core's ugb row runs on the

@@ -71,7 +71,7 @@ make test     # what CI runs: the generated netlist check, the layout and its ex
               # the pytest tests, the rule script and signoff run on every configuration, whole
 ```
 
-`make layout` draws the cell with Magic (`layout/buffer.tcl`) into `build/layout/buffer.gds`, extracts it with `signoff extract` and merges the extracted MOS fingers into `build/merged/buffer.spice`, the netlist that every row of `signoff/buffer.toml` simulates. No GDS, Magic view or extracted netlist is committed. `make rules` runs `layout/rules.py`, a KLayout script of our own, on the flattened GDS that `make layout` drew (it draws the cell first when the GDS is missing or older than `layout/buffer.tcl`): it prints the largest distance from any part of an N+ area outside an n-well to a substrate tie (LU.b, at most 20 um) and the smallest space beside a wide line on each metal layer (M1.e, M1.f, M2.e to M5.f and TM2.bR), one `name = value` line each, and exits non-zero on a violation or when it cannot measure. On the drawn cell of 2026-12-25 it reads 6.38 um to the nearest tie, 0.29 um beside a wide Metal1 line and 0.30 um beside a wide Metal2 line, no wide-line space below 0.48 um on Metal3 to Metal5, no Metal line wider than 10 um except one on Metal5, no TopMetal2, and no violation. The benches run ngspice's KLU solver (`.option klu`).
+`make layout` draws the cell with Magic (`layout/buffer.tcl`) into `build/layout/buffer.gds`, extracts it with `signoff extract` and merges the extracted MOS fingers into `build/merged/buffer.spice`, the netlist that every row of `signoff/buffer.toml` simulates. No GDS, Magic view or extracted netlist is committed. `make rules` runs `layout/rules.py`, a KLayout script of our own, on the flattened GDS that `make layout` drew (it draws the cell first when the GDS is missing or older than `layout/buffer.tcl`): it prints the largest distance from any part of an N+ area outside an n-well to a substrate tie (LU.b, at most 20 um) and the smallest space beside a wide line on each metal layer (M1.e, M1.f, M2.e to M5.f and TM2.bR), one `name = value` line each, and exits non-zero on a violation or when it cannot measure. On the drawn cell of 2026-12-25 it reads 6.38 um to the nearest tie, 0.29 um beside a wide Metal1 line and 0.30 um beside a wide Metal2 line, no wide-line space below 0.48 um on Metal3 to Metal5, no Metal line wider than 10 um except one on Metal5, no TopMetal2, and no violation. Every bench but the loop deck runs ngspice's KLU solver (`.option klu`). The loop deck keeps the default solver, because on the extracted netlist KLU moved the sixth printed digit of gain_db, ugb_mhz or offset_mv in 21 of its 48 runs; the supply-rejection deck gave the same digits with KLU at the three corners.
 
 `.ci/run` installs the system packages it needs, calls `make test`, prints `signoff/pending`, the sign-off verdicts and a closing line `N passed, N failed`. The last CI run on a clean clone took 15 minutes on 8 cores (15 min 18 s on 2026-12-25 at commit c22e8fe, with an empty HOME: 426 passed, 0 failed; buffer SIGNOFF PASS, buffer_core SIGNOFF PASS).
 
