@@ -680,10 +680,10 @@ proc dv::output_load {{nf 350} {nr 7}} {
 }
 
 # INPUT PAIR
-# Two rows of four units of 5 fingers (4 um, l 2) in the tail well, ABBA over
-# BAAB, right half mirrored; a 1-finger dummy at each row end with all
-# terminals on tail.  A gates (INN) on the top strip, B gates (INP) on the
-# bottom strip, so the two gate lines never cross.  MT above in a VDD well.
+# Two rows of four units of 5 fingers (4 um, l 2) in a VDD well, ABBA over
+# BAAB, right half mirrored; a 1-finger dummy at each row end with gate,
+# source and drain on tail.  A gates (INN) on the top strip, B gates (INP) on
+# the bottom strip, so the two gate lines never cross.  MT above in a VDD well.
 proc dv::pair_geom {} {
     variable bp ; variable bw ; variable ring
     set w 4.0 ; set l 2.0 ; set p [expr {$l + 0.38}] ; set nu 5 ; set gap 0.7
@@ -724,11 +724,11 @@ proc dv::input_pair {} {
     set g [pair_geom]
     dict with g {}
     newcell input_pair
-    # TAIL WELL AND TIES
+    # WELL AND TIES ON VDD
     rect nwell $wl [- $yb 0.4] $wr [+ $ytt 0.86]
     foreach yt [list $yb $ytt] {
         band $wl $wr $yt
-        track [- $wr 0.4] [dict get $bx tail] $yt [+ $yt 0.46]
+        track [- $wr 0.4] [dict get $bx VDD] $yt [+ $yt 0.46]
     }
     # ROWS: unit letters; tracks tail, da, N1 over the fingers
     foreach y0 [list $y1 $y2] units {{A B B A} {B A A B}} {
@@ -782,7 +782,7 @@ proc dv::input_pair {} {
     track [lindex $cols end] [dict get $bx tail] [+ $y0 0.3] [+ $y0 $w -0.28]
     gatepad [lindex $cols end] [- $xmt 0.8] [+ $y0 $w 0.22] [dict get $bx VBP]
     # BUSES AND PINS
-    bus [dict get $bx VDD] $ymt $H
+    bus [dict get $bx VDD] $yb $H
     bus [dict get $bx VBP] [+ $y0 $w 0.02] $H
     rect m1 [- [dict get $bx tail] 0.4] $yb [+ [dict get $bx tail] 0.4] [+ $y0 $w -0.28]
     bus [dict get $bx INN] [+ $y2 $w 0.02] $H
