@@ -947,19 +947,18 @@ namespace eval nm {
 
 # FIRST-STAGE MIRROR
 # One row Dl A B B A Dr of composite_mirror_unit (A: da side, B: N1 side),
-# all units translated alike.  A unit: bottom 1/4 um beside top 4 x 4/1 um,
-# diffusion tops aligned so that one gate line runs over both.  Columns:
+# all units translated alike.  A unit: bottom 2/2.8 um beside top 4 x 4/1.5
+# um, diffusion tops aligned so that one gate line runs over both.  Columns:
 # VSS mid | mid D mid D mid; the mids join by a link beside the gate and a
 # bar under the top device.  Dummy units: every column and the gate on VSS.
 proc nm::mirror_geom {} {
-    set t 0.8 ; set Y 1.5 ; set pu 11.3
-    set xa 1.8 ; set x0 3.0
-    set xe [expr {$x0 + 5 * $pu + 10.65}]
-    set xn [expr {$xe + 1.0}]
+    set t 0.8 ; set Y 1.5 ; set xa 1.8 ; set x0 3.0 ; set lb 2.8 ; set lt 1.5
+    set pu [expr {$lb + 0.38 + 0.6 + 4 * ($lt + 0.38) + 0.8}] ;# bottom, 0.6, top, 0.8 to the next
+    set xn [expr {$x0 + 6 * $pu + 0.35}] ;# 1.0 beyond the last diffusion
     set W [expr {$xn + 0.4 + 0.6 + $t}]
     set H 8.0
     set g [dict create]
-    foreach v {t Y pu xa x0 xn W H} { dict set g $v [set $v] }
+    foreach v {t Y lb lt pu xa x0 xn W H} { dict set g $v [set $v] }
     dict set g pins [dict create da [pinxy $xa $H 1.2] N1 [pinxy $xn $H 1.2] VSS [pinxy [/ $W 2.0] $H 1.2]]
     return $g
 }
@@ -975,8 +974,8 @@ proc nm::nmos_mirror {} {
     set tk [dict create A [list [+ $Y 0.3] [+ $Y 1.1]] B [list [+ $Y 1.4] [+ $Y 2.2]]]
     foreach u {0 1 2 3 4 5} k {D A B B A D} {
         set xu [expr {$x0 + $u * $pu}]
-        set bc [fet sg13_lv_nmos 1 4 1 $xu [+ $Y 3]]
-        set tc [fet sg13_lv_nmos 4 1 4 [+ [lindex $bc 1] 0.6] $Y]
+        set bc [fet sg13_lv_nmos 2 $lb 1 $xu [+ $Y 2]]
+        set tc [fet sg13_lv_nmos 4 $lt 4 [+ [lindex $bc 1] 0.6] $Y]
         set c [concat $bc $tc]
         if {$k eq "D"} {
             foreach x $c { stripe $x $t $ys }
@@ -993,7 +992,7 @@ proc nm::nmos_mirror {} {
         foreach i {2 4 6} { stripe [lindex $c $i] [- $Y 0.41] $ys }
         foreach i {3 5} { colvia [lindex $c $i] {*}[dict get $tk $k] }
         lappend xd$k [lindex $c 3] [lindex $c 5]
-        if {$u == 1} { set xtab [+ $xu 2.19] }
+        if {$u == 1} { set xtab [expr {$xu + ($lb + 0.38) / 2}] }
     }
     # GATE TO da, BUSES
     gatetab $xtab $yg
