@@ -1074,21 +1074,21 @@ proc nm::stage2_nmos {} {
 
 # OUTPUT NMOS
 # Three rows of three composite_output_unit, the N2 diode in the middle of
-# the middle row.  A unit is one diffusion: bottom 3 x 4/1 um, then top
-# 20 x 4/0.5 um sharing the bottom's last column (mid).  Columns: VSS mid VSS
-# mid | D mid D ... mid.  OUT on a wide Metal2 track per row into a 2.4 um
+# the middle row.  A unit is one diffusion: bottom 4 x 4/0.5 um, then top
+# 20 x 4/0.5 um sharing the bottom's last column (mid).  Columns: mid VSS mid
+# VSS mid | D mid D ... mid.  OUT on a wide Metal2 track per row into a 2.4 um
 # bus; VSS on the straps into the ring's 2.4 um left side.  A dummy group of
 # two fingers at each row end, 0.8 from the units as they are from each other:
 # the bottom device's length on the left, the top device's on the right.
 proc nm::output_geom {} {
-    set tl 2.4 ; set t 0.8 ; set xg 3.4 ; set xd 4.6 ; set pu 22.54 ; set py 6.2 ; set Y0 1.6
-    set x0 [expr {$xd + 2 * 1.38 + 0.8}]
-    set xe [expr {$x0 + 3 * $pu + 1.91}]
-    set xo [expr {$xe + 1.8}]
+    set tl 2.4 ; set t 0.8 ; set xg 3.4 ; set xd 4.6 ; set py 6.2 ; set Y0 1.6 ; set lb 0.5 ; set lt 0.5
+    set pu [expr {4 * ($lb + 0.38) + 20 * ($lt + 0.38) + 0.8}]
+    set x0 [expr {$xd + 2 * ($lb + 0.38) + 0.8}]
+    set xo [expr {$x0 + 3 * $pu + 2 * ($lt + 0.38) + 0.15 + 1.8}] ;# 1.8 beyond the right dummies
     set W [expr {$xo + 1.2 + 0.6 + $t}]
     set H [expr {$Y0 + 2 * $py + 4.3 + 0.4 + $t}]
     set g [dict create]
-    foreach v {tl t xg xd x0 pu py Y0 xo W H} { dict set g $v [set $v] }
+    foreach v {tl t xg xd x0 lb lt pu py Y0 xo W H} { dict set g $v [set $v] }
     dict set g pins [dict create VSS [pinxy [/ $tl 2.0] $H 1.2] N2 [pinxy $xg $H 1.2] OUT [pinxy $xo $H 1.2]]
     return $g
 }
@@ -1106,11 +1106,11 @@ proc nm::output_nmos {} {
         foreach u {0 1 2} {
             set xu [expr {$x0 + $u * $pu}]
             set diode [expr {$i == 1 && $u == 1}]
-            set bc [fet sg13_lv_nmos 4 1 3 $xu $Y]
-            set tc [fet sg13_lv_nmos 4 0.5 20 [lindex $bc 3] $Y]
+            set bc [fet sg13_lv_nmos 4 $lb 4 $xu $Y]
+            set tc [fet sg13_lv_nmos 4 $lt 20 [lindex $bc 4] $Y]
             # COLUMNS: VSS down, mid to its track, D to OUT or to the gate
-            foreach k {0 2} { stripe [lindex $bc $k] [- $Y 0.4] [+ $Y 3.93] }
-            set mids [concat [lindex $bc 1] [lindex $bc 3]]
+            foreach k {1 3} { stripe [lindex $bc $k] [- $Y 0.4] [+ $Y 3.93] }
+            set mids [lmap k {0 2 4} {lindex $bc $k}]
             for {set k 1} {$k <= 20} {incr k} {
                 set x [lindex $tc $k]
                 if {$k % 2 == 0} {
@@ -1126,12 +1126,12 @@ proc nm::output_nmos {} {
             # rail spot on the strap under the unit's sources: 33 cuts a level, 5
             # of TopVia1, 1.5 Ohm up to the band, 65 uV at 43 uA
             rail VSS 1 [list [- $xu 0.9] [- $Y 1.54] [+ $xu 3.6] [- $Y 0.46]]
-            rect m2 [- [lindex $bc 1] 0.16] [+ $Y 2.35] [+ [lindex $tc end] 0.16] [+ $Y 3.75]
+            rect m2 [- [lindex $bc 0] 0.16] [+ $Y 2.35] [+ [lindex $tc end] 0.16] [+ $Y 3.75]
             set xl [lindex $tc end]
         }
         # DUMMY GROUPS, every terminal on VSS: gates by their bottom contacts
         # and columns down into the strap below
-        foreach x [list $xd [expr {$x0 + 3 * $pu}]] l {1 0.5} {
+        foreach x [list $xd [expr {$x0 + 3 * $pu}]] l [list $lb $lt] {
             foreach c [fet sg13_lv_nmos 4 $l 2 $x $Y 0 1] { stripe $c [- $Y 0.4] [+ $Y 3.93] }
             rect m1 [- $x 0.13] [- $Y 0.4] [expr {$x + 2 * ($l + 0.38) + 0.13}] [- $Y 0.14]
         }
@@ -1142,8 +1142,9 @@ proc nm::output_nmos {} {
     }
     rect m2 [- $xg 0.4] [+ $Y0 4.06] [+ $xg 0.4] $H
     rect m2 [- $xo 1.2] [+ $Y0 0.25] [+ $xo 1.2] $H
-    # RING AND PINS
-    ring $W $H $tl 1.2 $t
+    # RING AND PINS; the bus over a 1.2 um tie: a wider one's contacts leave the sides' grid (Cnt.b)
+    ring $W $H 1.2 1.2 $t
+    rect m1 0 0 $tl $H
     vsspin [/ $tl 2.0] $tl $H $t
     pin N2 m2 $xg 1.0 $H 1.2
     pin OUT m2 $xo 2.4 $H 1.2
