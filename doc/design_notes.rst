@@ -219,9 +219,13 @@ devices.
 Matching: RB and Rc share one rppd array of three rows, with Rc's six units
 symmetric about the centre of row 2 and a dummy at each row end and at the
 centre, tied to VSS; the pair is interdigitated BAAB in two rows with a
-one-finger dummy at each row end; the composite mirror is one row of units, dummy, A, B, B, A,
-dummy, with each unit's bottom and top device side by side on one gate line;
-the K device is 16 unit fingers of MP1
+one-finger dummy at each row end, in one n-well on VDD (the schematic's
+bodies) with a tie along each long side; the composite mirror is one row of
+units, dummy, A, B, B, A, dummy, with each unit's bottom (2/2.8 um) and top
+device (four 4/1.5 um fingers) side by side on one gate line; each output unit
+and the N2 diode is one diffusion, the bottom's four 4/0.5 um fingers with the
+middle node at both ends (columns mid, VSS, mid, VSS, mid), so that its last
+column is the first of the top's twenty; the K device is 16 unit fingers of MP1
 in its own well on its source.
 
 Dummies: every diffusion of the bias core ends in a dummy finger at each end,
@@ -231,9 +235,17 @@ halves (ns) and MP1 (VDD) have their sources at both ends; MS, MN1 and MN2, one
 and l, sources at both ends) in three rows: MS with MI, MN1 upside down on MS's
 gate line, a ptap strip, MN2 mirroring MN1 about it. The rppd array has a dummy
 row below and above (both ends of every unit on VSS), and each row of the output
-NMOS a two-finger dummy group at both ends (l 1 um beside the bottom devices,
-0.5 um beside the top ones), every terminal on VSS. LVS drops these shorted
-dummies, so the schematic is unchanged.
+NMOS a two-finger dummy group at both ends (l 0.5 um, the length of the bottom
+and the top devices alike), every terminal on VSS. LVS drops these shorted
+dummies, so the schematic is unchanged. The pair's end dummies keep gate,
+source and drain on tail while their well is on VDD, and LVS drops them too:
+``signoff extract signoff/buffer_core.toml buffer`` matches with the four of
+them in the extracted netlist, each on tail, tail, tail and VDD, so the
+schematic gains no device. They stay off, gate on source.
+
+The output NMOS's ring has a 1.2 um tie under its 2.4 um Metal1 left side. A
+2.4 um tie takes Magic's contact grid for large arrays, and with the narrower
+output units its contacts came 0.165 um from the top side's (Cnt.b, 0.18 um).
 
 Supply straps: VSS on a TopMetal1 band 24.5 um high over the blocks' upper part
 and the VSS track, VDD on TopMetal2 19 um high over the channel, both from 2 um
@@ -270,6 +282,32 @@ nets; the rise sits mostly on VSS and VDD, while OUT gains 32, N2 16 and N1
 on the merged extracted netlist (2026-12-25) reads 84.54 dB gain, 2.546 MHz ugb
 and 54.87 deg margin at worst (84.6 dB, 2.55 MHz and 54.6 deg before). The
 picture is ``doc/buffer_layout.png``, made by ``make picture``.
+
+With the schematic's new devices drawn (the pair's well on VDD, the mirror unit
+2/2.8 um beside 4 x 4/1.5 um, the output unit 4 x 4/0.5 um under 20 x 4/0.5 um),
+the same ``signoff run signoff/buffer_core.toml --only drc,lvs,pex`` (2026-12-25)
+passes DRC and LVS and reads an area of 42789 um2 (606.59 x 70.54 um; the
+mirror block 4.8 um wider, the output block 2.86 um narrower) and 2189 fF of
+wiring. The tail loses 48 fF, as the pair's tie tracks moved to VDD (71 fF
+more there); da gains 6.1, N1 1.3 fF, and N2 loses 7.5 fF. After ``make
+layout``, ``signoff sim signoff/buffer.toml loop --corner tt,slow_cold,fast_hot
+-j 3`` on the merged extracted netlist reads, worst at tt, slow_cold and
+fast_hot:
+
+=============================  =======  =========  ========  ============
+Row                            tt       slow_cold  fast_hot  Limit
+=============================  =======  =========  ========  ============
+gain (dB)                      84.42    84.71      84.06     at least 80
+gain_range (dB, input 0.2 V)   75.10    75.74      74.02     at least 60
+ugb (MHz, 1.0 V)               3.165    2.591      3.893     at least 2
+pm (deg, 150 pF)               60.69    64.48      56.12     at least 50
+=============================  =======  =========  ========  ============
+
+Every worst case is at 85 C and 1.0 V (pm at 1.32 V, ugb at slow_cold at
+-20 C); gain_range is worst with the input at 0.2 V at every corner. On the
+schematic the same rows read 83.89 dB, 74.2 dB, 2.60 MHz at slow_cold and 58.3
+deg at worst. The resistance-extracted figures above are of the cell before
+these devices; ``make rc`` was not run on this one.
 
 The script draws every block with one set of primitives: the rectangle on the
 5 nm grid, vias over an area and their stacks, ties and taps, the kit finger
