@@ -680,10 +680,10 @@ proc dv::output_load {{nf 350} {nr 7}} {
 }
 
 # INPUT PAIR
-# Two rows of four units of 5 fingers (4 um, l 2) in the tail well, ABBA over
-# BAAB, right half mirrored; a 1-finger dummy at each row end with all
-# terminals on tail.  A gates (INN) on the top strip, B gates (INP) on the
-# bottom strip, so the two gate lines never cross.  MT above in a VDD well.
+# Two rows of four units of 5 fingers (4 um, l 2) in a VDD well, ABBA over
+# BAAB, right half mirrored; a 1-finger dummy at each row end with gate,
+# source and drain on tail.  A gates (INN) on the top strip, B gates (INP) on
+# the bottom strip, so the two gate lines never cross.  MT above in a VDD well.
 proc dv::pair_geom {} {
     variable bp ; variable bw ; variable ring
     set w 4.0 ; set l 2.0 ; set p [expr {$l + 0.38}] ; set nu 5 ; set gap 0.7
@@ -724,11 +724,11 @@ proc dv::input_pair {} {
     set g [pair_geom]
     dict with g {}
     newcell input_pair
-    # TAIL WELL AND TIES
+    # WELL AND TIES ON VDD
     rect nwell $wl [- $yb 0.4] $wr [+ $ytt 0.86]
     foreach yt [list $yb $ytt] {
         band $wl $wr $yt
-        track [- $wr 0.4] [dict get $bx tail] $yt [+ $yt 0.46]
+        track [- $wr 0.4] [dict get $bx VDD] $yt [+ $yt 0.46]
     }
     # ROWS: unit letters; tracks tail, da, N1 over the fingers
     foreach y0 [list $y1 $y2] units {{A B B A} {B A A B}} {
@@ -782,7 +782,7 @@ proc dv::input_pair {} {
     track [lindex $cols end] [dict get $bx tail] [+ $y0 0.3] [+ $y0 $w -0.28]
     gatepad [lindex $cols end] [- $xmt 0.8] [+ $y0 $w 0.22] [dict get $bx VBP]
     # BUSES AND PINS
-    bus [dict get $bx VDD] $ymt $H
+    bus [dict get $bx VDD] $yb $H
     bus [dict get $bx VBP] [+ $y0 $w 0.02] $H
     rect m1 [- [dict get $bx tail] 0.4] $yb [+ [dict get $bx tail] 0.4] [+ $y0 $w -0.28]
     bus [dict get $bx INN] [+ $y2 $w 0.02] $H
@@ -947,19 +947,18 @@ namespace eval nm {
 
 # FIRST-STAGE MIRROR
 # One row Dl A B B A Dr of composite_mirror_unit (A: da side, B: N1 side),
-# all units translated alike.  A unit: bottom 1/4 um beside top 4 x 4/1 um,
-# diffusion tops aligned so that one gate line runs over both.  Columns:
+# all units translated alike.  A unit: bottom 2/2.8 um beside top 4 x 4/1.5
+# um, diffusion tops aligned so that one gate line runs over both.  Columns:
 # VSS mid | mid D mid D mid; the mids join by a link beside the gate and a
 # bar under the top device.  Dummy units: every column and the gate on VSS.
 proc nm::mirror_geom {} {
-    set t 0.8 ; set Y 1.5 ; set pu 11.3
-    set xa 1.8 ; set x0 3.0
-    set xe [expr {$x0 + 5 * $pu + 10.65}]
-    set xn [expr {$xe + 1.0}]
+    set t 0.8 ; set Y 1.5 ; set xa 1.8 ; set x0 3.0 ; set lb 2.8 ; set lt 1.5
+    set pu [expr {$lb + 0.38 + 0.6 + 4 * ($lt + 0.38) + 0.8}] ;# bottom, 0.6, top, 0.8 to the next
+    set xn [expr {$x0 + 6 * $pu + 0.35}] ;# 1.0 beyond the last diffusion
     set W [expr {$xn + 0.4 + 0.6 + $t}]
     set H 8.0
     set g [dict create]
-    foreach v {t Y pu xa x0 xn W H} { dict set g $v [set $v] }
+    foreach v {t Y lb lt pu xa x0 xn W H} { dict set g $v [set $v] }
     dict set g pins [dict create da [pinxy $xa $H 1.2] N1 [pinxy $xn $H 1.2] VSS [pinxy [/ $W 2.0] $H 1.2]]
     return $g
 }
@@ -975,8 +974,8 @@ proc nm::nmos_mirror {} {
     set tk [dict create A [list [+ $Y 0.3] [+ $Y 1.1]] B [list [+ $Y 1.4] [+ $Y 2.2]]]
     foreach u {0 1 2 3 4 5} k {D A B B A D} {
         set xu [expr {$x0 + $u * $pu}]
-        set bc [fet sg13_lv_nmos 1 4 1 $xu [+ $Y 3]]
-        set tc [fet sg13_lv_nmos 4 1 4 [+ [lindex $bc 1] 0.6] $Y]
+        set bc [fet sg13_lv_nmos 2 $lb 1 $xu [+ $Y 2]]
+        set tc [fet sg13_lv_nmos 4 $lt 4 [+ [lindex $bc 1] 0.6] $Y]
         set c [concat $bc $tc]
         if {$k eq "D"} {
             foreach x $c { stripe $x $t $ys }
@@ -993,7 +992,7 @@ proc nm::nmos_mirror {} {
         foreach i {2 4 6} { stripe [lindex $c $i] [- $Y 0.41] $ys }
         foreach i {3 5} { colvia [lindex $c $i] {*}[dict get $tk $k] }
         lappend xd$k [lindex $c 3] [lindex $c 5]
-        if {$u == 1} { set xtab [+ $xu 2.19] }
+        if {$u == 1} { set xtab [expr {$xu + ($lb + 0.38) / 2}] }
     }
     # GATE TO da, BUSES
     gatetab $xtab $yg
@@ -1075,21 +1074,21 @@ proc nm::stage2_nmos {} {
 
 # OUTPUT NMOS
 # Three rows of three composite_output_unit, the N2 diode in the middle of
-# the middle row.  A unit is one diffusion: bottom 3 x 4/1 um, then top
-# 20 x 4/0.5 um sharing the bottom's last column (mid).  Columns: VSS mid VSS
-# mid | D mid D ... mid.  OUT on a wide Metal2 track per row into a 2.4 um
+# the middle row.  A unit is one diffusion: bottom 4 x 4/0.5 um, then top
+# 20 x 4/0.5 um sharing the bottom's last column (mid).  Columns: mid VSS mid
+# VSS mid | D mid D ... mid.  OUT on a wide Metal2 track per row into a 2.4 um
 # bus; VSS on the straps into the ring's 2.4 um left side.  A dummy group of
 # two fingers at each row end, 0.8 from the units as they are from each other:
 # the bottom device's length on the left, the top device's on the right.
 proc nm::output_geom {} {
-    set tl 2.4 ; set t 0.8 ; set xg 3.4 ; set xd 4.6 ; set pu 22.54 ; set py 6.2 ; set Y0 1.6
-    set x0 [expr {$xd + 2 * 1.38 + 0.8}]
-    set xe [expr {$x0 + 3 * $pu + 1.91}]
-    set xo [expr {$xe + 1.8}]
+    set tl 2.4 ; set t 0.8 ; set xg 3.4 ; set xd 4.6 ; set py 6.2 ; set Y0 1.6 ; set lb 0.5 ; set lt 0.5
+    set pu [expr {4 * ($lb + 0.38) + 20 * ($lt + 0.38) + 0.8}]
+    set x0 [expr {$xd + 2 * ($lb + 0.38) + 0.8}]
+    set xo [expr {$x0 + 3 * $pu + 2 * ($lt + 0.38) + 0.15 + 1.8}] ;# 1.8 beyond the right dummies
     set W [expr {$xo + 1.2 + 0.6 + $t}]
     set H [expr {$Y0 + 2 * $py + 4.3 + 0.4 + $t}]
     set g [dict create]
-    foreach v {tl t xg xd x0 pu py Y0 xo W H} { dict set g $v [set $v] }
+    foreach v {tl t xg xd x0 lb lt pu py Y0 xo W H} { dict set g $v [set $v] }
     dict set g pins [dict create VSS [pinxy [/ $tl 2.0] $H 1.2] N2 [pinxy $xg $H 1.2] OUT [pinxy $xo $H 1.2]]
     return $g
 }
@@ -1107,11 +1106,11 @@ proc nm::output_nmos {} {
         foreach u {0 1 2} {
             set xu [expr {$x0 + $u * $pu}]
             set diode [expr {$i == 1 && $u == 1}]
-            set bc [fet sg13_lv_nmos 4 1 3 $xu $Y]
-            set tc [fet sg13_lv_nmos 4 0.5 20 [lindex $bc 3] $Y]
+            set bc [fet sg13_lv_nmos 4 $lb 4 $xu $Y]
+            set tc [fet sg13_lv_nmos 4 $lt 20 [lindex $bc 4] $Y]
             # COLUMNS: VSS down, mid to its track, D to OUT or to the gate
-            foreach k {0 2} { stripe [lindex $bc $k] [- $Y 0.4] [+ $Y 3.93] }
-            set mids [concat [lindex $bc 1] [lindex $bc 3]]
+            foreach k {1 3} { stripe [lindex $bc $k] [- $Y 0.4] [+ $Y 3.93] }
+            set mids [lmap k {0 2 4} {lindex $bc $k}]
             for {set k 1} {$k <= 20} {incr k} {
                 set x [lindex $tc $k]
                 if {$k % 2 == 0} {
@@ -1127,12 +1126,12 @@ proc nm::output_nmos {} {
             # rail spot on the strap under the unit's sources: 33 cuts a level, 5
             # of TopVia1, 1.5 Ohm up to the band, 65 uV at 43 uA
             rail VSS 1 [list [- $xu 0.9] [- $Y 1.54] [+ $xu 3.6] [- $Y 0.46]]
-            rect m2 [- [lindex $bc 1] 0.16] [+ $Y 2.35] [+ [lindex $tc end] 0.16] [+ $Y 3.75]
+            rect m2 [- [lindex $bc 0] 0.16] [+ $Y 2.35] [+ [lindex $tc end] 0.16] [+ $Y 3.75]
             set xl [lindex $tc end]
         }
         # DUMMY GROUPS, every terminal on VSS: gates by their bottom contacts
         # and columns down into the strap below
-        foreach x [list $xd [expr {$x0 + 3 * $pu}]] l {1 0.5} {
+        foreach x [list $xd [expr {$x0 + 3 * $pu}]] l [list $lb $lt] {
             foreach c [fet sg13_lv_nmos 4 $l 2 $x $Y 0 1] { stripe $c [- $Y 0.4] [+ $Y 3.93] }
             rect m1 [- $x 0.13] [- $Y 0.4] [expr {$x + 2 * ($l + 0.38) + 0.13}] [- $Y 0.14]
         }
@@ -1143,8 +1142,9 @@ proc nm::output_nmos {} {
     }
     rect m2 [- $xg 0.4] [+ $Y0 4.06] [+ $xg 0.4] $H
     rect m2 [- $xo 1.2] [+ $Y0 0.25] [+ $xo 1.2] $H
-    # RING AND PINS
-    ring $W $H $tl 1.2 $t
+    # RING AND PINS; the bus over a 1.2 um tie: a wider one's contacts leave the sides' grid (Cnt.b)
+    ring $W $H 1.2 1.2 $t
+    rect m1 0 0 $tl $H
     vsspin [/ $tl 2.0] $tl $H $t
     pin N2 m2 $xg 1.0 $H 1.2
     pin OUT m2 $xo 2.4 $H 1.2
