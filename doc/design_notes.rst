@@ -9,7 +9,9 @@ whether it comes from the schematic or from the extracted layout. The runs are:
 
 ``make scan``
   ``signoff sim scans/units.toml units local_loop stages --schematic`` at tt,
-  slow_cold and fast_hot, 2026-12-25, schematic, outside CI.
+  slow_cold and fast_hot, 2026-12-25, schematic, outside CI; the stages bench
+  also with ``--at vin=0.2`` and ``0.4`` and ``--at vdd=1.0`` where a figure
+  says so.
 ``schematic sim``
   ``signoff sim signoff/buffer.toml loop stability step --schematic`` at the
   three corners, 2026-12-25, schematic, outside CI.
@@ -21,6 +23,14 @@ whether it comes from the schematic or from the extracted layout. The runs are:
   and the ugb row on Magic's extracted netlist as it comes, fingers not merged.
 ``make crossings``
   the whole sign-off configuration at five corners, 2026-12-25, extracted.
+``make rc``
+  Magic's extraction with wiring resistance, the rails bench at the three
+  corners and both supply and temperature ends, and the worst pm and ugb cases
+  on that netlist, the unmerged and the merged capacitance-only netlists,
+  2026-12-25, outside CI.
+``make xor``
+  ``layout/xor.py``: the flattened GDS against an earlier one, layer by layer
+  and label by label, 2026-12-25, outside CI.
 ``model sim``
   ``signoff sim signoff/buffer.toml model --corner tt,slow_cold,fast_hot -j 2``
   of 2026-12-25: the model bench, fitted on the extracted netlist.
@@ -47,19 +57,23 @@ Hand calculations
 
 Bias
   The core current is n UT ln(K) / RB with K = 8 and the K device's well on its
-  own source. With n = 1.3 that is 70 mV across RB, but MP2 runs nearer moderate
-  inversion than MP1 and the simulated drop is 91 mV. RB is 140 rppd units of
-  378 Ohm (53 kOhm), so 1.7 uA flows in RB and 1.9 uA in the PMOS diode MP1. The
-  start-up sense device MS copies the NMOS diode (about 2 uA) against a pull-up of
-  0.15/20 um, which carries well under a third of that at every corner, so the
-  injector is released by a current comparison.
+  own source. With n = 1.3 that is 70 mV across RB, but MP1, at eight times
+  MP2's current density, runs nearer moderate inversion (gm/Id 18.9 /V against
+  29.0 /V at tt, ``make scan``), and the simulated drop is 91 mV. RB is 140 rppd
+  units of 378 Ohm (53 kOhm), so 1.7 uA flows in RB and 1.9 uA in the PMOS diode
+  MP1. The start-up sense device MS copies the NMOS diode against a pull-up of
+  0.15/20 um, which carries 0.29 uA at tt, 0.16 uA at slow_cold and 0.35 uA at
+  fast_hot; the NMOS diode's current is 6.0, 7.8 and 6.6 times that
+  (``make scan``), so the injector is released by a current comparison.
 
 Input stage
   A 4 uA tail (two bias units) gives 2 uA a side. In weak inversion
   gm1 = Id / (n UT) = 2 uA / (1.3 x 25.8 mV) = 60 uS at W/L = 40
-  (80/2 um, 160 um2 a side). The mirror load is two composite mirror units a
-  side (1/4 um under 16/1 um each), with gds/Id near 0.04 /V against 0.34 /V for
-  the first cut's 8/8 um device, so gds at N1 falls to about 0.2 uS and A1 rises
+  (80/2 um, 160 um2 a side). The pair's wells sit on VDD, so the body effect
+  lifts its source and the pair keeps its saturation voltage with the input at
+  0.2 V (see Input range). The mirror load is two composite mirror units a side
+  (2/2.8 um under 16/1.5 um each), with gds/Id near 0.07 /V against 0.34 /V for
+  the first cut's 8/8 um device, so gds at N1 falls to about 0.24 uS and A1 rises
   to near 48 dB (hand).
 
 Composite NMOS
@@ -73,14 +87,15 @@ Mirror stage
   MN3 (4/1 um) holds N1 at its gate voltage for about 16 uA: 0.33 V or more at
   ff, 85 C, above the composite mirror's knee. A 1:8 PMOS mirror (0.35 um
   channels) gives 130 uA into N2, 43 uA in the composite N2 diode (one output
-  unit) and 88 uA in the sink MN6. A2 = 8 gm3 / gm5, about 2.5 (hand).
+  unit) and 88 uA in the sink MN6. A2 = 8 gm3 / gm5 = 8 x 170 uS / 0.71 mS,
+  about 1.9 (5.6 dB, hand).
 
 Output stage
   MP8 is 175 bias units (345 uA). The output NMOS is eight composite output units
-  (12/1 um under 80/0.5 um each), eight times the N2 diode, so N2 sits where the
-  first stage balances and the diode-to-output ratio holds over the corners.
-  gm7 near 4 mS; with the composite's gds/Id near 0.2 /V and the PMOS's 0.05 /V,
-  A3 is near 45, 33 dB (hand).
+  (16/0.5 um under 80/0.5 um each), eight times the N2 diode, so N2 sits where
+  the first stage balances and the diode-to-output ratio holds over the corners.
+  gm7 near 5.3 mS; with the composite's gds/Id near 0.2 /V and the PMOS's
+  0.05 /V, A3 is near 62, 36 dB (hand).
 
 Compensation
   UGB = gm1 / (2 pi Cc). Cc is 39 x 39 um of cap_cmim (2.3 pF), which gives
@@ -103,27 +118,29 @@ and drain voltage that it has in the buffer at that corner. All from
 =====================================  ========  ==========  ==========  ==========
 Quantity                               Budget    tt          slow_cold   fast_hot
 =====================================  ========  ==========  ==========  ==========
-N1 (V)                                 0.33-0.5  0.371       0.419       0.332
-N2 (V)                                           0.400       0.436       0.370
-gm1 (uS, one pair device)              60        51.8        43.1        58.3
-A1 (dB)                                45        48.2        49.8        44.5
-A2 (dB)                                about 6   8.07        8.09        7.97
-A3 (dB)                                32        34.5        34.6        32.8
-A1 + A2 + A3 (dB)                      82        90.8        92.5        85.2
-Mirror unit current (uA)                         0.97        0.65        1.34
-Mirror unit gds/Id at N1 (/V)          0.075     0.034       0.037       0.043
-Mirror unit knee (V, gds/Id = 0.15)    under N1  0.220       0.181       0.270
-Mirror unit middle node (V)                      0.165       0.127       0.212
-Output unit current (uA)                         43.1        29.7        59.1
-Output unit gds/Id at 0.3 V (/V)       0.21      0.166       0.208       0.157
-Output unit gds/Id at 0.2 V (/V)       0.3       0.333       0.254       0.871
-Output unit knee (V, gds/Id = 0.3)               0.206       0.177       0.248
+N1 (V)                                 0.33-0.5  0.376       0.427       0.335
+N2 (V)                                           0.366       0.419       0.312
+gm1 (uS, one pair device)              60        52.2        43.0        59.3
+A1 (dB)                                45        46.6        48.0        45.2
+A2 (dB)                                about 6   5.98        6.44        5.54
+A3 (dB)                                32        35.9        37.0        34.1
+A1 + A2 + A3 (dB)                      82        88.4        91.4        84.9
+Mirror unit current (uA)                         0.96        0.64        1.33
+Mirror unit gds/Id at N1 (/V)          0.075     0.070       0.070       0.069
+Mirror unit knee (V, gds/Id = 0.15)    under N1  0.197       0.167       0.235
+Mirror unit middle node (V)                      0.106       0.085       0.132
+Output unit current (uA)                         42.8        29.5        58.8
+Output unit gds/Id at 0.3 V (/V)       0.21      0.200       0.206       0.193
+Output unit gds/Id at 0.2 V (/V)       0.3       0.282       0.252       0.449
+Output unit knee (V, gds/Id = 0.3)               0.194       0.167       0.226
 =====================================  ========  ==========  ==========  ==========
 
-Power at 1.2 V, tt, 27 C is 590 uW (``signoff run``, extracted) against the
-700 uW limit and the 590 uW expected. A1 is 0.5 dB under its budget at
-fast_hot and A3 is above it everywhere; the loop gain there is 84.6 dB at its
-worst condition, see Loop results.
+Power at 1.2 V, tt, 27 C is 598 uW (``signoff run``, extracted) against the
+700 uW limit and the 590 uW expected. A1 meets its 45 dB budget at each
+corner's own supply but reads 44.6 dB at fast_hot, 85 C, 1.0 V; A3 is above its
+budget everywhere. The loop gain is 84.06 dB at its worst condition (fast_hot,
+85 C, 1.0 V), see Loop results. The tail, the pair and the composite units'
+top devices are under Input range and Composite headroom.
 
 Local loop of the inner pair
 ----------------------------
@@ -135,49 +152,59 @@ source and reads the phase margin at the last downward 0 dB crossing, at 50 pF
 ==================  ==========  ==========  ==========
 Figure              tt          slow_cold   fast_hot
 ==================  ==========  ==========  ==========
-Crossing (MHz)      23.1        21.2        23.5
-Margin (deg)        40.9        43.3        40.0
-Damping             0.38        0.40        0.37
+Crossing (MHz)      25.7        24.0        26.1
+Margin (deg)        45.8        47.3        45.5
+Damping             0.43        0.45        0.43
 ==================  ==========  ==========  ==========
 
 The damping is read from the margin by the second-order relation
 tan(PM) = 2 zeta / sqrt(sqrt(1 + 4 zeta^4) - 2 zeta^2), which gives 43.1 deg for
-a damping of 0.4. The architecture asks for 0.4 or more at every corner; tt and fast_hot
-are short of it, so the item stays in signoff/pending. The first cut read 34 deg
-(about 0.31 by the same relation). The rows it protects (pm, stable,
-stable_crossed and yield) are met at every corner on the extracted netlist.
+a damping of 0.4. The architecture asks for 0.4 or more at every corner, and
+every corner now has it. Before the composite units got their lower middle
+nodes (see Composite headroom) the same run read 40.9, 43.3 and 40.0 deg (0.38,
+0.40 and 0.37): the output unit's shorter bottom device has 8 % less gate area
+at N2, and A2 fell from 8.0 to 5.5 to 6.4 dB, which both lift the pair's
+damping. The first cut read 34 deg (about 0.31 by the same relation).
 
 Output headroom at 0.2 V
 ------------------------
 
 The 0.2 to 0.4 V step takes OUT down to 0.2 V, where the composite output unit
-is in its knee at ff, 85 C: gds/Id reads 0.871 /V there against the 0.3 /V of
-the architecture. Three attempts, each the unit scanned alone at the fast_hot drain
-current with ``signoff sim scans/units.toml units --schematic --corner fast_hot``
-and the sizes changed in a copy (schematic, outside CI):
+is in its knee at ff, 85 C. The architecture asks for gds/Id under 0.3 /V
+there. The first drawn unit read 0.871 /V. Each attempt below is the unit
+scanned alone at the fast_hot drain current with ``signoff sim
+scans/units.toml units --schematic --corner fast_hot`` and the sizes changed in
+a copy (schematic, outside CI), except the last line, which is the design:
 
 ==========================================  =====================  ====================================
 Unit (bottom under top)                     gds/Id at 0.2 V, ff    Cost
 ==========================================  =====================  ====================================
-Design: 12/1 um under 80/0.5 um             0.871 /V               none
+First drawn: 12/1 um under 80/0.5 um        0.871 /V               none
 1. top 160/0.5 um, or 40/0.5 um             0.841, 0.948 /V        gate area at N2 up 77 % or down 38 %
 2. top 80/0.35 um                           0.772 /V               not run in the buffer
 3. bottom 24/1 um under 80/0.5 um           0.501 /V               gate area at N2 up 23 %
    bottom 24/1 um under 160/0.5 um          0.439 /V               gate area at N2 doubled
    bottom 24/0.5 um under 80/0.5 um         0.433 /V               A2 down 3.6 dB, 81.9 dB at ff
+4. bottom 16/0.5 um under 80/0.5 um         0.449 /V               the design, see Composite headroom
 ==========================================  =====================  ====================================
 
-The gate areas are by hand (52 um2 a unit in the design). The last line was
-run in the buffer too (``make scan``'s units and stages benches on a copy,
-schematic, 2026-12-25): the shorter bottom raises gds/Id at 0.3 V from 0.157 to
-0.254 /V at fast_hot, A2 falls from 7.97 to 4.42 dB, and the sum of the
-stage gains at fast_hot, 1.32 V falls from 85.2 to 81.9 dB, under the 82 dB
-target. The top width barely moves the 0.2 V figure; only more bottom width (a
-lower gate voltage for the same current) does, and that loads N2 and the inner
-pair. The best figure, 0.433 /V, is still above 0.3 /V. The design keeps
-12/1 um under 80/0.5 um. The row that this guards, settle at fast_hot on
-both edges, is met at 0.542 us against 3 us (``signoff run``, extracted).
-The item stays in signoff/pending as a target of the architecture with these figures.
+The gate areas are by hand (52 um2 a unit in the first drawn unit, 48 um2 in
+the design). Line 3's last unit was run in the buffer of the first drawn cell
+(``make scan``'s units and stages benches on a copy, schematic): A2 fell from
+7.97 to 4.42 dB and the sum of the stage gains at fast_hot, 1.32 V from 85.2 to
+81.9 dB. The top width barely moves the 0.2 V figure; only a lower gate voltage
+for the same current (a wider or shorter bottom) does. The design's 16/0.5 um
+bottom came with the repair of the composite headroom, where the first-stage
+mirror units gained A1, and keeps the sum of the stage gains at 84.9 dB at
+fast_hot, 1.32 V (``make scan``).
+
+With the input at 0.2 V at fast_hot the output unit's top device still sits 38
+and 41 mV under its saturation voltage at 1.0 and 1.32 V, and A3 falls from 34
+to 28 dB there (stages bench at vin = 0.2, schematic). The loop gain at that end
+of the input range is held by the project row gain_range, and the settling of
+both edges by row settle (see Loop results). 0.449 /V is still above 0.3 /V, so
+the item stays in signoff/pending as a target of the architecture with these
+figures.
 
 Loop results: schematic against extracted
 -----------------------------------------
@@ -186,24 +213,176 @@ Worst value of each row over every condition it runs at each corner, at the
 nominal trim code (row stable at every code). Schematic from ``schematic sim``,
 extracted from ``signoff run``.
 
-=====================  ====================  ==========  ==========  ==========  ==================================
-Row                    Netlist               tt          slow_cold   fast_hot    Worst condition
-=====================  ====================  ==========  ==========  ==========  ==================================
-gain (dB, >= 80)       schematic             85.73       86.01       84.65       fast_hot, 85 C, 1.0 V
-                       extracted             85.73       86.01       84.64
-ugb (MHz, >= 2)        schematic             3.14        2.58        3.87        slow_cold, 85 C, 1.0 V, 100 pF
-                       extracted             3.10        2.55        3.81
-pm (deg, >= 50)        schematic             61.8        65.5        57.3        fast_hot, 150 pF, 85 C, 1.32 V
-                       extracted             59.1        62.9        54.6
-stable (%, <= 25)      schematic             6.59        2.80        13.2        fast_hot, 150 pF, trim code 3
-                       extracted             9.32        4.43        16.1
-settle (us, <= 3)      schematic             0.589       0.653       0.617       varies
-                       extracted             0.513       0.539       0.542
-=====================  ====================  ==========  ==========  ==========  ==================================
+=======================  ====================  ==========  ==========  ==========  ===================================
+Row                      Netlist               tt          slow_cold   fast_hot    Worst condition
+=======================  ====================  ==========  ==========  ==========  ===================================
+gain (dB, >= 80)         schematic             84.42       84.71       84.06       85 C, 1.0 V
+                         extracted             84.42       84.71       84.06
+gain_range (dB, >= 60)   schematic             75.10       75.74       74.01       input 0.2 V, 85 C, 1.0 V
+                         extracted             75.10       75.74       74.02
+ugb (MHz, >= 2)          schematic             3.18        2.60        3.93        slow_cold, -20 C, 1.0 V, 100 pF
+                         extracted             3.17        2.59        3.89
+pm (deg, >= 50)          schematic             63.1        66.8        58.7        150 pF, 85 C, 1.32 V
+                         extracted             60.7        64.5        56.1
+stable (%, <= 25)        schematic             5.24        1.30        11.6        150 pF, trim code 3
+                         extracted             7.26        2.65        13.8
+stable_crossed (%)       schematic             4.96        2.07        9.36        150 pF, 85 C, 1.32 V
+                         extracted             7.06        3.73        11.7
+settle (us, <= 3)        schematic             0.392       0.545       0.283       varies
+                         extracted             0.355       0.447       0.304
+=======================  ====================  ==========  ==========  ==========  ===================================
 
-The extraction costs 2.7 deg of margin and 3 % of overshoot at 150 pF, and about
-1 % of ugb. The core run's ugb on the unmerged netlist reads 2.531 MHz at
-slow_cold, 85 C, 1.0 V, against 2.552 MHz on the merged one.
+The extraction costs 2.3 to 2.6 deg of margin and 2 % of overshoot at 150 pF,
+and about 1 % of ugb; the DC gains are the same. Before the repairs of the
+drawn cell's review (pair wells on the tail, the first composite units, thin
+rails) the extracted figures read 84.64 dB, 2.55 MHz, 54.6 deg, 16.1 % and
+0.542 us at worst, and gain_range would have read 49.8 dB on the schematic at
+fast_hot, 85 C, 1.0 V with the input at 0.2 V.
+
+Input range
+-----------
+
+With the pair's wells on the tail, at ff, 85 C and an input of 0.2 V the pair's
+source sat at 0.44 V while N1 is held at MN3's gate (0.334 V), so the N1-side
+pair device had 0.1 V across it, under its saturation voltage. The loop gain
+fell from 85 dB at 0.3 V to 51 dB at 0.2 V on the extracted netlist, and OUT
+settled 0.6 to 0.75 mV from the input there. Row settle did not show it,
+because it measures against the output's own final value. The loop deck now
+takes the input level as ``vin``, and the project row gain_range holds the loop
+gain to 60 dB with the input at 0.2 and 0.4 V at every corner, supply end and
+temperature end.
+
+The pair's wells now sit on VDD. The body effect raises the pair's threshold, so
+its source sits about 0.13 V higher for the same current, and the N1-side
+device keeps its saturation voltage at the low end. The price is at the high
+end, where the tail has less room. The stages bench of ``make scan`` prints
+vds - vdsat of each (mV, schematic, ``--at vin``):
+
+===========================================  ======  ========  ========
+Case                                         Tail    INN side  N1 side
+===========================================  ======  ========  ========
+0.4 V input, slow_cold (ss, -20 C, 1.0 V)    78      386       303
+\  wells on the tail                         109     301       280
+0.2 V input, fast_hot, 1.32 V                602     184       101
+\  wells on the tail                         727     -30       -21
+0.2 V input, fast_hot, 1.0 V                 329     147       49
+===========================================  ======  ========  ========
+
+gain_range reads 74.02 dB at worst (fast_hot, 85 C, 1.0 V, input at 0.2 V,
+``signoff run``, extracted); the 0.4 V end reads 86.6 dB or more.
+What now limits the 0.2 V end is the output unit, whose top device leaves
+saturation with OUT at 0.2 V (see Output headroom at 0.2 V): A3 falls from 34
+to 28 dB there. The wells also lift gm1 by 0.4 to 1.9 % (a slightly lower slope
+factor), and the tail node loses 48 fF of junction to its own well.
+
+Composite headroom
+------------------
+
+At fast_hot the top devices of the first drawn composite units sat at their
+saturation voltage (vds - vdsat of -0.011, -0.002 and +0.006 V in the mirror and
+output units, extracted), so row gain had no headroom margin left there. The
+bottom device sets the unit's current, so a stronger bottom (wider or shorter)
+lowers the common gate and the middle node with it, while the top device's own
+saturation voltage stays. We set the target at 50 mV over the saturation
+voltage at fast_hot with the input at 0.3 V, about 1.6 UT at 85 C:
+
+- first-stage mirror unit: 1/4 um under 16/1 um became 2/2.8 um under
+  16/1.5 um (four 4 um fingers);
+- output and N2 diode unit: 12/1 um under 80/0.5 um became 16/0.5 um (four
+  4 um fingers) under 80/0.5 um.
+
+vds - vdsat of each top device (mV, stages bench of ``make scan``, schematic;
+the first drawn units in brackets, from the same bench):
+
+=========================  ==========  ==========  ================  ===============  ======================
+Top device                 tt          slow_cold   fast_hot, 1.32 V  fast_hot, 1.0 V  fast_hot, 0.2 V input
+=========================  ==========  ==========  ================  ===============  ======================
+Mirror, N1 side            161 (96)    250 (200)   71 (-12)          81 (1)           72
+Mirror, diode side         85 (93)     169 (180)   -9 (-2)           -13 (-6)         -9
+N2 diode                   162 (166)   249 (251)   66 (73)           63 (69)          68
+One output unit            98 (69)     133 (119)   55 (6)            59 (12)          -41 (-87)
+=========================  ==========  ==========  ================  ===============  ======================
+
+The N1-side mirror device, the N2 diode and the output units meet the target.
+The diode-side mirror device does not, and no bottom can mend it: its drain is
+the shared gate, so its vds is its own vgs, and only a top nearer moderate
+inversion lifts it. Its output conductance does not enter A1, which the N1 side
+sets, so the design keeps the wide top. The design and two attempts with a top nearer moderate inversion (schematic, outside CI):
+
+=================================  ============================  ===========================================
+Mirror unit                        Diode-side margin, ff         Cost
+=================================  ============================  ===========================================
+Design: 2/2.8 um under 16/1.5 um   -9 mV (1.32 V), -13 (1.0 V)   none
+1. 1/3 um under 4/4 um             59 mV or more, all four tops  stage gains 81.7 dB at fast_hot, 1.0 V
+\  2/4 um under 4/4 um             not read                      pm 50.1 deg and ugb 2.45 MHz
+2. 1/2 um under 4/2 um             42 to 46 mV                   stage gains 80.9 dB
+=================================  ============================  ===========================================
+
+The item stays in signoff/pending as a target with these figures. The mirror
+unit's gds/Id at N1 rose from about 0.04 to 0.07 /V (budget 0.075), and A1
+reads 45.2 dB at fast_hot, 1.32 V and 44.6 dB at 1.0 V, 85 C (budget 45;
+``make scan`` and its stages bench at vdd = 1.0), against 44.5 and 44.1 dB
+before. The shorter output bottom has 8 % less gate area at N2 and lowers A2 to
+5.5 to 6.4 dB, which lifts the inner pair's damping to 0.43 or more (see Local
+loop of the inner pair). The sums of the stage gains stay 84.1 dB or more at
+every corner and supply end.
+
+Supply rails and wiring resistance
+----------------------------------
+
+``make rc`` extracts the drawn cell with wiring resistance (Magic, through
+``rc/buffer.toml`` with ``parasitics = "rc"``) and runs, outside CI, the rails
+bench (``measure/rails.py``: the operating point of the unity-gain connection,
+then the largest distance of any output PMOS source node on VDD from the mean of
+the bias diode MP1's source nodes, and of any output NMOS source node on VSS
+from the bias NMOS diode MN1's) at the three corners, both supply ends and both
+temperature ends, and the loop bench at the worst cases of pm and ugb on that
+netlist, on the unmerged capacitance-only netlist and on the merged one that
+sign-off simulates.
+
+========================================  ================  ===============
+Figure, worst of 12 points                Before (d89bb70)  Design
+========================================  ================  ===============
+VDD, MP1 to the output PMOS (mV)          9.22              0.023
+VSS, MN1 to the output NMOS (mV)          7.45              0.136
+========================================  ================  ===============
+
+Both are worst at fast_hot, 1.32 V, 85 C (the largest output current); the
+limit of the architecture is 1 mV. Before, the rails were one 2.5 um Metal3
+track each with the ports at the end away from the output stage, and the drop
+read 6.9 mV at slow_cold, 1.0 V, 85 C.
+
+=====================================================  ==================  ==================  ==================
+Loop case                                              Resistance          Unmerged, C only    Merged, C only
+=====================================================  ==================  ==================  ==================
+pm, fast_hot, 150 pF, 85 C, 1.32 V (deg)               56.10               55.15               56.12
+  before (d89bb70)                                     51.16               53.42               54.57
+ugb, slow_cold, 1.0 V, -20 C (MHz)                     2.563               2.574               2.591
+  before (slow_cold, 1.0 V, 85 C)                      2.523               2.531               2.553
+=====================================================  ==================  ==================  ==================
+
+All from ``make rc`` of 2026-12-25 (before: the same steps on the cell of
+d89bb70). The wiring resistance now moves the worst margin by 0.02 deg against
+the merged netlist that sign-off uses (3.4 deg before), and ugb by 1 %.
+
+Merging the extracted fingers (``layout/fingers.py``) reads 0.97 deg more margin
+at the worst pm case and 0.017 MHz more ugb at slow_cold than the unmerged
+netlist, the kit model's handling of ng; the merge joins only fingers that
+share all four nodes and keeps every area and perimeter. The core run's ugb row
+runs on the unmerged netlist: 2.574 MHz at worst (slow_cold, -20 C, 1.0 V).
+
+Solver of the loop and supply-rejection decks
+---------------------------------------------
+
+Every bench but the loop deck runs ngspice's KLU solver. ``signoff sim
+signoff/buffer.toml loop psrr --corner tt,slow_cold,fast_hot -j 3`` on the
+extracted netlist of the cell of d89bb70, with and without ``.option klu``:
+the supply-rejection deck gave the same digits at the three corners (70.05,
+72.505 and 73.166 dB) in 3.7 s against 12.6 s, so it runs with KLU; the loop
+deck moved the sixth printed digit of gain_db, ugb_mhz or offset_mv in 21 of its
+48 runs (84.6374 against 84.6373 dB at fast_hot, 85 C, 1.0 V, for one), so it
+keeps the default solver. The two benches took 21.5 s with KLU and 2 min 55 s
+without it.
 
 Floorplan
 ---------
@@ -230,18 +409,19 @@ in its own well on its source.
 
 Dummies: every diffusion of the bias core ends in a dummy finger at each end,
 with gate, source, drain and bulk on the net of the end column it shares. MP2's
-halves (ns) and MP1 (VDD) have their sources at both ends; MS, MN1 and MN2, one
-4 um finger each in the schematic, are drawn as two 2 um fingers each (same w
-and l, sources at both ends) in three rows: MS with MI, MN1 upside down on MS's
-gate line, a ptap strip, MN2 mirroring MN1 about it. The rppd array has a dummy
-row below and above (both ends of every unit on VSS), and each row of the output
-NMOS a two-finger dummy group at both ends (l 0.5 um, the length of the bottom
-and the top devices alike), every terminal on VSS. LVS drops these shorted
-dummies, so the schematic is unchanged. The pair's end dummies keep gate,
-source and drain on tail while their well is on VDD, and LVS drops them too:
-``signoff extract signoff/buffer_core.toml buffer`` matches with the four of
-them in the extracted netlist, each on tail, tail, tail and VDD, so the
-schematic gains no device. They stay off, gate on source.
+halves (ns) and MP1 (VDD) have their sources at both ends; MS, MN1 and MN2 are
+two 2 um fingers each (4/8 um, ng 2 in the schematic, sources at both ends) in
+three rows: MS with MI, MN1 upside down on MS's gate line, a ptap strip, MN2
+mirroring MN1 about it. The rppd array has a dummy row below and above (both
+ends of every unit on VSS), and each row of the output NMOS a two-finger dummy
+group at both ends (l 0.5 um, the length of the bottom and the top devices
+alike), every terminal on VSS. LVS drops these shorted dummies, so the
+schematic has none of them. The pair's end dummies keep gate, source and drain
+on tail while their well is on VDD, and LVS drops them too: ``signoff extract
+signoff/buffer_core.toml buffer`` matches with the four of them in the
+extracted netlist, each on tail, tail, tail and VDD. They stay off, gate on
+source. The kit's models have no well-proximity or stress terms, so no bench
+can see what the dummies do; DRC and LVS of the redrawn cell are their check.
 
 The output NMOS's ring has a 1.2 um tie under its 2.4 um Metal1 left side. A
 2.4 um tie takes Magic's contact grid for large arrays, and with the narrower
@@ -261,66 +441,30 @@ TopMetal1 18 and TopMetal2 11 mOhm/sq, 9 Ohm a cut of Via1 to Via4, 2.2 Ohm a
 TopVia1, 1.1 Ohm a TopVia2): the old 2.5 um Metal3 track was 35 mOhm/um, the
 band is 0.73 and the VDD strap 0.58 mOhm/um, so stage 2's 90 and 150 uA drop 7
 and 15 uV on them; a stack on the output load is 2.2 Ohm, 22 uV for a row's
-50 uA on five, and one under an output unit 1.5 Ohm, 65 uV at 43 uA.
+50 uA on five, and one under an output unit 1.5 Ohm, 65 uV at 43 uA. The
+figures on the drawn cell are under Supply rails and wiring resistance.
 
-On the resistance-extracted layout (``make rc`` of 2026-12-25, whose rails step
-is ``signoff sim rc/buffer.toml rails --corner tt,slow_cold,fast_hot --at
-vdd=1.0,1.32 --at temp=-20,85`` on ``signoff extract rc/buffer.toml buffer -D
-netlist=``) vdd_drop_mv reads 0.010 to 0.022 and vss_drop_mv 0.079 to 0.159 over
-the 12 points, both worst at fast_hot, 1.32 V, 85 C (4.8 to 9.2 and 3.9 to
-7.4 mV with the Metal3 tracks alone). In the same run the worst phase margin
-(fast_hot, 150 pF, 1.32 V, 85 C) reads 54.47 deg on the resistance-extracted
-netlist, 53.71 deg on the unmerged and 54.87 deg on the merged capacitance-only
-one (51.2 against 54.6 deg before), and the worst ugb (slow_cold, 1.0 V, 85 C)
-2.512, 2.525 and 2.546 MHz.
-
-``signoff run signoff/buffer_core.toml --only drc,lvs,pex`` of 2026-12-25 reads
-an area of 42652 um2 (604.65 x 70.54 um; 41636 um2 before) and buffer.wiring_fF
-of 2164 fF (1893 fF before), the extracted wiring capacitance summed over the
-nets; the rise sits mostly on VSS and VDD, while OUT gains 32, N2 16 and N1
-7.5 fF. ``signoff sim signoff/buffer.toml loop --corner slow_cold,fast_hot -j 2``
-on the merged extracted netlist (2026-12-25) reads 84.54 dB gain, 2.546 MHz ugb
-and 54.87 deg margin at worst (84.6 dB, 2.55 MHz and 54.6 deg before). The
-picture is ``doc/buffer_layout.png``, made by ``make picture``.
-
-With the schematic's new devices drawn (the pair's well on VDD, the mirror unit
-2/2.8 um beside 4 x 4/1.5 um, the output unit 4 x 4/0.5 um under 20 x 4/0.5 um),
-the same ``signoff run signoff/buffer_core.toml --only drc,lvs,pex`` (2026-12-25)
-passes DRC and LVS and reads an area of 42789 um2 (606.59 x 70.54 um; the
-mirror block 4.8 um wider, the output block 2.86 um narrower) and 2189 fF of
-wiring. The tail loses 48 fF, as the pair's tie tracks moved to VDD (71 fF
-more there); da gains 6.1, N1 1.3 fF, and N2 loses 7.5 fF. After ``make
-layout``, ``signoff sim signoff/buffer.toml loop --corner tt,slow_cold,fast_hot
--j 3`` on the merged extracted netlist reads, worst at tt, slow_cold and
-fast_hot:
-
-=============================  =======  =========  ========  ============
-Row                            tt       slow_cold  fast_hot  Limit
-=============================  =======  =========  ========  ============
-gain (dB)                      84.42    84.71      84.06     at least 80
-gain_range (dB, input 0.2 V)   75.10    75.74      74.02     at least 60
-ugb (MHz, 1.0 V)               3.165    2.591      3.893     at least 2
-pm (deg, 150 pF)               60.69    64.48      56.12     at least 50
-=============================  =======  =========  ========  ============
-
-Every worst case is at 85 C and 1.0 V (pm at 1.32 V, ugb at slow_cold at
--20 C); gain_range is worst with the input at 0.2 V at every corner. On the
-schematic the same rows read 83.89 dB, 74.2 dB, 2.60 MHz at slow_cold and 58.3
-deg at worst. The resistance-extracted figures above are of the cell before
-these devices; ``make rc`` was not run on this one.
+The core run reads an area of 42789 um2 (606.59 x 70.54 um; 41636 um2 before
+the straps, dummies and new devices) and buffer.wiring_fF of 2189 fF (1893 fF
+before), the extracted wiring capacitance summed over the nets. Most of the
+rise sits on VSS and VDD, under the straps; OUT gains 32 fF, N2 about 9 fF,
+N1 9 fF, and the tail loses 48 fF because the pair's wells left it. The picture
+is ``doc/buffer_layout.png``, made by ``make picture``.
 
 The script draws every block with one set of primitives: the rectangle on the
 5 nm grid, vias over an area and their stacks, ties and taps, the kit finger
 device placed by its first contact column, the dummy finger, the column and
 gate-line helpers, tracks, pins, rail spots and the new cell. Before, the
 passives, the PMOS and bias blocks, the NMOS blocks and the top cell each carried
-their own. On 2026-12-25,
-``make xor REFERENCE=<GDS>``, with <GDS> the cell that ``make layout`` drew at
-commit d89bb70, compared the flattened GDS of the two scripts layer by layer
-and label by label (text and position): no difference on any of the 28 layers.
-Magic's extracted netlist came out the same byte for byte, and the kit's DRC
-decks and LVS (``signoff run signoff/buffer_core.toml --only drc,lvs``) still
-pass.
+their own. The primitives were made one set first, with the cell unchanged: on
+2026-12-25, ``make xor REFERENCE=<GDS>``, with <GDS> the cell that ``make
+layout`` drew at commit d89bb70, compared the flattened GDS of the two scripts
+layer by layer and label by label (text and position) and found no difference
+on any of the 28 layers. Magic's extracted netlist came out the same byte for
+byte, and the kit's DRC decks and LVS (``signoff run
+signoff/buffer_core.toml --only drc,lvs``) still passed. The straps, dummies
+and new devices were drawn after that; the script is 1276 lines against 1277
+before.
 
 Crossings of passives against transistors
 -----------------------------------------
@@ -368,11 +512,13 @@ The first cut missed the gain row by 11.7 dB (68.3 dB worst), and its three
 recorded attempts with longer channels reached 75.0 dB at best (see the
 design-failure notes). A device scan then showed that the sg13_lv NMOS's halo
 holds its intrinsic gain down at every length. The composite NMOS devices mend
-that: the first-stage mirror contributes about 0.04 /V instead of 0.34 /V, and
-the output NMOS about 0.17 /V instead of 0.61 /V. The row is met at every corner
-and condition, 84.64 dB at worst on the extracted netlist (fast_hot, 85 C,
+that: the first-stage mirror contributes about 0.07 /V instead of 0.34 /V, and
+the output NMOS about 0.2 /V instead of 0.61 /V. The row is met at every corner
+and condition, 84.06 dB at worst on the extracted netlist (fast_hot, 85 C,
 1.0 V, ``signoff run``), against the 82 dB schematic target and the 84 dB
-expected.
+expected. The first drawn units read 0.04 and 0.17 /V and 84.64 dB, but their
+top devices had no margin over saturation at fast_hot (see Composite
+headroom).
 
 Model
 -----
@@ -534,6 +680,28 @@ Longer input pair
   A 160/4 um pair halves the pair's gds at ff, 85 C and gives 3 dB more A1, but
   its drain capacitance at N1 costs 12 deg of margin at 150 pF. The pair stays at
   80/2 um.
+
+Loop gain at the low end of the input range
+  With the pair's wells on the tail, the N1-side pair device left saturation
+  with the input at 0.2 V at ff, 85 C, and the loop gain fell to 51 dB there
+  (extracted), while every row passed at 0.3 V. The pair's wells moved to VDD
+  and the project row gain_range holds both ends (see Input range).
+
+Mirror unit bottom of 1/1.2 um
+  The first lower-middle-node mirror unit had a 1/1.2 um bottom. It met the
+  headroom target, but the offset sigma of the 40 mismatch samples rose from
+  0.96 to 2.42 mV (``signoff sim signoff/buffer.toml mismatch --schematic
+  --corner slow_cold``), because the bottom's small area sets the unit's
+  matching. A 2/2.8 um bottom gives the same middle node with 5.6 um2 and reads
+  1.05 mV on the schematic (1.07 mV extracted, ``signoff run``).
+
+Supply drop on thin rails
+  Each rail was one 2.5 um Metal3 track with its port at the end away from the
+  output stage. On a resistance extraction MP8's source sat 6.9 to 9.2 mV below
+  MP1's, and the worst phase margin read 51.2 deg against 54.6 deg on the
+  capacitance-only netlist that sign-off uses. The straps and the ports at the
+  output stage's end (see Floorplan, Supply rails and wiring resistance) bring
+  the drop to 0.023 mV.
 
 Floating centre dummy
   Row 2 of the rppd array has 48 active units in 51 slots; the spare centre unit

@@ -3,11 +3,12 @@ Design review
 
 The architecture was reviewed before design work, again by a second reading of
 it against the specification, and once more when the gain was moved to
-composite NMOS devices and the cell was drawn. Each finding below gives the
+composite NMOS devices and the cell was drawn, and the drawn cell was reviewed
+again before its repairs. Each finding below gives the
 failing case, its severity, the fix, the test or run that covers it, and its
 state after ``signoff run signoff/buffer.toml`` and ``signoff run
-signoff/buffer_core.toml`` of 2026-12-25, both on Magic's extracted netlist of
-the drawn cell. "Met" means the covering rows and tests ran and passed. Figures
+signoff/buffer_core.toml`` of 2026-12-25 on the repaired cell, both on Magic's
+extracted netlist of the drawn cell. "Met" means the covering rows and tests ran and passed. Figures
 are worst cases over the three corners. Runs outside CI are named as in the
 design notes.
 
@@ -34,15 +35,15 @@ First review
        sample.
      - Rows pm, stable and yield; the two-crossing cases in
        tests/test_measure_loop.py.
-     - Met: 54.6 deg, 16.1 %, yield 1.0 (extracted).
+     - Met: 56.1 deg, 13.8 %, yield 1.0 (extracted).
    * - 2
      - A2 of 12 to 14 dB cannot be built, because the N2 diode shares its gate
        voltage with the output device.
      - serious
-     - A2 near 6 dB (7.97 to 8.09 dB over the corners, make scan); A1 and A3
+     - A2 near 6 dB (5.54 to 6.44 dB over the corners, make scan); A1 and A3
        from composite NMOS devices (finding 10), not longer channels.
      - Row gain at every corner, 1.0 and 1.32 V, both temperature ends.
-     - Met: 84.6 dB at fast_hot, 85 C, 1.0 V (extracted).
+     - Met: 84.06 dB at fast_hot, 85 C, 1.0 V (extracted).
    * - 3
      - Rc set against an output pole that this topology does not have gives
        8 kOhm, which adds lag in the local loop and a second crossing at 50 pF.
@@ -61,7 +62,7 @@ First review
        design current; row startup_off.
      - Rows startup and startup_off; the wrong-current cases in
        tests/test_measure_startup.py; the planted fault startup_short_pullup.
-     - Met: 11.7 us worst, 0.029 % (extracted); the fault is caught.
+     - Met: 11.4 us worst, 0.029 % (extracted); the fault is caught.
    * - 5
      - A failed operating point becomes the end of a transient, so AC figures
        can come from a dead bias; the 0.1 % band is below the default tolerance.
@@ -70,7 +71,7 @@ First review
        run fails outside 1.5x or beyond 20 mV; the step bench runs at reltol 1e-4.
      - Rows function and function_typical; the dead-bias cases in
        tests/test_measure_oppoint.py and tests/test_measure_loop.py.
-     - Met: 0.105 mV and 0.011 mV (extracted).
+     - Met: 0.61 mV and 0.36 mV (extracted).
    * - 6
      - UGB falls to 1.89 MHz at ss, wcs, 85 C, 1.0 V with a small pair and an
        NMOS core with its well at the rail.
@@ -78,7 +79,7 @@ First review
      - PMOS core with the K device's well on its source; pair W/L of 40; Cc set
        from the simulated UGB at that condition.
      - Row ugb at every corner at 1.0 V, both temperature ends.
-     - Met: 2.55 MHz (extracted); 2.53 MHz on buffer_core's unmerged netlist.
+     - Met: 2.59 MHz (extracted); 2.57 MHz on buffer_core's unmerged netlist.
    * - 7
      - Transmission-gate trim switches do not conduct at the N1 level at 1.0 V,
        slow and cold.
@@ -92,9 +93,9 @@ First review
        below 0.1 V at ff, 85 C.
      - moderate
      - N1 window, raised to 0.33 to 0.5 V for the composite mirror (finding
-       11). N1 reads 0.332 V at fast_hot and 0.419 V at slow_cold (make scan).
+       11). N1 reads 0.335 V at fast_hot and 0.427 V at slow_cold (make scan).
      - Rows settle and gain at fast_hot.
-     - Met: settle 0.542 us, gain 84.6 dB at fast_hot (extracted).
+     - Met: settle 0.304 us, gain 84.06 dB at fast_hot (extracted).
    * - 9
      - Start-up leakage is worst at ff MOS with wcs passives, 85 C, 1.32 V, a
        crossing the plan did not list.
@@ -127,7 +128,7 @@ Second reading (the project's own findings)
      - Project row stable_crossed: the step at 50 and 150 pF at both supply and
        both temperature ends, at every corner.
      - Row stable_crossed in CI.
-     - Met: 13.9 % worst (fast_hot, 150 pF, 85 C, 1.32 V, extracted).
+     - Met: 11.7 % worst (fast_hot, 150 pF, 85 C, 1.32 V, extracted).
    * - 17
      - Trim switches sized for their resistance would put several pF on N1 if
        they sat on the Cc side, and the lag of the inner pair would eat the
@@ -161,8 +162,8 @@ Review of the gain change and the drawn cell
        output and in the N2 diode.
      - Row gain at every corner and condition; A1, A2, A3 at each corner in the
        design notes (make scan).
-     - Met: 84.6 dB at worst (extracted); A1 44.5 to 49.8 dB, A3 32.8 to
-       34.6 dB (schematic).
+     - Met: 84.06 dB at worst (extracted); A1 45.2 to 48.0 dB, A3 34.1 to
+       37.0 dB (schematic).
    * - 11
      - The first cut's stage-2 input held N1 at 0.25 V at ff, 85 C, under the
        composite mirror's knee, where it reads 0.19 to 0.26 /V.
@@ -170,8 +171,8 @@ Review of the gain change and the drawn cell
      - MN3 of 4/1 um: N1 of 0.33 V or more at ff, 85 C and 0.5 V or less at ss,
        -20 C, 1.0 V; units scanned at each corner's simulated drain voltage.
      - Row gain at fast_hot; N1 and the knees in the design notes (make scan).
-     - Met: N1 0.332 V against a knee of 0.270 V at fast_hot, 0.419 V at
-       slow_cold; mirror unit gds/Id 0.034 to 0.043 /V.
+     - Met: N1 0.335 V against a knee of 0.235 V at fast_hot, 0.427 V at
+       slow_cold; mirror unit gds/Id 0.069 to 0.070 /V.
    * - 12
      - The composite N2 diode has less gm than a plain one, so A2 rises and the
        inner pair's damping falls to about 0.25.
@@ -179,20 +180,20 @@ Review of the gain change and the drawn cell
      - The architecture asked for a 4:1 output-to-diode ratio with about 80 uA in
        the diode. That ratio gave 36 deg at 150 pF (design notes, design
        failures), so the design uses eight output units to one diode unit with
-       an 88 uA sink; A2 7.97 to 8.09 dB.
+       an 88 uA sink; A2 5.54 to 6.44 dB with the repaired units (finding 27).
      - Rows pm, stable, stable_crossed and yield; the local-loop run at every
        corner (make scan); pm of 55 deg or more on the schematic (schematic
        sim).
-     - Rows met (pm 54.6 deg extracted, 57.3 deg schematic). Damping 0.38,
-       0.40 and 0.37 at tt, slow_cold and fast_hot against 0.4: pending in
-       signoff/pending as inner_pair_damping.
+     - Met: pm 56.1 deg extracted, 58.7 deg schematic; damping 0.43, 0.45
+       and 0.43 at tt, slow_cold and fast_hot against 0.4 (make scan). The
+       first drawn cell read 0.38, 0.40 and 0.37.
    * - 13
      - Cc near 3 pF would break the ugb row at ss, wcs, 85 C, 1.0 V.
      - serious
      - Cc stays 2.3 pF (39 x 39 um cap_cmim).
      - Row ugb; the drawn cell's ugb row in buffer_core on the extracted
        netlist.
-     - Met: 2.55 MHz (buffer, extracted, merged) and 2.53 MHz (buffer_core,
+     - Met: 2.59 MHz (buffer, extracted, merged) and 2.57 MHz (buffer_core,
        extracted).
    * - 14
      - The composite output device leaves saturation at 0.2 V drain at ff,
@@ -201,10 +202,9 @@ Review of the gain change and the drawn cell
      - A wider top device, gds/Id under 0.3 /V at 0.2 V drain at ff, 85 C.
      - Row settle at fast_hot, both edges of the 0.2 to 0.4 V step; the unit
        scan at 0.2 V (make scan).
-     - Settle met (0.542 us, extracted). The unit reads 0.871 /V; three
-       recorded attempts reached 0.433 /V at best, with the top width of
-       little use (design notes, Output headroom at 0.2 V): pending as
-       output_headroom.
+     - Settle met (0.304 us at fast_hot, extracted). The unit reads 0.449 /V with its
+       16/0.5 um bottom (0.871 /V first drawn; 0.433 /V the best attempt,
+       design notes, Output headroom at 0.2 V): pending as output_headroom.
    * - 15
      - Common-centroid placement splits each composite device into stacks with
        separate middle nodes, which LVS cannot merge.
@@ -215,6 +215,118 @@ Review of the gain change and the drawn cell
        drawn units.
      - lvs of the drawn cell in buffer_core.
      - Met: LVS matches; DRC clean in the kit's deck.
+
+Review of the drawn cell
+------------------------
+
+The drawn cell, with every row met, was reviewed with runs on its extracted
+netlist at the worst corners. Findings 18 to 20, 22, 26 and 27 were repaired on
+the schematic and the cell redrawn once; 21 and 23 to 25 go to the power-down
+and the model's next change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 22 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - 18
+     - With the input at 0.2 V at ff, 85 C the pair's source sits at 0.44 V
+       while N1 is held at MN3's gate (0.334 V), so the pair runs under its
+       saturation voltage; the loop gain falls to 51 dB and OUT settles 0.6 to
+       0.75 mV from the input. Row settle cannot see it.
+     - serious
+     - The pair's wells on VDD; the tail rechecked at 0.4 V, ss, -20 C, 1.0 V
+       (78 mV over its saturation voltage, make scan); the loop deck takes the
+       input level as vin.
+     - Project row gain_range: the loop gain at 0.2 and 0.4 V at every corner,
+       supply end and temperature end, at least 60 dB.
+     - Met: 74.02 dB at fast_hot, 85 C, 1.0 V, input 0.2 V (extracted).
+   * - 19
+     - Each rail is one 2.5 um Metal3 track with its port away from the output
+       stage: MP8's source sits 6.9 to 9.2 mV below MP1's on a resistance
+       extraction, and the worst margin reads 51.2 deg against 54.6 deg.
+     - serious
+     - VSS on a TopMetal1 band and VDD on a TopMetal2 strap over the cell, via
+       stacks to every block's rail, the ports at the output stage's end.
+     - make rc (outside CI): the rails bench at the three corners and every
+       supply and temperature end, and the worst pm case on the
+       resistance-extracted netlist; tests/test_measure_rails.py.
+     - Met: 0.023 mV on VDD and 0.136 mV on VSS; 56.10 deg with resistance
+       against 56.12 deg capacitance only (make rc).
+   * - 20
+     - Merging the extracted fingers reads 1.15 deg more margin at the worst pm
+       case and 0.02 MHz more ugb than the unmerged netlist.
+     - moderate
+     - Record the worst cases on the unmerged netlist beside the merged.
+     - make rc; the design notes (Supply rails and wiring resistance);
+       buffer_core's ugb row runs unmerged.
+     - Recorded: 55.15 against 56.12 deg, 2.574 against 2.591 MHz; ugb row
+       met at 2.57 MHz unmerged.
+   * - 21
+     - OUT's steps reach the bias core through MP8's gate-drain capacitance.
+     - moderate
+     - Rq and the VBPO line of the power-down.
+     - The power-down's rows.
+     - Goes to the power-down (later_modes in signoff/pending).
+   * - 22
+     - No dummies where matching needs them: MP1's fingers at the end of the
+       bias row, the rppd array's outer rows, the output array's edge units.
+     - moderate
+     - Dummy fingers at both ends of every bias diffusion, a dummy rppd row
+       above and below the array, dummy groups at both ends of each output
+       row, every dummy shorted so that LVS drops it.
+     - DRC and LVS of the redrawn cell (core run); no bench can see them, as
+       the kit's models have no well-proximity or stress terms.
+     - Met: DRC clean, LVS match.
+   * - 23
+     - The model test of the fitted loop gain builds its expected value from
+       the card itself.
+     - moderate
+     - Expected value from the block figures of the test case.
+     - The model tests.
+     - Goes to the model's next change.
+   * - 24
+     - The model settles the 200 mV step in 0.66 us against 0.28 to 0.35 us
+       on the transistors, and its slew is symmetric.
+     - moderate
+     - A bias-line node as in the cell, or the limit in the datasheet.
+     - A recorded step comparison.
+     - Goes to the model's next change.
+   * - 25
+     - The model's offset comes from the closed-loop run, not a block run.
+     - minor
+     - Take it from the first stage's null in the block run.
+     - The model bench.
+     - Goes to the model's next change.
+   * - 26
+     - Comments contradict the operating point (MP2 said nearer moderate
+       inversion, the pull-up said 0.1 uA at ff, 85 C); the loop and psrr
+       decks run without KLU.
+     - minor
+     - Comments from the operating point (MP1 at gm/Id 18.9 /V against 29.0,
+       pull-up 0.35 uA, release ratio 6.6, make scan); KLU where the figures
+       agree to the printed digit.
+     - CI time; the design notes (Solver of the loop and supply-rejection
+       decks).
+     - Done: KLU in the psrr deck (same digits); the loop deck keeps the
+       default solver, as KLU moved the sixth digit in 21 of 48 runs.
+   * - 27
+     - At fast_hot the composite units' top devices sit at their saturation
+       voltage, so the gain row has no headroom margin.
+     - moderate
+     - Lower middle nodes through stronger bottoms: mirror unit 2/2.8 um under
+       16/1.5 um, output unit 16/0.5 um under 80/0.5 um; the stages bench of
+       make scan prints each top device's margin.
+     - Row gain at fast_hot; the margins in the design notes (Composite
+       headroom), against a target of 50 mV.
+     - Gain met at 84.06 dB. N1-side mirror, N2 diode and output units 55 to
+       71 mV at fast_hot; the diode-side mirror device -9 mV, which no bottom
+       can change: pending as mirror_diode_headroom.
 
 Planted faults
 --------------
@@ -235,15 +347,15 @@ in the sign-off runs of 2026-12-25:
      - The start-up's pull-up drawn with a 2 um channel instead of 20 um, so
        the sense device cannot pull the sense node low and the injector keeps
        sinking current after start-up.
-     - Row startup_off: 320 % of the core current at fast_hot.
+     - Row startup_off: 321 % of the core current at fast_hot.
    * - tests/faults/cc_half_area.patch
      - Cc sized for 3 fF/um2 instead of the 1.5 fF/um2 of cap_cmim, so it is
        drawn at half its area (1.14 pF fitted at tt), in the schematic and the
        layout alike.
-     - Two entries. Row pm: 26.3 deg at fast_hot, 150 pF, 85 C, 1.32 V. Project
-       row model_pm: the model fitted to the faulty cell reads 34.7 deg at
-       fast_hot. On a patched copy the model bench (``signoff sim`` at tt and
-       fast_hot) read a model unity-gain frequency of 6.20 and 7.40 MHz
+     - Two entries. Row pm: 28.4 deg at fast_hot, 150 pF, 85 C, 1.32 V. Project
+       row model_pm: the model fitted to the faulty cell reads 37.7 deg at
+       fast_hot. On a patched copy of the first drawn cell the model bench
+       (``signoff sim`` at tt and fast_hot) read a model unity-gain frequency of 6.20 and 7.40 MHz
        against 3.35 and 4.11 MHz clean, within 2.4 % of the faulty cell's own,
        so the model follows the fault.
    * - tests/faults/bias_well_merged.patch (buffer_core)
