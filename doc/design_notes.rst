@@ -477,33 +477,35 @@ crossed corners: ff_wcs_hot (ff MOS, wcs resistors and capacitors, 1.32 V, 85 C)
 and ss_bcs_cold (ss MOS, bcs passives, 1.0 V, -20 C). Rows with supply and
 temperature ends cross them at these corners too.
 
-Run of 2026-12-25 with the model bench and the compensation fault (17 min 2 s
-on 8 cores), extracted, verdict SIGNOFF PASS; the start-up fault and both
-entries of the compensation fault caught. Worst values at the two crossed
-corners:
+Run of 2026-12-25 on the repaired cell (14 min 40 s on 8 cores, with the
+``make rc`` steps sharing the machine for part of it), extracted, verdict
+SIGNOFF PASS; the start-up fault and both entries of the compensation fault
+caught. Worst values at the two crossed corners:
 
 =====================  ==============  ==============  =========
 Row                    ff_wcs_hot      ss_bcs_cold     Limit
 =====================  ==============  ==============  =========
-gain (dB)              86.6            83.7            80
-ugb (MHz)              2.72            3.58            2
-pm (deg)               62.7            54.8            50
-stable (%)             7.24            11.8            25
-stable_crossed (%)     5.30            13.5            25
+gain (dB)              85.3            83.4            80
+gain_range (dB)        77.1            71.7            60
+ugb (MHz)              2.78            3.65            2
+pm (deg)               64.1            56.7            50
+stable (%)             5.91            8.90            25
+stable_crossed (%)     4.05            11.1            25
 startup_off (%)        0.032           0.00030         1
-startup (us)           11.8            11.1            20
-settle (us)            0.61            0.43            3
-function (mV)          0.067           0.140           2
-psrr (dB, stretch)     70.9            72.4            40
-model_ugb (%)          0.86            0.35            15
-model_pm (deg)         69.4            65.2            50
+startup (us)           11.5            11.1            20
+settle (us)            0.43            0.33            3
+function (mV)          0.53            0.69            2
+psrr (dB, stretch)     71.9            72.0            40
+model_ugb (%)          1.20            0.85            15
+model_pm (deg)         70.4            67.3            50
 =====================  ==============  ==============  =========
 
 Every row is met at the crossed corners. The gain is lowest at ss_bcs_cold
-when the row's hot end (85 C, 1.0 V) runs there: 83.7 dB, 0.9 dB under the
-worst of the three corners of the specification. Mismatch and power are not
-run at the crossed corners, because the specification states them at one
-corner only.
+when the row's hot end (85 C, 1.0 V) runs there: 83.4 dB, 0.7 dB under the
+worst of the three corners of the specification, and gain_range is lowest
+there too, 71.7 dB with the input at 0.2 V. The first drawn cell read 83.7 dB
+there. Mismatch and power are not run at the crossed corners, because the
+specification states them at one corner only.
 
 Gain
 ----
@@ -547,40 +549,45 @@ both at 100 pF and the nominal code 2:
   then swept 0.3 V either side with N1 held, and half the swing of N1's
   current is the tail current; slew is the tail current over Cc.
 
-Fitted figures (``model sim``, extracted, each corner at its own supply and
-temperature):
+Fitted figures (the model bench of ``signoff run``, extracted, each corner at
+its own supply and temperature):
 
 ==========================  ==========  ==========  ==========
 Figure                      tt          slow_cold   fast_hot
 ==========================  ==========  ==========  ==========
-gm1 (uS)                    51.6        42.9        57.8
-A1 (dB)                     48.1        49.8        44.1
-A2 (dB)                     8.08        8.09        8.08
-A3 (dB)                     34.5        34.6        32.8
-R1 (MOhm)                   4.94        7.21        2.76
-R2 (kOhm)                   1.85        2.03        1.77
-Ro (kOhm)                   13.5        15.1        10.7
-Pole at N1, Miller (Hz)     104         64          250
-First-stage pole (MHz)      13.7        12.6        13.9
-N2 pole (MHz)               39.1        37.0        38.8
-Stage-2 mirror pole (MHz)   157         149         166
-OUT pole, 100 pF (kHz)      115         103         144
+gm1 (uS)                    52.1        43.0        59.1
+A1 (dB)                     46.6        47.9        45.0
+A2 (dB)                     6.00        6.44        5.63
+A3 (dB)                     35.9        37.0        34.2
+R1 (MOhm)                   4.08        5.81        3.01
+R2 (kOhm)                   1.40        1.57        1.31
+Ro (kOhm)                   11.7        15.3        9.07
+Pole at N1, Miller (Hz)     137         72          261
+First-stage pole (MHz)      14.6        13.5        14.8
+N2 pole (MHz)               56.8        53.0        57.4
+Stage-2 mirror pole (MHz)   161         157         167
+OUT pole, 100 pF (kHz)      132         101         170
 Cc (pF)                     2.28        2.52        2.05
-Rc at code 2 (kOhm)         1.97        2.09        1.86
-Rc zero (MHz)               37.2        32.0        44.0
+Rc at code 2 (kOhm)         1.98        2.09        1.87
+Rc zero (MHz)               36.9        31.8        43.7
 Bias line cb (pF)           115         118         112
-Bias line rb (kOhm)         2.91        3.09        2.82
-Tail current (uA)           3.87        2.64        5.12
-Slew, itail / Cc (V/us)     1.69        1.05        2.50
-Offset (mV)                 0.011       0.066       -0.062
-Loop gain, IP (dB)          90.75       92.46       85.17
-Loop gain, model (dB)       90.72       92.46       84.97
-UGB, IP (MHz)               3.365       2.568       4.107
-UGB, model (MHz)            3.346       2.540       4.109
-model_ugb error (%)         0.59        1.10        0.041
-Margin, IP (deg)            66.5        70.6        61.2
-Margin, model (deg)         67.6        71.5        62.4
+Bias line rb (kOhm)         2.92        3.10        2.83
+Tail current (uA)           3.84        2.61        5.31
+Slew, itail / Cc (V/us)     1.68        1.04        2.59
+Offset (mV)                 0.359       0.326       0.481
+Loop gain, IP (dB)          88.44       91.42       84.88
+Loop gain, model (dB)       88.43       91.42       84.81
+UGB, IP (MHz)               3.419       2.591       4.223
+UGB, model (MHz)            3.384       2.557       4.195
+model_ugb error (%)         1.01        1.30        0.67
+Margin, IP (deg)            68.1        72.4        62.6
+Margin, model (deg)         69.1        73.2        63.7
 ==========================  ==========  ==========  ==========
+
+The N2 pole rose from about 38 to 57 MHz with the repaired output units (R2 from
+1.85 to 1.40 kOhm at tt), and the offset from 0.01 to 0.36 mV: the mirror's
+two sides no longer sit at equal drain voltages (N1 against the diode), a
+systematic offset the hand calculation of the plan allows for (0.4 mV).
 
 The row model_ugb (at most 15 %) is met at every corner. At 1.0 V
 (``signoff sim signoff/buffer.toml model --corner tt,fast_hot --at vdd=1.0``)

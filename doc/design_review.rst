@@ -105,7 +105,7 @@ First review
      - Every row of the specification at those two corners, recorded in the
        design notes.
      - Run (make crossings of 2026-12-25, extracted): every row met at both
-       crossed corners; startup_off 0.032 % at ff_wcs_hot; gain 83.7 dB at
+       crossed corners; startup_off 0.032 % at ff_wcs_hot; gain 83.4 dB at
        its lowest (ss_bcs_cold, 85 C, 1.0 V).
 
 Second reading (the project's own findings)

@@ -26,26 +26,27 @@ Every figure below is from Magic's extracted netlist of the drawn cell (wiring c
 
 | Row | Limit | tt | slow_cold | fast_hot | State |
 |---|---|---|---|---|---|
-| gain (dB) | at least 80 | 85.7 | 86.0 | 84.6 | met |
-| ugb (MHz, 1.0 V) | at least 2 | 3.10 | 2.55 | 3.81 | met |
-| pm (deg, 50 to 150 pF) | at least 50 | 59.1 | 62.9 | 54.6 | met |
-| stable (% overshoot, every trim code) | at most 25 | 9.32 | 4.43 | 16.1 | met |
-| startup_off (% of core) | at most 1 | 0.0046 | 0.00032 | 0.029 | met |
-| settle (us) | at most 3 | 0.51 | 0.54 | 0.54 | met |
-| startup (us) | at most 20 | 11.0 | 11.2 | 11.7 | met |
+| gain (dB) | at least 80 | 84.4 | 84.7 | 84.1 | met |
+| ugb (MHz, 1.0 V) | at least 2 | 3.17 | 2.59 | 3.89 | met |
+| pm (deg, 50 to 150 pF) | at least 50 | 60.7 | 64.5 | 56.1 | met |
+| stable (% overshoot, every trim code) | at most 25 | 7.26 | 2.65 | 13.8 | met |
+| startup_off (% of core) | at most 1 | 0.0047 | 0.00032 | 0.029 | met |
+| settle (us) | at most 3 | 0.35 | 0.45 | 0.30 | met |
+| startup (us) | at most 20 | 10.9 | 11.2 | 11.4 | met |
 | yield (share of 40 samples) | at least 0.95 | not run | 1.0 | not run | met |
-| offset (mV sigma, 40 samples) | at most 4 | not run | 0.93 | not run | met |
-| power (uW at 1.2 V) | at most 700 | 590 | not run | not run | met |
-| function_typical (mV) | at most 2 | 0.011 | not run | not run | met |
-| function (mV) | at most 2 | 0.074 | 0.105 | 0.062 | met |
-| model_ugb (%, model against transistors) | at most 15 | 0.59 | 1.10 | 0.041 | met |
-| psrr (dB at 10 kHz, stretch) | at least 40 | 73.2 | 72.5 | 70.0 | met, gates nothing |
-| stable_crossed (% overshoot, project row) | at most 25 | 8.85 | 5.21 | 13.9 | met |
-| model_pm (deg, fitted model at 100 pF, project row) | at least 50 | 67.6 | 71.5 | 62.4 | met |
+| offset (mV sigma, 40 samples) | at most 4 | not run | 1.07 | not run | met |
+| power (uW at 1.2 V) | at most 700 | 598 | not run | not run | met |
+| function_typical (mV) | at most 2 | 0.36 | not run | not run | met |
+| function (mV) | at most 2 | 0.58 | 0.61 | 0.58 | met |
+| model_ugb (%, model against transistors) | at most 15 | 1.01 | 1.30 | 0.67 | met |
+| psrr (dB at 10 kHz, stretch) | at least 40 | 73.0 | 72.1 | 71.6 | met, gates nothing |
+| stable_crossed (% overshoot, project row) | at most 25 | 7.06 | 3.73 | 11.7 | met |
+| model_pm (deg, fitted model at 100 pF, project row) | at least 50 | 69.1 | 73.2 | 63.7 | met |
+| gain_range (dB, input at 0.2 and 0.4 V, project row) | at least 60 | 75.1 | 75.7 | 74.0 | met |
 
-The row model_ugb holds the Verilog-A macromodel `model/buffer.va` to the extracted cell: the bench fits the model at each corner from block runs of the cell at that corner, then runs both in the loop bench's circuit at 100 pF and the nominal trim code. The unity-gain frequencies read 3.365 MHz on the transistors against 3.346 MHz on the model at tt, 2.568 against 2.540 at slow_cold and 4.107 against 4.109 at fast_hot (the same sign-off run); the design notes hold the fitted figures. The project row model_pm holds the fitted model's phase margin to the 50 deg of row pm, so that a compensation network drawn wrong shows in the model too.
+The row model_ugb holds the Verilog-A macromodel `model/buffer.va` to the extracted cell: the bench fits the model at each corner from block runs of the cell at that corner, then runs both in the loop bench's circuit at 100 pF and the nominal trim code. The unity-gain frequencies read 3.419 MHz on the transistors against 3.384 MHz on the model at tt, 2.591 against 2.557 at slow_cold and 4.223 against 4.195 at fast_hot (the same sign-off run); the design notes hold the fitted figures. The project row model_pm holds the fitted model's phase margin to the 50 deg of row pm, so that a compensation network drawn wrong shows in the model too. The project row gain_range holds the loop gain at the ends of the input range, where the input pair and the output units have the least headroom; the function rows' 0.36 to 0.61 mV is the systematic offset of the first-stage mirror, whose two sides sit at different drain voltages.
 
-The same rows on the schematic (`signoff sim signoff/buffer.toml loop stability step --schematic` of 2026-12-25, outside CI) read gain 84.65 dB, ugb 2.58 MHz, pm 57.3 deg, stable 13.2 % and settle 0.65 us at worst; the design notes hold the table of both.
+The same rows on the schematic (`signoff sim signoff/buffer.toml loop stability step --schematic` of 2026-12-25, outside CI) read gain 84.06 dB, gain_range 74.01 dB, ugb 2.60 MHz, pm 58.7 deg, stable 11.6 % and settle 0.545 us at worst; the design notes hold the table of both.
 
 The drawn cell, `signoff run signoff/buffer_core.toml` of 2026-12-25 (extracted, Magic's netlist as it comes):
 
@@ -53,11 +54,13 @@ The drawn cell, `signoff run signoff/buffer_core.toml` of 2026-12-25 (extracted,
 |---|---|---|
 | DRC, the kit's KLayout decks (front end, back end and the extra rules; density and antenna rules not run) | no marker | pass |
 | LVS against `ip/buffer.spice` | match | pass |
-| Extraction | wiring 1893 fF | pass |
-| Area | 41636 um2, about 590 x 70.5 um | |
-| ugb on the extracted cell (MHz, 1.0 V, limit at least 2) | 3.07 tt, 2.53 slow_cold, 3.77 fast_hot | met |
+| Extraction | wiring 2189 fF | pass |
+| Area | 42789 um2, about 607 x 70.5 um | |
+| ugb on the extracted cell (MHz, 1.0 V, limit at least 2) | 3.14 tt, 2.57 slow_cold, 3.86 fast_hot | met |
 
-The planted start-up fault `tests/faults/startup_short_pullup.patch` is caught by the row startup_off, and the planted layout fault `tests/faults/bias_well_merged.patch` (the bias core's n-wells drawn as one, so the K device's well is tied to VDD instead of its own source) is caught by lvs. The planted compensation fault `tests/faults/cc_half_area.patch` (Cc drawn at half its area) is caught twice: by row pm on the transistors (26.3 deg at fast_hot, 150 pF) and by the project row model_pm on the model fitted to the faulty cell (34.7 deg at fast_hot). The open items, with their figures and reasons, are in `signoff/pending`, which CI prints. The design notes (`doc/design_notes.rst`) hold the hand calculations, the budget against simulation, the schematic against extracted figures, the floorplan and each design failure. The review findings, their coverage and the planted faults are in `doc/design_review.rst`. The datasheet, `doc/datasheet.rst`, gives the pins, operating conditions, trim codes, every row at each corner, power at each corner and condition, typical curves, the .noise estimate, the model and what changed from the published design.
+The supply rails are straps on the top metals with the ports at the output stage's end. `make rc` (outside CI) extracts the cell with wiring resistance: on 2026-12-25 the supply moved by at most 0.023 mV on VDD and 0.136 mV on VSS between the bias block and the output stage over the three corners and both supply and temperature ends, and the worst phase margin (fast_hot, 150 pF, 1.32 V, 85 C) read 56.10 deg with wiring resistance against 56.12 deg on the merged capacitance-only netlist that sign-off uses and 55.15 deg on the unmerged one.
+
+The planted start-up fault `tests/faults/startup_short_pullup.patch` is caught by the row startup_off, and the planted layout fault `tests/faults/bias_well_merged.patch` (the bias core's n-wells drawn as one, so the K device's well is tied to VDD instead of its own source) is caught by lvs. The planted compensation fault `tests/faults/cc_half_area.patch` (Cc drawn at half its area) is caught twice: by row pm on the transistors (28.4 deg at fast_hot, 150 pF) and by the project row model_pm on the model fitted to the faulty cell (37.7 deg at fast_hot). The open items, with their figures and reasons, are in `signoff/pending`, which CI prints. The design notes (`doc/design_notes.rst`) hold the hand calculations, the budget against simulation, the schematic against extracted figures, the floorplan and each design failure. The review findings, their coverage and the planted faults are in `doc/design_review.rst`. The datasheet, `doc/datasheet.rst`, gives the pins, operating conditions, trim codes, every row at each corner, power at each corner and condition, typical curves, the .noise estimate, the model and what changed from the published design.
 
 ![Layout of the buffer](doc/buffer_layout.png)
 
@@ -71,17 +74,17 @@ make test     # what CI runs: the generated netlist check, the layout and its ex
               # the pytest tests, the rule script and signoff run on every configuration, whole
 ```
 
-`make layout` draws the cell with Magic (`layout/buffer.tcl`) into `build/layout/buffer.gds`, extracts it with `signoff extract` and merges the extracted MOS fingers into `build/merged/buffer.spice`, the netlist that every row of `signoff/buffer.toml` simulates. No GDS, Magic view or extracted netlist is committed. `make rules` runs `layout/rules.py`, a KLayout script of our own, on the flattened GDS that `make layout` drew (it draws the cell first when the GDS is missing or older than `layout/buffer.tcl`): it prints the largest distance from any part of an N+ area outside an n-well to a substrate tie (LU.b, at most 20 um) and the smallest space beside a wide line on each metal layer (M1.e, M1.f, M2.e to M5.f and TM2.bR), one `name = value` line each, and exits non-zero on a violation or when it cannot measure. On the drawn cell of 2026-12-25 it reads 6.38 um to the nearest tie, 0.29 um beside a wide Metal1 line and 0.30 um beside a wide Metal2 line, no wide-line space below 0.48 um on Metal3 to Metal5, no Metal line wider than 10 um except one on Metal5, no TopMetal2, and no violation. Every bench but the loop deck runs ngspice's KLU solver (`.option klu`). The loop deck keeps the default solver, because on the extracted netlist KLU moved the sixth printed digit of gain_db, ugb_mhz or offset_mv in 21 of its 48 runs; the supply-rejection deck gave the same digits with KLU at the three corners.
+`make layout` draws the cell with Magic (`layout/buffer.tcl`) into `build/layout/buffer.gds`, extracts it with `signoff extract` and merges the extracted MOS fingers into `build/merged/buffer.spice`, the netlist that every row of `signoff/buffer.toml` simulates. No GDS, Magic view or extracted netlist is committed. `make rules` runs `layout/rules.py`, a KLayout script of our own, on the flattened GDS that `make layout` drew (it draws the cell first when the GDS is missing or older than `layout/buffer.tcl`): it prints the largest distance from any part of an N+ area outside an n-well to a substrate tie (LU.b, at most 20 um) and the smallest space beside a wide line on each metal layer (M1.e, M1.f, M2.e to M5.f and TM2.bR), one `name = value` line each, and exits non-zero on a violation or when it cannot measure. On the drawn cell of 2026-12-25 it reads 6.38 um to the nearest tie, 0.29 um beside a wide Metal1 line and 0.25 um beside a wide Metal2 line, no wide-line space below 0.48 um on Metal3 to Metal5, no Metal line wider than 10 um except one on Metal5, one wide TopMetal2 line (the VDD strap) with nothing within 10 um of it, and no violation. Every bench but the loop deck runs ngspice's KLU solver (`.option klu`). The loop deck keeps the default solver, because on the extracted netlist KLU moved the sixth printed digit of gain_db, ugb_mhz or offset_mv in 21 of its 48 runs; the supply-rejection deck gave the same digits with KLU at the three corners.
 
 `.ci/run` installs the system packages it needs, calls `make test`, prints `signoff/pending`, the sign-off verdicts and a closing line `N passed, N failed`. The last CI run on a clean clone took 15 minutes on 8 cores (15 min 18 s on 2026-12-25 at commit c22e8fe, with an empty HOME: 426 passed, 0 failed; buffer SIGNOFF PASS, buffer_core SIGNOFF PASS).
 
-Outside CI: `make crossings` runs every row of the specification at two more corners, where MOS and passives are skewed against each other (ff MOS with wcs passives at 85 C and 1.32 V, ss MOS with bcs passives at -20 C and 1.0 V), on the extracted netlist. It includes the whole sign-off configuration, so the model rows and the planted faults of the circuit run there too. It took 17 min 2 s on 8 cores on 2026-12-25 and ended SIGNOFF PASS, and its results are in the design notes. `make scan` scans the composite units, the local loop of the inner pair and the stage gains at the three corners on the schematic, and `make picture` draws `doc/buffer_layout.png` from the GDS. `make xor REFERENCE=path/to/buffer.gds` compares the drawn cell with an earlier GDS of it (`layout/xor.py`): both flattened, layer by layer and label by label, non-zero on any difference. `make model-sweep` fits the model at the three corners, as the row model_ugb does, and runs it at loads of 10 to 300 pF and every trim code: loop gain, phase margin and closed-loop response, in a table written to `build/model_sweep.md` and printed (19 s on 2 simulations at a time on 2026-12-25, after `make layout`); its results are in the design notes and the datasheet. `make datasheet` runs the datasheet's curve benches (`sheet/buffer.toml`, which includes the sign-off configuration) on the extracted netlist at the three corners, the .noise estimate, the rppd noise check and the 40 mismatch samples, then draws the PNGs in `doc/` with `doc/plots.py` (11 min 18 s on 2 simulations at a time on 2026-12-25).
+Outside CI: `make crossings` runs every row of the specification at two more corners, where MOS and passives are skewed against each other (ff MOS with wcs passives at 85 C and 1.32 V, ss MOS with bcs passives at -20 C and 1.0 V), on the extracted netlist. It includes the whole sign-off configuration, so the model rows and the planted faults of the circuit run there too. It took 17 min 2 s on 8 cores on 2026-12-25 and ended SIGNOFF PASS, and its results are in the design notes. `make scan` scans the composite units, the local loop of the inner pair and the stage gains at the three corners on the schematic, and `make picture` draws `doc/buffer_layout.png` from the GDS. `make rc` extracts the cell with wiring resistance (`rc/buffer.toml`), runs the rails bench (`measure/rails.py`: the supply drop from the bias block to the output stage) at the three corners and both supply and temperature ends, and the worst pm and ugb cases of the loop bench on that netlist, on the unmerged capacitance-only one and on the merged one (14 min on 2 simulations at a time on 2026-12-25); its results are in the design notes. `make xor REFERENCE=path/to/buffer.gds` compares the drawn cell with an earlier GDS of it (`layout/xor.py`): both flattened, layer by layer and label by label, non-zero on any difference. `make model-sweep` fits the model at the three corners, as the row model_ugb does, and runs it at loads of 10 to 300 pF and every trim code: loop gain, phase margin and closed-loop response, in a table written to `build/model_sweep.md` and printed (19 s on 2 simulations at a time on 2026-12-25, after `make layout`); its results are in the design notes and the datasheet. `make datasheet` runs the datasheet's curve benches (`sheet/buffer.toml`, which includes the sign-off configuration) on the extracted netlist at the three corners, the .noise estimate, the rppd noise check and the 40 mismatch samples, then draws the PNGs in `doc/` with `doc/plots.py` (11 min 18 s on 2 simulations at a time on 2026-12-25).
 
 `make model` compiles the model with OpenVAF into `build/buffer.osdi`, which the model bench loads into its own decks; `make test` does it before signoff runs.
 
 ## Tools
 
-The project needs ngspice, OpenVAF and Magic with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with numpy, scipy, pytest, klayout and matplotlib (installed by `make`), and `signoff`, the project's sign-off command, which runs the kit's DRC decks, LVS and extraction of the drawn cell, runs the benches at every corner and judges each figure against the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything still failing is listed in `signoff/pending`. Both configurations now end `SIGNOFF PASS`; `signoff/pending` still lists the later modes, which are not built, and two design budgets of the architecture that are missed while every row passes.
+The project needs ngspice, OpenVAF and Magic with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with numpy, scipy, pytest, klayout and matplotlib (installed by `make`), and `signoff`, the project's sign-off command, which runs the kit's DRC decks, LVS and extraction of the drawn cell, runs the benches at every corner and judges each figure against the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything still failing is listed in `signoff/pending`. Both configurations now end `SIGNOFF PASS`; `signoff/pending` still lists the later modes, which are not built, and two headroom targets of the design (the output unit's gds/Id at a 0.2 V drain, and the margin of the first-stage mirror's diode-side top device over its saturation voltage) that are missed while every row passes.
 
 ## Files
 
@@ -96,5 +99,6 @@ The project needs ngspice, OpenVAF and Magic with the IHP SG13G2 kit under `$PDK
 | tests/ | pytest tests of the scripts; `tests/cases/` holds their inputs, `tests/faults/` the planted faults |
 | signoff/ | the two configurations (`buffer`, every row; `buffer_core`, the drawn cell), the locked limits and the pending list |
 | crossings/ | the configuration of the crossed corners, run by `make crossings` |
+| rc/ | the configuration of the resistance extraction and its benches, run by `make rc` |
 | sheet/ | the datasheet's configuration and its extra decks (noise, rppd noise, supply rejection and start-up curves), run by `make datasheet` |
 | doc/ | datasheet, design notes, design review, `plots.py` (draws the datasheet's PNGs) and the PNGs |
