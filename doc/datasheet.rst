@@ -42,14 +42,18 @@ Operating conditions
   and temperature ends that the specification names).
 - Unity-gain connection (INN to OUT), load 50 to 150 pF, input driven through
   1 kOhm with 10 ns edges.
-- The cell is 590 x 70.5 um (41636 um2, core run).
+- The cell is 607 x 70.5 um (42789 um2, core run). VDD and VSS are labelled on
+  their straps (TopMetal2 and TopMetal1) at the output stage's end, where the
+  current enters.
+- Input level 0.2 to 0.4 V: the loop gain stays at 74 dB or more over that range
+  (project row gain_range, sign-off run).
 
 Trim
 ----
 
 Rc is 3 to 6 rppd units of 378 Ohm. The nominal code is 2 (TRIM1 high, TRIM0
 low), Rc = 1.51 kOhm of rppd. Every code is stable over the load range (row
-stable). In the cell the Cc branch reads 1.97 kOhm at code 2 and tt (model
+stable). In the cell the Cc branch reads 1.98 kOhm at code 2 and tt (model
 bench, sign-off run): the trim switch that is on hangs its channel
 capacitance on the string one unit from OUT.
 
@@ -72,22 +76,23 @@ extracted cell), from the sign-off run.
 =============================================  ===============  ========  ==========  ========
 Row                                            Limit            tt        slow_cold   fast_hot
 =============================================  ===============  ========  ==========  ========
-gain, open-loop DC (dB)                        at least 80      85.7      86.0        84.6
-ugb, 100 pF, 1.0 V (MHz)                       at least 2       3.10      2.55        3.81
-pm, 50 to 150 pF (deg)                         at least 50      59.1      62.9        54.6
-stable, 10 mV step, every code (% overshoot)   at most 25       9.32      4.43        16.1
-startup_off (% of the core current)            at most 1        0.0046    0.00032     0.029
-settle, 200 mV step to 0.1 % (us)              at most 3        0.51      0.54        0.54
-startup, bias within 5 % (us)                  at most 20       11.0      11.2        11.7
+gain, open-loop DC (dB)                        at least 80      84.4      84.7        84.1
+ugb, 100 pF, 1.0 V (MHz)                       at least 2       3.17      2.59        3.89
+pm, 50 to 150 pF (deg)                         at least 50      60.7      64.5        56.1
+stable, 10 mV step, every code (% overshoot)   at most 25       7.26      2.65        13.8
+startup_off (% of the core current)            at most 1        0.0047    0.00032     0.029
+settle, 200 mV step to 0.1 % (us)              at most 3        0.35      0.45        0.30
+startup, bias within 5 % (us)                  at most 20       10.9      11.2        11.4
 yield, 40 mismatch samples (share)             at least 0.95    not run   1.0         not run
-offset, 40 samples (mV sigma)                  at most 4        not run   0.93        not run
-power at 1.2 V, 27 C (uW)                      at most 700      590       not run     not run
-function_typical (mV)                          at most 2        0.011     not run     not run
-function (mV)                                  at most 2        0.074     0.105       0.062
-model_ugb, model against cell (%)              at most 15       0.59      1.10        0.041
-psrr at 10 kHz (dB, stretch)                   at least 40      73.2      72.5        70.0
-stable_crossed (% overshoot, project row)      at most 25       8.85      5.21        13.9
-model_pm, fitted model (deg, project row)      at least 50      67.6      71.5        62.4
+offset, 40 samples (mV sigma)                  at most 4        not run   1.07        not run
+power at 1.2 V, 27 C (uW)                      at most 700      598       not run     not run
+function_typical (mV)                          at most 2        0.36      not run     not run
+function (mV)                                  at most 2        0.58      0.61        0.58
+model_ugb, model against cell (%)              at most 15       1.01      1.30        0.67
+psrr at 10 kHz (dB, stretch)                   at least 40      73.0      72.1        71.6
+stable_crossed (% overshoot, project row)      at most 25       7.06      3.73        11.7
+model_pm, fitted model (deg, project row)      at least 50      69.1      73.2        63.7
+gain_range, input 0.2 and 0.4 V (dB, project)  at least 60      75.1      75.7        74.0
 =============================================  ===============  ========  ==========  ========
 
 "Not run" marks a row that the specification runs at one corner only. The
@@ -96,10 +101,14 @@ specification; the worst condition of each is in the sign-off run's table.
 
 The drawn cell (core run): DRC clean in the kit's KLayout decks
 (front end, back end and the extra rules; density and antenna rules not run),
-LVS match, and ugb on Magic's unmerged extracted netlist of 3.07, 2.53 and
-3.77 MHz at tt, slow_cold and fast_hot (1.0 V, limit 2 MHz). Our own rule
+LVS match, and ugb on Magic's unmerged extracted netlist of 3.14, 2.57 and
+3.86 MHz at tt, slow_cold and fast_hot (1.0 V, limit 2 MHz). Our own rule
 script (``make rules``) reads 6.38 um as the largest distance from N+ to a
 substrate tie (LU.b, at most 20 um) and no wide-metal spacing violation.
+On a resistance extraction (``make rc``, outside CI) the supply moves by at most
+0.023 mV on VDD and 0.136 mV on VSS between the bias block and the output
+stage, and the worst phase margin reads 56.10 deg against 56.12 deg without
+wiring resistance.
 
 Power
 -----
@@ -112,13 +121,13 @@ from the hold bench runs of rows function and power in the sign-off run
 ==========  =============  =============  =============  =============  =============
 Corner      1.2 V, 27 C    1.0 V, -20 C   1.0 V, 85 C    1.32 V, -20 C  1.32 V, 85 C
 ==========  =============  =============  =============  =============  =============
-tt          590 uW         389 uW         553 uW         575 uW         789 uW
-slow_cold   not run        344 uW         495 uW         511 uW         709 uW
-fast_hot    not run        443 uW         623 uW         650 uW         885 uW
+tt          598 uW         397 uW         559 uW         585 uW         796 uW
+slow_cold   not run        354 uW         502 uW         524 uW         718 uW
+fast_hot    not run        449 uW         626 uW         658 uW         889 uW
 ==========  =============  =============  =============  =============  =============
 
 The power grows with temperature because the constant-gm core current does
-(1.36 uA at slow_cold, -20 C, 1.72 uA at tt, 27 C and 2.14 uA at fast_hot,
+(1.36 uA at slow_cold, -20 C, 1.72 uA at tt, 27 C and 2.13 uA at fast_hot,
 85 C, each at its own supply, ``make datasheet`` of 2026-12-25), and with the
 supply because every branch runs from VDD.
 
@@ -130,35 +139,36 @@ Drawn by ``doc/plots.py`` from the runs of ``make datasheet`` of 2026-12-25
 corner at its own supply and temperature: tt 1.2 V, 27 C; slow_cold 1.0 V,
 -20 C; fast_hot 1.32 V, 85 C). Each plot's foot names its run.
 
-Loop gain and phase in the unity-gain connection: 90.8, 92.5 and 85.2 dB of DC
-gain, unity-gain frequency 3.37, 2.57 and 4.11 MHz and phase margin 66.5, 70.6
-and 61.2 deg at tt, slow_cold and fast_hot, one 0 dB crossing each.
+Loop gain and phase in the unity-gain connection: 88.4, 91.4 and 84.9 dB of DC
+gain, unity-gain frequency 3.42, 2.59 and 4.22 MHz and phase margin 68.1, 72.4
+and 62.6 deg at tt, slow_cold and fast_hot, one 0 dB crossing each.
 
 .. image:: loop_gain.png
 
-The 200 mV step (both edges): settling to 0.1 % in 0.35, 0.44 and 0.54 us,
-overshoot 2.7, 1.1 and 4.5 %.
+The 200 mV step (both edges): settling to 0.1 % in 0.33, 0.42 and 0.25 us,
+overshoot 2.1, 0.6 and 4.7 %.
 
 .. image:: step.png
 
 Start-up from a 10 us supply ramp: the bias core current is within 5 % of its
-final value at 9.0, 9.9 and 9.5 us from the start of the ramp, and the
+final value at 9.0, 10.2 and 9.3 us from the start of the ramp, and the
 start-up injector then carries 0.00035, 0.0000006 and 0.029 % of the core
 current.
 
 .. image:: startup.png
 
-Supply rejection against frequency: 73.2, 72.5 and 70.1 dB at 10 kHz.
+Supply rejection against frequency: 73.0, 72.1 and 71.5 dB at 10 kHz.
 
 .. image:: psrr.png
 
 Input offset before trim of the 40 mismatch samples of rows yield and offset at
 slow_cold, 1.0 V, -20 C (``signoff sim sheet/buffer.toml mismatch``): mean
-0.21 mV, sigma 0.93 mV.
+0.51 mV, sigma 1.07 mV. The mean is the first-stage mirror's systematic
+offset: its two sides sit at different drain voltages.
 
 .. image:: offset_histogram.png
 
-The layout, 590 x 70.5 um (``make picture``):
+The layout, 607 x 70.5 um (``make picture``):
 
 .. image:: buffer_layout.png
 
@@ -176,11 +186,11 @@ tenfold from 1 Hz to 100 Hz, as 1/f noise power does, and flattens towards
 ===========================================  ========  ==========  ==========
 Figure                                       tt        slow_cold   fast_hot
 ===========================================  ========  ==========  ==========
-Integrated, ECG band 0.05 to 150 Hz (uVrms)  11.7      11.4        12.1
-Integrated, 0.05 Hz to 100 kHz (uVrms)       18.6      18.3        19.2
-Density at 1 Hz (nV/sqrt(Hz))                4145      4028        4267
-Density at 100 Hz (nV/sqrt(Hz))              416       404         428
-Density at 10 kHz (nV/sqrt(Hz))              51.9      51.1        53.5
+Integrated, ECG band 0.05 to 150 Hz (uVrms)  12.4      12.1        12.7
+Integrated, 0.05 Hz to 100 kHz (uVrms)       19.5      19.2        19.9
+Density at 1 Hz (nV/sqrt(Hz))                4371      4267        4473
+Density at 100 Hz (nV/sqrt(Hz))              438       428         449
+Density at 10 kHz (nV/sqrt(Hz))              54.1      53.5        55.3
 ===========================================  ========  ==========  ==========
 
 The kit's rppd model makes its full thermal noise in .noise: one Rc unit
@@ -205,13 +215,13 @@ bench's circuit at 100 pF and code 2 (row model_ugb, sign-off run):
 ===========================  ==========  ==========  ==========
 Figure                       tt          slow_cold   fast_hot
 ===========================  ==========  ==========  ==========
-UGB, cell (MHz)              3.365       2.568       4.107
-UGB, model (MHz)             3.346       2.540       4.109
-Error (%, limit 15)          0.59        1.10        0.041
-Phase margin, cell (deg)     66.5        70.6        61.2
-Phase margin, model (deg)    67.6        71.5        62.4
-Loop gain, model (dB)        90.7        92.5        85.0
-Slew, itail / Cc (V/us)      1.69        1.05        2.50
+UGB, cell (MHz)              3.419       2.591       4.223
+UGB, model (MHz)             3.384       2.557       4.195
+Error (%, limit 15)          1.01        1.30        0.67
+Phase margin, cell (deg)     68.1        72.4        62.6
+Phase margin, model (deg)    69.1        73.2        63.7
+Loop gain, model (dB)        88.4        91.4        84.8
+Slew, itail / Cc (V/us)      1.68        1.04        2.59
 ===========================  ==========  ==========  ==========
 
 ``make model-sweep`` (2026-12-25, outside CI) runs the fitted model at loads of
@@ -223,21 +233,21 @@ Corner     tt                              slow_cold                       fast_
 ---------  ------------------------------  ------------------------------  ------------------------------
 Code       0       1       2       3       0       1       2       3       0       1       2       3
 =========  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======
-10 pF      81.7    80.4    79.1    77.7    83.4    82.3    81.1    79.9    78.8    77.5    76.1    74.7
-22 pF      80.1    78.8    77.5    76.2    82.1    81.0    79.8    78.6    76.9    75.6    74.2    72.8
-47 pF      76.9    75.6    74.2    72.9    79.4    78.3    77.1    75.9    73.0    71.6    70.3    68.9
-100 pF     70.1    68.9    67.6    66.3    73.8    72.7    71.5    70.4    65.0    63.7    62.4    61.0
-150 pF     64.3    63.1    61.9    60.6    68.8    67.7    66.6    65.5    58.3    57.1    55.8    54.6
-220 pF     57.4    56.3    55.1    53.9    62.7    61.6    60.5    59.5    50.8    49.7    48.5    47.4
-300 pF     51.2    50.1    49.0    47.9    56.8    55.8    54.8    53.7    44.5    43.5    42.4    41.3
+10 pF      82.7    81.4    80.0    78.7    84.5    83.2    82.1    80.9    79.8    78.5    77.0    75.6
+22 pF      81.2    79.9    78.5    77.2    83.2    82.0    80.8    79.7    78.0    76.6    75.2    73.8
+47 pF      78.1    76.8    75.4    74.1    80.7    79.5    78.3    77.2    74.1    72.8    71.4    70.0
+100 pF     71.7    70.4    69.1    67.8    75.5    74.3    73.2    72.0    66.4    65.0    63.7    62.4
+150 pF     66.1    64.9    63.6    62.4    70.8    69.7    68.6    67.4    60.0    58.7    57.4    56.1
+220 pF     59.5    58.3    57.1    55.9    65.0    63.9    62.8    61.7    52.7    51.5    50.3    49.1
+300 pF     53.4    52.3    51.2    50.1    59.4    58.3    57.3    56.2    46.5    45.4    44.3    43.2
 =========  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======
 
-Of the 84 points none failed to run, and 4 fall under 45 deg: 300 pF at
-fast_hot, every code (41.3 deg at code 3). That load is twice the largest of
-the specification. The closed-loop bandwidth runs from 2.9 to 7.7 MHz and the
-peaking reaches 3.2 dB (fast_hot, 300 pF, code 3). Spot runs of the extracted
-cell at fast_hot and 300 pF read 42.4, 41.0 and 39.7 deg at codes 0, 2 and 3,
-1.4 to 2.3 deg under the model: the model takes one Rc unit from the nominal
+Of the 84 points none failed to run, and 2 fall under 45 deg: 300 pF at
+fast_hot, codes 2 and 3 (43.2 deg at code 3). That load is twice the largest of
+the specification. The closed-loop bandwidth runs from 2.9 to 7.6 MHz and the
+peaking reaches 2.8 dB (fast_hot, 300 pF, code 3). Spot runs of the extracted
+cell at fast_hot and 300 pF read 44.3, 42.9 and 41.6 deg at codes 0, 2 and 3,
+1.4 to 2.2 deg under the model: the model takes one Rc unit from the nominal
 code, where a switch's channel capacitance in mid-string raises the apparent
 Rc, so at codes 0, 1 and 3 its Rc is about 30 % high (design notes, Model).
 
@@ -256,11 +266,18 @@ each for the 1.0 V rail and the sg13_lv devices.
   wide short top device on one gate. The sg13_lv NMOS holds gds/Id near 0.3 /V at
   any length because of its halo, and a first cut with plain devices read
   68.3 dB of loop gain at worst on the schematic. The composite units give
-  84.6 dB (extracted) with no bias line and no cascode headroom.
+  84.1 dB (extracted) with no bias line and no cascode headroom. Their bottom
+  devices are sized for a low middle node, so that each top device that sets
+  the gain keeps 55 mV or more over its saturation voltage at fast_hot.
 - A diode-loaded second stage. N2 carries a composite diode (one output unit
   against eight in the output device) beside an 88 uA sink, so A2 stays near
-  8 dB and the inner pole pair of N2 and OUT keeps its damping at 50 pF. A
+  6 dB and the inner pole pair of N2 and OUT keeps its damping at 50 pF. A
   high-gain second stage would leave that pair ringing inside the Miller loop.
+- The input pair's wells on VDD. The published design does not say where the
+  pair's bulk goes. With it on the pair's source, as first drawn here, and N1
+  held near 0.33 V, the pair leaves saturation with the input at 0.2 V at
+  ff, 85 C. The body effect lifts the source by about
+  0.13 V, and the loop gain at 0.2 V rose from 51 to 74 dB.
 - Cc on N1 and the Rc string on OUT. The trim switches then load OUT, where
   100 pF already sits, instead of adding several pF to the first-stage output.
 - NMOS-only trim switches. The Rc string sits near 0.3 V, where a PMOS half of a

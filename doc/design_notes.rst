@@ -45,9 +45,9 @@ whether it comes from the schematic or from the extracted layout. The runs are:
   ``benches/loop.sp`` and ``benches/model_blocks.sp`` on the extracted netlist at
   fast_hot with the load and trim code set by hand, through the model bench's
   own functions (``model/agreement.py``), 2026-12-25, outside CI. The loop
-  margins at 300 pF were run again with ``signoff sim signoff/buffer.toml loop
-  --corner fast_hot --at cload=300p --at trim=N`` for N = 0, 2 and 3
-  (2026-12-25): 42.40, 40.97 and 39.73 deg at 1.32 V, 85 C.
+  margins at 300 pF were run again on the repaired cell with ``signoff sim
+  signoff/buffer.toml loop --corner fast_hot --at cload=300p --at trim=0,2,3
+  --at vdd=1.32 --at temp=85`` (2026-12-25): 44.30, 42.86 and 41.56 deg.
 
 Figures marked "hand" are hand calculations. The first cut's figures are kept
 where a design-failure note needs them and say so.
@@ -590,17 +590,18 @@ two sides no longer sit at equal drain voltages (N1 against the diode), a
 systematic offset the hand calculation of the plan allows for (0.4 mV).
 
 The row model_ugb (at most 15 %) is met at every corner. At 1.0 V
-(``signoff sim signoff/buffer.toml model --corner tt,fast_hot --at vdd=1.0``)
-the error reads 0.65 % at tt and 0.054 % at fast_hot.
+(``signoff sim signoff/buffer.toml model --corner tt,fast_hot --at vdd=1.0``,
+2026-12-25) the error reads 1.01 % at tt and 0.64 % at fast_hot.
 
 Two effects that the hand calculation leaves out show in the fit. The input
 pair's mirror node and the tail node put a pole near 13 MHz on the
 first-stage transconductance, 13 deg of lag at the unity-gain frequency. And
-the series resistance of the Cc branch at the nominal code reads 1.97 kOhm at
+the series resistance of the Cc branch at the nominal code reads 1.98 kOhm at
 tt, not the 1.51 kOhm of four units: the trim switch that is on (200/1 um, its
 gate at a rail through the pin) hangs its channel capacitance on the string
-one unit from OUT. At fast_hot the branch reads 357, 354, 465 and 363 Ohm a
-unit at codes 0 to 3 (``spot checks``); only code 2 has a switch on in
+one unit from OUT. At fast_hot the branch read 357, 354, 465 and 363 Ohm a
+unit at codes 0 to 3 (``spot checks`` on the first drawn cell, not repeated on
+the repaired one, whose compensation network is unchanged); only code 2 has a switch on in
 mid-string. The model takes its unit from the nominal code, so at codes 0, 1
 and 3 its Rc is about 30 % high.
 
@@ -612,36 +613,37 @@ Corner     tt                              slow_cold                       fast_
 ---------  ------------------------------  ------------------------------  ------------------------------
 Code       0       1       2       3       0       1       2       3       0       1       2       3
 =========  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======
-10 pF      81.7    80.4    79.1    77.7    83.4    82.3    81.1    79.9    78.8    77.5    76.1    74.7
-22 pF      80.1    78.8    77.5    76.2    82.1    81.0    79.8    78.6    76.9    75.6    74.2    72.8
-47 pF      76.9    75.6    74.2    72.9    79.4    78.3    77.1    75.9    73.0    71.6    70.3    68.9
-100 pF     70.1    68.9    67.6    66.3    73.8    72.7    71.5    70.4    65.0    63.7    62.4    61.0
-150 pF     64.3    63.1    61.9    60.6    68.8    67.7    66.6    65.5    58.3    57.1    55.8    54.6
-220 pF     57.4    56.3    55.1    53.9    62.7    61.6    60.5    59.5    50.8    49.7    48.5    47.4
-300 pF     51.2    50.1    49.0    47.9    56.8    55.8    54.8    53.7    44.5    43.5    42.4    41.3
+10 pF      82.7    81.4    80.0    78.7    84.5    83.2    82.1    80.9    79.8    78.5    77.0    75.6
+22 pF      81.2    79.9    78.5    77.2    83.2    82.0    80.8    79.7    78.0    76.6    75.2    73.8
+47 pF      78.1    76.8    75.4    74.1    80.7    79.5    78.3    77.2    74.1    72.8    71.4    70.0
+100 pF     71.7    70.4    69.1    67.8    75.5    74.3    73.2    72.0    66.4    65.0    63.7    62.4
+150 pF     66.1    64.9    63.6    62.4    70.8    69.7    68.6    67.4    60.0    58.7    57.4    56.1
+220 pF     59.5    58.3    57.1    55.9    65.0    63.9    62.8    61.7    52.7    51.5    50.3    49.1
+300 pF     53.4    52.3    51.2    50.1    59.4    58.3    57.3    56.2    46.5    45.4    44.3    43.2
 =========  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======
 
-The margin falls under 45 deg at 300 pF at fast_hot, at every code (41.3 deg
-at code 3), twice the largest load of the specification; every other point
-holds 47 deg or more. The closed-loop bandwidth runs from 2.9 to 7.7 MHz and
-the peaking reaches 3.2 dB (fast_hot, 300 pF, code 3). The ``spot checks`` of
-the IP at fast_hot read 42.4, 41.0 and 39.7 deg at 300 pF and codes 0, 2 and 3
-against the model's 44.5, 42.4 and 41.3 deg, and 76.5 deg at 10 pF, code 0,
-against 78.8: the model reads 1.4 to 2.3 deg more margin than the transistors,
-most at code 0, where its Rc is high. The pm row's 54.6 deg (fast_hot,
-150 pF, code 2, ``signoff run``) compares with the model's 55.8.
+The margin falls under 45 deg at 300 pF at fast_hot at codes 2 and 3 (43.2 deg
+at code 3), twice the largest load of the specification; every point at
+220 pF or less holds 49 deg or more. The closed-loop bandwidth runs from 2.9 to
+7.6 MHz and the peaking reaches 2.8 dB (fast_hot, 300 pF, code 3). The ``spot
+checks`` of the IP at fast_hot, 1.32 V, 85 C read 44.3, 42.9 and 41.6 deg at
+300 pF and codes 0, 2 and 3 against the model's 46.5, 44.3 and 43.2 deg: the
+model reads 1.4 to 2.2 deg more margin than the transistors, most at code 0,
+where its Rc is high. The pm row's 56.1 deg (fast_hot, 150 pF, code 2,
+``signoff run``) compares with the model's 57.4.
 
 The project row model_pm holds the fitted model's phase margin at 100 pF and
 code 2 to the 50 deg of row pm, at each corner's own supply and temperature:
-67.6, 71.5 and 62.4 deg at tt, slow_cold and fast_hot (``signoff run``). The
+69.1, 73.2 and 63.7 deg at tt, slow_cold and fast_hot (``signoff run``). The
 bench reads Cc and Rc from the cell's port admittances, so a compensation
 network drawn wrong moves the model with it. The planted compensation fault
-(``tests/faults/cc_half_area.patch``, Cc drawn at half its area) reads a fitted
+(``tests/faults/cc_half_area.patch``, Cc drawn at half its area) read a fitted
 Cc of 1.14 pF at tt, a model unity-gain frequency of 6.20 MHz at tt and
 7.40 MHz at fast_hot against the cell's 6.11 and 7.23 MHz (``signoff sim
-signoff/buffer.toml model --corner tt,fast_hot`` on a patched copy,
-2026-12-25), and a model margin of 34.7 deg at fast_hot, caught by model_pm;
-row pm catches it on the transistors at 26.3 deg (``signoff run``).
+signoff/buffer.toml model --corner tt,fast_hot`` on a patched copy of the first
+drawn cell, 2026-12-25). On the repaired cell the model's margin with the fault
+reads 37.7 deg at fast_hot, caught by model_pm, and row pm catches it on the
+transistors at 28.4 deg (``signoff run``).
 
 Design failures
 ---------------
