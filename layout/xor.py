@@ -10,28 +10,7 @@ from collections import Counter
 
 import klayout.db as db
 
-
-class XorError(Exception):
-    """The comparison cannot run."""
-
-
-def load(path, topcell=None):
-    """(layout, top cell) of a GDS or OASIS file."""
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except Exception as error:  # klayout raises RuntimeError with the reader's message
-        raise XorError(f"cannot read {path}: {error}") from None
-    if topcell is not None:
-        cell = layout.cell(topcell)
-        if cell is None:
-            raise XorError(f"no cell {topcell} in {path}")
-        return layout, cell
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        names = ", ".join(sorted(cell.name for cell in tops)) or "none"
-        raise XorError(f"{path} has {len(tops)} top cells ({names}); name one")
-    return layout, tops[0]
+from rules import RuleError, load
 
 
 def flatten(layout, cell, dbu):
@@ -91,7 +70,7 @@ def main(argv):
         return 2
     try:
         differ = compare(argv[1], argv[2], argv[3] if len(argv) == 4 else None)
-    except XorError as error:
+    except RuleError as error:
         print(f"xor.py: {error}", file=sys.stderr)
         return 2
     return 1 if differ else 0
