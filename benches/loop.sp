@@ -15,10 +15,15 @@ etrim0 trim0_drive 0 vdd 0 {trim-2*floor(trim/2)}
 rtrim1 trim1_drive trim1 1k
 rtrim0 trim0_drive trim0 1k
 
+* POWER-DOWN PIN
+* Low: the class-A buffer is on
+vpd pd_drive 0 0
+rpd pd_drive pd 1k
+
 * LOOP BREAK
 * The injection source sits between OUT and INN, which is a gate, so the DC
 * path stays closed and T = -v(out)/v(inn).
-xdut vdd 0 inp inn out trim1 trim0 buffer
+xdut vdd 0 inp inn out trim1 trim0 pd buffer
 vinject inn out dc 0 ac 1
 cload out 0 {cload}
 

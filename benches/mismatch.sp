@@ -19,9 +19,14 @@ etrim0 trim0_drive 0 vdd 0 {trim-2*floor(trim/2)}
 rtrim1 trim1_drive trim1 1k
 rtrim0 trim0_drive trim0 1k
 
+* POWER-DOWN PIN
+* Low: the class-A buffer is on
+vpd pd_drive 0 0
+rpd pd_drive pd 1k
+
 * LOOP BREAK
 * At zero volts the injection source closes the loop in the transients.
-xdut vdd 0 inp inn out trim1 trim0 buffer
+xdut vdd 0 inp inn out trim1 trim0 pd buffer
 vinject inn out dc 0 ac 1
 cload out 0 {cload}
 

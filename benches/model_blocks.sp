@@ -10,12 +10,17 @@ etrim0 trim0_drive 0 vdd 0 {trim-2*floor(trim/2)}
 rtrim1 trim1_drive trim1 1k
 rtrim0 trim0_drive trim0 1k
 
+* POWER-DOWN PIN
+* Low: the class-A buffer is on
+vpd pd_drive 0 0
+rpd pd_drive pd 1k
+
 * PORTS HELD AT THE OPERATING POINT OF THE UNITY-GAIN CONNECTION
 * INN, N1, N2 and OUT are each held by a source at the voltage that the
 * model_op deck found there, so the IP sits at that operating point with every
 * gain node short-circuited for AC. An AC volt on one port at a time gives one
 * column of the port admittance matrix: y(j,k) = -i(vj) / v(k).
-xdut vdd 0 inp inn out trim1 trim0 buffer
+xdut vdd 0 inp inn out trim1 trim0 pd buffer
 vinp inp 0 dc {inp_v}
 vinn inn 0 dc {out_v} ac 0
 vn1 xdut.n1 0 dc {n1_v} ac 0

@@ -14,9 +14,14 @@ etrim0 trim0_drive 0 vdd 0 {trim-2*floor(trim/2)}
 rtrim1 trim1_drive trim1 1k
 rtrim0 trim0_drive trim0 1k
 
+* POWER-DOWN PIN
+* Low: the class-A buffer is on
+vpd pd_drive 0 0
+rpd pd_drive pd 1k
+
 * UNITY GAIN
 * The load carries no DC current, so it is left out.
-xdut vdd 0 inp out out trim1 trim0 buffer
+xdut vdd 0 inp out out trim1 trim0 pd buffer
 
 .control
 set num_threads=1

@@ -17,7 +17,12 @@ etrim0 trim0_drive 0 vdd 0 {trim-2*floor(trim/2)}
 rtrim1 trim1_drive trim1 1k
 rtrim0 trim0_drive trim0 1k
 
-xdut vdd 0 inp out out trim1 trim0 buffer
+* POWER-DOWN PIN
+* Low: the class-A buffer is on
+vpd pd_drive 0 0
+rpd pd_drive pd 1k
+
+xdut vdd 0 inp out out trim1 trim0 pd buffer
 cload out 0 {cload}
 
 .control

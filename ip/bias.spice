@@ -12,7 +12,7 @@
 *   which carries 0.29 uA at tt and 0.35 uA at ff, 85 C, 1.32 V. The release ratio
 *   reads 6.0 at tt, 7.8 at ss, -20 C, 1.0 V and 6.6 at ff, 85 C, 1.32 V (make scan)
 
-.subckt bias VDD VSS VBP VBN
+.subckt bias VDD VSS VBP VBN PD PDB
 
 * CORE
 xmp1 VBP VBP VDD VDD sg13_lv_pmos w=8u l=1u ng=2   ; unit, two 4 um fingers; every VBP device uses 4 um fingers
@@ -23,7 +23,13 @@ xmn2 VBP VBN VSS VSS sg13_lv_nmos w=4u l=8u ng=2  ; closes the loop on the PMOS 
 
 * START-UP
 xms su VBN VSS VSS sg13_lv_nmos w=4u l=8u ng=2    ; sense, copy of the NMOS diode
-xmpu su VSS VDD VDD sg13_lv_pmos w=0.15u l=20u    ; long weak pull-up, well under a third of the sense current
-xmi VBP su VSS VSS sg13_lv_nmos w=0.3u l=0.13u    ; short injector, low leakage once released
+xmpu su PD VDD VDD sg13_lv_pmos w=0.15u l=20u     ; long weak pull-up, well under a third of the sense current; gate on PD, off in power-down
+xmi VBP su il VSS sg13_lv_nmos w=0.3u l=0.13u     ; short injector, low leakage once released
+xmil il VDD VSS VSS sg13_lv_nmos w=0.15u l=1u     ; limits the injector at full VDD, so a wake does not overdrive the core
+
+* POWER-DOWN CLAMPS
+xmcp VBP PDB VDD VDD sg13_lv_pmos w=1u l=0.13u    ; PMOS core, tail and Rq's end off
+xmcn VBN PD VSS VSS sg13_lv_nmos w=1u l=0.13u     ; NMOS diode, sink and sense off
+xmcs su PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u    ; keeps the injector off against the pull-up's leakage
 
 .ends bias

@@ -7,13 +7,15 @@
 .include mirror_stage.spice
 .include output_stage.spice
 .include compensation.spice
+.include power_down.spice
 
-.subckt buffer VDD VSS INP INN OUT TRIM1 TRIM0
+.subckt buffer VDD VSS INP INN OUT TRIM1 TRIM0 PD
 
-xbias VDD VSS VBP VBN bias
-xin VDD VSS INP INN VBP N1 input_stage
+xbias VDD VSS VBP VBN PD PDB bias
+xin VDD VSS INP INN VBP N1 DA input_stage
 xmid VDD VSS N1 N2 VBN mirror_stage
-xout VDD VSS N2 VBP OUT output_stage
+xout VDD VSS N2 VBN VBPO OUT output_stage
 xcomp VDD VSS N1 OUT TRIM1 TRIM0 compensation
+xpd VDD VSS PD PDB VBN VBPO N1 N2 DA power_down
 
 .ends buffer
