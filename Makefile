@@ -38,8 +38,9 @@ generated: setup
 	cmp build/rb_string.spice ip/rb_string.spice
 
 # LAYOUT
-# Magic draws the cell in build/layout; rppd then gets the EXTBlock layer that
-# Magic does not write. Standard input is closed so that a script error ends Magic.
+# Magic draws the cell in build/layout; rppd and rhigh then get the EXTBlock
+# layer, and rhigh the nSD layer, that Magic does not write. Standard input
+# is closed so that a script error ends Magic.
 layout: setup
 	$(MAKE) --no-print-directory merged
 
