@@ -186,6 +186,11 @@ proc primitive::gatepad {xa xv yg xb} {
     via 1 $xv $yg
     track $xv $xb [- $yg 0.2] [+ $yg 0.2]
 }
+# via from a gate line to a Metal2 pin, 1 wide, from it up to the top edge H
+proc primitive::gatepin {net x yg H} {
+    via 1 $x $yg
+    pin $net m2 $x 1.0 $H [- $H $yg -0.16]
+}
 # tab up from a gate line to a via; its Metal2 pad is yg+0.26 .. yg+0.58
 proc primitive::gatetab {x yg} {
     rect m1 [- $x 0.2] [- $yg 0.08] [+ $x 0.2] [+ $yg 0.62]
@@ -609,7 +614,8 @@ proc dv::pmos_mirror {{nf3 2} {nf4 16}} {
 }
 
 # OUTPUT LOAD
-# MP8 as nr parallel rows of nf/nr fingers (4 um, l 1) in one VDD well.
+# MP8 as nr parallel rows of nf/nr fingers (4 um, l 1) in one VDD well, its
+# gate on VBPO.
 # Per row: tie band, fingers, gate strip; VDD track over the tie band and the
 # lower half of the fingers, OUT track over the upper half.
 proc dv::load_geom {nf nr} {
@@ -617,10 +623,10 @@ proc dv::load_geom {nf nr} {
     if {$nf % $nr} { error "output_load: $nf fingers do not split into $nr rows" }
     set w 4.0 ; set l 1.0 ; set p [expr {$l + 0.38}] ; set nfr [expr {$nf / $nr}]
     set bwide 3.0
-    # X: ring, VDD and VBP buses, well, OUT bus
+    # X: ring, VDD and VBPO buses, well, OUT bus
     set xvdd [expr {$ring + 0.6 + $bwide / 2}]
-    set xvbp [expr {$xvdd + $bwide / 2 + 0.6 + $bw / 2}]
-    set wl [expr {$xvbp + $bw / 2 + 0.8}]
+    set xvbpo [expr {$xvdd + $bwide / 2 + 0.6 + $bw / 2}]
+    set wl [expr {$xvbpo + $bw / 2 + 0.8}]
     set x0 [expr {$wl + 0.5 + 0.15}]
     set xn [expr {$x0 + $nfr * $p}]
     set wr [expr {$xn + 0.15 + 0.5}]
@@ -631,8 +637,8 @@ proc dv::load_geom {nf nr} {
     set ytop [expr {$yb + ($nr - 1) * $py + 1.06 + $w + 0.42}]
     set H [expr {$ytop + 0.3 + 1.6}]
     set g [dict create]
-    foreach v {w l nfr nr bwide xvdd xvbp wl x0 xn wr xout W yb py ytop H} { dict set g $v [set $v] }
-    dict set g pins [dict create VDD [pinxy $xvdd $H 1.6] VBP [pinxy $xvbp $H 1.6] OUT [pinxy $xout $H 1.6] VSS [pinxy [/ $W 2.0] $H 1.0]]
+    foreach v {w l nfr nr bwide xvdd xvbpo wl x0 xn wr xout W yb py ytop H} { dict set g $v [set $v] }
+    dict set g pins [dict create VDD [pinxy $xvdd $H 1.6] VBPO [pinxy $xvbpo $H 1.6] OUT [pinxy $xout $H 1.6] VSS [pinxy [/ $W 2.0] $H 1.0]]
     return $g
 }
 
@@ -666,14 +672,14 @@ proc dv::output_load {{nf 350} {nr 7}} {
             rail VDD 2 [list [- $xc 1.5] [+ $yt 0.15] [+ $xc 1.5] [+ $yt 2.51]]
         }
         track $x0 $xout [+ $y0 1.9] [+ $y0 $w -0.28] $bwide
-        gatepad $x0 [- $x0 0.8] $yg $xvbp
+        gatepad $x0 [- $x0 0.8] $yg $xvbpo
     }
     # BUSES AND PINS
     bus $xvdd $yb $H $bwide
-    bus $xvbp [+ $yb 1.06 $w 0.02] $H
+    bus $xvbpo [+ $yb 1.06 $w 0.02] $H
     bus $xout [+ $yb 1.06 1.9] $H $bwide
     buspin VDD $xvdd $H $bwide
-    buspin VBP $xvbp $H
+    buspin VBPO $xvbpo $H
     buspin OUT $xout $H $bwide
     tiering $W $H $ring [/ $W 2.0]
     return $pins
@@ -796,11 +802,13 @@ proc dv::input_pair {} {
 
 # BIAS CORE
 # Bottom: NMOS rows of 2 um fingers, l 8, with sources at both ends and a
-# dummy beyond each: MS and MI; MN1 upside down, sharing the VBN gate line; a
-# ptap strip; MN2, mirroring MN1 about the strip.  Middle: MP2a | MP1 | MP2b,
-# unit 4 um fingers, l 1, sources at both ends and a dummy beyond each: MP2 in
-# two halves of 8 fingers, each in its own well on ns, MP1 in a VDD well.
-# Top: the pull-up MPU in a VDD well, its gate strapped to the ring (VSS).
+# dummy beyond each: MS, then MI and its limiter MIL; MN1 upside down, sharing
+# the VBN gate line; a ptap strip; MN2, mirroring MN1 about the strip.  Middle:
+# MP2a | MP1 | MP2b, unit 4 um fingers, l 1, sources at both ends and a dummy
+# beyond each: MP2 in two halves of 8 fingers, each in its own well on ns, MP1
+# in a VDD well.  Top: the pull-up MPU in a VDD well, its gate on the PD line
+# above it; over that line the clamps MCS and MCN on PD, and MCP on PDB in the
+# pull-up's well.
 proc dv::bias_geom {} {
     variable bp ; variable bw ; variable ring
     set w 4.0 ; set p [expr {1.0 + 0.38}] ; set wn 2.0 ; set pn [expr {8.0 + 0.38}]
@@ -829,10 +837,15 @@ proc dv::bias_geom {} {
     set yt [expr {$y0b + $wn + 1.26}] ; set y0p [+ $yt 1.06]
     set ym [expr {$y0p + $w + 0.5 + 1.8 + 0.4}] ; set yc [+ $ym 1.1]
     set xmpu [expr {([lindex $xp 1] + [lindex $xp 1] + 2 * $p) / 2.0}]
-    set H [expr {$yc + 0.5 + 0.41 + 0.8}]
+    # CLAMP ROW: gate lines at yg, diffusion from yk; MCS and MCN right of the
+    # su bus, MCP left of the VBP bus; the PD and PDB pins beside them
+    set yg [+ $yc 0.9] ; set yk [+ $yg 0.22]
+    set xcs [+ [dict get $bx su] 1.2] ; set xpd [+ $xcs 3.7]
+    set xcp [- [dict get $bx VBP] 7.6] ; set xpdb [- $xcp 1.5]
+    set H [+ $yk 2.8]
     set g [dict create]
-    foreach v {w p wn pn bx xl xr wells xp W xn xmi y0s y0a y0b yt y0p ym yc xmpu H} { dict set g $v [set $v] }
-    set pins [dict create]
+    foreach v {w p wn pn bx xl xr wells xp W xn xmi y0s y0a y0b yt y0p ym yc xmpu yg yk xcs xpd xcp xpdb H} { dict set g $v [set $v] }
+    set pins [dict create PD [pinxy $xpd $H 1.6] PDB [pinxy $xpdb $H 1.6]]
     foreach n {VDD VBP VBN ns} { dict set pins $n [pinxy [dict get $bx $n] $H 1.6] }
     dict set g pins [dict set pins VSS [pinxy [/ $W 2.0] $H 1.0]]
     return $g
@@ -871,14 +884,18 @@ proc dv::bias_core {} {
     gatepad [+ $xn $pn $pn] [- $xd 0.8] [+ $y0b $wn 0.22] $bVBN
     rail VSS 1 [list [+ $xd 0.6] [+ [lindex $ys 0] 0.06] [expr {$xn + 3 * $pn}] [- [lindex $ys 1] 0.06]]
     rail VSS 1 [list $xd 0.06 [expr {$xn + 3 * $pn}] 0.74]
-    # MI: drain up to VBP, source down to the ring, gate via into su
+    # MI: drain up to VBP, source into MIL's drain, gate via into su. MIL: source
+    # down to the ring, gate to the VDD bus
     set yi [- $y0s 0.2]
     lassign [fet sg13_lv_nmos 0.3 0.13 1 $xmi $yi 1 0] d s
     rect m1 [- $d 0.7] [+ $yi 0.07] $d [+ $yi 0.23]
     rect m1 [- $d 0.7] [+ $yi 0.07] [- $d 0.44] [+ [lindex $yvbp 0] 0.5]
     via 1 [- $d 0.57] [+ [lindex $yvbp 0] 0.3]
-    rect m1 $s [+ $yi 0.07] [+ $s 0.7] [+ $yi 0.23]
-    rect m1 [+ $s 0.44] $ring [+ $s 0.7] [+ $yi 0.23]
+    rect m1 $s [+ $yi 0.07] [+ $s 1.24] [+ $yi 0.23]
+    lassign [fet sg13_lv_nmos 0.15 1 1 [+ $s 1.11] [+ $yi 0.08] 1 0 {conn_gates 0 polycov 90}] dl sl
+    rect m1 [- $sl 0.13] $ring [+ $sl 0.13] [+ $yi 0.23]
+    via 1 [+ $dl 0.69] [+ $yi 0.455]
+    track [+ $dl 0.69] $bVDD [+ $yi 0.3] [+ $yi 0.62]
     rect m1 $d [+ $yi 0.44] $s [+ $yi 0.95]
     via 1 [expr {($d + $s) / 2}] [+ $yi 0.75]
     track [expr {($d + $s) / 2 + 0.2}] $bsu {*}$ysu
@@ -908,7 +925,7 @@ proc dv::bias_core {} {
     track [- $xe 0.65] $bVBN {*}$yvbn
     gatepad [lindex $xp 0] [+ $xe 0.15] [+ $y0p $w 0.22] $bVBP
     rail VDD 2 [list [+ [lindex $xp 1] 0.2] [+ $y0p 0.4] [- $xe 0.5] [+ $y0p 1.7]]
-    # MPU: drain su on the left, source VDD on the right, gate up to the ring.
+    # MPU: drain su on the left, source VDD on the right, gate up to the PD line.
     # Narrow device: the kit's cell is at ox oy, dogbone contacts at +-10.22;
     # conn_gates 0 and polycov 90 keep its gate Metal1 0.18 from them (M1.b).
     set ox $xmpu ; set oy [+ $yc 0.1]
@@ -922,13 +939,33 @@ proc dv::bias_core {} {
     via 1 $xd [+ $ym 0.23]
     track [+ $xd 0.1] $bsu $ym [+ $ym 0.46]
     track [+ $ox 2.0] $bVDD $ym [+ $ym 0.46]
-    rect m1 [- $ox 0.3] [+ $oy 0.125] [+ $ox 0.3] [- $H $ring -0.01]
+    rect m1 [- $ox 0.3] [+ $oy 0.125] [+ $ox 0.3] [+ $yg 0.08]
+    # CLAMPS: MCS drain to su beside its gate, MCN drain to VBN, both sources up
+    # to the ring; MCP drain to VBP, source to VDD, its well joined to MPU's
+    lassign [fet sg13_lv_nmos 0.3 0.13 1 $xcs $yk 0 1] ds ss
+    rect m1 [- $ds 0.51] [+ $yk 0.07] $ds [+ $yk 0.23]
+    via 1 [- $ds 0.35] [+ $yk 0.15]
+    track [- $ds 0.35] $bsu [- $yk 0.01] [+ $yk 0.31]
+    lassign [fet sg13_lv_nmos 1 0.13 1 [+ $xcs 1.4] $yk 0 1] sn dn
+    colvia $dn [+ $yk 0.55] [+ $yk 0.95]
+    track $dn $bVBN [+ $yk 0.55] [+ $yk 0.95]
+    foreach x [list $ss $sn] { stripe $x [+ $yk 0.1] [- $H $ring] }
+    gline $ds [+ $ox 0.3] $yg
+    gatepin PD $xpd $yg $H
+    lassign [fet sg13_lv_pmos 1 0.13 1 $xcp $yk 0 1] dp sp
+    rect nwell [+ $ox 10.0] [- $ym 0.4] [+ $sp 0.8] [+ $yk 1.4]
+    via 1 $dp [+ $yk 0.22]
+    track $dp $bVBP [+ $yk 0.06] [+ $yk 0.38]
+    via 1 $sp [+ $yk 0.78]
+    track $sp $bVDD [+ $yk 0.62] [+ $yk 0.94]
+    gline $xpdb $sp $yg
+    gatepin PDB $xpdb $yg $H
     # BUSES AND PINS
     bus $bns $yt $H
     bus $bVBN [+ $y0s $wn 0.26] $H
-    rect m1 [- $bsu 0.4] [lindex $ysu 0] [+ $bsu 0.4] [+ $ym 0.46]
+    rect m1 [- $bsu 0.4] [lindex $ysu 0] [+ $bsu 0.4] [+ $yk 0.31]
     bus $bVBP [lindex $yvbp 0] $H
-    bus $bVDD [lindex $yvdd 0] $H
+    bus $bVDD [+ $yi 0.3] $H
     foreach n {ns VBN VBP VDD} { buspin $n [set b$n] $H }
     tiering $W $H $ring [/ $W 2.0]
     return $pins
@@ -1157,12 +1194,13 @@ namespace import nm::*
 namespace eval top {
     namespace path {::primitive ::tcl::mathop ::tcl::mathfunc}
     variable gap 3.0
-    # CHANNEL TRACKS: net, width; bottom to top above the block row
+    # CHANNEL TRACKS: nets, width; bottom to top above the block row. Nets on
+    # one level must not overlap along it
     variable tracks {
         VSS 2.5  N1 0.6  da 0.6  ns 0.6  VBN 0.6  VBP 0.6  d3 0.6  N2 0.6
-        OUT 2.0  INP 0.6  INN 0.6  TRIM1 0.6  TRIM0 0.6  VDD 2.5
+        OUT 2.0  INP 0.6  {INN VBPO} 0.6  {TRIM1 PD} 0.6  {TRIM0 PDB} 0.6  VDD 2.5
     }
-    variable ports {INP INN OUT TRIM1 TRIM0}
+    variable ports {INP INN OUT TRIM1 TRIM0 PD}
     # STRAPS from x0, 2 um clear of Cc's TopMetal1: VSS on a TopMetal1 band over
     # the blocks' tops and the VSS track, VDD on TopMetal2 over the channel, both
     # under 30 um (no slits). Kit: TopMetal1 18, TopMetal2 11 mOhm/sq; 9 Ohm a
@@ -1170,6 +1208,25 @@ namespace eval top {
     variable x0 45.0
     variable vss 24.5         ;# 0.73 mOhm/um: stage 2's 90 uA over 100 um, 7 uV
     variable vdd 19.0         ;# 0.58 mOhm/um: stage 2's 150 uA over 170 um, 15 uV
+}
+
+# CQ: 6.5 pF of cap_cmim beyond the last block, as high as the cell, over no
+# device. Its top plate (TopMetal1, VBPO) goes out left to a stack down to the
+# VBPO track; a Metal5 tab on its bottom plate takes one row of Via4 and Via3
+# down to the VDD track. Returns the ends it adds to the tracks: {net x ...}
+proc top::cq {x ty} {
+    set xq [+ $x 2.0]
+    box values [coord $xq] 0.5 [coord $xq] 0.5
+    magic::gencell sg13g2::cap_cmim xcq {*}[dict merge [sg13g2::cap_cmim_defaults] \
+        {w 66 l 66 lmax 66 wmax 66 doports 0}]
+    set yv [dict get $ty VBPO] ; set xv [- $xq 1.2]
+    rect m6 [- $xv 0.82] [- $yv 0.82] [+ $xq 1.5] [+ $yv 0.82]
+    stack $xv $yv 3 5
+    set yd [dict get $ty VDD] ; set xa [+ $xq 1.2] ; set xb [+ $xq 66.0]
+    rect m5 $xa 67.5 $xb [+ $yd 1.0]
+    vias 4 $xa [- $yd 0.1] $xb [+ $yd 0.1]
+    vias 3 $xa [- $yd 0.1] $xb [+ $yd 0.1]
+    return [list VBPO $xv VDD $xa VDD $xb]
 }
 
 proc top::draw {blocks} {
@@ -1202,10 +1259,9 @@ proc top::draw {blocks} {
     }
     # CHANNEL: one Metal3 track a net; Metal2 stubs up from each pin
     set yt [+ $Y 2.0]
-    foreach {net tw} $tracks {
+    foreach {nets tw} $tracks {
         set yc [+ $yt [/ $tw 2.0]]
-        dict set ty $net $yc
-        dict set tw_ $net $tw
+        foreach net $nets { dict set ty $net $yc ; dict set tw_ $net $tw }
         set yt [expr {$yt + $tw + 0.8}]
     }
     # STRAPS: the VSS band 0.46 over its track, ending half a gap before the last block
@@ -1226,6 +1282,14 @@ proc top::draw {blocks} {
         if {$net eq "VDD" || ($net eq "VSS" && $px < [lindex $bvss 2] - 1.5)} {
             set land [list [- $px 0.9] [- $yc 0.65] [+ $px 0.9] [+ $yc 0.65]]
             lappend spots [list $net 3 $land $land]
+        }
+    }
+    foreach {net xc} [cq $x $ty] { dict lappend span $net $xc }
+    foreach {nets tw} $tracks {
+        set ends [lsort -real -index 0 [lmap n [dict keys [dict filter $span key {*}$nets]] {
+            list [min {*}[dict get $span $n]] [max {*}[dict get $span $n]]}]]
+        foreach a [lrange $ends 0 end-1] b [lrange $ends 1 end] {
+            if {[lindex $a 1] + 3.0 > [lindex $b 0]} { error "channel: $nets overlap on one level" }
         }
     }
     dict for {net xs} $span {
