@@ -947,8 +947,8 @@ proc dv::bias_core {} {
     via 1 [- $ds 0.35] [+ $yk 0.15]
     track [- $ds 0.35] $bsu [- $yk 0.01] [+ $yk 0.31]
     lassign [fet sg13_lv_nmos 1 0.13 1 [+ $xcs 1.4] $yk 0 1] sn dn
-    colvia $dn [+ $yk 0.55] [+ $yk 0.95]
-    track $dn $bVBN [+ $yk 0.55] [+ $yk 0.95]
+    via 1 $dn [+ $yk 0.75]
+    track $dn $bVBN [+ $yk 0.57] [+ $yk 0.93]
     foreach x [list $ss $sn] { stripe $x [+ $yk 0.1] [- $H $ring] }
     gline $ds [+ $ox 0.3] $yg
     gatepin PD $xpd $yg $H
@@ -1190,6 +1190,175 @@ proc nm::output_nmos {} {
 
 namespace import nm::*
 
+# POWER-DOWN BLOCK
+# Bottom: MND, the replica of the core's MN2 (two 2 um fingers, l 8, sources
+# at both ends, a dummy beyond each), and MNS upside down over it, sharing the
+# VBN gate line; a supply level, a ptap strip under the NMOS fingers and an
+# n-tie band in the PMOS fingers' well. On it one row of fingers, gates on top:
+# a single finger takes its left column up by an L and its right one down to
+# the supply level or across to its neighbour; a PMOS pair takes its sources
+# down and its drain out on Metal2 to a column beside it. Over the row, one
+# Metal2 track a net, joined by Metal1 columns. Rq on the right, one 33 um
+# body: VBPD at its foot, VBPO at its head under the VBPO pin.
+namespace eval pd {
+    namespace path {::primitive ::tcl::mathop ::tcl::mathfunc}
+    namespace export power_down power_down_pins
+    # SINGLE FINGERS, l 0.13, 1.45 apart: device, type, w, left net, right
+    # net, gate
+    variable fingers {
+        MC2 n 2   N2   VSS  HOLD
+        MDA n 1   da   N1   HOLD
+        MC1 n 1   N1   VSS  PD
+        MWK n 0.3 wk   VSS  PD
+        MNI n 1   PDB  VSS  PD
+        MHC n 1   HOLD hs   PDB
+        MHD n 1   hs   VSS  wk
+        MPI p 2   PDB  VDD  PD
+        MHA p 1   HOLD VDD  PDB
+        MHB p 1   HOLD VDD  wk
+    }
+    # TRACKS over the row, bottom to top; nets whose pins sit on a column of
+    # their own finger have none
+    variable tracks {VBPD VBPO wk PD PDB HOLD}
+}
+
+proc pd::geom {} {
+    set t 0.8 ; set xvbn 1.8 ; set xl 3.0
+    # Y: MND, MNS, supply level, the row, the tracks; Rq from yq
+    set y1 1.6 ; set y2 4.6 ; set ys 5.6 ; set y0 [+ $ys 1.06]
+    set yt [+ $y0 5.74] ; set yq 4.4
+    # X: NMOS fingers from xn, the PMOS well from wl; MNS's drain column xk,
+    # VBPD's Metal2 column, the PD and PDB pin columns, VBPO's, Rq at xq
+    set xn 3.6 ; set wl 13.96 ; set xk [+ $xl 30.98]
+    set xvbpd 35.2 ; set xpd 34.7 ; set xpdb 36.0 ; set xvbpo 36.9 ; set xq 37.8
+    set W [+ $xq 1.7] ; set H [+ $yq 33.86 0.18 0.32 $t]
+    set g [dict create]
+    foreach v {t xvbn xl y1 y2 ys y0 yt yq xn wl xk xvbpd xpd xpdb xvbpo xq W H} { dict set g $v [set $v] }
+    set pins [dict create VBN [pinxy $xvbn $H 1.6] PD [pinxy $xpd $H 1.6] PDB [pinxy $xpdb $H 1.6] \
+        VBPO [pinxy [+ $xq 0.25] $H 1.6] VSS [pinxy [/ $W 2.0] $H 1.0]]
+    # N2, da and N1 on their fingers' left columns
+    foreach net {N2 da N1} i {0 1 2} { dict set pins $net [pinxy [expr {$xn + 1.45 * $i - 0.45}] $H 1.6] }
+    dict set g pins $pins
+    return $g
+}
+
+proc pd::power_down_pins {} { dict get [geom] pins }
+
+proc pd::power_down {} {
+    variable fingers ; variable tracks
+    set g [geom]
+    dict with g {}
+    newcell power_down
+    # MND: sources and dummies down to the ring, drain VBPD on Metal2 to its column
+    set c [fet sg13_lv_nmos 2 8 2 [+ $xl 8.38] $y1 1 0]
+    dummy sg13_lv_nmos 2 8 [lindex $c 0] $y1 -1 $t
+    dummy sg13_lv_nmos 2 8 [lindex $c 2] $y1 1 $t
+    foreach x [list [lindex $c 0] [lindex $c 2]] { stripe $x $t [+ $y1 1.9] }
+    colvia [lindex $c 1] [+ $y1 0.3] [+ $y1 1.72]
+    rect m2 [- [lindex $c 1] 0.16] [+ $y1 0.3] [+ $xvbpd 0.2] [+ $y1 1.72]
+    # MNS, gate bar joined to MND's gates; source up to the strip, drain xk up
+    # (its dogbone contacts sit 0.03 outside the kit's columns)
+    lassign [fet sg13_lv_nmos 0.15 28 1 [+ $xl 2.57] $y2 0 1 {conn_gates 0 polycov 90}] s
+    rect m1 [- [lindex $c 0] 0.13] [+ $y1 2.14] [+ [lindex $c 2] 0.13] [- $y2 0.145]
+    gline $xvbn [lindex $c 0] [+ $y1 2.22]
+    set s [- $s 0.03]
+    rect m1 [- $s 0.13] [+ $y2 0.1] [+ $s 0.13] $ys
+    set cols [list [list wk $xk [+ $y2 0.08]]]
+    # SUPPLY LEVEL: the strip to the ring on Metal2, the band under Metal2
+    tie p $xl $ys [- $wl 0.76] [+ $ys 0.46]
+    via 1 [+ $xl 0.4] [+ $ys 0.23]
+    track [+ $xl 0.4] [/ $t 2.0] [+ $ys 0.07] [+ $ys 0.39]
+    set wr [- $xk 2.4]
+    rect nwell $wl [- $ys 0.4] $wr [+ $y0 5.5]
+    band $wl $wr $ys
+    rect m2 [+ $wl 0.6] [+ $ys 0.07] [- $wr 0.6] [+ $ys 0.39]
+    rail VDD 2 [list [+ $wl 0.7] [+ $ys 0.13] [- $wr 0.7] [+ $ys 0.33]] [list [+ $wl 0.7] [- $ys 0.9] [- $wr 0.7] [+ $ys 1.36]]
+    # SINGLE FINGERS; a right column on the next finger's left net is joined to
+    # it, and hs goes no further
+    set x $xn ; set prev {}
+    foreach {name k w a b gn} $fingers {
+        if {$k eq "p" && $x < $wl} { set x [+ $wl 1.1] }
+        lassign [fet sg13_lv_${k}mos $w 0.13 1 $x $y0 1 0] ca cb
+        if {$a ne $prev} {
+            rect m1 [- $ca 0.58] [+ $y0 0.07] $ca [+ $y0 0.23]
+            lappend cols [list $a [- $ca 0.45] [+ $y0 0.07]]
+        } elseif {$a ni {hs}} {
+            lappend cols [list $a [- $ca 0.45] [+ $y0 0.07]]
+        }
+        if {$b in {VSS VDD}} {
+            stripe $cb [+ $ys 0.46] [+ $y0 0.1]
+        } else {
+            rect m1 $cb [+ $y0 0.3] [+ $cb 0.94] [+ $y0 0.7]
+        }
+        lappend cols [list $gn [+ $ca 0.255] [+ $y0 $w 0.14]]
+        set prev $b ; set x [+ $x 1.45]
+    }
+    # PMOS PAIRS: MCQ (5/0.13, drain VBPO, gate PDB), MPS (4/1, drain wk, gate
+    # VBPO); sources down, drain to a column 0.5 beyond the pair, gate up from
+    # the strip over its middle column
+    foreach {w l d gn} {5 0.13 VBPO PDB 4 1 wk VBPO} {
+        set c [fet sg13_lv_pmos $w $l 2 $x $y0 1 0]
+        foreach i {0 2} { stripe [lindex $c $i] [+ $ys 0.46] [+ $y0 0.1] }
+        colvia [lindex $c 1] [+ $y0 0.3] [+ $y0 1.1]
+        set xd [+ [lindex $c 2] 0.5]
+        rect m2 [- [lindex $c 1] 0.16] [+ $y0 0.3] [+ $xd 0.16] [+ $y0 1.1]
+        via 1 $xd [+ $y0 0.7]
+        lappend cols [list $d $xd [+ $y0 0.7]] [list $gn [lindex $c 1] [+ $y0 $w 0.14]]
+        set x [+ [lindex $c 2] 1.1]
+    }
+    # MPD, the replica of the core's MP1: diode, sources at both ends, a dummy
+    # beyond each
+    set c [fet sg13_lv_pmos 4 1 2 [+ $x 1.38] $y0 1 0]
+    foreach i {0 2} { stripe [lindex $c $i] [+ $ys 0.46] [+ $y0 0.1] }
+    dummy sg13_lv_pmos 4 1 [lindex $c 0] $y0 -1 [+ $ys 0.46]
+    dummy sg13_lv_pmos 4 1 [lindex $c 2] $y0 1 [+ $ys 0.46]
+    colgate [lindex $c 1] $y0 4
+    lappend cols [list VBPD [lindex $c 1] [+ $y0 4.14]]
+    # TRACKS: each from its first column to its last, the pin columns included
+    set yc [dict create]
+    foreach net $tracks i {0 1 2 3 4 5} { dict set yc $net [expr {$yt + 0.66 * $i}] }
+    foreach {net xp} [list PD $xpd PDB $xpdb VBPO $xvbpo VBPD $xvbpd] { lappend cols [list $net $xp [dict get $yc $net]] }
+    foreach net $tracks {
+        set xs [lmap col $cols {if {[lindex $col 0] eq $net} {lindex $col 1} else continue}]
+        strap m2 0.36 [- [min {*}$xs] 0.2] [dict get $yc $net] [+ [max {*}$xs] 0.2] [dict get $yc $net]
+    }
+    # COLUMNS: up to their track, or to the top for a pin on a finger
+    foreach col $cols {
+        lassign $col net x ya
+        if {[dict exists $yc $net]} {
+            set yb [dict get $yc $net]
+            if {$ya < $yb} { stripe $x $ya [+ $yb 0.16] ; via 1 $x $yb }
+        } else {
+            stripe $x $ya [- $H 1.2]
+        }
+    }
+    # PINS: PD and PDB on columns up from their tracks, N2, da and N1 on their
+    # fingers' columns
+    foreach net {PD PDB} x [list $xpd $xpdb] { stripe $x [dict get $yc $net] [- $H 1.2] ; via 1 $x [dict get $yc $net] }
+    foreach net {N2 da N1 PD PDB} { buspin $net [lindex [dict get $pins $net] 0] $H }
+    # VBPD'S METAL2 COLUMN, up from MND's drain past Rq's foot to its track
+    strap m2 0.4 $xvbpd [+ $y1 0.3] $xvbpd [+ [dict get $yc VBPD] 0.18]
+    # RQ: foot to VBPD's column, head to VBPO's and its pin
+    box values [coord $xq] [coord $yq] [coord $xq] [coord $yq]
+    magic::gencell sg13g2::rhigh xrq {*}[dict merge [sg13g2::rhigh_defaults] \
+        {w 0.5 l 33 nx 1 m 1 guard 0 bar 0 vias 0 doports 0}]
+    set xr [+ $xq 0.25] ; set yh [+ $yq 33.71]
+    foreach y [list [+ $yq 0.15] $yh] { rect m1 [- $xr 0.25] [- $y 0.2] [+ $xr 0.25] [+ $y 0.2] ; via 1 $xr $y }
+    rect m2 [- $xvbpd 0.2] [+ $yq 0.01] [+ $xr 0.16] [+ $yq 0.29]
+    stripe $xvbpo [dict get $yc VBPO] [+ $yh 0.08]
+    via 1 $xvbpo [dict get $yc VBPO]
+    rect m1 [- $xvbpo 0.13] [- $yh 0.2] $xr [+ $yh 0.2]
+    pin VBPO m2 $xr 1.0 $H [- $H $yh -0.16]
+    # VBN BUS, RING, RAIL SPOTS ON ITS BOTTOM
+    bus $xvbn [+ $y1 2.14] $H
+    buspin VBN $xvbn $H
+    tiering $W $H $t [/ $W 2.0]
+    foreach xc {6.0 36.0} { rail VSS 1 [list [- $xc 1.5] 0.06 [+ $xc 1.5] 0.74] }
+    return $pins
+}
+
+namespace import pd::*
+
 # TOP CELL
 namespace eval top {
     namespace path {::primitive ::tcl::mathop ::tcl::mathfunc}
@@ -1329,6 +1498,7 @@ set blocks {
     {nmos_mirror {nmos_mirror} nmos_mirror_pins}
     {stage2_nmos {stage2_nmos} stage2_nmos_pins}
     {pmos_mirror {pmos_mirror} pmos_mirror_pins}
+    {power_down {power_down} power_down_pins}
     {output_nmos {output_nmos} output_nmos_pins}
     {output_load {output_load} output_load_pins}
 }
