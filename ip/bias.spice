@@ -25,10 +25,10 @@ xmn2 VBP VBN VSS VSS sg13_lv_nmos w=4u l=8u ng=2  ; closes the loop on the PMOS 
 xms su VBN VSS VSS sg13_lv_nmos w=4u l=8u ng=2    ; sense, copy of the NMOS diode
 xmpu su PD VDD VDD sg13_lv_pmos w=0.15u l=20u     ; long weak pull-up, well under a third of the sense current; gate on PD, off in power-down
 xmi VBP su il VSS sg13_lv_nmos w=0.3u l=0.13u     ; short injector, low leakage once released
-xmil il VDD VSS VSS sg13_lv_nmos w=0.15u l=1u     ; limits the injector at full VDD, so a wake does not overdrive the core
+xmil il VDD VSS VSS sg13_lv_nmos w=0.15u l=4u     ; limits the injector at full VDD: the core peaks at 1.5 x its current at a wake, 2.4 x with l 1 um
 
 * POWER-DOWN CLAMPS
-xmcp VBP PDB VDD VDD sg13_lv_pmos w=1u l=0.13u    ; PMOS core, tail and Rq's end off
+xmcp VBP PDB VDD VDD sg13_lv_pmos w=1u l=0.13u    ; PMOS core, tail and the VBP copies off
 xmcn VBN PD VSS VSS sg13_lv_nmos w=1u l=0.13u     ; NMOS diode, sink and sense off
 xmcs su PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u    ; keeps the injector off against the pull-up's leakage
 

@@ -12,10 +12,10 @@
 .subckt buffer VDD VSS INP INN OUT TRIM1 TRIM0 PD
 
 xbias VDD VSS VBP VBN PD PDB bias
-xin VDD VSS INP INN VBP N1 DA input_stage
-xmid VDD VSS N1 N2 VBN mirror_stage
-xout VDD VSS N2 VBN VBPO OUT output_stage
+xin VDD VSS INP INN VBP N1 input_stage
+xmid VDD VSS N1 N2 VBN D3 mirror_stage
+xout VDD VSS N2 VBPA VBN VBPO OUT output_stage
 xcomp VDD VSS N1 OUT TRIM1 TRIM0 compensation
-xpd VDD VSS PD PDB VBN VBPO N1 N2 DA power_down
+xpd VDD VSS PD PDB VBP VBN D3 VBPA VBPO N1 N2 power_down
 
 .ends buffer

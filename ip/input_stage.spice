@@ -6,7 +6,7 @@
 *   composite mirror load at 0.07 /V and pair at 0.05 /V: gds at N1 near 0.24 uS, A1 near 48 dB
 *   INN is on the diode side of the mirror, so INN to N1 is non-inverting
 
-.subckt input_stage VDD VSS INP INN VBP N1 da
+.subckt input_stage VDD VSS INP INN VBP N1
 
 * TAIL
 xmt tail VBP VDD VDD sg13_lv_pmos w=16u l=1u ng=4  ; 2 x the bias unit for 4 uA

@@ -7,7 +7,7 @@
 *   R2 = 1 / gm5 = 1.4 kOhm keeps the N2 pole near 55 MHz (2 pF at N2, model fit)
 *   mirror pole gm(MP3) / C(d3) = 200 uS / 0.25 pF, above 100 MHz
 
-.subckt mirror_stage VDD VSS N1 N2 VBN
+.subckt mirror_stage VDD VSS N1 N2 VBN d3
 
 * INPUT
 xmn3 d3 N1 VSS VSS sg13_lv_nmos w=4u l=1u         ; short: N1 at 0.33 V or more at ff, 85 C, 0.1 V above the mirror knee and 0.24 V under the pair source at a 0.2 V input

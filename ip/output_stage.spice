@@ -6,7 +6,7 @@
 *   A3 = gm3 / (gds7 + gds8) near 62 (36 dB)
 *   eight units against the one unit of the N2 diode hold A2 near 1.9
 
-.subckt output_stage VDD VSS N2 VBN VBPO OUT
+.subckt output_stage VDD VSS N2 VBPA VBN VBPO OUT
 
 * OUTPUT NMOS
 xmn7a OUT N2 VSS composite_output_unit
@@ -19,7 +19,8 @@ xmn7g OUT N2 VSS composite_output_unit
 xmn7h OUT N2 VSS composite_output_unit
 
 * LOAD
-xmp8 OUT VBPO VDD VDD sg13_lv_pmos w=1400u l=1u ng=350 ; 175 x its diode, 350 uA
+xmp8 OUT VBPO VDD VDD sg13_lv_pmos w=1376u l=1u ng=344 ; with MP8A 175 x its diode, 350 uA
+xmp8a OUT VBPA VDD VDD sg13_lv_pmos w=24u l=1u ng=6  ; slice on VBP (through VBPA), up with the core: OUT's only source, 6 uA, while VBPO is held at the wake
 
 * GATE LINE
 * MP8's gate line has its own diode, a copy of the core's MP1 and MN2, so that

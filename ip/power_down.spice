@@ -1,41 +1,98 @@
-* Power-down and ordered wake-up: PD inverter, wake sense, release gate and the
-* clamps of VBPO, N1 and N2 (the bias block clamps its own nodes)
+* Power-down and ordered wake-up: PD inverter, hold of N1 and N2 while the
+* bias starts, a floor under N1, the engage sense and its latch, the MP8 sense,
+* and the clamps of VBPO, D3, N1 and N2 (the bias block clamps its own nodes)
 *
 * Hand calculation
 *   Entry: MP8 and the output NMOS must turn off within a few ns of each other,
 *   since 350 uA into 100 pF is 3.5 mV/ns. VBPO carries MP8's gate (about 10 pF)
-*   and the 6.5 pF bypass, N2 about 3 pF, and each must move about 0.1 V to cut
-*   its device's current tenfold: 1.6 mA for VBPO and 0.3 mA for N2 in 1 ns.
-*   Wake: VBPO falls from VDD through Rq with a time constant of 1.6 us at tt
-*   and 2.5 us at slow_cold. N1 and N2 stay clamped, with OUT high impedance,
-*   until the sense copy of MP8 (1/350 of it, 1 uA when on) beats a sink of
-*   about 0.25 uA on VBN, that is until MP8 carries about a quarter of its
-*   current; from then on the loop holds OUT while MP8's current rises.
-*   HOLD = NAND(PDB, WK): high in power-down whatever WK, and after the wake
-*   until the sense trips. WK is clamped low in power-down, so every wake
-*   starts from a tripped-off sense.
+*   and the 6.5 pF Cq, N2 about 3 pF; each must move about 0.1 V to cut its
+*   device's current tenfold: 1.6 mA for VBPO and 0.3 mA for N2 in 1 ns.
+*   Wake, in order:
+*   1. HOLD keeps N1 and N2 at VSS and MP8A off until VBN, slowed by the sink's
+*      10 pF gate, has caught up with VBP (CU falls).
+*   2. MP8A, the 1.7 % slice of the load on VBP, then sources 6 uA into OUT and
+*      the loop holds OUT with it. A held start settles at once; a cold start
+*      charges 100 pF to 0.3 V in about 5 us. Meanwhile a follower keeps N1 at
+*      or above FR, where stage 2 is about 50 mV from making the output NMOS
+*      conduct; from 0 V, N1 needs 0.3 us to climb, and MP8A's current over
+*      that time overshoots OUT.
+*   3. When stage 2 carries half the current at which the output NMOS conducts,
+*      the loop holds OUT; EN sets the latch, which releases VBPO, and MP8
+*      comes up through Rq (1.6 us) with the loop following it.
+*   4. When MP8 carries a quarter of its current, WK turns the follower off.
+*   Releasing VBPO before the loop holds OUT lets MP8 charge OUT while N1 sits
+*   at 0 V: OUT overshot by 90 to 140 mV on the cold start (schematic runs).
 
-.subckt power_down VDD VSS PD PDB VBN VBPO N1 N2 DA
+.subckt power_down VDD VSS PD PDB VBP VBN D3 VBPA VBPO N1 N2
 
 * PD INVERTER
-xmni PDB PD VSS VSS sg13_lv_nmos w=1u l=0.13u     ; drives the clamp gates of VBP and VBPO (0.1 pF) in well under 1 ns
+xmni PDB PD VSS VSS sg13_lv_nmos w=1u l=0.13u     ; drives the VBP clamp gate and the release gate
 xmpi PDB PD VDD VDD sg13_lv_pmos w=2u l=0.13u
 
-* WAKE SENSE
-xmps wk VBPO VDD VDD sg13_lv_pmos w=8u l=1u ng=2  ; copy of MP8, 1/175 of it, 2 uA when MP8 carries 350 uA
-xmns wk VBN VSS VSS sg13_lv_nmos w=0.15u l=28u    ; 1/90 of the bias diode's W/L, about 20 nA: trips at 1 % of MP8's current
-xmwk wk PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u    ; sense off in power-down, so each wake starts held
+* BIAS SENSE
+* CU stays high until VBN, slowed by the stage-2 sink's 10 pF gate, carries
+* two thirds of its current against VBP
+xmpx cu VBP VDD VDD sg13_lv_pmos w=8u l=1u ng=2   ; copy of the core's MP1
+xmnx cu VBN VSS VSS sg13_lv_nmos w=6u l=8u ng=3   ; 1.5 x the bias diode: pulls CU low once VBN is at two thirds of its current
+xmcu cu PDB VDD VDD sg13_lv_pmos w=0.3u l=0.13u   ; high in power-down, so each wake starts held
 
-* RELEASE GATE, HOLD = NAND(PDB, WK)
-xmha HOLD PDB VDD VDD sg13_lv_pmos w=1u l=0.13u   ; holds in power-down
-xmhb HOLD wk VDD VDD sg13_lv_pmos w=1u l=0.13u    ; holds until the sense trips
+* HOLD = NAND(PDB, NOT CU): high in power-down and until the bias has settled
+xmsn sub cu VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xmsp sub cu VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+xmha HOLD PDB VDD VDD sg13_lv_pmos w=1u l=0.13u
+xmhb HOLD sub VDD VDD sg13_lv_pmos w=1u l=0.13u
 xmhc HOLD PDB hs VSS sg13_lv_nmos w=1u l=0.13u
-xmhd hs wk VSS VSS sg13_lv_nmos w=1u l=0.13u
+xmhd hs sub VSS VSS sg13_lv_nmos w=1u l=0.13u
 
-* CLAMPS
-xmcq VBPO PDB VDD VDD sg13_lv_pmos w=10u l=0.13u ng=2 ; MP8 off: VBPO with about 16 pF moved 0.1 V in about 1 ns
-xmc1 N1 PD VSS VSS sg13_lv_nmos w=1u l=0.13u      ; MN3 off; N1 and Cc need no speed
-xmda N1 HOLD DA VSS sg13_lv_nmos w=1u l=0.13u     ; until the sense trips, N1 sits at the mirror diode's level, 80 mV under its own, so it starts near its working level with the output NMOS off
+* STAGE-2 MIRROR CLAMP
+xmcd D3 PDB VDD VDD sg13_lv_pmos w=1u l=0.13u     ; MP3 and MP4 off: else MN3's leakage, mirrored eightfold into the N2 clamp, is 0.57 uA at fast_hot
+
+* N1 AND N2 CLAMPS
+xmc1 N1 HOLD VSS VSS sg13_lv_nmos w=1u l=0.13u    ; MN3 off; N1 and Cc need no speed
 xmc2 N2 HOLD VSS VSS sg13_lv_nmos w=2u l=0.13u    ; output NMOS off within a ns of MP8, and sinks MP4's 130 uA meanwhile
+
+* MP8A GATE: VBP once released, VDD while held
+xmhi holdb HOLD VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xmhj holdb HOLD VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+xmap VBPA HOLD VBP VDD sg13_lv_pmos w=1u l=0.13u  ; pass; MP8A's 0.2 pF gate follows VBP within ns
+xmac VBPA holdb VDD VDD sg13_lv_pmos w=1u l=0.13u ; MP8A off while the bias starts
+
+* N1 FLOOR
+* Until MP8 carries a quarter of its current, a follower keeps N1 from falling
+* under the level at which MN3 carries a third of the current that makes the
+* output NMOS conduct, so that when OUT reaches INP stage 2 is about 50 mV from
+* conducting instead of 0.35 V
+xmpg g1 VBP VDD VDD sg13_lv_pmos w=2u l=1u        ; a quarter of the core current; more offsets OUT while the follower is on
+xmgs G wk g1 VDD sg13_lv_pmos w=1u l=0.13u        ; off once MP8 conducts
+xmng G G fr VSS sg13_lv_nmos w=2u l=1u            ; level shift, a copy of the follower
+xmrf fr fr VSS VSS sg13_lv_nmos w=0.5u l=1u       ; an eighth of MN3: FR is MN3's gate at twice the core current, a third of the 5.75 x at which the sink lets N2 rise
+xmnk VDD G N1 VSS sg13_lv_nmos w=2u l=1u          ; follower: sources up to the first stage's 4 uA at 50 mV under FR
+xmgz G wk VSS VSS sg13_lv_nmos w=0.3u l=0.13u     ; follower off once MP8 conducts
+xmgh G HOLD VSS VSS sg13_lv_nmos w=0.3u l=0.13u   ; and while the bias starts
+
+* ENGAGE SENSE
+xmpe en D3 VDD VDD sg13_lv_pmos w=1u l=0.35u      ; 1/8 of stage 2's PMOS diode, 2 uA at its 16 uA
+xmne en VBN VSS VSS sg13_lv_nmos w=1u l=5.5u      ; 0.36 of the bias diode's W/L: trips at 2.9 x the core current in MN3, half of the 5.75 x at which the output NMOS conducts
+xmen en HOLD VSS VSS sg13_lv_nmos w=0.3u l=0.13u  ; sense off while held
+
+* LATCH: REL = NOR(HOLD, RB), RB = NOR(EN, REL); set by EN, reset by HOLD
+xmr1 r1 HOLD VDD VDD sg13_lv_pmos w=1u l=0.13u
+xmr2 REL RB r1 VDD sg13_lv_pmos w=1u l=0.13u
+xmr3 REL HOLD VSS VSS sg13_lv_nmos w=1u l=0.13u   ; drives the VBPO clamp gate (30 fF)
+xmr4 REL RB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xmb1 b1 en VDD VDD sg13_lv_pmos w=1u l=0.13u
+xmb2 RB REL b1 VDD sg13_lv_pmos w=1u l=0.13u
+xmb3 RB en VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xmb4 RB REL VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xmkr VDD REL VDD VDD sg13_lv_pmos w=3u l=3u        ; 70 fF: REL and RB hold their reset state through HOLD's 1 ns edge
+xmkb VSS RB VSS VSS sg13_lv_nmos w=3u l=3u
+
+* MP8 SENSE
+xmps wk VBPO VDD VDD sg13_lv_pmos w=4u l=1u       ; copy of MP8, 1/350 of it: 1 uA at 350 uA
+xmns wk VBN VSS VSS sg13_lv_nmos w=0.5u l=7u      ; a seventh of the bias diode's W/L, 0.25 uA: trips at a quarter of MP8's current
+xmwk wk HOLD VSS VSS sg13_lv_nmos w=0.3u l=0.13u  ; off while held
+
+* VBPO CLAMP
+xmcq VBPO REL VDD VDD sg13_lv_pmos w=10u l=0.13u ng=2 ; MP8 off until the latch releases: about 16 pF moved 0.1 V in about 1 ns
 
 .ends power_down
