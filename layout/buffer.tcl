@@ -615,7 +615,8 @@ proc dv::pmos_mirror {{nf3 2} {nf4 16}} {
 
 # OUTPUT LOAD
 # MP8 as nr parallel rows of nf/nr fingers (4 um, l 1) in one VDD well, its
-# gate on VBPO.
+# gate on VBPO; the top row's last na fingers, one pitch on, are MP8A, the
+# slice on VBPA, its gate out to the right.
 # Per row: tie band, fingers, gate strip; VDD track over the tie band and the
 # lower half of the fingers, OUT track over the upper half.
 proc dv::load_geom {nf nr} {
@@ -623,28 +624,30 @@ proc dv::load_geom {nf nr} {
     if {$nf % $nr} { error "output_load: $nf fingers do not split into $nr rows" }
     set w 4.0 ; set l 1.0 ; set p [expr {$l + 0.38}] ; set nfr [expr {$nf / $nr}]
     set bwide 3.0
-    # X: ring, VDD and VBPO buses, well, OUT bus
+    # X: ring, VDD and VBPO buses, well, VBPA and OUT buses
     set xvdd [expr {$ring + 0.6 + $bwide / 2}]
     set xvbpo [expr {$xvdd + $bwide / 2 + 0.6 + $bw / 2}]
     set wl [expr {$xvbpo + $bw / 2 + 0.8}]
     set x0 [expr {$wl + 0.5 + 0.15}]
-    set xn [expr {$x0 + $nfr * $p}]
+    set xn [expr {$x0 + ($nfr + 1) * $p}]
     set wr [expr {$xn + 0.15 + 0.5}]
-    set xout [expr {$wr + 0.8 + $bwide / 2}]
+    set xvbpa [expr {$wr + 0.8 + $bw / 2}]
+    set xout [expr {$xvbpa + $bw / 2 + 0.6 + $bwide / 2}]
     set W [expr {$xout + $bwide / 2 + 0.6 + $ring}]
     # Y: rows of pitch py from the first tie band at yb
     set yb 2.0 ; set py [expr {1.06 + $w + 0.8}]
     set ytop [expr {$yb + ($nr - 1) * $py + 1.06 + $w + 0.42}]
     set H [expr {$ytop + 0.3 + 1.6}]
     set g [dict create]
-    foreach v {w l nfr nr bwide xvdd xvbpo wl x0 xn wr xout W yb py ytop H} { dict set g $v [set $v] }
-    dict set g pins [dict create VDD [pinxy $xvdd $H 1.6] VBPO [pinxy $xvbpo $H 1.6] OUT [pinxy $xout $H 1.6] VSS [pinxy [/ $W 2.0] $H 1.0]]
+    foreach v {w l p nfr nr bwide xvdd xvbpo wl x0 xn wr xvbpa xout W yb py ytop H} { dict set g $v [set $v] }
+    dict set g pins [dict create VDD [pinxy $xvdd $H 1.6] VBPO [pinxy $xvbpo $H 1.6] VBPA [pinxy $xvbpa $H 1.6] \
+        OUT [pinxy $xout $H 1.6] VSS [pinxy [/ $W 2.0] $H 1.0]]
     return $g
 }
 
 proc dv::output_load_pins {{nf 350} {nr 7}} { dict get [load_geom $nf $nr] pins }
 
-proc dv::output_load {{nf 350} {nr 7}} {
+proc dv::output_load {{nf 350} {nr 7} {na 6}} {
     variable ring
     set g [load_geom $nf $nr]
     dict with g {}
@@ -653,15 +656,19 @@ proc dv::output_load {{nf 350} {nr 7}} {
     for {set i 0} {$i < $nr} {incr i} {
         set yt [expr {$yb + $i * $py}] ; set y0 [+ $yt 1.06] ; set yg [+ $y0 $w 0.22]
         band $wl $wr $yt
-        set cols [fet sg13_lv_pmos $w $l $nfr $x0 $y0 1 0]
-        # COLUMNS: odd ones are sources
-        for {set c 0} {$c <= $nfr} {incr c} {
-            set x [lindex $cols $c]
-            if {$c % 2} {
-                stripe $x [+ $yt 0.46] [+ $y0 0.1]
-                colvia $x [+ $y0 0.3] [+ $y0 1.6]
-            } else {
-                colvia $x [+ $y0 1.9] [+ $y0 $w -0.28]
+        set parts [list $nfr $x0]
+        if {$i == $nr - 1} { set parts [list [- $nfr $na] $x0 $na [expr {$x0 + ($nfr - $na + 1) * $p}]] }
+        foreach {n xs} $parts {
+            set cols [fet sg13_lv_pmos $w $l $n $xs $y0 1 0]
+            # COLUMNS: odd ones are sources
+            for {set c 0} {$c <= $n} {incr c} {
+                set x [lindex $cols $c]
+                if {$c % 2} {
+                    stripe $x [+ $yt 0.46] [+ $y0 0.1]
+                    colvia $x [+ $y0 0.3] [+ $y0 1.6]
+                } else {
+                    colvia $x [+ $y0 1.9] [+ $y0 $w -0.28]
+                }
             }
         }
         # TRACKS; rail spots on the VDD track at the bus and over the fingers,
@@ -674,12 +681,15 @@ proc dv::output_load {{nf 350} {nr 7}} {
         track $x0 $xout [+ $y0 1.9] [+ $y0 $w -0.28] $bwide
         gatepad $x0 [- $x0 0.8] $yg $xvbpo
     }
+    gatepad [lindex $cols end] [+ $wr 0.3] $yg $xvbpa
     # BUSES AND PINS
     bus $xvdd $yb $H $bwide
     bus $xvbpo [+ $yb 1.06 $w 0.02] $H
+    bus $xvbpa [- $yg 0.2] $H
     bus $xout [+ $yb 1.06 1.9] $H $bwide
     buspin VDD $xvdd $H $bwide
     buspin VBPO $xvbpo $H
+    buspin VBPA $xvbpa $H
     buspin OUT $xout $H $bwide
     tiering $W $H $ring [/ $W 2.0]
     return $pins
@@ -802,13 +812,13 @@ proc dv::input_pair {} {
 
 # BIAS CORE
 # Bottom: NMOS rows of 2 um fingers, l 8, with sources at both ends and a
-# dummy beyond each: MS, then MI and its limiter MIL; MN1 upside down, sharing
-# the VBN gate line; a ptap strip; MN2, mirroring MN1 about the strip.  Middle:
-# MP2a | MP1 | MP2b, unit 4 um fingers, l 1, sources at both ends and a dummy
-# beyond each: MP2 in two halves of 8 fingers, each in its own well on ns, MP1
-# in a VDD well.  Top: the pull-up MPU in a VDD well, its gate on the PD line
-# above it; over that line the clamps MCS and MCN on PD, and MCP on PDB in the
-# pull-up's well.
+# dummy beyond each: MS, then MI with its limiter MIL over it; MN1 upside
+# down, sharing the VBN gate line; a ptap strip; MN2, mirroring MN1 about the
+# strip.  Middle: MP2a | MP1 | MP2b, unit 4 um fingers, l 1, sources at both
+# ends and a dummy beyond each: MP2 in two halves of 8 fingers, each in its own
+# well on ns, MP1 in a VDD well.  Top: the pull-up MPU in a VDD well, its
+# gate on the PD line above it; over that line the clamps MCS and MCN on PD,
+# and MCP on PDB in the pull-up's well.
 proc dv::bias_geom {} {
     variable bp ; variable bw ; variable ring
     set w 4.0 ; set p [expr {1.0 + 0.38}] ; set wn 2.0 ; set pn [expr {8.0 + 0.38}]
@@ -884,18 +894,23 @@ proc dv::bias_core {} {
     gatepad [+ $xn $pn $pn] [- $xd 0.8] [+ $y0b $wn 0.22] $bVBN
     rail VSS 1 [list [+ $xd 0.6] [+ [lindex $ys 0] 0.06] [expr {$xn + 3 * $pn}] [- [lindex $ys 1] 0.06]]
     rail VSS 1 [list $xd 0.06 [expr {$xn + 3 * $pn}] 0.74]
-    # MI: drain up to VBP, source into MIL's drain, gate via into su. MIL: source
-    # down to the ring, gate to the VDD bus
-    set yi [- $y0s 0.2]
+    # MI: drain up to VBP, source up to MIL's drain, gate via into su. MIL over
+    # MI (l 4, its gate bar half its length, clear of the riser): source down
+    # to the ring, gate to the VDD bus
+    set yi [- $y0s 0.2] ; set yl [+ $yi 3.6]
     lassign [fet sg13_lv_nmos 0.3 0.13 1 $xmi $yi 1 0] d s
     rect m1 [- $d 0.7] [+ $yi 0.07] $d [+ $yi 0.23]
     rect m1 [- $d 0.7] [+ $yi 0.07] [- $d 0.44] [+ [lindex $yvbp 0] 0.5]
     via 1 [- $d 0.57] [+ [lindex $yvbp 0] 0.3]
-    rect m1 $s [+ $yi 0.07] [+ $s 1.24] [+ $yi 0.23]
-    lassign [fet sg13_lv_nmos 0.15 1 1 [+ $s 1.11] [+ $yi 0.08] 1 0 {conn_gates 0 polycov 90}] dl sl
-    rect m1 [- $sl 0.13] $ring [+ $sl 0.13] [+ $yi 0.23]
-    via 1 [+ $dl 0.69] [+ $yi 0.455]
-    track [+ $dl 0.69] $bVDD [+ $yi 0.3] [+ $yi 0.62]
+    lassign [fet sg13_lv_nmos 0.15 4 1 [- $s 0.39] $yl 0 1 {conn_gates 0 polycov 50}] dl sl
+    set dl [- $dl 0.03] ; set sl [+ $sl 0.03]
+    rect m1 $s [+ $yi 0.07] [+ $s 0.52] [+ $yi 0.23]
+    rect m1 [+ $s 0.26] [+ $yi 0.07] [+ $s 0.52] [+ $yl 0.6]
+    rect m1 [- $dl 0.13] [+ $yl 0.44] [+ $s 0.52] [+ $yl 0.6]
+    rect m1 [- $dl 0.13] $yl [+ $dl 0.13] [+ $yl 0.6]
+    rect m1 [- $sl 0.13] $ring [+ $sl 0.13] [+ $yl 0.16]
+    via 1 [+ $dl 2.22] [- $yl 0.225]
+    track [+ $dl 2.22] $bVDD [- $yl 0.39] [- $yl 0.06]
     rect m1 $d [+ $yi 0.44] $s [+ $yi 0.95]
     via 1 [expr {($d + $s) / 2}] [+ $yi 0.75]
     track [expr {($d + $s) / 2 + 0.2}] $bsu {*}$ysu
@@ -965,7 +980,7 @@ proc dv::bias_core {} {
     bus $bVBN [+ $y0s $wn 0.26] $H
     rect m1 [- $bsu 0.4] [lindex $ysu 0] [+ $bsu 0.4] [+ $yk 0.31]
     bus $bVBP [lindex $yvbp 0] $H
-    bus $bVDD [+ $yi 0.3] $H
+    bus $bVDD [- $yl 0.39] $H
     foreach n {ns VBN VBP VDD} { buspin $n [set b$n] $H }
     tiering $W $H $ring [/ $W 2.0]
     return $pins
@@ -1191,169 +1206,257 @@ proc nm::output_nmos {} {
 namespace import nm::*
 
 # POWER-DOWN BLOCK
-# Bottom: MND, the replica of the core's MN2 (two 2 um fingers, l 8, sources
-# at both ends, a dummy beyond each), and MNS upside down over it, sharing the
-# VBN gate line; a supply level, a ptap strip under the NMOS fingers and an
-# n-tie band in the PMOS fingers' well. On it one row of fingers, gates on top:
-# a single finger takes its left column up by an L and its right one down to
-# the supply level or across to its neighbour; a PMOS pair takes its sources
-# down and its drain out on Metal2 to a column beside it. Over the row, one
-# Metal2 track a net, joined by Metal1 columns. Rq on the right, one 33 um
-# body: VBPD at its foot, VBPO at its head under the VBPO pin.
+# Drawn under the first-stage mirror, in the empty space below the row; its
+# pins are Metal4 pads on its top edge that rise over the mirror to their
+# tracks. Bottom: MND, the replica of the core's MN2 (two 2 um fingers, l 8,
+# sources at both ends, a dummy beyond each), and MNX upside down over it,
+# sharing the VBN gate line; a ptap strip. Then a row of PMOS fingers, gates on
+# top, sources down to their n-tie band; a channel of Metal2 tracks, one a net;
+# a row of NMOS fingers upside down, gates at the bottom, sources up to a ptap
+# strip. A column off a finger reaches its track up on Metal1 from the PMOS
+# row and down on Metal3 from the NMOS row, so the two never meet. On the
+# right: the columns of VBN, cu and VBPD, Rq's two bodies and the pins.
 namespace eval pd {
     namespace path {::primitive ::tcl::mathop ::tcl::mathfunc}
     namespace export power_down power_down_pins
-    # SINGLE FINGERS, l 0.13, 1.45 apart: device, type, w, left net, right
-    # net, gate
-    variable fingers {
-        MC2 n 2   N2   VSS  HOLD
-        MDA n 1   da   N1   HOLD
-        MC1 n 1   N1   VSS  PD
-        MWK n 0.3 wk   VSS  PD
-        MNI n 1   PDB  VSS  PD
-        MHC n 1   HOLD hs   PDB
-        MHD n 1   hs   VSS  wk
-        MPI p 2   PDB  VDD  PD
-        MHA p 1   HOLD VDD  PDB
-        MHB p 1   HOLD VDD  wk
+    # FINGERS: device, w, l, fingers, nets: left, right, gate for a single
+    # finger, drain and gate for a group with sources at both ends. A right net
+    # that is the next finger's left joins it; a gate on the left net, or on
+    # the drain, makes a diode, and a diode group gets a dummy at each end
+    variable prow {
+        MPI 2   0.13 1 {PDB VDD PD}
+        MCU 0.3 0.13 1 {cu VDD PDB}
+        MSP 0.5 0.13 1 {sub VDD cu}
+        MHA 1   0.13 1 {HOLD VDD PDB}
+        MHB 1   0.13 1 {HOLD VDD sub}
+        MCD 1   0.13 1 {d3 VDD PDB}
+        MHJ 0.5 0.13 1 {holdb VDD HOLD}
+        MAP 1   0.13 1 {VBP VBPA HOLD}
+        MAC 1   0.13 1 {VBPA VDD holdb}
+        MGS 1   0.13 1 {G g1 wk}
+        MPG 2   1    1 {g1 VDD VBP}
+        MPE 1   0.35 1 {en VDD d3}
+        MR2 1   0.13 1 {REL r1 RB}
+        MR1 1   0.13 1 {r1 VDD HOLD}
+        MB2 1   0.13 1 {RB b1 REL}
+        MB1 1   0.13 1 {b1 VDD en}
+        MKR 3   3    1 {VDD VDD REL}
+        MPS 4   1    1 {wk VDD VBPO}
+        MCQ 5   0.13 2 {VBPO REL}
+        MPX 4   1    2 {cu VBP}
+        MPD 4   1    2 {VBPD VBPD}
     }
-    # TRACKS over the row, bottom to top; nets whose pins sit on a column of
-    # their own finger have none
-    variable tracks {VBPD VBPO wk PD PDB HOLD}
+    variable nrow {
+        MNI 1   0.13 1 {PDB VSS PD}
+        MSN 0.5 0.13 1 {sub VSS cu}
+        MHC 1   0.13 1 {HOLD hs PDB}
+        MHD 1   0.13 1 {hs VSS sub}
+        MC1 1   0.13 1 {N1 VSS HOLD}
+        MNK 2   1    1 {N1 VDD G}
+        MC2 2   0.13 1 {N2 VSS HOLD}
+        MHI 0.5 0.13 1 {holdb VSS HOLD}
+        MNG 2   1    1 {G fr G}
+        MRF 0.5 1    1 {fr VSS fr}
+        MGZ 0.3 0.13 1 {G VSS wk}
+        MGH 0.3 0.13 1 {G VSS HOLD}
+        MNE 1   5.5  1 {en VSS VBN}
+        MEN 0.3 0.13 1 {en VSS HOLD}
+        MR3 1   0.13 1 {REL VSS HOLD}
+        MR4 0.5 0.13 1 {REL VSS RB}
+        MB3 0.5 0.13 1 {RB VSS en}
+        MB4 0.5 0.13 1 {RB VSS REL}
+        MKB 3   3    1 {VSS VSS RB}
+        MNS 0.5 7    1 {wk VSS VBN}
+        MWK 0.3 0.13 1 {wk VSS HOLD}
+    }
+    # nets that only join two neighbouring fingers
+    variable local {hs g1 r1 b1 fr}
+    # TRACKS, bottom to top, and the pins, left to right
+    variable tracks {VBPD VBP cu PD PDB d3 VBPA holdb HOLD sub G wk en REL RB VDD N1 N2 VBN VBPO}
+    variable order {VBPO VBN VBP PD PDB d3 N1 N2 VBPA}
+}
+
+# the row as {name w l nf nets first-column right-joined right-column}, from x;
+# and the row's end
+proc pd::place {row x supply} {
+    set out {}
+    set entries [lmap {name w l nf nets} $row {list $name $w $l $nf $nets}]
+    foreach e $entries next [lrange $entries 1 end] {
+        lassign $e name w l nf nets
+        set p [+ $l 0.38]
+        if {$nf > 1} {
+            set dummies [expr {[lindex $nets 0] eq [lindex $nets 1]}]
+            lappend out [list $name $w $l $nf $nets [expr {$x + $dummies * $p}] 0 0]
+            set x [expr {$x + ($nf + 2 * $dummies) * $p + 1.1}]
+        } else {
+            set r [lindex $nets 1]
+            set joined [expr {$next ne {} && [lindex $next 3] == 1 && $r eq [lindex $next 4 0]}]
+            set column [expr {$r ne $supply && !$joined}]
+            lappend out [list $name $w $l $nf $nets $x $joined $column]
+            set x [expr {$x + $p + 1.0 + 0.9 * $column}]
+        }
+    }
+    return [list $out $x]
 }
 
 proc pd::geom {} {
-    set t 0.8 ; set xvbn 1.8 ; set xl 3.0
-    # Y: MND, MNS, supply level, the row, the tracks; Rq from yq
-    set y1 1.6 ; set y2 4.6 ; set ys 5.6 ; set y0 [+ $ys 1.06]
-    set yt [+ $y0 5.74] ; set yq 4.4
-    # X: NMOS fingers from xn, the PMOS well from wl; MNS's drain column xk,
-    # VBPD's Metal2 column, the PD and PDB pin columns, VBPO's, Rq at xq
-    set xn 3.6 ; set wl 13.96 ; set xk [+ $xl 30.98]
-    set xvbpd 35.2 ; set xpd 34.7 ; set xpdb 36.0 ; set xvbpo 36.9 ; set xq 37.8
-    set W [+ $xq 1.7] ; set H [+ $yq 33.86 0.18 0.32 $t]
+    variable prow ; variable nrow ; variable tracks ; variable order
+    set t 0.8 ; set xl 3.0 ; set xr 2.7
+    # Y: MND, MNX, its strip, the PMOS band and row, the tracks, the NMOS row
+    # and its strip
+    set y1 1.6 ; set y2 4.6 ; set ys 7.2 ; set yb 8.5 ; set yp [+ $yb 1.06]
+    set yt [+ $yp 5.89] ; set yn [expr {$yt + 0.66 * ([llength $tracks] - 1) + 1.27}]
+    set ysn [+ $yn 3.46] ; set H [+ $ysn 1.26 $t]
+    # X: both rows from xr; MND from xl; on the right the columns of VBN, cu and
+    # VBPD, Rq's bodies and VBPO's column, then the pins 1.2 apart, beyond the
+    # first-stage mirror's rail stack at three quarters of its width
+    lassign [place $prow $xr VDD] pr ep ; lassign [place $nrow $xr VSS] nr en
+    set wr [+ $ep 0.6]
+    set xc [expr {max($wr, $en, $xl + 33.67) + 0.6}]
+    set xq [+ $xc 2.3] ; set x1 [expr {max($xq + 3.1, 0.75 * [dict get [nm::mirror_geom] W] + 2.5)}]
+    set W [expr {$x1 + 1.2 * ([llength $order] - 1) + 1.0 + $t}]
     set g [dict create]
-    foreach v {t xvbn xl y1 y2 ys y0 yt yq xn wl xk xvbpd xpd xpdb xvbpo xq W H} { dict set g $v [set $v] }
-    set pins [dict create VBN [pinxy $xvbn $H 1.6] PD [pinxy $xpd $H 1.6] PDB [pinxy $xpdb $H 1.6] \
-        VBPO [pinxy [+ $xq 0.25] $H 1.6] VSS [pinxy [/ $W 2.0] $H 1.0]]
-    # N2, da and N1 on their fingers' left columns
-    foreach net {N2 da N1} i {0 1 2} { dict set pins $net [pinxy [expr {$xn + 1.45 * $i - 0.45}] $H 1.6] }
+    foreach v {t xl xr y1 y2 ys yb yp yt yn ysn H pr nr wr xc xq x1 W} { dict set g $v [set $v] }
+    set pins [dict create] ; set i 0
+    foreach net $order { dict set pins $net [pinxy [expr {$x1 + 1.2 * $i}] $H 1.0] ; incr i }
     dict set g pins $pins
     return $g
 }
 
 proc pd::power_down_pins {} { dict get [geom] pins }
 
+# a row's fingers; returns their columns {net x y side}, side up (Metal1 from
+# the PMOS row) or down (Metal3 from the NMOS row)
+proc pd::fingers {row y0 ysup kind} {
+    variable local
+    set up [expr {$kind eq "p"}] ; set supply [expr {$up ? "VDD" : "VSS"}]
+    set cols {} ; set prev {}
+    foreach e $row {
+        lassign $e name w l nf nets x joined column
+        set p [+ $l 0.38]
+        # the supply side: below the PMOS row, above the NMOS one
+        set ys [expr {$up ? $ysup : $y0 + $w - 0.1}] ; set ye [expr {$up ? $y0 + 0.1 : $ysup}]
+        if {$nf > 1} {
+            lassign $nets d gn
+            set c [fet sg13_lv_${kind}mos $w $l $nf $x $y0 $up [- 1 $up]]
+            for {set i 0} {$i <= $nf} {incr i 2} { stripe [lindex $c $i] $ys $ye }
+            if {$d eq $gn} {
+                dummy sg13_lv_${kind}mos $w $l [lindex $c 0] $y0 -1 $ysup
+                dummy sg13_lv_${kind}mos $w $l [lindex $c end] $y0 1 $ysup
+                for {set i 1} {$i < $nf} {incr i 2} { colgate [lindex $c $i] $y0 $w }
+                lappend cols [list $d [lindex $c 1] [+ $y0 $w 0.14] up]
+                continue
+            }
+            set xd [+ [lindex $c end] 0.5]
+            for {set i 1} {$i < $nf} {incr i 2} { colvia [lindex $c $i] [+ $y0 0.3] [+ $y0 1.1] }
+            rect m2 [- [lindex $c 1] 0.16] [+ $y0 0.3] [+ $xd 0.16] [+ $y0 1.1]
+            via 1 $xd [+ $y0 0.7]
+            lappend cols [list $d $xd [+ $y0 0.7] up] [list $gn [lindex $c 1] [+ $y0 $w 0.14] up]
+            continue
+        }
+        lassign $nets a b gn
+        lassign [fet sg13_lv_${kind}mos $w $l 1 $x $y0 $up [- 1 $up]] ca cb
+        # feet at the contacts near the gate-free side: the bottom of a PMOS
+        # finger, the top of an NMOS one
+        set yf [expr {$up ? $y0 + 0.07 : $y0 + $w - 0.23}]
+        if {$a eq $supply} {
+            stripe $ca $ys $ye
+        } elseif {$a ne $prev} {
+            rect m1 [- $ca 0.66] $yf $ca [+ $yf 0.16]
+        }
+        if {$a ne $supply && $a ni $local} { lappend cols [list $a [- $ca 0.5] [+ $yf 0.08] [expr {$up ? "up" : "down"}]] }
+        if {$b eq $supply} {
+            stripe $cb $ys $ye
+        } elseif {$joined} {
+            rect m1 $cb [+ $y0 0.07] [+ $cb 1.0] [+ $y0 0.23]
+        } elseif {$column} {
+            rect m1 $cb $yf [+ $cb 0.66] [+ $yf 0.16]
+            lappend cols [list $b [+ $cb 0.5] [+ $yf 0.08] [expr {$up ? "up" : "down"}]]
+        }
+        if {$gn eq $a} {
+            colgate $ca $y0 $w [expr {$up ? "top" : "bottom"}]
+        } else {
+            set gx [+ $ca [/ $p 2.0]]
+            lappend cols [list $gn $gx [expr {$up ? $y0 + $w + 0.14 : $y0 - 0.6}] [expr {$up ? "up" : "down"}]]
+            if {!$up} { rect m1 [- $gx 0.16] [- $y0 0.76] [+ $gx 0.16] [- $y0 0.14] }
+        }
+        set prev [expr {$joined ? $b : {}}]
+    }
+    return $cols
+}
+
 proc pd::power_down {} {
-    variable fingers ; variable tracks
+    variable tracks
     set g [geom]
     dict with g {}
     newcell power_down
-    # MND: sources and dummies down to the ring, drain VBPD on Metal2 to its column
+    # MND: sources and dummies down to the ring, drain on Metal2 to VBPD's
+    # column; MNX over it, sources up to the strip, drains on Metal2 to cu's
     set c [fet sg13_lv_nmos 2 8 2 [+ $xl 8.38] $y1 1 0]
     dummy sg13_lv_nmos 2 8 [lindex $c 0] $y1 -1 $t
     dummy sg13_lv_nmos 2 8 [lindex $c 2] $y1 1 $t
     foreach x [list [lindex $c 0] [lindex $c 2]] { stripe $x $t [+ $y1 1.9] }
-    colvia [lindex $c 1] [+ $y1 0.3] [+ $y1 1.72]
-    rect m2 [- [lindex $c 1] 0.16] [+ $y1 0.3] [+ $xvbpd 0.2] [+ $y1 1.72]
-    # MNS, gate bar joined to MND's gates; source up to the strip, drain xk up
-    # (its dogbone contacts sit 0.03 outside the kit's columns)
-    lassign [fet sg13_lv_nmos 0.15 28 1 [+ $xl 2.57] $y2 0 1 {conn_gates 0 polycov 90}] s
-    rect m1 [- [lindex $c 0] 0.13] [+ $y1 2.14] [+ [lindex $c 2] 0.13] [- $y2 0.145]
-    gline $xvbn [lindex $c 0] [+ $y1 2.22]
-    set s [- $s 0.03]
-    rect m1 [- $s 0.13] [+ $y2 0.1] [+ $s 0.13] $ys
-    set cols [list [list wk $xk [+ $y2 0.08]]]
-    # SUPPLY LEVEL: the strip to the ring on Metal2, the band under Metal2
-    tie p $xl $ys [- $wl 0.76] [+ $ys 0.46]
-    via 1 [+ $xl 0.4] [+ $ys 0.23]
-    track [+ $xl 0.4] [/ $t 2.0] [+ $ys 0.07] [+ $ys 0.39]
-    set wr [- $xk 2.4]
-    rect nwell $wl [- $ys 0.4] $wr [+ $y0 5.5]
-    band $wl $wr $ys
-    rect m2 [+ $wl 0.6] [+ $ys 0.07] [- $wr 0.6] [+ $ys 0.39]
-    rail VDD 2 [list [+ $wl 0.7] [+ $ys 0.13] [- $wr 0.7] [+ $ys 0.33]] [list [+ $wl 0.7] [- $ys 0.9] [- $wr 0.7] [+ $ys 1.36]]
-    # SINGLE FINGERS; a right column on the next finger's left net is joined to
-    # it, and hs goes no further
-    set x $xn ; set prev {}
-    foreach {name k w a b gn} $fingers {
-        if {$k eq "p" && $x < $wl} { set x [+ $wl 1.1] }
-        lassign [fet sg13_lv_${k}mos $w 0.13 1 $x $y0 1 0] ca cb
-        if {$a ne $prev} {
-            rect m1 [- $ca 0.58] [+ $y0 0.07] $ca [+ $y0 0.23]
-            lappend cols [list $a [- $ca 0.45] [+ $y0 0.07]]
-        } elseif {$a ni {hs}} {
-            lappend cols [list $a [- $ca 0.45] [+ $y0 0.07]]
-        }
-        if {$b in {VSS VDD}} {
-            stripe $cb [+ $ys 0.46] [+ $y0 0.1]
-        } else {
-            rect m1 $cb [+ $y0 0.3] [+ $cb 0.94] [+ $y0 0.7]
-        }
-        lappend cols [list $gn [+ $ca 0.255] [+ $y0 $w 0.14]]
-        set prev $b ; set x [+ $x 1.45]
-    }
-    # PMOS PAIRS: MCQ (5/0.13, drain VBPO, gate PDB), MPS (4/1, drain wk, gate
-    # VBPO); sources down, drain to a column 0.5 beyond the pair, gate up from
-    # the strip over its middle column
-    foreach {w l d gn} {5 0.13 VBPO PDB 4 1 wk VBPO} {
-        set c [fet sg13_lv_pmos $w $l 2 $x $y0 1 0]
-        foreach i {0 2} { stripe [lindex $c $i] [+ $ys 0.46] [+ $y0 0.1] }
-        colvia [lindex $c 1] [+ $y0 0.3] [+ $y0 1.1]
-        set xd [+ [lindex $c 2] 0.5]
-        rect m2 [- [lindex $c 1] 0.16] [+ $y0 0.3] [+ $xd 0.16] [+ $y0 1.1]
-        via 1 $xd [+ $y0 0.7]
-        lappend cols [list $d $xd [+ $y0 0.7]] [list $gn [lindex $c 1] [+ $y0 $w 0.14]]
-        set x [+ [lindex $c 2] 1.1]
-    }
-    # MPD, the replica of the core's MP1: diode, sources at both ends, a dummy
-    # beyond each
-    set c [fet sg13_lv_pmos 4 1 2 [+ $x 1.38] $y0 1 0]
-    foreach i {0 2} { stripe [lindex $c $i] [+ $ys 0.46] [+ $y0 0.1] }
-    dummy sg13_lv_pmos 4 1 [lindex $c 0] $y0 -1 [+ $ys 0.46]
-    dummy sg13_lv_pmos 4 1 [lindex $c 2] $y0 1 [+ $ys 0.46]
-    colgate [lindex $c 1] $y0 4
-    lappend cols [list VBPD [lindex $c 1] [+ $y0 4.14]]
-    # TRACKS: each from its first column to its last, the pin columns included
-    set yc [dict create]
-    foreach net $tracks i {0 1 2 3 4 5} { dict set yc $net [expr {$yt + 0.66 * $i}] }
-    foreach {net xp} [list PD $xpd PDB $xpdb VBPO $xvbpo VBPD $xvbpd] { lappend cols [list $net $xp [dict get $yc $net]] }
+    colvia [lindex $c 1] [+ $y1 0.3] [+ $y1 1.7]
+    rect m2 [- [lindex $c 1] 0.16] [+ $y1 0.3] [+ $xc 1.8] [+ $y1 1.7]
+    set x [expr {[lindex $c 1] - 1.5 * 8.38}]
+    set cx [fet sg13_lv_nmos 2 8 3 $x $y2 0 1]
+    foreach i {0 2} { stripe [lindex $cx $i] [+ $y2 1.9] $ys }
+    foreach i {1 3} { colvia [lindex $cx $i] [+ $y2 0.3] [+ $y2 1.7] }
+    rect m2 [- [lindex $cx 1] 0.16] [+ $y2 0.3] [+ $xc 0.96] [+ $y2 1.7]
+    tie p [- [lindex $cx 0] 0.3] $ys [+ [lindex $cx end] 0.3] [+ $ys 0.46]
+    via 1 [- [lindex $cx 0] 0.1] [+ $ys 0.23]
+    track [- [lindex $cx 0] 0.1] [/ $t 2.0] [+ $ys 0.07] [+ $ys 0.39]
+    # VBN: the gate line of both to its column
+    rect m1 [- [lindex $c 0] 0.13] [+ $y1 2.14] [+ [lindex $c 2] 0.13] [- $y2 0.14]
+    gline [lindex $c 0] [+ $xc 0.13] [+ $y1 2.22]
+    set cols [list [list VBN $xc [+ $y1 2.14] up] [list cu [+ $xc 0.8] [+ $y2 1.0] up] [list VBPD [+ $xc 1.6] [+ $y1 1.0] up]]
+    foreach x [list [+ $xc 0.8] [+ $xc 1.6]] y [list [+ $y2 1.0] [+ $y1 1.0]] { via 1 $x $y }
+    # PMOS ROW in its well; the VDD column joins the band to VDD's track
+    rect nwell [- $xr 1.1] [- $yb 0.4] $wr [+ $yp 5.5]
+    band [- $xr 1.1] $wr $yb
+    rect m2 [- $xr 0.5] [+ $yb 0.07] [- $wr 0.6] [+ $yb 0.39]
+    set xm [expr {($xr + $wr) / 2.0}]
+    rail VDD 2 [list [- $xr 0.4] [+ $yb 0.13] [- $wr 0.7] [+ $yb 0.33]] [list [- $xm 6.0] [- $yb 0.9] [+ $xm 6.0] [+ $yb 1.36]]
+    lappend cols {*}[fingers $pr $yp [+ $yb 0.46] p] [list VDD [- $wr 0.7] [+ $yb 0.4] up]
+    # NMOS ROW, its strip to the ring on Metal2
+    lappend cols {*}[fingers $nr $yn $ysn n]
+    tie p [- $xr 0.3] $ysn [expr {[lindex $nr end 5] + 1.0}] [+ $ysn 0.46]
+    via 1 [- $xr 0.1] [+ $ysn 0.23]
+    track [- $xr 0.1] [/ $t 2.0] [+ $ysn 0.07] [+ $ysn 0.39]
+    # RQ: two 16.5 um bodies in series, joined at their heads; the first's foot
+    # on VBPD's Metal2, the second's up VBPO's column to its track
+    box values [coord $xq] [coord [+ $y1 0.6]] [coord $xq] [coord [+ $y1 0.6]]
+    magic::gencell sg13g2::rhigh xrq {*}[dict merge [sg13g2::rhigh_defaults] \
+        {w 0.5 l 16.5 nx 2 m 1 guard 0 bar 0 vias 0 doports 0}]
+    set yf [+ $y1 0.75] ; set yh [+ $yf 17.06]
+    foreach x [list [+ $xq 0.25] [+ $xq 1.23]] { rect m1 [- $x 0.25] [- $yf 0.2] [+ $x 0.25] [+ $yf 0.2] }
+    rect m1 $xq [- $yh 0.2] [+ $xq 1.48] [+ $yh 0.2]
+    via 1 [+ $xq 0.25] $yf
+    rect m2 [+ $xc 1.4] [+ $y1 0.3] [+ $xq 0.41] [+ $y1 1.7]
+    rect m1 [+ $xq 1.23] [- $yf 0.2] [+ $xq 2.3] [+ $yf 0.2]
+    lappend cols [list VBPO [+ $xq 2.17] $yf up]
+    # TRACKS, from each net's first column to its last; the columns; the pins
+    # rise on Metal4 from their tracks
+    set yc [dict create] ; set i 0
+    foreach net $tracks { dict set yc $net [expr {$yt + 0.66 * $i}] ; incr i }
+    dict for {net xy} $pins { lappend cols [list $net [lindex $xy 0] [dict get $yc $net] pin] }
     foreach net $tracks {
         set xs [lmap col $cols {if {[lindex $col 0] eq $net} {lindex $col 1} else continue}]
         strap m2 0.36 [- [min {*}$xs] 0.2] [dict get $yc $net] [+ [max {*}$xs] 0.2] [dict get $yc $net]
     }
-    # COLUMNS: up to their track, or to the top for a pin on a finger
     foreach col $cols {
-        lassign $col net x ya
-        if {[dict exists $yc $net]} {
-            set yb [dict get $yc $net]
-            if {$ya < $yb} { stripe $x $ya [+ $yb 0.16] ; via 1 $x $yb }
-        } else {
-            stripe $x $ya [- $H 1.2]
+        lassign $col net x y side
+        set yb [dict get $yc $net]
+        switch $side {
+            up { stripe $x $y [+ $yb 0.16] ; via 1 $x $yb }
+            down { stack $x $y 1 2 ; strap m3 0.3 $x $yb $x $y ; via 2 $x $yb }
+            pin { stack $x $yb 2 3 ; pin $net m4 $x 0.4 $H [- $H $yb -0.2] }
         }
     }
-    # PINS: PD and PDB on columns up from their tracks, N2, da and N1 on their
-    # fingers' columns
-    foreach net {PD PDB} x [list $xpd $xpdb] { stripe $x [dict get $yc $net] [- $H 1.2] ; via 1 $x [dict get $yc $net] }
-    foreach net {N2 da N1 PD PDB} { buspin $net [lindex [dict get $pins $net] 0] $H }
-    # VBPD'S METAL2 COLUMN, up from MND's drain past Rq's foot to its track
-    strap m2 0.4 $xvbpd [+ $y1 0.3] $xvbpd [+ [dict get $yc VBPD] 0.18]
-    # RQ: foot to VBPD's column, head to VBPO's and its pin
-    box values [coord $xq] [coord $yq] [coord $xq] [coord $yq]
-    magic::gencell sg13g2::rhigh xrq {*}[dict merge [sg13g2::rhigh_defaults] \
-        {w 0.5 l 33 nx 1 m 1 guard 0 bar 0 vias 0 doports 0}]
-    set xr [+ $xq 0.25] ; set yh [+ $yq 33.71]
-    foreach y [list [+ $yq 0.15] $yh] { rect m1 [- $xr 0.25] [- $y 0.2] [+ $xr 0.25] [+ $y 0.2] ; via 1 $xr $y }
-    rect m2 [- $xvbpd 0.2] [+ $yq 0.01] [+ $xr 0.16] [+ $yq 0.29]
-    stripe $xvbpo [dict get $yc VBPO] [+ $yh 0.08]
-    via 1 $xvbpo [dict get $yc VBPO]
-    rect m1 [- $xvbpo 0.13] [- $yh 0.2] $xr [+ $yh 0.2]
-    pin VBPO m2 $xr 1.0 $H [- $H $yh -0.16]
-    # VBN BUS, RING, RAIL SPOTS ON ITS BOTTOM
-    bus $xvbn [+ $y1 2.14] $H
-    buspin VBN $xvbn $H
-    tiering $W $H $t [/ $W 2.0]
-    foreach xc {6.0 36.0} { rail VSS 1 [list [- $xc 1.5] 0.06 [+ $xc 1.5] 0.74] }
+    # RING, a rail spot on its bottom under the pins, clear of the hole that the
+    # PMOS band's stack cuts in the VSS band
+    tiering $W $H $t [+ $xq 0.7]
+    rail VSS 1 [list $x1 0.06 [+ $x1 3.0] 0.74]
     return $pins
 }
 
@@ -1367,7 +1470,7 @@ namespace eval top {
     # one level must not overlap along it
     variable tracks {
         VSS 2.5  N1 0.6  da 0.6  ns 0.6  VBN 0.6  VBP 0.6  d3 0.6  N2 0.6
-        OUT 2.0  INP 0.6  {INN VBPO} 0.6  {TRIM1 PD} 0.6  {TRIM0 PDB} 0.6  VDD 2.5
+        OUT 2.0  {INP VBPA} 0.6  {INN VBPO} 0.6  {TRIM1 PD} 0.6  {TRIM0 PDB} 0.6  VDD 2.5
     }
     variable ports {INP INN OUT TRIM1 TRIM0 PD}
     # STRAPS from x0, 2 um clear of Cc's TopMetal1: VSS on a TopMetal1 band over
@@ -1400,31 +1503,32 @@ proc top::cq {x ty} {
 
 proc top::draw {blocks} {
     variable gap; variable tracks; variable ports; variable x0; variable vss; variable vdd
-    # BLOCKS IN ONE ROW, TOP EDGES ALIGNED
+    # BLOCKS IN ONE ROW, TOP EDGES ALIGNED; a block marked under sits below the
+    # one before it, 0.5 over the cell's bottom (its rail spots' TopMetal1 pads
+    # reach 0.45 under its ring), and its pins are Metal4 pads on its top edge
     set cells {}
     foreach b $blocks {
-        lassign $b name drawcmd pinscmd
+        lassign $b name drawcmd pinscmd under
         eval $drawcmd
         select top cell
         set bb [box values]
-        lappend cells [list $name [lindex $bb 2] [expr {[lindex $bb 3] - [lindex $bb 1]}] [eval $pinscmd] $primitive::rails]
+        lappend cells [list $name [lindex $bb 2] [expr {[lindex $bb 3] - [lindex $bb 1]}] [eval $pinscmd] $primitive::rails $under]
     }
     set Y 0
-    foreach c $cells { set Y [expr {max($Y, [lindex $c 2])}] }
+    foreach c $cells { if {[lindex $c 5] eq ""} { set Y [expr {max($Y, [lindex $c 2])}] } }
     load buffer
     set x 0.0 ; set pins {} ; set spots {}
     foreach c $cells {
-        lassign $c name w h p r
-        set y0 [- $Y $h]
-        box values [coord $x] [coord $y0] [coord $x] [coord $y0]
+        lassign $c name w h p r under
+        if {$under eq ""} { set bx $x ; set y0 [- $Y $h] ; set top {} } else { set bx $xl ; set y0 0.5 ; set top [+ $h 0.5] }
+        box values [coord $bx] [coord $y0] [coord $bx] [coord $y0]
         getcell $name child 0 0
-        dict for {net xy} $p { lappend pins $net [+ $x [lindex $xy 0]] }
+        dict for {net xy} $p { lappend pins $net [+ $bx [lindex $xy 0]] $top }
         foreach s $r {
             lassign $s net n land up
-            lappend spots [list $net $n {*}[lmap b [list $land $up] {lmap a $b d [list $x $y0 $x $y0] {+ $a $d}}]]
+            lappend spots [list $net $n {*}[lmap b [list $land $up] {lmap a $b d [list $bx $y0 $bx $y0] {+ $a $d}}]]
         }
-        set xl $x
-        set x [expr {$x + $w + $gap}]
+        if {$under eq ""} { set xl $x ; set x [expr {$x + $w + $gap}] }
     }
     # CHANNEL: one Metal3 track a net; Metal2 stubs up from each pin
     set yt [+ $Y 2.0]
@@ -1438,15 +1542,21 @@ proc top::draw {blocks} {
     set svdd [list $x0 [expr {$yt - 0.8 - $vdd}] [- $x $gap] [- $yt 0.8]]
     rect m6 {*}$bvss
     rect m7 {*}$svdd
-    foreach {net px} $pins {
+    foreach {net px top} $pins {
         set yc [dict get $ty $net]
         set tw [dict get $tw_ $net]
+        dict lappend span $net $px
+        if {$top ne ""} {
+            # a pin under the row rises on Metal4, over the block above it
+            strap m4 0.4 $px $top $px [+ $yc 0.2]
+            via 3 $px $yc
+            continue
+        }
         set sw [expr {$tw >= 2.0 ? 1.0 : 0.6}]
         rect m2 [- $px [/ $sw 2.0]] [- $Y 0.6] [+ $px [/ $sw 2.0]] [+ $yc [/ $tw 2.0]]
         # via2 cuts: three on a wide track
         set n [expr {$tw >= 2.0 ? 3 : 1}]
         for {set i 0} {$i < $n} {incr i} { via 2 $px [expr {$yc + ($i - ($n - 1) / 2.0) * 0.5}] }
-        dict lappend span $net $px
         # rail tracks stacked up to their straps at each pin, inside the band
         if {$net eq "VDD" || ($net eq "VSS" && $px < [lindex $bvss 2] - 1.5)} {
             set land [list [- $px 0.9] [- $yc 0.65] [+ $px 0.9] [+ $yc 0.65]]
@@ -1496,9 +1606,9 @@ set blocks {
     {bias_core {bias_core} bias_core_pins}
     {input_pair {input_pair} input_pair_pins}
     {nmos_mirror {nmos_mirror} nmos_mirror_pins}
+    {power_down {power_down} power_down_pins under}
     {stage2_nmos {stage2_nmos} stage2_nmos_pins}
     {pmos_mirror {pmos_mirror} pmos_mirror_pins}
-    {power_down {power_down} power_down_pins}
     {output_nmos {output_nmos} output_nmos_pins}
     {output_load {output_load} output_load_pins}
 }
