@@ -387,16 +387,17 @@ without it.
 Floorplan
 ---------
 
-``layout/buffer.tcl`` draws nine blocks in one row, top edges aligned, from left
+``layout/buffer.tcl`` draws eight blocks in one row, top edges aligned, from left
 to right: passives (the rppd array of RB and Rc, the two trim switches and Cc),
 bias core, input pair, first-stage composite mirror, stage-2 NMOS, PMOS 1:8
-mirror, power-down block, output composite NMOS and the PMOS output load; Cq
-stands beyond the row. Above the row, one Metal3 track a net joins the blocks;
-the ports are labelled on those tracks, VDD and VSS on their straps (below).
-PD, PDB and VBPO share the levels of TRIM1, TRIM0 and INN, whose tracks end at
-the passives and the input pair, so the channel is no higher; the script stops
-if two nets on one level overlap. The input pair is six blocks away from the
-output devices.
+mirror, output composite NMOS and the PMOS output load; the power-down block
+sits under the first-stage mirror, in the empty space below the row, and Cq
+stands beyond it. Above the row, one Metal3 track a net joins the blocks; the
+ports are labelled on those tracks, VDD and VSS on their straps (below). PD,
+PDB, VBPA and VBPO share the levels of TRIM1, TRIM0, INP and INN, whose tracks
+end at the passives and the input pair, so the channel is no higher; the
+script stops if two nets on one level overlap. The input pair is five blocks
+away from the output devices.
 
 Matching: RB and Rc share one rppd array of three rows, with Rc's six units
 symmetric about the centre of row 2 and a dummy at each row end and at the
@@ -436,32 +437,43 @@ Power-down devices, each beside the node it holds:
   it. Over that line sit the clamps MCS (su) and MCN (VBN), gates on PD, at the
   left end beside the su and VBN buses, and MCP (VBP), gate on PDB, at the
   right end beside the VBP bus, in the pull-up's well, which reaches over to
-  it. PD and PDB leave on pins over their gate lines. The limiter MIL sits
-  beside the injector MI at the bottom, its source to the ring and its gate to
-  the VDD bus, which now runs down the right channel. The core is as wide as
-  before and 2.2 um taller, into the empty space under the row.
-- Power-down block, between the PMOS mirror and the output NMOS, where N2 runs
-  on both sides, 44 um from stage 2's N1 pin and 92 um from MP8's gate bus:
-  the replica diode (MPD, two 4/1 um fingers as MP1, and MND, two 2/8 um
-  fingers as MN2, each with a dummy at both ends), the sink MNS (0.15/28 um)
-  upside down on MND's gate line, then one row of fingers over a supply level
-  (a ptap strip and an n-tie band): the clamps MC2, MDA and MC1, the wake
-  sink's clamp MWK, the PD inverter, the release NAND, the VBPO clamp MCQ and
-  the wake sense MPS, with one Metal2 track a net over the row. N2, DA and N1
-  leave on pins straight over their clamps' drains. MCQ's 92 um of Metal3 to
-  MP8's gate bus are 13.5 Ohm (88 mOhm/sq, 0.6 um wide), against its 208 Ohm
-  on-resistance (tt, 1.2 V, 50 mV across it, ngspice on the kit's models).
-- Rq: one rhigh body of 0.5 x 33 um, as the schematic lists it, standing on
-  the block's right side: VBPD at its foot beside MND's drain, VBPO at its head
-  under the block's VBPO pin. Magic writes it without EXTBlock and nSD, and
-  without nSD reads it back as an rppd; ``layout/extblock.py`` adds both, nSD
-  as a copy of its pSD (Rhi.b).
+  it. PD and PDB leave on pins over their gate lines. The limiter MIL (l 4 um)
+  lies over the injector MI at the bottom right, its source to the ring and
+  its gate to the VDD bus, which now runs down the right channel. The core is
+  as wide as before and 2.2 um taller, into the empty space under the row.
+- Power-down block, 72.2 x 34.8 um under the first-stage mirror (77.75 x 36.5
+  um free there), so it costs no area: the mirror's N1 pin is 6 um from the
+  block's, and stage 2's N2 and D3 pins about 80 um. At the bottom, the replica diode's MND
+  (two 2/8 um fingers as the core's MN2, a dummy at each end) and the bias
+  sense's MNX (three 2/8 um fingers) upside down over it on one VBN gate line;
+  then a row of PMOS fingers over their n-tie band (the PD inverter's MPI,
+  the hold logic, MCD on D3, MP8A's gate switches, the follower's MPG and
+  MGS, the engage sense MPE, the latch, MKR, the MP8 sense MPS, the VBPO clamp
+  MCQ, the bias sense MPX and the replica MPD as MP1, with a dummy at each
+  end); a channel of Metal2 tracks, one a net; and a row of NMOS fingers
+  upside down under a ptap strip (the clamps MC1 and MC2, the follower MNK and
+  its level shift, the latch and the senses' sinks). Columns reach the tracks
+  on Metal1 from the PMOS row and on Metal3 from the NMOS row, so the two never
+  meet. The pins are Metal4 pads on the block's top edge that rise over the
+  mirror to their channel tracks, clear of the mirror's rail stacks. MCQ's
+  209 um of Metal3 to MP8's gate bus are 31 Ohm (88 mOhm/sq, 0.6 um wide),
+  against its 208 Ohm on-resistance (tt, 1.2 V, 50 mV across it, ngspice on
+  the kit's models).
+- Rq: two rhigh bodies of 0.5 x 16.5 um in series, joined at their heads, on
+  the block's right side: VBPD at the first's foot, beside MND's drain, VBPO at
+  the second's. LVS merges series resistors, so they match the schematic's one
+  0.5 x 33 um device; one 33 um body would not fit the block's height. Magic
+  writes rhigh without EXTBlock and nSD, and without nSD reads it back as an
+  rppd; ``layout/extblock.py`` adds both, nSD as a copy of its pSD (Rhi.b).
+- MP8A: the output load's top row ends, one pitch on, in six fingers on VBPA,
+  whose gate line goes out to the right to a VBPA bus beside the OUT bus; the
+  load is 2.78 um wider.
 - Cq: one cap_cmim of 66 x 66 um (6.5 pF), as the schematic lists it, beyond
   the output load over no device. Its bottom plate (67.2 um) is nearly as high
-  as the cell (70.54 um) and fits in no empty space under the row (the largest
-  is 77.75 x 36.5 um, under the first-stage mirror). Its top plate goes out
-  left on TopMetal1 to a stack down to the VBPO track, and a Metal5 tab on its
-  bottom plate takes one row of Via4 and Via3 down to the VDD track.
+  as the cell (70.54 um) and fits in no empty space under the row. Its top
+  plate goes out left on TopMetal1 to a stack down to the VBPO track, and a
+  Metal5 tab on its bottom plate takes one row of Via4 and Via3 down to the
+  VDD track.
 
 Supply straps: VSS on a TopMetal1 band 24.5 um high over the blocks' upper part
 and the VSS track, VDD on TopMetal2 19 um high over the channel, both from 2 um
@@ -472,8 +484,8 @@ a TopMetal1 or TopMetal2 column where the strap is not above, and for VDD
 through a hole in the VSS band: five on each of the output load's seven VDD
 tracks, one under each output unit's sources, two on each VSS strap of the
 stage-2 sink, one along the PMOS mirror's tie, one on the power-down block's
-n-tie band and two on its ring, and a few in the other blocks and on the Metal3
-rail tracks at every pin. Hand figures (the kit's typical values:
+n-tie band (a TopMetal2 column) and one on its ring (a TopMetal1 column), and a
+few in the other blocks and on the Metal3 rail tracks at every pin. Hand figures (the kit's typical values:
 TopMetal1 18 and TopMetal2 11 mOhm/sq, 9 Ohm a cut of Via1 to Via4, 2.2 Ohm a
 TopVia1, 1.1 Ohm a TopVia2): the old 2.5 um Metal3 track was 35 mOhm/um, the
 band is 0.73 and the VDD strap 0.58 mOhm/um, so stage 2's 90 and 150 uA drop 7
@@ -489,25 +501,33 @@ N1 9 fF, and the tail loses 48 fF because the pair's wells left it. The picture
 is ``doc/buffer_layout.png``, made by ``make picture``.
 
 With the power-down devices, ``signoff run signoff/buffer_core.toml --only
-drc,lvs`` (2026-12-25) passes DRC and LVS and reads 50880 um2 (721.29 x 70.54
-um): 5093 um2 for Cq and its stack's 2 um, 2998 um2 for the power-down block
-and its gap. ``make rules`` passes (LU.b 6.38 um, M2.e 0.25 um). The wiring
-capacitance of each net, summed over Magic's wiring capacitors on it (to ground
-and to other nets), from ``signoff extract signoff/buffer_core.toml buffer`` of
-this cell and of the cell drawn at commit 120efad:
+drc,lvs`` (2026-12-25) passes DRC and LVS and reads 48078 um2 (681.57 x 70.54
+um): 5093 um2 for Cq and its stack's 2 um, 196 um2 for MP8A's pitch and the
+VBPA bus, none for the power-down block. ``make rules`` passes (LU.b 6.38 um,
+M2.e 0.25 um). The wiring capacitance of each net, summed over Magic's wiring
+capacitors on it (to ground and to other nets), from ``signoff extract
+signoff/buffer_core.toml buffer`` of this cell and of the cell drawn at commit
+120efad:
 
 ==========  ===========  ==============================================
 Net         fF           Before (fF)
 ==========  ===========  ==============================================
-N1          122.0        106.5; the track to the power-down block
-N2          245.4        234.0
-OUT         499.9        494.1
-VBPO        436.0        MP8's gate bus, on VBP before
-VBP         52.0         468.7, with MP8's gate bus
-DA          125.1        100.8; the track to the power-down block
-VBN         394.1        368.0
-all nets    2458         2189
+N1          130.5        106.5; the riser and the power-down tracks
+N2          266.4        234.0; the track to the power-down block
+OUT         509.5        494.1
+VBPO        451.7        MP8's gate bus, on VBP before
+VBPA        61.7         new
+VBP         86.7         468.7, with MP8's gate bus
+D3          51.3         17.1; 85 um of track to the power-down block
+VBN         412.8        368.0
+all nets    2632         2189
 ==========  ===========  ==============================================
+
+D3 is the PMOS mirror's gate, whose pole sits above 100 MHz with about 0.25 pF:
+the 34 fF lower it by about 12 %. The loop bench on this extracted cell
+(``signoff sim signoff/buffer.toml loop``, 2026-12-25) reads pm 55.99 deg at
+worst at fast_hot, 150 pF (1.32 V, 85 C), against 56.1 deg in the last sign-off
+run, and ugb 2.61 MHz at slow_cold, 1.0 V.
 
 The script draws every block with one set of primitives: the rectangle on the
 5 nm grid, vias over an area and their stacks, ties and taps, the kit finger
@@ -522,8 +542,9 @@ on any of the 28 layers. Magic's extracted netlist came out the same byte for
 byte, and the kit's DRC decks and LVS (``signoff run
 signoff/buffer_core.toml --only drc,lvs``) still passed. The straps, dummies
 and new devices were drawn after that; the script is 1276 lines against 1277
-before. The power-down devices, Rq, Cq and the shared channel levels took it
-to 1510 lines, 168 of them the power-down block.
+before. The power-down devices, Rq, Cq, MP8A, the shared channel levels and
+the blocks under the row took it to 1620 lines, 256 of them the power-down
+block.
 
 Crossings of passives against transistors
 -----------------------------------------
