@@ -13,9 +13,9 @@
 
 xbias VDD VSS VBP VBN PD PDB bias
 xin VDD VSS INP INN VBP N1 input_stage
-xmid VDD VSS N1 N2 VBN D3 mirror_stage
+xmid VDD VSS N1 N2 VBP D3 VBS mirror_stage
 xout VDD VSS N2 VBPA VBN VBPO OUT output_stage
 xcomp VDD VSS N1 OUT TRIM1 TRIM0 compensation
-xpd VDD VSS PD PDB VBP VBN D3 VBPA VBPO N1 N2 power_down
+xpd VDD VSS PD PDB VBP VBN VBS D3 VBPA VBPO N1 N2 power_down
 
 .ends buffer

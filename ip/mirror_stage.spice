@@ -7,7 +7,7 @@
 *   R2 = 1 / gm5 = 1.4 kOhm keeps the N2 pole near 55 MHz (2 pF at N2, model fit)
 *   mirror pole gm(MP3) / C(d3) = 200 uS / 0.25 pF, above 100 MHz
 
-.subckt mirror_stage VDD VSS N1 N2 VBN d3
+.subckt mirror_stage VDD VSS N1 N2 VBP d3 vbs
 
 * INPUT
 xmn3 d3 N1 VSS VSS sg13_lv_nmos w=4u l=1u         ; short: N1 at 0.33 V or more at ff, 85 C, 0.1 V above the mirror knee and 0.24 V under the pair source at a 0.2 V input
@@ -18,6 +18,12 @@ xmp4 N2 d3 VDD VDD sg13_lv_pmos w=64u l=0.35u ng=16 ; 8 x into N2
 
 * N2 LOAD
 xmn5 N2 N2 VSS composite_output_unit              ; diode, one unit against eight at the output
-xmn6 N2 VBN VSS VSS sg13_lv_nmos w=184u l=8u ng=46 ; sink, 46 x the bias diode for 88 uA, so MN3 runs at 16 uA
+* SINK BIAS
+* The sink's 10 pF gate hangs on a diode of its own, a copy of the core's MP1
+* and MN1, not on VBN: on VBN it held the bias start at slow_cold to 16 us, and
+* N2's rise when the loop takes hold after a wake kicked the core by 13 %
+xmpk vbs VBP VDD VDD sg13_lv_pmos w=8u l=1u ng=2  ; copy of the core's MP1
+xmnk vbs vbs VSS VSS sg13_lv_nmos w=4u l=8u ng=2  ; copy of the bias diode MN1
+xmn6 N2 vbs VSS VSS sg13_lv_nmos w=184u l=8u ng=46 ; sink, 46 x its diode for 88 uA, so MN3 runs at 16 uA
 
 .ends mirror_stage

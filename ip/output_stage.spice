@@ -19,8 +19,8 @@ xmn7g OUT N2 VSS composite_output_unit
 xmn7h OUT N2 VSS composite_output_unit
 
 * LOAD
-xmp8 OUT VBPO VDD VDD sg13_lv_pmos w=1376u l=1u ng=344 ; with MP8A 175 x its diode, 350 uA
-xmp8a OUT VBPA VDD VDD sg13_lv_pmos w=24u l=1u ng=6  ; slice on VBP (through VBPA), up with the core: OUT's only source, 6 uA, while VBPO is held at the wake
+xmp8 OUT VBPO VDD VDD sg13_lv_pmos w=1368u l=1u ng=342 ; with MP8A 175 x its diode, 350 uA
+xmp8a OUT VBPA VDD VDD sg13_lv_pmos w=32u l=1u ng=8  ; slice on VBP (through VBPA), up with the core: OUT's only source, 8 uA, while VBPO is held at the wake
 
 * GATE LINE
 * MP8's gate line has its own diode, a copy of the core's MP1 and MN2, so that

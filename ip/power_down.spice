@@ -8,11 +8,11 @@
 *   and the 6.5 pF Cq, N2 about 3 pF; each must move about 0.1 V to cut its
 *   device's current tenfold: 1.6 mA for VBPO and 0.3 mA for N2 in 1 ns.
 *   Wake, in order:
-*   1. HOLD keeps N1 and N2 at VSS and MP8A off until VBN, slowed by the sink's
+*   1. HOLD keeps N1 and N2 at VSS and MP8A off until VBS, slowed by the sink's
 *      10 pF gate, has caught up with VBP (CU falls).
-*   2. MP8A, the 1.7 % slice of the load on VBP, then sources 6 uA into OUT and
+*   2. MP8A, the 2.3 % slice of the load on VBP, then sources 8 uA into OUT and
 *      the loop holds OUT with it. A held start settles at once; a cold start
-*      charges 100 pF to 0.3 V in about 5 us. Meanwhile a follower keeps N1 at
+*      charges 100 pF to 0.3 V in about 4 us. Meanwhile a follower keeps N1 at
 *      or above FR, where stage 2 is about 50 mV from making the output NMOS
 *      conduct; from 0 V, N1 needs 0.3 us to climb, and MP8A's current over
 *      that time overshoots OUT.
@@ -23,17 +23,17 @@
 *   Releasing VBPO before the loop holds OUT lets MP8 charge OUT while N1 sits
 *   at 0 V: OUT overshot by 90 to 140 mV on the cold start (schematic runs).
 
-.subckt power_down VDD VSS PD PDB VBP VBN D3 VBPA VBPO N1 N2
+.subckt power_down VDD VSS PD PDB VBP VBN VBS D3 VBPA VBPO N1 N2
 
 * PD INVERTER
 xmni PDB PD VSS VSS sg13_lv_nmos w=1u l=0.13u     ; drives the VBP clamp gate and the release gate
 xmpi PDB PD VDD VDD sg13_lv_pmos w=2u l=0.13u
 
 * BIAS SENSE
-* CU stays high until VBN, slowed by the stage-2 sink's 10 pF gate, carries
-* two thirds of its current against VBP
+* CU stays high until VBS, the stage-2 sink's gate with its 10 pF, carries two
+* thirds of its current against VBP
 xmpx cu VBP VDD VDD sg13_lv_pmos w=8u l=1u ng=2   ; copy of the core's MP1
-xmnx cu VBN VSS VSS sg13_lv_nmos w=6u l=8u ng=3   ; 1.5 x the bias diode: pulls CU low once VBN is at two thirds of its current
+xmnx cu VBS VSS VSS sg13_lv_nmos w=6u l=8u ng=3   ; 1.5 x the sink's diode: pulls CU low once VBS is at two thirds of its current
 xmcu cu PDB VDD VDD sg13_lv_pmos w=0.3u l=0.13u   ; high in power-down, so each wake starts held
 
 * HOLD = NAND(PDB, NOT CU): high in power-down and until the bias has settled
@@ -54,7 +54,7 @@ xmc2 N2 HOLD VSS VSS sg13_lv_nmos w=2u l=0.13u    ; output NMOS off within a ns 
 * MP8A GATE: VBP once released, VDD while held
 xmhi holdb HOLD VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xmhj holdb HOLD VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-xmap VBPA HOLD VBP VDD sg13_lv_pmos w=1u l=0.13u  ; pass; MP8A's 0.2 pF gate follows VBP within ns
+xmap VBPA HOLD VBP VDD sg13_lv_pmos w=0.15u l=4u  ; weak pass: MP8A's 0.3 pF gate follows VBP over about 0.5 us, while N1 climbs to its floor
 xmac VBPA holdb VDD VDD sg13_lv_pmos w=1u l=0.13u ; MP8A off while the bias starts
 
 * N1 FLOOR
