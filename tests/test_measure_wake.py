@@ -1,0 +1,347 @@
+import math
+from dataclasses import dataclass
+
+import numpy
+import pytest
+
+from test_measure_table import figures, replace_in, run, write
+
+import wake  # noqa: E402
+
+STEP = 10e-9
+EDGE = 10e-9
+RAMP = 10e-6
+VDD = 1.2
+LEVEL = 0.3
+DESIGN_UA = 1.7
+RUNNING_UA = 480.0
+ENTRY_TAU = 50e-9
+BUMP_TIME = 2e-6
+RING_HZ = 1e6
+
+# Timing of the wake deck: a cold start, then a held one
+# Each instant is PD's crossing of 0.5, halfway through its 10 ns edge.
+COLD_FALL, HELD_RISE, HELD_FALL, STOP = 30e-6, 70e-6, 90e-6, 120e-6
+DECK = ((COLD_FALL, False), (HELD_RISE, True), (HELD_FALL, False))
+
+# Timing of the mismatch deck's wake: a held start only
+MISMATCH_EDGES = ((25e-6, True), (45e-6, False))
+MISMATCH_STOP = 70e-6
+
+
+@dataclass
+class Response:
+    tau: float = 0.5e-6          # OUT towards its final value
+    start: float | None = None   # OUT just after the edge; None: where it was
+    final: float = LEVEL
+    bump: float = 0.0            # signed peak added at BUMP_TIME
+    ring: float = 0.0            # undamped ringing of OUT, V
+    ring_until: float = math.inf
+    core_tau: float = 0.3e-6
+    core_final: float = DESIGN_UA
+    core_ring: float = 0.0       # share of core_final
+
+
+def record(responses=(Response(), Response()), edges=DECK, high=True, stop=STOP,
+           currents=(0.02, 0.02), entry=0.0, spike=0.0, drift=0.0):
+    time = numpy.linspace(0, stop, round(stop / STEP) + 1)
+    pd_logic = numpy.full_like(time, float(high))
+    for instant, rising in edges:
+        moving = numpy.clip((time - instant) / EDGE + 0.5, 0, 1)
+        pd_logic += moving if rising else -moving
+
+    # First state: powered down from 0 V, or running at the level
+    out = numpy.full_like(time, 0.0 if high else LEVEL)
+    core = numpy.full_like(time, 0.0 if high else DESIGN_UA)
+    supply = numpy.full_like(time, currents[0] if high else RUNNING_UA)
+
+    # Each edge redraws the record from its crossing on
+    responses = iter(responses)
+    currents = iter(currents[1:] if high else currents)
+    for instant, rising in edges:
+        later = time > instant
+        s = time[later] - instant
+        level = numpy.interp(instant, time, out)
+        if rising:
+            out[later] = (level + entry * (1 - numpy.exp(-s / ENTRY_TAU))
+                          + spike * s / ENTRY_TAU * numpy.exp(1 - s / ENTRY_TAU) + drift * s)
+            core[later] = numpy.interp(instant, time, core) * numpy.exp(-s / ENTRY_TAU)
+            supply[later] = next(currents)
+        else:
+            response = next(responses)
+            begin = level if response.start is None else response.start
+            ringing = numpy.sin(2 * math.pi * RING_HZ * s)
+            out[later] = (response.final + (begin - response.final) * numpy.exp(-s / response.tau)
+                          + response.bump * s / BUMP_TIME * numpy.exp(1 - s / BUMP_TIME)
+                          + response.ring * ringing * (s < response.ring_until))
+            rise = 1 - numpy.exp(-s / response.core_tau)
+            core[later] = response.core_final * rise * (1 + response.core_ring * ringing)
+            supply[later] = numpy.interp(instant, time, supply) + RUNNING_UA * rise
+    return dict(time=time, vdd_v=VDD * numpy.minimum(time, RAMP) / RAMP, pd_logic=pd_logic,
+                out_v=out, core_ua=core, supply_ua=supply)
+
+
+def write_record(path, columns):
+    columns = dict(columns)
+    write(path, "time", columns.pop("time"), **columns)
+
+
+def mismatch_record(response=Response(start=0.29)):
+    return record((response,), edges=MISMATCH_EDGES, high=False, stop=MISMATCH_STOP,
+                  currents=(0.02,))
+
+
+def wake_figures(folder, columns):
+    write_record(folder / "wake.txt", columns)
+    result = run("wake.py", folder)
+    assert result.returncode == 0, result.stderr
+    return figures(result), result
+
+
+def fails(folder, text=None):
+    result = run("wake.py", folder)
+    assert result.returncode != 0
+    assert "=" not in result.stdout
+    if text is not None:
+        assert text in result.stderr
+    return result
+
+
+# Power-downs and wake windows
+
+def test_power_downs_of_the_wake_deck():
+    columns = record()
+    intervals = wake.power_downs(columns["time"], columns["pd_logic"])
+    assert [interval.start for interval in intervals] == pytest.approx([0, HELD_RISE], abs=1e-12)
+    assert [interval.stop for interval in intervals] == pytest.approx([COLD_FALL, HELD_FALL],
+                                                                      abs=1e-12)
+    assert [interval.entered for interval in intervals] == [False, True]
+    assert [interval.ended for interval in intervals] == [True, True]
+
+
+def test_power_down_to_the_record_end():
+    columns = record((), edges=MISMATCH_EDGES[:1], high=False, stop=40e-6, currents=(0.02,))
+    intervals = wake.power_downs(columns["time"], columns["pd_logic"])
+    assert len(intervals) == 1
+    assert intervals[0].start == pytest.approx(MISMATCH_EDGES[0][0], abs=1e-12)
+    assert intervals[0].stop == pytest.approx(40e-6, abs=1e-12)
+    assert intervals[0].entered and not intervals[0].ended
+
+
+def test_figures_of_the_wake_deck(tmp_path):
+    values, result = wake_figures(tmp_path, record())
+    assert list(values) == ["wake_cold_us", "wake_held_us", "wake_us", "pd_glitch_mv",
+                            "pd_current_ua", "drift_mv_per_us", "core_final_ua"]
+    assert "note:" not in result.stdout
+
+
+# Wake times
+
+@pytest.mark.parametrize("tau", [0.4e-6, 1e-6, 2e-6])
+def test_cold_start_from_zero(tmp_path, tau):
+    values, _ = wake_figures(tmp_path, record((Response(tau=tau), Response())))
+    assert values["wake_cold_us"] == pytest.approx(tau * math.log(1e3) * 1e6, rel=0.01)
+    assert values["wake_held_us"] == pytest.approx(0.3 * math.log(20), rel=0.01)
+    assert values["wake_us"] == values["wake_cold_us"]
+
+
+@pytest.mark.parametrize("tau", [0.4e-6, 1e-6])
+def test_held_start_dips_and_returns(tmp_path, tau):
+    values, _ = wake_figures(tmp_path, record((Response(), Response(tau=tau, start=0.27))))
+    assert values["wake_held_us"] == pytest.approx(tau * math.log(1e2) * 1e6, rel=0.01)
+    assert values["pd_glitch_mv"] == pytest.approx(30, rel=0.03)
+
+
+@pytest.mark.parametrize("held", [False, True])
+def test_core_settles_after_the_output(tmp_path, held):
+    late = Response(tau=0.4e-6, start=0.27 if held else None, core_tau=2e-6)
+    responses = (Response(), late) if held else (late, Response())
+    values, _ = wake_figures(tmp_path, record(responses))
+    name = "wake_held_us" if held else "wake_cold_us"
+    assert values[name] == pytest.approx(2 * math.log(20), rel=0.01)
+
+
+@pytest.mark.parametrize("cold_tau, held_tau", [(1e-6, 0.3e-6), (0.3e-6, 1e-6)])
+def test_cold_and_held_in_both_orders(tmp_path, cold_tau, held_tau):
+    values, _ = wake_figures(tmp_path, record((Response(tau=cold_tau),
+                                               Response(tau=held_tau, start=0.27))))
+    cold = cold_tau * math.log(1e3) * 1e6
+    held = held_tau * math.log(1e2) * 1e6
+    assert values["wake_cold_us"] == pytest.approx(cold, rel=0.01)
+    assert values["wake_held_us"] == pytest.approx(held, rel=0.01)
+    assert values["wake_us"] == pytest.approx(max(cold, held), rel=0.01)
+
+
+@pytest.mark.parametrize("cold_ua, held_ua", [(1.9, 1.6), (1.6, 1.9)])
+def test_core_final_of_the_last_wake(tmp_path, cold_ua, held_ua):
+    values, _ = wake_figures(tmp_path, record((Response(core_final=cold_ua),
+                                               Response(core_final=held_ua))))
+    assert values["core_final_ua"] == pytest.approx(held_ua, rel=1e-4)
+
+
+def test_cold_start_alone(tmp_path):
+    columns = record((Response(),), edges=DECK[:1], stop=60e-6)
+    values, _ = wake_figures(tmp_path, columns)
+    assert list(values) == ["wake_cold_us", "wake_us", "pd_glitch_mv", "pd_current_ua",
+                            "core_final_ua"]
+    assert values["wake_us"] == pytest.approx(0.5 * math.log(1e3), rel=0.01)
+
+
+def test_held_start_alone(tmp_path):
+    values, _ = wake_figures(tmp_path, mismatch_record())
+    assert list(values) == ["wake_held_us", "wake_us", "pd_glitch_mv", "pd_current_ua",
+                            "drift_mv_per_us", "core_final_ua"]
+    assert values["wake_us"] == pytest.approx(0.5 * math.log(0.01 / 3e-4), rel=0.01)
+
+
+# Wakes that never settle
+
+@pytest.mark.parametrize("held, response", [
+    (True, Response(ring=1e-3)),
+    (False, Response(ring=1e-3)),
+    (True, Response(core_ring=0.1)),
+])
+def test_never_settles_gets_the_window(tmp_path, held, response):
+    responses = (Response(), response) if held else (response, Response())
+    values, result = wake_figures(tmp_path, record(responses))
+    window = STOP - HELD_FALL if held else HELD_RISE - COLD_FALL
+    name = "wake_held_us" if held else "wake_cold_us"
+    assert values[name] == pytest.approx(window * 1e6, rel=1e-6)
+    assert values["wake_us"] == pytest.approx(window * 1e6, rel=1e-6)
+    assert "never settled" in result.stdout
+
+
+def test_ringing_that_stops(tmp_path):
+    # Last exit of a 1 mV sine from the 0.3 mV band before it stops at 12 us
+    values, result = wake_figures(tmp_path, record((Response(), Response(ring=1e-3,
+                                                                        ring_until=12e-6))))
+    expected = 12 - math.asin(0.3) / (2 * math.pi)
+    assert values["wake_held_us"] == pytest.approx(expected, abs=0.01)
+    assert "note:" not in result.stdout
+
+
+# Glitches
+
+@pytest.mark.parametrize("entry", [12e-3, -12e-3])
+def test_entry_step(tmp_path, entry):
+    values, _ = wake_figures(tmp_path, record(entry=entry))
+    assert values["pd_glitch_mv"] == pytest.approx(12, rel=1e-3)
+
+
+@pytest.mark.parametrize("spike", [15e-3, -15e-3])
+def test_entry_spike(tmp_path, spike):
+    values, _ = wake_figures(tmp_path, record(spike=spike))
+    assert values["pd_glitch_mv"] == pytest.approx(15, rel=1e-3)
+
+
+@pytest.mark.parametrize("held", [False, True])
+def test_overshoot_above_the_final_value(tmp_path, held):
+    overshoot = Response(tau=0.15e-6, bump=8e-3)
+    responses = (Response(), overshoot) if held else (overshoot, Response())
+    values, _ = wake_figures(tmp_path, record(responses))
+    assert values["pd_glitch_mv"] == pytest.approx(8, abs=0.05)
+
+
+def test_undershoot_below_the_level_at_the_wake(tmp_path):
+    # The held level drifts to 0.295 V, so an 11 mV dip under 0.3 V is 6 mV out
+    columns = record((Response(), Response(tau=0.15e-6, bump=-11e-3)), drift=-0.25e3)
+    values, _ = wake_figures(tmp_path, columns)
+    assert values["pd_glitch_mv"] == pytest.approx(6, abs=0.05)
+
+
+@pytest.mark.parametrize("entry, bump, expected", [(-12e-3, 8e-3, 12), (-5e-3, 14e-3, 14)])
+def test_larger_glitch_of_entry_and_wake(tmp_path, entry, bump, expected):
+    columns = record((Response(), Response(tau=0.15e-6, bump=bump)), entry=entry)
+    values, _ = wake_figures(tmp_path, columns)
+    assert values["pd_glitch_mv"] == pytest.approx(expected, abs=0.05)
+
+
+# Power-down current and drift
+
+@pytest.mark.parametrize("currents", [(0.02, 0.6), (0.6, 0.02)])
+def test_larger_power_down_current(tmp_path, currents):
+    values, _ = wake_figures(tmp_path, record(currents=currents))
+    assert values["pd_current_ua"] == pytest.approx(0.6, rel=1e-6)
+
+
+def test_current_over_the_last_10_us(tmp_path):
+    # 5 uA in the held power-down's first 9.5 us, 0.1 uA in its last 10.5 us
+    columns = record(currents=(0.02, 0.1))
+    early = (columns["time"] > HELD_RISE) & (columns["time"] < HELD_FALL - 10.5e-6)
+    columns["supply_ua"][early] = 5.0
+    values, _ = wake_figures(tmp_path, columns)
+    assert values["pd_current_ua"] == pytest.approx(0.1, rel=1e-3)
+
+
+@pytest.mark.parametrize("drift", [2e3, -1.5e3])
+def test_drift(tmp_path, drift):
+    values, _ = wake_figures(tmp_path, record(drift=drift, entry=-4e-3))
+    assert values["drift_mv_per_us"] == pytest.approx(drift * 1e-3, rel=1e-4)
+
+
+def test_drift_within_the_first_microsecond_is_entry(tmp_path):
+    values, _ = wake_figures(tmp_path, record(drift=3e3))
+    assert values["pd_glitch_mv"] == pytest.approx(3, rel=1e-3)
+
+
+# Records that cannot be measured
+
+def test_missing_file(tmp_path):
+    write_record(tmp_path / "mm_wake.txt", record())
+    fails(tmp_path, "wake.txt")
+
+
+@pytest.mark.parametrize("old, new", [
+    ("vdd_v", "vdd"),
+    ("pd_logic", "pd"),
+    ("out_v", "out"),
+    ("core_ua", "core"),
+    ("supply_ua", "supply"),
+    ("e-05", "e-0x"),
+    ("e-05", "nan"),
+])
+def test_garbled_file(tmp_path, old, new):
+    write_record(tmp_path / "wake.txt", record())
+    replace_in(tmp_path / "wake.txt", old, new)
+    fails(tmp_path, "wake.txt")
+
+
+@pytest.mark.parametrize("columns", [
+    record((), edges=(), high=False, stop=40e-6),
+    record((), edges=(), high=True, stop=40e-6),
+    record((), edges=MISMATCH_EDGES[:1], high=False, stop=40e-6, currents=(0.02,)),
+])
+def test_no_falling_edge(tmp_path, columns):
+    write_record(tmp_path / "wake.txt", columns)
+    fails(tmp_path, "never falls")
+
+
+@pytest.mark.parametrize("edges", [
+    ((8e-6, False), (HELD_RISE, True), (HELD_FALL, False)),
+    ((COLD_FALL, False), (HELD_FALL - 9e-6, True), (HELD_FALL, False)),
+])
+def test_short_power_down(tmp_path, edges):
+    write_record(tmp_path / "wake.txt", record(edges=edges))
+    fails(tmp_path, "shorter than")
+
+
+def test_too_few_rows(tmp_path):
+    columns = record()
+    pick = numpy.linspace(0, len(columns["time"]) - 1, 19).astype(int)
+    write_record(tmp_path / "wake.txt", {name: values[pick] for name, values in columns.items()})
+    fails(tmp_path, "rows")
+
+
+def test_time_going_back(tmp_path):
+    columns = record()
+    columns["time"][[100, 101]] = columns["time"][[101, 100]]
+    write_record(tmp_path / "wake.txt", columns)
+    fails(tmp_path, "not increasing")
+
+
+def test_command_line(tmp_path):
+    write_record(tmp_path / "wake.txt", record())
+    result = run("wake.py", tmp_path, separate=True)
+    assert result.returncode == 0, result.stderr
+    assert sorted(figures(result)) == ["core_final_ua", "drift_mv_per_us", "pd_current_ua",
+                                       "pd_glitch_mv", "wake_cold_us", "wake_held_us", "wake_us"]
