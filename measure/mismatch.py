@@ -5,12 +5,15 @@ import loop
 import oppoint
 import startup
 import transient
+import wake
 from bench import Undecided
 
 INJECTOR_LIMIT_PCT = 1.0
 OVERSHOOT_LIMIT_PCT = 25.0
 SETTLE_BAND = 2e-2
 PHASE_MARGIN_LIMIT_DEG = 45.0
+WAKE_LIMIT_US = 20.0
+GLITCH_LIMIT_MV = 20.0
 
 
 def main():
@@ -58,6 +61,15 @@ def main():
             notes.append(str(error))
     pm_min_deg = min(margins) if len(margins) == 3 else None
 
+    # Wake from a held power-down
+    # A wake that never settles fails the sample, not the run.
+    wake_result = wake.measure_record(os.path.join(folder, "mm_wake.txt"))
+    notes += wake_result.notes
+    wake_us = wake_result.wake * 1e6
+    pd_glitch_mv = wake_result.glitch * 1e3
+    wake_passed = all(each.settled for each in wake_result.wakes) \
+        and wake_us <= WAKE_LIMIT_US and pd_glitch_mv <= GLITCH_LIMIT_MV
+
     bench.figure("started", started)
     bench.figure("offset_mv", offset_mv)
     bench.figure("steps_ok", steps_ok)
@@ -66,6 +78,9 @@ def main():
     passed = started and steps_ok and pm_min_deg is not None \
         and pm_min_deg >= PHASE_MARGIN_LIMIT_DEG
     bench.figure("pass", passed)
+    bench.figure("wake_us", wake_us)
+    bench.figure("pd_glitch_mv", pd_glitch_mv)
+    bench.figure("wake_pass", wake_passed)
     for text in notes:
         bench.note(text.replace("=", " "))
 

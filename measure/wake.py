@@ -161,9 +161,10 @@ def analyse(time, pd_logic, out_v, core_ua, supply_ua, source="record"):
     # Power-down current
     currents = []
     for interval in intervals:
-        if interval.stop - interval.start < CURRENT_SPAN:
-            raise DataError(f"{source}: the power-down at {interval.start:g} s lasts "
-                            f"{interval.stop - interval.start:g} s, shorter than {CURRENT_SPAN:g} s")
+        length = interval.stop - interval.start
+        if length < CURRENT_SPAN:
+            raise DataError(f"{source}: the power-down at {interval.start:g} s lasts {length:g} s, "
+                            f"shorter than {CURRENT_SPAN:g} s")
         currents.append(transient.mean_over(time, supply_ua, interval.stop - CURRENT_SPAN,
                                             interval.stop))
 

@@ -8,6 +8,8 @@ from test_measure_loop import loop_gain, reference_margins
 from test_measure_startup import exponential, injector, write_startup
 from test_measure_step import first_order, record, second_order, write_record
 from test_measure_table import figures, replace_in, run, write, write_op
+from test_measure_wake import MISMATCH_EDGES, MISMATCH_STOP, Response, mismatch_record
+from test_measure_wake import write_record as write_wake
 
 DESIGN_UA = 1.7
 AC = numpy.logspace(0, 9, 9 * 40 + 1)
@@ -18,7 +20,13 @@ EDGES = (25e-6, 35e-6)
 STOP = 45e-6
 SETTLED = first_order(1e-6)
 LOOPS = ("mm_loop50.txt", "mm_loop100.txt", "mm_loop150.txt")
-FILES = ("mm_op.txt", "mm_startup.txt", "mm_step50.txt", "mm_step150.txt") + LOOPS
+FILES = ("mm_op.txt", "mm_startup.txt", "mm_step50.txt", "mm_step150.txt", "mm_wake.txt") + LOOPS
+FIGURES = ["started", "offset_mv", "steps_ok", "pm_min_deg", "pass", "wake_us", "pd_glitch_mv",
+           "wake_pass"]
+
+# A held wake that dips 10 mV and returns with 0.5 us
+WAKE = Response(start=0.29)
+WAKE_US = 0.5 * math.log(0.01 / 3e-4)
 
 
 def two_pole_margin(p2, a0=1e4, p1=100.0):
@@ -44,7 +52,8 @@ def overshoot_zeta(overshoot_pct):
 
 
 def sample(folder, core_ua=DESIGN_UA, offset_mv=1.3, start=None, share=0.004,
-           step50=(SETTLED, SETTLED), step150=(SETTLED, SETTLED), margins=(60.0, 55.0, 65.0)):
+           step50=(SETTLED, SETTLED), step150=(SETTLED, SETTLED), margins=(60.0, 55.0, 65.0),
+           wake=WAKE):
     write_op(folder / "mm_op.txt", core_ua, offset_mv)
     write_startup(folder / "mm_startup.txt", exponential(DESIGN_UA) if start is None else start,
                   injector(share))
@@ -52,6 +61,7 @@ def sample(folder, core_ua=DESIGN_UA, offset_mv=1.3, start=None, share=0.004,
     write_record(folder / "mm_step150.txt", *step_record(step150))
     for name, margin in zip(LOOPS, margins):
         write(folder / name, "frequency", AC, loopgain=gain_with_margin(margin))
+    write_wake(folder / "mm_wake.txt", mismatch_record(wake))
 
 
 def mismatch(folder, separate=False):
@@ -72,12 +82,15 @@ def test_loops_have_the_asked_margin(margin):
 def test_passing_sample(tmp_path, margins):
     sample(tmp_path, margins=margins)
     values, result = mismatch(tmp_path)
-    assert list(values) == ["started", "offset_mv", "steps_ok", "pm_min_deg", "pass"]
+    assert list(values) == FIGURES
     assert values["started"] == 1
     assert values["offset_mv"] == pytest.approx(1.3, rel=1e-5)
     assert values["steps_ok"] == 1
     assert values["pm_min_deg"] == pytest.approx(min(margins), abs=0.3)
     assert values["pass"] == 1
+    assert values["wake_us"] == pytest.approx(WAKE_US, rel=0.01)
+    assert values["pd_glitch_mv"] == pytest.approx(10, rel=0.03)
+    assert values["wake_pass"] == 1
     assert "note:" not in result.stdout
 
 
@@ -200,6 +213,49 @@ def test_dead_bias_at_the_operating_point(tmp_path, core_ua):
     assert "operating point" in result.stdout
 
 
+# Wake
+
+@pytest.mark.parametrize("until, passed", [(19e-6, 1), (21e-6, 0)])
+def test_wake_limit(tmp_path, until, passed):
+    # Last exit of a 1 mV sine from the 0.3 mV band before it stops
+    sample(tmp_path, wake=Response(ring=1e-3, ring_until=until))
+    values, result = mismatch(tmp_path)
+    expected = until * 1e6 - math.asin(0.3) / (2 * math.pi)
+    assert values["wake_us"] == pytest.approx(expected, abs=0.01)
+    assert values["pd_glitch_mv"] == pytest.approx(1, rel=0.01)
+    assert values["wake_pass"] == passed
+    assert values["pass"] == 1
+    assert "note:" not in result.stdout
+
+
+@pytest.mark.parametrize("dip_mv, passed", [(15, 1), (25, 0)])
+def test_glitch_limit(tmp_path, dip_mv, passed):
+    sample(tmp_path, wake=Response(start=0.3 - dip_mv * 1e-3))
+    values, _ = mismatch(tmp_path)
+    assert values["pd_glitch_mv"] == pytest.approx(dip_mv, rel=0.03)
+    assert values["wake_us"] < 5
+    assert values["wake_pass"] == passed
+    assert values["pass"] == 1
+
+
+@pytest.mark.parametrize("response", [Response(ring=1e-3), Response(core_ring=0.1)])
+def test_wake_never_settles(tmp_path, response):
+    sample(tmp_path, wake=response)
+    values, result = mismatch(tmp_path)
+    window = (MISMATCH_STOP - MISMATCH_EDGES[1][0]) * 1e6
+    assert values["wake_us"] == pytest.approx(window, rel=1e-6)
+    assert values["wake_pass"] == 0
+    assert values["pass"] == 1
+    assert "note: mm_wake.txt" in result.stdout
+
+
+def test_class_a_pass_ignores_the_wake(tmp_path):
+    sample(tmp_path, margins=(40.0, 60.0, 70.0))
+    values, _ = mismatch(tmp_path)
+    assert values["pass"] == 0
+    assert values["wake_pass"] == 1
+
+
 # Broken files
 
 @pytest.mark.parametrize("name", FILES)
@@ -221,6 +277,8 @@ def test_missing_file(tmp_path, name):
     ("mm_step150.txt", "e-06", "nan"),
     ("mm_loop50.txt", "loopgain", "loop"),
     ("mm_loop150.txt", "e+00", "e+0q"),
+    ("mm_wake.txt", "out_v", "out"),
+    ("mm_wake.txt", "e-05", "e-0x"),
 ])
 def test_garbled_file(tmp_path, name, old, new):
     sample(tmp_path)
@@ -228,6 +286,17 @@ def test_garbled_file(tmp_path, name, old, new):
     result = run("mismatch.py", tmp_path, "--design-ua", str(DESIGN_UA))
     assert result.returncode != 0
     assert name in result.stderr
+    assert "pass" not in figures(result)
+
+
+def test_wake_without_falling_edge(tmp_path):
+    sample(tmp_path)
+    columns = mismatch_record()
+    columns["pd_logic"][columns["time"] > MISMATCH_EDGES[0][0]] = 1.0
+    write_wake(tmp_path / "mm_wake.txt", columns)
+    result = run("mismatch.py", tmp_path, "--design-ua", str(DESIGN_UA))
+    assert result.returncode != 0
+    assert "mm_wake.txt" in result.stderr
     assert "pass" not in figures(result)
 
 
