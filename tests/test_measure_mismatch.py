@@ -53,7 +53,7 @@ def overshoot_zeta(overshoot_pct):
 
 def sample(folder, core_ua=DESIGN_UA, offset_mv=1.3, start=None, share=0.004,
            step50=(SETTLED, SETTLED), step150=(SETTLED, SETTLED), margins=(60.0, 55.0, 65.0),
-           wake=WAKE):
+           wake=WAKE, wake_stop=MISMATCH_STOP):
     write_op(folder / "mm_op.txt", core_ua, offset_mv)
     write_startup(folder / "mm_startup.txt", exponential(DESIGN_UA) if start is None else start,
                   injector(share))
@@ -61,7 +61,7 @@ def sample(folder, core_ua=DESIGN_UA, offset_mv=1.3, start=None, share=0.004,
     write_record(folder / "mm_step150.txt", *step_record(step150))
     for name, margin in zip(LOOPS, margins):
         write(folder / name, "frequency", AC, loopgain=gain_with_margin(margin))
-    write_wake(folder / "mm_wake.txt", mismatch_record(wake))
+    write_wake(folder / "mm_wake.txt", mismatch_record(wake, wake_stop))
 
 
 def mismatch(folder, separate=False):
@@ -246,6 +246,15 @@ def test_wake_never_settles(tmp_path, response):
     assert values["wake_us"] == pytest.approx(window, rel=1e-6)
     assert values["wake_pass"] == 0
     assert values["pass"] == 1
+    assert "note: mm_wake.txt" in result.stdout
+
+
+def test_short_wake_window_that_never_settles(tmp_path):
+    # 15 us of ringing is under the limit, but it never settled
+    sample(tmp_path, wake=Response(ring=1e-3), wake_stop=60e-6)
+    values, result = mismatch(tmp_path)
+    assert values["wake_us"] == pytest.approx(15, rel=1e-6)
+    assert values["wake_pass"] == 0
     assert "note: mm_wake.txt" in result.stdout
 
 

@@ -56,15 +56,17 @@ def record(responses=(Response(), Response()), edges=DECK, high=True, stop=STOP,
     supply = numpy.full_like(time, currents[0] if high else RUNNING_UA)
 
     # Each edge redraws the record from its crossing on
+    # drift is a slope for every power-down that follows a rising edge, or one each.
     responses = iter(responses)
     currents = iter(currents[1:] if high else currents)
+    drifts = iter(numpy.broadcast_to(drift, sum(rising for _, rising in edges)))
     for instant, rising in edges:
         later = time > instant
         s = time[later] - instant
         level = numpy.interp(instant, time, out)
         if rising:
             out[later] = (level + entry * (1 - numpy.exp(-s / ENTRY_TAU))
-                          + spike * s / ENTRY_TAU * numpy.exp(1 - s / ENTRY_TAU) + drift * s)
+                          + spike * s / ENTRY_TAU * numpy.exp(1 - s / ENTRY_TAU) + next(drifts) * s)
             core[later] = numpy.interp(instant, time, core) * numpy.exp(-s / ENTRY_TAU)
             supply[later] = next(currents)
         else:
@@ -86,9 +88,8 @@ def write_record(path, columns):
     write(path, "time", columns.pop("time"), **columns)
 
 
-def mismatch_record(response=Response(start=0.29)):
-    return record((response,), edges=MISMATCH_EDGES, high=False, stop=MISMATCH_STOP,
-                  currents=(0.02,))
+def mismatch_record(response=Response(start=0.29), stop=MISMATCH_STOP):
+    return record((response,), edges=MISMATCH_EDGES, high=False, stop=stop, currents=(0.02,))
 
 
 def wake_figures(folder, columns):
@@ -277,6 +278,25 @@ def test_current_over_the_last_10_us(tmp_path):
 def test_drift(tmp_path, drift):
     values, _ = wake_figures(tmp_path, record(drift=drift, entry=-4e-3))
     assert values["drift_mv_per_us"] == pytest.approx(drift * 1e-3, rel=1e-4)
+
+
+def test_drift_over_the_last_10_us(tmp_path):
+    # OUT bends as s squared; the line's slope is its slope 5 us before the wake
+    columns = record()
+    held = (columns["time"] > HELD_RISE) & (columns["time"] <= HELD_FALL)
+    s = columns["time"][held] - HELD_RISE
+    columns["out_v"][held] += 5e7 * s**2
+    values, _ = wake_figures(tmp_path, columns)
+    assert values["drift_mv_per_us"] == pytest.approx(2 * 5e7 * 15e-6 * 1e-3, rel=1e-3)
+
+
+@pytest.mark.parametrize("drifts", [(2e3, -3e3), (-3e3, 2e3)])
+def test_largest_drift_keeps_its_sign(tmp_path, drifts):
+    edges = DECK + ((110e-6, True), (130e-6, False))
+    columns = record((Response(),) * 3, edges=edges, stop=160e-6, currents=(0.02,) * 3,
+                     drift=drifts)
+    values, _ = wake_figures(tmp_path, columns)
+    assert values["drift_mv_per_us"] == pytest.approx(-3, rel=1e-4)
 
 
 def test_drift_within_the_first_microsecond_is_entry(tmp_path):
