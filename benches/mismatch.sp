@@ -1,5 +1,7 @@
 One mismatch sample of the buffer: start-up, offset, small steps and loop gain
 .param vdd=1.2 cload=100p trim=2 rb_ohm=52.9k
+* The small step and the power-down are set per transient below
+.param step=0.01 pd_rise=1 pd_fall=2
 * KLU: on the extracted netlist (1800 wiring capacitors) Sparse spends most of
 * each run factorising; KLU gives the same waveform 16 times faster (0.95 s
 * against 15.6 s for 3 us of the stability deck at tt)
@@ -10,7 +12,7 @@ One mismatch sample of the buffer: start-up, offset, small steps and loop gain
 * The DC values serve the operating point and the loop gain, the PWL ramps the transients.
 * 10 mV up at 25 us and back at 35 us, after the power-up has settled
 vsup vdd 0 dc {vdd} pwl(0 0 10u {vdd})
-vref ref 0 dc 0.3 pwl(0 0.3 25u 0.3 25.01u 0.31 35u 0.31 35.01u 0.3)
+vref ref 0 dc 0.3 pwl(0 0.3 25u 0.3 25.01u {0.3+step} 35u {0.3+step} 35.01u 0.3)
 rin ref inp 1k
 
 * TRIM PINS
@@ -20,8 +22,10 @@ rtrim1 trim1_drive trim1 1k
 rtrim0 trim0_drive trim0 1k
 
 * POWER-DOWN PIN
-* Low: the class-A buffer is on
-vpd pd_drive 0 0
+* Low until the last transient: PD is at VDD while high, through 1 kOhm with
+* 10 ns edges
+vpdl pd_logic 0 dc 0 pwl(0 0 {pd_rise} 0 {pd_rise+10n} 1 {pd_fall} 1 {pd_fall+10n} 0)
+bpd pd_drive 0 v=v(vdd)*v(pd_logic)
 rpd pd_drive pd 1k
 
 * LOOP BREAK
@@ -84,5 +88,20 @@ tran 5n 45u
 let vout = v(out)
 let vref = v(ref)
 wrdata mm_step150.txt vout vref
+
+* 100 PF: HELD POWER-DOWN AND WAKE
+* PD rises at 25 us with OUT settled and falls at 45 us; the reference holds still
+alterparam cload=100p
+alterparam step=0
+alterparam pd_rise=25u
+alterparam pd_fall=45u
+reset
+save v(vdd) v(pd_logic) v(out) v(xdut.xbias.ns) i(vsup)
+tran 5n 70u
+let vdd_v = v(vdd)
+let out_v = v(out)
+let core_ua = (v(vdd)-v(xdut.xbias.ns))/rb_ohm*1e6
+let supply_ua = -i(vsup)*1e6
+wrdata mm_wake.txt vdd_v pd_logic out_v core_ua supply_ua
 .endc
 .end

@@ -44,8 +44,9 @@ xmhb HOLD sub VDD VDD sg13_lv_pmos w=1u l=0.13u
 xmhc HOLD PDB hs VSS sg13_lv_nmos w=1u l=0.13u
 xmhd hs sub VSS VSS sg13_lv_nmos w=1u l=0.13u
 
-* STAGE-2 MIRROR CLAMP
+* STAGE-2 CLAMPS
 xmcd D3 PDB VDD VDD sg13_lv_pmos w=1u l=0.13u     ; MP3 and MP4 off: else MN3's leakage, mirrored eightfold into the N2 clamp, is 0.57 uA at fast_hot
+xmcb VBS PD VSS VSS sg13_lv_nmos w=1u l=0.13u     ; sink's gate off at once: left to its diode, its 10 pF took 20 us to leave 35 nA in the bias sense
 
 * N1 AND N2 CLAMPS
 xmc1 N1 HOLD VSS VSS sg13_lv_nmos w=1u l=0.13u    ; MN3 off; N1 and Cc need no speed

@@ -62,12 +62,13 @@ def main():
     pm_min_deg = min(margins) if len(margins) == 3 else None
 
     # Wake from a held power-down
-    # A wake that never settles fails the sample, not the run.
-    wake_result = wake.measure_record(os.path.join(folder, "mm_wake.txt"))
+    # A wake that never settles fails the sample, not the run, and a sample
+    # counts as waking only if it also passes as above.
+    wake_result = wake.measure_record(os.path.join(folder, "mm_wake.txt"), arguments.design_ua)
     notes += wake_result.notes
     wake_us = wake_result.wake * 1e6
     pd_glitch_mv = wake_result.glitch * 1e3
-    wake_passed = all(each.settled for each in wake_result.wakes) \
+    woke = all(each.settled for each in wake_result.wakes) \
         and wake_us <= WAKE_LIMIT_US and pd_glitch_mv <= GLITCH_LIMIT_MV
 
     bench.figure("started", started)
@@ -80,7 +81,7 @@ def main():
     bench.figure("pass", passed)
     bench.figure("wake_us", wake_us)
     bench.figure("pd_glitch_mv", pd_glitch_mv)
-    bench.figure("wake_pass", wake_passed)
+    bench.figure("wake_pass", passed and woke)
     for text in notes:
         bench.note(text.replace("=", " "))
 

@@ -4,6 +4,7 @@ from dataclasses import dataclass
 import numpy
 
 import bench
+import oppoint
 import table
 import transient
 from bench import Undecided
@@ -11,6 +12,7 @@ from table import DataError
 
 MINIMUM_POINTS = 20
 THRESHOLD = 0.5
+EDGE_START = 0.01
 TAIL_SHARE = 0.1
 OUT_BAND = 1e-3
 CORE_BAND = 5e-2
@@ -88,13 +90,21 @@ def crossings(time, pd_logic):
     return edges
 
 
+def edge_start(time, pd_logic, instant):
+    """Instant at which a rising edge of PD that crosses half its swing at
+    instant leaves its low level: the last sample before it at 1 % of the
+    swing or under. OUT may move as soon as PD does."""
+    before = numpy.flatnonzero((time < instant) & (pd_logic <= EDGE_START))
+    return float(time[before[-1]]) if len(before) else float(time[0])
+
+
 def power_downs(time, pd_logic):
     intervals = []
     start = float(time[0]) if pd_logic[0] > THRESHOLD else None
     entered = False
     for instant, rising in crossings(time, pd_logic):
         if rising:
-            start, entered = instant, True
+            start, entered = edge_start(time, pd_logic, instant), True
         else:
             intervals.append(PowerDown(start, instant, entered, True))
             start = None
@@ -103,7 +113,7 @@ def power_downs(time, pd_logic):
     return intervals
 
 
-def measure_wake(time, out_v, core_ua, start, stop, held, source="record"):
+def measure_wake(time, out_v, core_ua, start, stop, held, design_ua, source="record"):
     t, out = segment(time, out_v, start, stop)
     _, core = segment(time, core_ua, start, stop)
 
@@ -118,9 +128,12 @@ def measure_wake(time, out_v, core_ua, start, stop, held, source="record"):
 
     # Settling into both bands
     # The wake ends when the later of OUT and the core has last left its band.
-    settled = True
+    # A core that ends off its design current has not woken, however still.
+    settled = oppoint.biased(core_final, design_ua)
     exits = [start]
     for values, value, band in ((out, final, OUT_BAND), (core, core_final, CORE_BAND)):
+        if not settled:
+            break
         error = values - value
         limit = band * abs(value)
         if numpy.any(numpy.abs(error[tail]) > limit):
@@ -155,7 +168,7 @@ def drift(time, out_v, stop):
     return float(slope / DRIFT_SPAN)
 
 
-def analyse(time, pd_logic, out_v, core_ua, supply_ua, source="record"):
+def analyse(time, pd_logic, out_v, core_ua, supply_ua, design_ua, source="record"):
     intervals = power_downs(time, pd_logic)
 
     # Power-down current
@@ -176,7 +189,7 @@ def analyse(time, pd_logic, out_v, core_ua, supply_ua, source="record"):
             continue
         stop = intervals[index + 1].start if index + 1 < len(intervals) else float(time[-1])
         wakes.append(measure_wake(time, out_v, core_ua, interval.stop, stop, interval.entered,
-                                  source))
+                                  design_ua, source))
     if not wakes:
         raise Undecided(f"{source}: PD never falls, so there is no wake")
 
@@ -191,8 +204,9 @@ def analyse(time, pd_logic, out_v, core_ua, supply_ua, source="record"):
 
     cold = [wake.wake for wake in wakes if not wake.held]
     held = [wake.wake for wake in wakes if wake.held]
-    notes = [f"{source}: the wake at {wake.edge_time:g} s never settled, so its time is "
-             f"the window's {wake.window * 1e6:g} us" for wake in wakes if not wake.settled]
+    notes = [f"{source}: the wake at {wake.edge_time:g} s never settled (core ends at "
+             f"{wake.core_final_ua:g} uA), so its time is the window's {wake.window * 1e6:g} us"
+             for wake in wakes if not wake.settled]
     return Result(power_downs=intervals, wakes=wakes,
                   wake_cold=max(cold) if cold else None,
                   wake_held=max(held) if held else None,
@@ -204,14 +218,17 @@ def analyse(time, pd_logic, out_v, core_ua, supply_ua, source="record"):
                   notes=notes)
 
 
-def measure_record(path):
-    return analyse(*read_record(path), source=os.path.basename(path))
+def measure_record(path, design_ua):
+    return analyse(*read_record(path), design_ua, source=os.path.basename(path))
 
 
 def main():
-    arguments = bench.parser().parse_args()
+    arguments = bench.parser()
+    arguments.add_argument("--design-ua", type=bench.positive, required=True,
+                           help="design core current, uA")
+    arguments = arguments.parse_args()
     folder = bench.directory(arguments)
-    result = measure_record(os.path.join(folder, "wake.txt"))
+    result = measure_record(os.path.join(folder, "wake.txt"), arguments.design_ua)
 
     if result.wake_cold is not None:
         bench.figure("wake_cold_us", result.wake_cold * 1e6)

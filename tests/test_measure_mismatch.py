@@ -258,11 +258,20 @@ def test_short_wake_window_that_never_settles(tmp_path):
     assert "note: mm_wake.txt" in result.stdout
 
 
-def test_class_a_pass_ignores_the_wake(tmp_path):
+def test_wake_pass_needs_the_class_a_pass(tmp_path):
+    # A good wake of a sample that fails its phase margin does not count
     sample(tmp_path, margins=(40.0, 60.0, 70.0))
     values, _ = mismatch(tmp_path)
     assert values["pass"] == 0
-    assert values["wake_pass"] == 1
+    assert values["wake_us"] < 5
+    assert values["wake_pass"] == 0
+
+
+def test_wake_of_a_dead_core_fails_the_sample(tmp_path):
+    sample(tmp_path, wake=Response(start=0.29, core_final=DESIGN_UA / 3))
+    values, result = mismatch(tmp_path)
+    assert values["wake_pass"] == 0
+    assert "note: mm_wake.txt" in result.stdout
 
 
 # Broken files

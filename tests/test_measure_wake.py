@@ -94,13 +94,13 @@ def mismatch_record(response=Response(start=0.29), stop=MISMATCH_STOP):
 
 def wake_figures(folder, columns):
     write_record(folder / "wake.txt", columns)
-    result = run("wake.py", folder)
+    result = run("wake.py", folder, "--design-ua", str(DESIGN_UA))
     assert result.returncode == 0, result.stderr
     return figures(result), result
 
 
 def fails(folder, text=None):
-    result = run("wake.py", folder)
+    result = run("wake.py", folder, "--design-ua", str(DESIGN_UA))
     assert result.returncode != 0
     assert "=" not in result.stdout
     if text is not None:
@@ -113,7 +113,10 @@ def fails(folder, text=None):
 def test_power_downs_of_the_wake_deck():
     columns = record()
     intervals = wake.power_downs(columns["time"], columns["pd_logic"])
-    assert [interval.start for interval in intervals] == pytest.approx([0, HELD_RISE], abs=1e-12)
+    # A power-down starts where PD's edge leaves its low level, half an edge
+    # before its crossing, at the sample at or before that
+    assert [interval.start for interval in intervals] == pytest.approx(
+        [0, HELD_RISE - EDGE / 2 - STEP / 2], abs=STEP / 2 + 1e-12)
     assert [interval.stop for interval in intervals] == pytest.approx([COLD_FALL, HELD_FALL],
                                                                       abs=1e-12)
     assert [interval.entered for interval in intervals] == [False, True]
@@ -124,7 +127,8 @@ def test_power_down_to_the_record_end():
     columns = record((), edges=MISMATCH_EDGES[:1], high=False, stop=40e-6, currents=(0.02,))
     intervals = wake.power_downs(columns["time"], columns["pd_logic"])
     assert len(intervals) == 1
-    assert intervals[0].start == pytest.approx(MISMATCH_EDGES[0][0], abs=1e-12)
+    assert intervals[0].start == pytest.approx(MISMATCH_EDGES[0][0] - EDGE / 2 - STEP / 2,
+                                               abs=STEP / 2 + 1e-12)
     assert intervals[0].stop == pytest.approx(40e-6, abs=1e-12)
     assert intervals[0].entered and not intervals[0].ended
 
@@ -205,10 +209,11 @@ def test_held_start_alone(tmp_path):
 def test_never_settles_gets_the_window(tmp_path, held, response):
     responses = (Response(), response) if held else (response, Response())
     values, result = wake_figures(tmp_path, record(responses))
+    # The cold wake's window ends where the held power-down's edge begins
     window = STOP - HELD_FALL if held else HELD_RISE - COLD_FALL
     name = "wake_held_us" if held else "wake_cold_us"
-    assert values[name] == pytest.approx(window * 1e6, rel=1e-6)
-    assert values["wake_us"] == pytest.approx(window * 1e6, rel=1e-6)
+    assert values[name] == pytest.approx(window * 1e6, abs=2 * EDGE * 1e6)
+    assert values["wake_us"] == pytest.approx(window * 1e6, abs=2 * EDGE * 1e6)
     assert "never settled" in result.stdout
 
 
@@ -300,8 +305,10 @@ def test_largest_drift_keeps_its_sign(tmp_path, drifts):
 
 
 def test_drift_within_the_first_microsecond_is_entry(tmp_path):
+    # The microsecond runs from the start of PD's edge, 10 to 20 ns before the
+    # record's drift begins
     values, _ = wake_figures(tmp_path, record(drift=3e3))
-    assert values["pd_glitch_mv"] == pytest.approx(3, rel=1e-3)
+    assert values["pd_glitch_mv"] == pytest.approx(3, rel=0.025)
 
 
 # Records that cannot be measured
@@ -361,7 +368,38 @@ def test_time_going_back(tmp_path):
 
 def test_command_line(tmp_path):
     write_record(tmp_path / "wake.txt", record())
-    result = run("wake.py", tmp_path, separate=True)
+    result = run("wake.py", tmp_path, "--design-ua", str(DESIGN_UA), separate=True)
     assert result.returncode == 0, result.stderr
     assert sorted(figures(result)) == ["core_final_ua", "drift_mv_per_us", "pd_current_ua",
                                        "pd_glitch_mv", "wake_cold_us", "wake_held_us", "wake_us"]
+
+
+# Design current
+
+@pytest.mark.parametrize("core_final", [DESIGN_UA / 3, DESIGN_UA * 3, 0.001])
+def test_core_off_its_design_current_never_woke(tmp_path, core_final):
+    # OUT settles quickly, but the core ends off its design current
+    columns = record((Response(), Response(core_final=core_final)))
+    values, result = wake_figures(tmp_path, columns)
+    assert values["wake_held_us"] == pytest.approx((STOP - HELD_FALL) * 1e6, rel=1e-3)
+    assert values["wake_cold_us"] < 5
+    assert "never settled" in result.stdout
+
+
+def test_design_current_is_required(tmp_path):
+    write_record(tmp_path / "wake.txt", record())
+    result = run("wake.py", tmp_path)
+    assert result.returncode != 0
+    assert "=" not in result.stdout
+
+
+def test_entry_that_begins_with_the_edge(tmp_path):
+    # OUT steps 5 mV as soon as PD starts to rise, before its crossing: the
+    # step is the entry's, and the cold wake before it still settled
+    columns = record()
+    moving = (columns["time"] > HELD_RISE - EDGE / 2) & (columns["time"] < HELD_RISE + STEP / 2)
+    columns["out_v"][moving] -= 5e-3
+    values, result = wake_figures(tmp_path, columns)
+    assert values["pd_glitch_mv"] == pytest.approx(5, rel=1e-3)
+    assert values["wake_cold_us"] < 5
+    assert "never settled" not in result.stdout
