@@ -17,6 +17,7 @@ def main():
     bench.figure("settle_us", max(response.settle for response in responses) * 1e6)
     bench.figure("overshoot_pct", max(response.overshoot_pct for response in responses))
     bench.figure("slew_v_per_us", min(slews))
+    bench.figure("tail_mv", max(response.tail for response in responses) * 1e3)
 
 
 if __name__ == "__main__":

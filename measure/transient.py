@@ -10,6 +10,7 @@ from table import DataError
 MINIMUM_POINTS = 20
 EDGE_SHARE = 0.5
 TAIL_SHARE = 0.1
+TAIL_AFTER = 1e-6
 
 
 class NotFollowing(Undecided):
@@ -33,6 +34,7 @@ class Response:
     settle: float
     settled: bool
     overshoot_pct: float
+    tail: float
 
 
 def read_record(path):
@@ -130,9 +132,15 @@ def measure_edge(time, vout, edge, band, source="record"):
     excursion = numpy.max(numpy.sign(step) * error)
     overshoot = 100.0 * max(0.0, excursion) / abs(step)
 
+    # Tail: the largest distance from the final value from 1 us after the edge
+    late = t >= begin + TAIL_AFTER
+    if not numpy.any(late):
+        raise DataError(f"{source}: the window at {begin:g} s ends within {TAIL_AFTER:g} s")
+    tail_error = float(numpy.max(numpy.abs(error[late])))
+
     return Response(edge_time=float(begin), window=float(end - begin), initial=initial,
                     final=final, step=step, settle=float(settle), settled=settled,
-                    overshoot_pct=float(overshoot))
+                    overshoot_pct=float(overshoot), tail=tail_error)
 
 
 def slew_v_per_us(time, vout, edge, response, source="record"):

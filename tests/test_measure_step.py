@@ -177,4 +177,23 @@ def test_command_line(tmp_path):
     write_record(tmp_path / "step.txt", *record([first_order(1e-6)] * 2))
     result = run("step.py", tmp_path, "--band", "1e-3", separate=True)
     assert result.returncode == 0, result.stderr
-    assert sorted(figures(result)) == ["overshoot_pct", "settle_us", "slew_v_per_us"]
+    assert sorted(figures(result)) == ["overshoot_pct", "settle_us", "slew_v_per_us", "tail_mv"]
+
+
+# Tail from 1 us after the edge
+
+@pytest.mark.parametrize("rising, falling", [(0.3e-6, 0.6e-6), (0.6e-6, 0.3e-6)])
+def test_worse_tail_edge(tmp_path, rising, falling):
+    # A first-order edge is e^(-1 us / tau) of its 0.5 V step from its final
+    # value 1 us after the edge
+    values = step_figures(tmp_path, [first_order(rising), first_order(falling)])
+    worse = max(rising, falling)
+    assert values["tail_mv"] == pytest.approx(500 * math.exp(-1e-6 / worse), rel=0.02)
+
+
+def test_tail_of_a_late_bump(tmp_path):
+    # Settled at once, then a 0.2 mV bump 2 us after the edge: the tail sees it
+    def bump(t, size):
+        return size + 2e-4 * numpy.exp(-((t - 2e-6) / 0.2e-6) ** 2)
+    values = step_figures(tmp_path, [bump, lambda t, size: size])
+    assert values["tail_mv"] == pytest.approx(0.2, rel=0.02)
