@@ -647,7 +647,7 @@ proc dv::load_geom {nf nr} {
 
 proc dv::output_load_pins {{nf 350} {nr 7}} { dict get [load_geom $nf $nr] pins }
 
-proc dv::output_load {{nf 350} {nr 7} {na 6}} {
+proc dv::output_load {{nf 350} {nr 7} {na 8}} {
     variable ring
     set g [load_geom $nf $nr]
     dict with g {}
@@ -1064,8 +1064,9 @@ proc nm::nmos_mirror {} {
 
 # STAGE 2 NMOS
 # The sink MN6 as six rows of 8 8 8 8 7 7 fingers of 4/8 um (184 um in all,
-# parallel devices that LVS merges), even columns VSS, odd columns N2; MN3
-# (4/1 um) at the end of the top row, its pins straight above it.
+# parallel devices that LVS merges), even columns VSS, odd columns N2, gates on
+# vbs, whose diode is in the power-down block; MN3 (4/1 um) at the end of the
+# top row, its pins straight above it.
 proc nm::stage2_geom {} {
     set tl 1.2 ; set t 0.8 ; set xv 2.2 ; set x0 3.4 ; set Y0 1.6 ; set py 6.2
     set nfs {8 8 8 8 7 7}
@@ -1077,7 +1078,7 @@ proc nm::stage2_geom {} {
     set xg1 [+ $m0 0.69] ; set xd3 [+ $m0 2.78]
     set g [dict create]
     foreach v {tl t xv x0 Y0 py nfs xn W Y5 H m0 xg1 xd3} { dict set g $v [set $v] }
-    set pins [dict create VSS [pinxy [/ $tl 2.0] $H 1.2] VBN [pinxy $xv $H 1.2] N1 [pinxy $xg1 $H 1.2] d3 [pinxy $xd3 $H 1.2] N2 [pinxy $xn $H 1.2]]
+    set pins [dict create VSS [pinxy [/ $tl 2.0] $H 1.2] vbs [pinxy $xv $H 1.2] N1 [pinxy $xg1 $H 1.2] d3 [pinxy $xd3 $H 1.2] N2 [pinxy $xn $H 1.2]]
     dict set g pins $pins
     return $g
 }
@@ -1088,7 +1089,7 @@ proc nm::stage2_nmos {} {
     set g [stage2_geom]
     dict with g {}
     newcell stage2_nmos
-    # SINK ROWS: strap, fingers, VBN gate line
+    # SINK ROWS: strap, fingers, vbs gate line
     foreach nf $nfs i {0 1 2 3 4 5} {
         set Y [expr {$Y0 + $i * $py}] ; set yg [+ $Y 4.22]
         if {$i > 0} { tap $tl [- $Y 1.6] [- $W $t] [- $Y 0.4] }
@@ -1117,7 +1118,7 @@ proc nm::stage2_nmos {} {
     # RING AND PINS
     ring $W $H $tl 1.2 $t
     vsspin [/ $tl 2.0] $tl $H $t
-    pin VBN m2 $xv 1.0 $H 1.2
+    pin vbs m2 $xv 1.0 $H 1.2
     pin N1 m2 $xg1 1.0 $H 1.2
     pin d3 m2 $xd3 1.0 $H 1.2
     pin N2 m2 $xn 1.0 $H 1.2
@@ -1209,13 +1210,14 @@ namespace import nm::*
 # Drawn under the first-stage mirror, in the empty space below the row; its
 # pins are Metal4 pads on its top edge that rise over the mirror to their
 # tracks. Bottom: MND, the replica of the core's MN2 (two 2 um fingers, l 8,
-# sources at both ends, a dummy beyond each), and MNX upside down over it,
-# sharing the VBN gate line; a ptap strip. Then a row of PMOS fingers, gates on
+# sources at both ends, a dummy beyond each), on VBN; over it, upside down on a
+# gate line of their own, MNX and the stage-2 sink's diode MNQ, on vbs; a ptap
+# strip. Then a row of PMOS fingers, gates on
 # top, sources down to their n-tie band; a channel of Metal2 tracks, one a net;
 # a row of NMOS fingers upside down, gates at the bottom, sources up to a ptap
 # strip. A column off a finger reaches its track up on Metal1 from the PMOS
 # row and down on Metal3 from the NMOS row, so the two never meet. On the
-# right: the columns of VBN, cu and VBPD, Rq's two bodies and the pins.
+# right: the columns of vbs, VBN, cu and VBPD, Rq's two bodies and the pins.
 namespace eval pd {
     namespace path {::primitive ::tcl::mathop ::tcl::mathfunc}
     namespace export power_down power_down_pins
@@ -1231,7 +1233,7 @@ namespace eval pd {
         MHB 1   0.13 1 {HOLD VDD sub}
         MCD 1   0.13 1 {d3 VDD PDB}
         MHJ 0.5 0.13 1 {holdb VDD HOLD}
-        MAP 1   0.13 1 {VBP VBPA HOLD}
+        MAP 0.15 4   1 {VBP VBPA HOLD}
         MAC 1   0.13 1 {VBPA VDD holdb}
         MGS 1   0.13 1 {G g1 wk}
         MPG 2   1    1 {g1 VDD VBP}
@@ -1244,10 +1246,12 @@ namespace eval pd {
         MPS 4   1    1 {wk VDD VBPO}
         MCQ 5   0.13 2 {VBPO REL}
         MPX 4   1    2 {cu VBP}
+        MPK 4   1    2 {vbs VBP}
         MPD 4   1    2 {VBPD VBPD}
     }
     variable nrow {
         MNI 1   0.13 1 {PDB VSS PD}
+        MCB 1   0.13 1 {vbs VSS PD}
         MSN 0.5 0.13 1 {sub VSS cu}
         MHC 1   0.13 1 {HOLD hs PDB}
         MHD 1   0.13 1 {hs VSS sub}
@@ -1272,8 +1276,8 @@ namespace eval pd {
     # nets that only join two neighbouring fingers
     variable local {hs g1 r1 b1 fr}
     # TRACKS, bottom to top, and the pins, left to right
-    variable tracks {VBPD VBP cu PD PDB d3 VBPA holdb HOLD sub G wk en REL RB VDD N1 N2 VBN VBPO}
-    variable order {VBPO VBN VBP PD PDB d3 N1 N2 VBPA}
+    variable tracks {VBPD VBP cu PD PDB d3 VBPA holdb HOLD sub G wk en REL RB VDD N1 N2 VBN vbs VBPO}
+    variable order {VBPO VBN VBP PD PDB d3 N1 N2 VBPA vbs}
 }
 
 # the row as {name w l nf nets first-column right-joined right-column}, from x;
@@ -1307,13 +1311,13 @@ proc pd::geom {} {
     set y1 1.6 ; set y2 4.6 ; set ys 7.2 ; set yb 8.5 ; set yp [+ $yb 1.06]
     set yt [+ $yp 5.89] ; set yn [expr {$yt + 0.66 * ([llength $tracks] - 1) + 1.27}]
     set ysn [+ $yn 3.46] ; set H [+ $ysn 1.26 $t]
-    # X: both rows from xr; MND from xl; on the right the columns of VBN, cu and
-    # VBPD, Rq's bodies and VBPO's column, then the pins 1.2 apart, beyond the
-    # first-stage mirror's rail stack at three quarters of its width
+    # X: both rows from xr; MND from xl; on the right the columns of vbs, VBN,
+    # cu and VBPD, Rq's bodies and VBPO's column, then the pins 1.2 apart,
+    # beyond the first-stage mirror's rail stack at three quarters of its width
     lassign [place $prow $xr VDD] pr ep ; lassign [place $nrow $xr VSS] nr en
     set wr [+ $ep 0.6]
-    set xc [expr {max($wr, $en, $xl + 33.67) + 0.6}]
-    set xq [+ $xc 2.3] ; set x1 [expr {max($xq + 3.1, 0.75 * [dict get [nm::mirror_geom] W] + 2.5)}]
+    set xc [expr {max($wr, $en, $xl + 44.05) + 0.6}]
+    set xq [+ $xc 3.1] ; set x1 [expr {max($xq + 3.1, 0.75 * [dict get [nm::mirror_geom] W] + 2.5)}]
     set W [expr {$x1 + 1.2 * ([llength $order] - 1) + 1.0 + $t}]
     set g [dict create]
     foreach v {t xl xr y1 y2 ys yb yp yt yn ysn H pr nr wr xc xq x1 W} { dict set g $v [set $v] }
@@ -1355,7 +1359,9 @@ proc pd::fingers {row y0 ysup kind} {
             continue
         }
         lassign $nets a b gn
-        lassign [fet sg13_lv_${kind}mos $w $l 1 $x $y0 $up [- 1 $up]] ca cb
+        # a 0.15 um finger has dogbone contacts: its gate bar half its length
+        set more [expr {$w < 0.3 ? {conn_gates 0 polycov 50} : {}}]
+        lassign [fet sg13_lv_${kind}mos $w $l 1 $x $y0 $up [- 1 $up] $more] ca cb
         # feet at the contacts near the gate-free side: the bottom of a PMOS
         # finger, the top of an NMOS one
         set yf [expr {$up ? $y0 + 0.07 : $y0 + $w - 0.23}]
@@ -1390,27 +1396,30 @@ proc pd::power_down {} {
     set g [geom]
     dict with g {}
     newcell power_down
-    # MND: sources and dummies down to the ring, drain on Metal2 to VBPD's
-    # column; MNX over it, sources up to the strip, drains on Metal2 to cu's
+    # MND on VBN: sources and dummies down to the ring, drain on Metal2 to
+    # VBPD's column
     set c [fet sg13_lv_nmos 2 8 2 [+ $xl 8.38] $y1 1 0]
     dummy sg13_lv_nmos 2 8 [lindex $c 0] $y1 -1 $t
     dummy sg13_lv_nmos 2 8 [lindex $c 2] $y1 1 $t
     foreach x [list [lindex $c 0] [lindex $c 2]] { stripe $x $t [+ $y1 1.9] }
     colvia [lindex $c 1] [+ $y1 0.3] [+ $y1 1.7]
-    rect m2 [- [lindex $c 1] 0.16] [+ $y1 0.3] [+ $xc 1.8] [+ $y1 1.7]
-    set x [expr {[lindex $c 1] - 1.5 * 8.38}]
-    set cx [fet sg13_lv_nmos 2 8 3 $x $y2 0 1]
-    foreach i {0 2} { stripe [lindex $cx $i] [+ $y2 1.9] $ys }
+    rect m2 [- [lindex $c 1] 0.16] [+ $y1 0.3] [+ $xc 2.6] [+ $y1 1.7]
+    gline [lindex $c 0] [+ $xc 0.93] [+ $y1 2.22]
+    # MNX and MNQ on vbs: sources up to the strip, MNX's drains on Metal2 to
+    # cu's column, MNQ a diode
+    set cx [fet sg13_lv_nmos 2 8 3 [+ $xl 0.5] $y2 0 1]
+    set cq [fet sg13_lv_nmos 2 8 2 [+ [lindex $cx end] 1.5] $y2 0 1]
+    foreach x [list [lindex $cx 0] [lindex $cx 2] [lindex $cq 0] [lindex $cq 2]] { stripe $x [+ $y2 1.9] $ys }
     foreach i {1 3} { colvia [lindex $cx $i] [+ $y2 0.3] [+ $y2 1.7] }
-    rect m2 [- [lindex $cx 1] 0.16] [+ $y2 0.3] [+ $xc 0.96] [+ $y2 1.7]
-    tie p [- [lindex $cx 0] 0.3] $ys [+ [lindex $cx end] 0.3] [+ $ys 0.46]
+    rect m2 [- [lindex $cx 1] 0.16] [+ $y2 0.3] [+ $xc 1.76] [+ $y2 1.7]
+    colgate [lindex $cq 1] $y2 2 bottom
+    gline [lindex $cx 0] [+ $xc 0.13] [- $y2 0.22]
+    tie p [- [lindex $cx 0] 0.3] $ys [+ [lindex $cq end] 0.3] [+ $ys 0.46]
     via 1 [- [lindex $cx 0] 0.1] [+ $ys 0.23]
     track [- [lindex $cx 0] 0.1] [/ $t 2.0] [+ $ys 0.07] [+ $ys 0.39]
-    # VBN: the gate line of both to its column
-    rect m1 [- [lindex $c 0] 0.13] [+ $y1 2.14] [+ [lindex $c 2] 0.13] [- $y2 0.14]
-    gline [lindex $c 0] [+ $xc 0.13] [+ $y1 2.22]
-    set cols [list [list VBN $xc [+ $y1 2.14] up] [list cu [+ $xc 0.8] [+ $y2 1.0] up] [list VBPD [+ $xc 1.6] [+ $y1 1.0] up]]
-    foreach x [list [+ $xc 0.8] [+ $xc 1.6]] y [list [+ $y2 1.0] [+ $y1 1.0]] { via 1 $x $y }
+    set cols [list [list vbs $xc [- $y2 0.3] up] [list VBN [+ $xc 0.8] [+ $y1 2.14] up] \
+        [list cu [+ $xc 1.6] [+ $y2 1.0] up] [list VBPD [+ $xc 2.4] [+ $y1 1.0] up]]
+    foreach x [list [+ $xc 1.6] [+ $xc 2.4]] y [list [+ $y2 1.0] [+ $y1 1.0]] { via 1 $x $y }
     # PMOS ROW in its well; the VDD column joins the band to VDD's track
     rect nwell [- $xr 1.1] [- $yb 0.4] $wr [+ $yp 5.5]
     band [- $xr 1.1] $wr $yb
@@ -1432,7 +1441,7 @@ proc pd::power_down {} {
     foreach x [list [+ $xq 0.25] [+ $xq 1.23]] { rect m1 [- $x 0.25] [- $yf 0.2] [+ $x 0.25] [+ $yf 0.2] }
     rect m1 $xq [- $yh 0.2] [+ $xq 1.48] [+ $yh 0.2]
     via 1 [+ $xq 0.25] $yf
-    rect m2 [+ $xc 1.4] [+ $y1 0.3] [+ $xq 0.41] [+ $y1 1.7]
+    rect m2 [+ $xc 2.2] [+ $y1 0.3] [+ $xq 0.41] [+ $y1 1.7]
     rect m1 [+ $xq 1.23] [- $yf 0.2] [+ $xq 2.3] [+ $yf 0.2]
     lappend cols [list VBPO [+ $xq 2.17] $yf up]
     # TRACKS, from each net's first column to its last; the columns; the pins
@@ -1469,7 +1478,7 @@ namespace eval top {
     # CHANNEL TRACKS: nets, width; bottom to top above the block row. Nets on
     # one level must not overlap along it
     variable tracks {
-        VSS 2.5  N1 0.6  da 0.6  ns 0.6  VBN 0.6  VBP 0.6  d3 0.6  N2 0.6
+        VSS 2.5  N1 0.6  da 0.6  ns 0.6  {VBN vbs} 0.6  VBP 0.6  d3 0.6  N2 0.6
         OUT 2.0  {INP VBPA} 0.6  {INN VBPO} 0.6  {TRIM1 PD} 0.6  {TRIM0 PDB} 0.6  VDD 2.5
     }
     variable ports {INP INN OUT TRIM1 TRIM0 PD}
