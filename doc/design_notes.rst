@@ -645,6 +645,91 @@ drawn cell, 2026-12-25). On the repaired cell the model's margin with the fault
 reads 37.7 deg at fast_hot, caught by model_pm, and row pm catches it on the
 transistors at 28.4 deg (``signoff run``).
 
+Power-down and wake-up
+----------------------
+
+PD high cuts every current at a gate, never by a switch in a signal path; the
+class-A devices are the signed-off ones, with the clamps, senses and logic of
+``ip/power_down.spice`` and three clamps in the bias block beside them. The
+rows wake, pd_glitch, pd_current, pd_current_typical and wake_yield are project
+rows in ``signoff/buffer.toml``, taken from the architecture's section
+"Power-down". The class-A rows run with PD low, held through 1 kOhm in every
+bench.
+
+In power-down VBP and VBPO go to VDD (PMOS clamps on PDB and on the latch
+output), VBN, VBS, the start-up sense node and the engage and MP8 senses go to
+VSS, N1 and N2 go to VSS on HOLD, and D3, the gate of the stage-2 PMOS mirror,
+goes to VDD. The start-up pull-up's gate is on PD. OUT is held only by its
+load.
+
+The output PMOS is split. MP8 (1368 um) has its gate on VBPO, fed through Rq
+(rhigh, about 100 kOhm) from a diode of its own, MPD and MND, copies of the
+core's MP1 and MN2; Cq (6.5 pF cap_cmim) holds VBPO to VDD. MP8A (32 um, 2.3 %
+of the load) has its gate on VBP through a weak pass. The stage-2 sink MN6 has
+its gate on VBS, a diode of its own (MPK and MNK, copies of MP1 and MN1),
+instead of on VBN.
+
+Hand calculation of the entry: MP8 and the output NMOS must turn off within a
+few ns of each other, since 350 uA into 100 pF moves OUT 3.5 mV per ns. VBPO
+carries about 16 pF (MP8's gate and Cq) and N2 about 3 pF; each must move
+about 0.1 V to cut its device tenfold, which takes 1.6 mA on VBPO and 0.3 mA
+on N2 for 1 ns: the VBPO clamp is a 10 um PMOS, the N2 clamp a 2 um NMOS. N1's
+fall of about 0.37 V through Cc (2.3 pF against 100 pF) moves OUT down by
+about 8.5 mV, the larger part of the entry step.
+
+The wake runs in this order (``ip/power_down.spice``):
+
+1. HOLD keeps N1 and N2 at VSS and MP8A off until the sink's gate VBS, with
+   MN6's 10 pF, carries two thirds of its current against VBP (node CU). The
+   injector is limited by a 0.15/4 um device in series: the core peaks at 1.5
+   times its current at a wake from full VDD, 2.4 times with a 1 um limiter.
+2. MP8A then sources 8 uA into OUT, and the loop holds OUT with it. A held
+   start is held at once; a cold start charges 100 pF to 0.3 V in about 4 us.
+   Meanwhile a follower (MNK on node G, level-shifted from FR, a copy of MN3 at
+   twice the core current) keeps N1 at or above the level at which stage 2 is
+   about 50 mV from turning the output NMOS on.
+3. When stage 2 carries half the current at which the output NMOS conducts,
+   the loop holds OUT: EN sets the latch (REL), which releases VBPO, and MP8
+   comes up through Rq with the loop following it.
+4. When MP8 carries a quarter of its current (node WK), the follower turns off.
+
+The schematic runs of the wake deck before anything was drawn
+(``signoff sim signoff/buffer.toml wake --schematic``, 2026-12-25, every
+corner with both supply and temperature ends, 100 pF, trim code 2) read, as
+the worst of the four conditions at each corner:
+
+==========================================  ==========  ==========  ==========
+Figure (schematic)                          tt          slow_cold   fast_hot
+==========================================  ==========  ==========  ==========
+Wake, cold start (us)                       10.29       12.68       8.26
+Wake, held start (us)                       5.95        7.20        4.70
+pd_glitch (mV)                              16.20       14.44       13.86
+pd_current (uA, largest of the four)        0.148       0.054       0.457
+Drift in power-down (mV/us, the four)       -1.21 to    -0.23 to    -4.04 to
+                                            0.24        0.06        0.84
+==========================================  ==========  ==========  ==========
+
+pd_current_typical read 0.0165 uA at tt, 1.2 V, 27 C, and pd_current 0.457 uA
+at fast_hot, 1.32 V, 85 C. The largest glitch is the held start at tt, -20 C,
+1.32 V, where OUT had drifted up during power-down and the follower's current
+into N1 holds OUT about 10 mV under INP until MP8 conducts. The traces of OUT,
+N1, N2, VBPO, HOLD, EN, REL and WK of the three corners were read for both
+starts: OUT rises from its level at the wake towards 0.3 V, with its largest
+excursion when the loop takes hold, and no clamped node moves before its
+release.
+
+The step's tail after an edge (row settle's deck, figure tail_mv: the largest
+distance from the final value from 1 us after each edge) read 0.119 mV at
+worst before the modes (at 120efad, slow_cold, -20 C, 1.0 V) and 0.073 mV now,
+with settle at 0.545 and 0.397 us (``signoff sim signoff/buffer.toml step
+--schematic``, 2026-12-25). The class-A rows on the schematic with the modes in
+place (``signoff sim signoff/buffer.toml loop stability step startup hold power
+psrr --schematic --samples 0``, 2026-12-25): gain 84.23 dB, ugb 2.616 MHz, pm
+59.6 deg, stable 10.5 %, settle 0.397 us, startup 9.10 us, power 621 uW,
+function 0.64 mV, psrr 73.7 dB, gain_range 73.8 dB. The supply current in
+operation rose by about 18 uW for the three copies of the bias diode and the
+senses.
+
 Design failures
 ---------------
 
@@ -751,3 +836,50 @@ Injector trace lost after reset
   In the mismatch deck every alterparam needs a reset, and a reset drops the save
   list, so the injector current came out as one constant value. The deck now gives
   its save line again after each reset.
+
+VBPO discharged through Rq into the bias core
+  With VBPO fed from VBP through Rq, a wake from VBPO at VDD pushed 3 to 4 uA
+  through Rq into VBP, more than the core's own current: the core hovered at
+  0.2 to 0.3 uA for about 5 us and OUT rose to VDD while N1 and N2 were held
+  (tt, schematic). VBPO now has its own diode.
+
+Release on an MP8 copy alone
+  N1 and N2 held until a 1/175 copy of MP8 beat a 20 to 40 nA sink: the sense's
+  node charged so slowly that MP8 carried 3 to 10 % of its current at the trip,
+  and with the output NMOS held off that charged 100 pF by tens of mV. pd_glitch
+  read 35 to 44 mV on the held start and 89 to 144 mV on the cold start at the
+  three corners (schematic). MP8 is now released only after the loop holds OUT
+  on MP8A.
+
+N1 preset at the mirror diode's level
+  A switch from N1 to the first-stage diode while held put N1 80 mV under its
+  working level. Released while the sink's gate still lagged, stage 2 turned
+  the output NMOS on and OUT fell by 36 mV at tt and 73 mV at fast_hot
+  (schematic). HOLD now waits for the sink's gate.
+
+N1 climbing from 0 V
+  Released from VSS, N1 needed about 0.3 us to reach stage 2's threshold, and
+  MP8A's current over that time overshot OUT by 27 to 47 mV on the cold start
+  (schematic). The follower holds N1 near that threshold while OUT charges.
+  Its first reference, the mirror diode's level, sat at stage 2's threshold at
+  fast_hot: the loop settled 41 mV under INP and EN never set. The reference is
+  now a copy of MN3.
+
+The latch's set state in simulation
+  At HOLD's 1 ns edge the simulator landed the REL/RB latch in its set state
+  with EN low, releasing VBPO early. The charge on the bare nodes was under
+  ngspice's charge tolerance (with chgtol 1e-16 the latch held). 70 fF MOS
+  capacitors on REL and RB keep it in its reset state.
+
+Power-down leakage through the stage-2 mirror and the sink's gate
+  With D3 left to MP3's diode, MP4 mirrored MN3's leakage eightfold into the N2
+  clamp: 0.94 uA at fast_hot (operating point with PD high). D3 is clamped to
+  VDD. Left to its diode, the sink's 10 pF gate took 20 us to discharge and its
+  sense copy drew 47 nA at tt at the end of the held power-down; VBS is clamped.
+
+Bias start slowed by the sink on VBN
+  With N2 held at 0 V the sink MN6 sat in its linear region on VBN with its
+  10 pF, and N2's rise when the loop took hold kicked the core by 13 %: the
+  bias start read 18.4 us at slow_cold, -20 C, 1.0 V (schematic; 10.2 us
+  before the modes, extracted). The sink's gate is now VBS, on a diode of its
+  own: 9.1 us.
