@@ -3,11 +3,11 @@
 Usage: python doc/plots.py --curves build/sheet/curves --mismatch build/sheet/mismatch --out doc
 
 --curves is the --out folder of `signoff sim sheet/buffer.toml noise psrr_curve
-startup_curve loop_curve step_curve --corner tt,slow_cold,fast_hot`, --mismatch that
-of `signoff sim sheet/buffer.toml mismatch --corner slow_cold`. Each PNG names the
-netlist, the corners and the date of the runs it is drawn from. The script prints
-the noise figures and the supply rejection at 10 kHz for each corner, and fails on
-a missing corner, sample, file or figure.
+startup_curve loop_curve step_curve wake_curve --corner tt,slow_cold,fast_hot`,
+--mismatch that of `signoff sim sheet/buffer.toml mismatch --corner slow_cold`. Each
+PNG names the netlist, the corners and the date of the runs it is drawn from. The
+script prints the noise figures, the supply rejection at 10 kHz and the wake figures
+for each corner, and fails on a missing corner, sample, file or figure.
 """
 import argparse
 import datetime
@@ -33,6 +33,7 @@ from matplotlib import pyplot  # noqa: E402
 import noise  # noqa: E402
 import oppoint  # noqa: E402
 import table  # noqa: E402
+import wake  # noqa: E402
 from table import DataError  # noqa: E402
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
@@ -43,6 +44,10 @@ SIZE_IN = (6.0, 3.5)
 DPI = 100
 NOISE_FIGURES = ("noise_ecg_uvrms", "noise_100k_uvrms", "density_1hz_nv", "density_100hz_nv",
                  "density_10khz_nv")
+WAKE_FIGURES = ("wake_us", "pd_glitch_mv", "pd_current_ua", "drift_mv_per_us")
+WAKE_BEFORE = 1e-6
+WAKE_SPAN = 20e-6
+HELD_ZOOM = (0.25, 0.35)
 LIMITS = ROOT / "signoff" / "buffer.limits.toml"
 # signoff's first deck line, e.g. "* run at ss, 1 V, -20 C, res wcs, cap wcs, hbt wcs"
 RUN_LINE = re.compile(r"^\* run at (\w+), ([-+0-9.eE]+) V, ([-+0-9.eE]+) C(, [\w ,]+)?\s*$")
@@ -192,9 +197,10 @@ def caption(runs, bench):
             f"signoff sim sheet/buffer.toml {bench}, {', '.join(dates)}")
 
 
-def new_figure(rows=1):
-    figure, axes = pyplot.subplots(rows, 1, figsize=SIZE_IN, dpi=DPI, sharex=True, squeeze=False)
-    return figure, [row[0] for row in axes]
+def new_figure(rows=1, columns=1):
+    figure, axes = pyplot.subplots(rows, columns, figsize=SIZE_IN, dpi=DPI, sharex=True,
+                                   squeeze=False)
+    return figure, [axis for row in axes for axis in row]
 
 
 def finish(figure, axes, title, note, path):
@@ -203,7 +209,8 @@ def finish(figure, axes, title, note, path):
         axis.grid(True, which="major", linewidth=0.4, color="#cccccc")
         axis.tick_params(labelsize=7)
     figure.text(0.01, 0.01, note, fontsize=6, color="#444444")
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    # About 0.03 of the height for each line of the note
+    figure.tight_layout(rect=(0, 0.01 + 0.03 * (note.count("\n") + 1), 1, 1))
     figure.savefig(path, dpi=DPI, pil_kwargs={"optimize": True})
     pyplot.close(figure)
     return Path(path)
@@ -246,6 +253,60 @@ def plot_step(curves, out):
     axis.legend(fontsize=6, loc="upper right")
     return finish(figure, [axis], "200 mV step, 0.2 to 0.4 V and back",
                   caption(runs, "step_curve"), Path(out) / "step.png")
+
+
+def wake_records(path):
+    """OUT from 1 us before each falling edge of PD to 20 us after it, or to
+    PD's next rising edge, against the time from the edge: the cold start
+    (PD high from the record's start) and the held start (after a rising edge)."""
+    time, pd_logic, out_v, _, _ = wake.read_record(str(path))
+    intervals = wake.power_downs(time, pd_logic)
+    starts = {}
+    for index, interval in enumerate(intervals):
+        if not interval.ended:
+            continue
+        kind = "held" if interval.entered else "cold"
+        if kind in starts:
+            raise DataError(f"{path}: more than one {kind} start")
+        stop = intervals[index + 1].start if index + 1 < len(intervals) else float(time[-1])
+        stop = min(stop, interval.stop + WAKE_SPAN)
+        points, out = wake.segment(time, out_v, max(interval.stop - WAKE_BEFORE, float(time[0])), stop)
+        starts[kind] = (points - interval.stop, out)
+    missing = [kind for kind in ("cold", "held") if kind not in starts]
+    if missing:
+        raise DataError(f"{path}: no {' and no '.join(missing)} start")
+    return starts["cold"], starts["held"]
+
+
+def plot_wake(curves, out):
+    runs = corner_runs(curves, "wake_curve")
+    figure, (cold, held) = new_figure(1, 2)
+    table_ = {}
+    lines = []
+    for run in runs:
+        starts = wake_records(run.folder / "wake.txt")
+        values = figures(run.folder / "post.log", "wake_cold_us", "wake_held_us", *WAKE_FIGURES)
+        table_[run.corner] = values
+        for axis, (time, vout), name in zip((cold, held), starts, ("wake_cold_us", "wake_held_us")):
+            axis.plot(time * 1e6, vout, color=COLOURS[run.corner], linewidth=1,
+                      label=f"{run.label}: {values[name]:.1f} us")
+        lines.append(f"{run.label}: wake {values['wake_us']:.1f} us, glitch "
+                     f"{values['pd_glitch_mv']:.1f} mV, power-down current "
+                     f"{values['pd_current_ua']:.3g} uA, drift {values['drift_mv_per_us']:.3g} mV/us")
+    # The zoom widens rather than cut a curve off
+    low, high = held.get_ylim()
+    held.set_ylim(min(low, HELD_ZOOM[0]), max(high, HELD_ZOOM[1]))
+    for axis in (cold, held):
+        axis.axvline(0, color="#888888", linewidth=0.5)
+        axis.set_xlim(-WAKE_BEFORE * 1e6, WAKE_SPAN * 1e6)
+        axis.set_xlabel("time from PD falling (us)", fontsize=7)
+        axis.legend(fontsize=6, loc="lower right")
+    cold.set_ylabel("OUT (V)", fontsize=7)
+    held.set_title("Held start, after a power-down from 0.3 V", fontsize=9)
+    note = "\n".join(lines + [caption(runs, "wake_curve")])
+    path = finish(figure, [cold, held], "Cold start, PD high while VDD ramps", note,
+                  Path(out) / "wake.png")
+    return path, table_
 
 
 def plot_startup(curves, out):
@@ -338,6 +399,8 @@ def main(argv=None):
         drawn.append(path)
         path, noise_table = plot_noise(arguments.curves, scratch)
         drawn.append(path)
+        path, wake_table = plot_wake(arguments.curves, scratch)
+        drawn.append(path)
         path, mean, sigma = plot_offsets(arguments.mismatch, scratch)
         drawn.append(path)
         paths = []
@@ -347,7 +410,8 @@ def main(argv=None):
 
     for corner in CORNERS:
         line = ", ".join(f"{name} = {noise_table[corner][name]:.4g}" for name in NOISE_FIGURES)
-        print(f"{corner}: {line}, psrr_10khz_db = {at_10k[corner]:.4g}")
+        wake_line = ", ".join(f"{name} = {wake_table[corner][name]:.4g}" for name in WAKE_FIGURES)
+        print(f"{corner}: {line}, psrr_10khz_db = {at_10k[corner]:.4g}, {wake_line}")
     print(f"slow_cold offset over {SAMPLES} samples: mean {mean:.4g} mV, sigma {sigma:.4g} mV")
     for path in paths:
         print(f"wrote {path}: {path.stat().st_size / 1000:.1f} kB")

@@ -23,9 +23,23 @@ RUN_LINES = {"tt": "* run at tt, 1.2 V, 27 C",
              "fast_hot": "* run at ff, 1.32 V, 85 C, res bcs, cap bcs, hbt bcs"}
 NOISE = {"tt": 20e-9, "slow_cold": 25e-9, "fast_hot": 30e-9}
 PSRR_SLOPE = {"tt": 20.0, "slow_cold": 25.0, "fast_hot": 30.0}
-PNGS = ["loop_gain.png", "step.png", "startup.png", "psrr.png", "noise.png", "offset_histogram.png"]
+PNGS = ["loop_gain.png", "step.png", "startup.png", "psrr.png", "noise.png", "offset_histogram.png",
+        "wake.png"]
 # Alternate offsets of +-1.5 mV about 0.2 mV: mean 0.2, sample sigma 1.5 * sqrt(40 / 39)
 OFFSETS = [0.2 + 1.5 * (-1) ** number for number in range(40)]
+
+# Wake deck: PD falls at 30 us, rises at 70 us and falls at 90 us; the record ends at 120 us
+WAKE_EDGES = (30e-6, 70e-6, 90e-6)
+WAKE_STOP = 120e-6
+WAKE_TAU = 2e-6
+HELD_DROOP = 0.02
+COLD_LEVEL = {"tt": 0.05, "slow_cold": 0.03, "fast_hot": 0.1}
+WAKE = {"tt": dict(wake_cold_us=7.9, wake_held_us=4.9, wake_us=7.9, pd_glitch_mv=14.7,
+                   pd_current_ua=0.0165, drift_mv_per_us=0.0619),
+        "slow_cold": dict(wake_cold_us=12.7, wake_held_us=7.2, wake_us=12.7, pd_glitch_mv=12.3,
+                          pd_current_ua=0.00113, drift_mv_per_us=0.00131),
+        "fast_hot": dict(wake_cold_us=5.3, wake_held_us=3.7, wake_us=5.3, pd_glitch_mv=4.93,
+                         pd_current_ua=0.457, drift_mv_per_us=-2.08)}
 
 
 def run_folder(folder, corner, extracted=True, post=""):
@@ -36,6 +50,38 @@ def run_folder(folder, corner, extracted=True, post=""):
     (folder / "run.log").write_text("No. of Data Rows : 1\n")
     (folder / "post.log").write_text(post)
     return folder
+
+
+def wake_record(path, cold_level=0.05, edges=WAKE_EDGES, stop=WAKE_STOP, droop=HELD_DROOP):
+    """PD high from the start and toggled at each edge (10 ns ramps). OUT sits
+    at cold_level until the first falling edge, rises to 0.3 V with WAKE_TAU
+    after each falling edge and droops by droop over each power-down."""
+    corners = [0.0]
+    levels = [1.0]
+    for number, instant in enumerate(edges):
+        corners += [instant - 5e-9, instant + 5e-9]
+        levels += [levels[-1], float(number % 2)]
+    time = numpy.union1d(numpy.linspace(0, stop, 2401), [t for t in corners if 0 < t < stop])
+    pd_logic = numpy.interp(time, corners + [stop], levels + [levels[-1]])
+    out = numpy.full_like(time, cold_level)
+    bounds = [0.0] + list(edges) + [stop]
+    level = cold_level
+    for number, (start, end) in enumerate(zip(bounds[:-1], bounds[1:])):
+        inside = (time > start) & (time <= end)
+        s = time[inside] - start
+        if number % 2:
+            out[inside] = 0.3 - (0.3 - level) * numpy.exp(-s / WAKE_TAU)
+        elif number:
+            out[inside] = level - droop * s / (end - start)
+        level = out[inside][-1]
+    write(path, "time", time, vdd_v=numpy.minimum(time / 10e-6, 1.2), pd_logic=pd_logic,
+          out_v=out, core_ua=numpy.full_like(time, 1.7), supply_ua=numpy.full_like(time, 300.0))
+    return path
+
+
+def wake_log(corner):
+    lines = [f"{name} = {value:g}" for name, value in WAKE[corner].items()]
+    return "\n".join(lines + ["core_final_ua = 1.7", "note: wake.txt: a note", ""])
 
 
 def curves(base, extracted=True):
@@ -76,6 +122,9 @@ def curves(base, extracted=True):
         noise_frequency = numpy.logspace(-2, 6, 161)
         write(folder / "noise.txt", "frequency", noise_frequency,
               inoise_spectrum=numpy.full_like(noise_frequency, level))
+
+        folder = run_folder(base / "spec" / "wake_curve" / corner, corner, extracted, wake_log(corner))
+        wake_record(folder / "wake.txt", COLD_LEVEL[corner])
     return base
 
 
@@ -118,6 +167,8 @@ def test_every_png_is_small_and_every_figure_printed(tmp_path, capsys):
     for corner, slope in PSRR_SLOPE.items():
         assert f"psrr_10khz_db = {120 - 4 * slope:.4g}" in lines[corner]
         assert f"density_1hz_nv = {NOISE[corner] * 1e9:.4g}" in lines[corner]
+        for name in plots.WAKE_FIGURES:
+            assert f"{name} = {WAKE[corner][name]:.4g}" in lines[corner]
     assert f"mean 0.2 mV, sigma {1.5 * math.sqrt(40 / 39):.4g} mV" in out
 
 
@@ -179,6 +230,12 @@ def test_missing_corner(tmp_path):
     check_fails(curve_folder, mismatch_folder, out, "no run of psrr_curve at fast_hot")
 
 
+def test_missing_wake_corner(tmp_path):
+    curve_folder, mismatch_folder, out = sheet(tmp_path)
+    os.rename(curve_folder / "spec" / "wake_curve" / "slow_cold", tmp_path / "moved")
+    check_fails(curve_folder, mismatch_folder, out, "no run of wake_curve at slow_cold")
+
+
 def test_missing_sample(tmp_path):
     curve_folder, _, out = sheet(tmp_path)
     check_fails(curve_folder, mismatch(tmp_path / "fewer", 39), out, "39 samples")
@@ -216,6 +273,89 @@ def test_limits_without_a_corner(tmp_path):
         plots.corners(tmp_path / "none.toml")
 
 
+# The wake curve
+
+def test_wake_records_from_each_falling_edge(tmp_path):
+    (cold_time, cold), (held_time, held) = plots.wake_records(wake_record(tmp_path / "wake.txt", 0.05))
+    # Each edge crosses 0.5 halfway through its 10 ns ramp, at the nominal instant
+    assert cold_time[0] == pytest.approx(-1e-6) and cold_time[-1] == pytest.approx(20e-6)
+    assert held_time[0] == pytest.approx(-1e-6) and held_time[-1] == pytest.approx(20e-6)
+    assert numpy.interp(0, cold_time, cold) == pytest.approx(0.05, abs=1e-4)
+    assert numpy.interp(WAKE_TAU, cold_time, cold) == pytest.approx(0.3 - 0.25 / math.e, abs=1e-4)
+    assert numpy.interp(-1e-6, held_time, held) == pytest.approx(0.3 - HELD_DROOP * 19 / 20, abs=1e-4)
+    assert numpy.interp(0, held_time, held) == pytest.approx(0.3 - HELD_DROOP, abs=1e-4)
+    assert numpy.interp(WAKE_TAU, held_time, held) == pytest.approx(0.3 - HELD_DROOP / math.e,
+                                                                    abs=1e-4)
+
+
+def test_wake_records_end_at_the_next_rising_edge_or_the_record_end(tmp_path):
+    path = wake_record(tmp_path / "wake.txt", edges=(30e-6, 45e-6, 65e-6), stop=75e-6)
+    (cold_time, _), (held_time, _) = plots.wake_records(path)
+    # The cold window ends where PD starts to rise, 5 ns before its crossing
+    assert cold_time[-1] == pytest.approx(15e-6 - 5e-9, abs=1e-10)
+    assert held_time[-1] == pytest.approx(10e-6, abs=1e-10)
+
+
+@pytest.mark.parametrize("edges, text", [((), "no cold and no held start"),
+                                         ((30e-6,), "no held start"),
+                                         ((30e-6, 50e-6, 65e-6, 80e-6, 95e-6), "more than one held start")])
+def test_wake_records_without_both_starts(tmp_path, edges, text):
+    with pytest.raises(DataError, match=text):
+        plots.wake_records(wake_record(tmp_path / "wake.txt", edges=edges))
+
+
+@pytest.mark.parametrize("extracted, netlist", [(True, "Extracted netlist"), (False, "Schematic")])
+def test_wake_plot_names_its_run_and_figures(tmp_path, monkeypatch, extracted, netlist):
+    drawn = {}
+
+    def keep(figure, axes, title, note, path):
+        drawn.update(axes=axes, note=note)
+        return finish(figure, axes, title, note, path)
+
+    finish = plots.finish
+    monkeypatch.setattr(plots, "finish", keep)
+    folder = curves(tmp_path / "curves", extracted)
+    path, values = plots.plot_wake(folder, tmp_path)
+    assert png_size(path) == (600, 350)
+    assert path.stat().st_size < 60_000
+
+    lines = drawn["note"].splitlines()
+    date = plots.describe(folder / "spec" / "wake_curve" / "tt").date
+    assert lines[-1] == (f"{netlist}, 100 pF, trim code 2; signoff sim sheet/buffer.toml wake_curve, "
+                         f"{date}")
+    assert lines[1] == ("slow_cold, 1 V, -20 C: wake 12.7 us, glitch 12.3 mV, power-down current "
+                        "0.00113 uA, drift 0.00131 mV/us")
+    assert "drift -2.08 mV/us" in lines[2] and lines[2].startswith("fast_hot")
+    for corner in CONDITIONS:
+        assert values[corner]["pd_current_ua"] == WAKE[corner]["pd_current_ua"]
+
+    # One curve a corner in each panel, cold start on the left, from its own level
+    cold, held = drawn["axes"]
+    assert [line.get_label() for line in cold.get_lines()[:3]] == [
+        "tt, 1.2 V, 27 C: 7.9 us", "slow_cold, 1 V, -20 C: 12.7 us", "fast_hot, 1.32 V, 85 C: 5.3 us"]
+    assert held.get_lines()[0].get_label() == "tt, 1.2 V, 27 C: 4.9 us"
+    for line, corner in zip(cold.get_lines(), CONDITIONS):
+        time, out = line.get_data()
+        assert numpy.interp(0, time, out) == pytest.approx(COLD_LEVEL[corner], abs=1e-4)
+    assert held.get_ylim() == pytest.approx(plots.HELD_ZOOM)
+
+
+def test_held_zoom_widens_rather_than_cut_a_curve(tmp_path, monkeypatch):
+    drawn = {}
+
+    def keep(figure, axes, title, note, path):
+        drawn.update(axes=axes)
+        return finish(figure, axes, title, note, path)
+
+    finish = plots.finish
+    monkeypatch.setattr(plots, "finish", keep)
+    folder = curves(tmp_path / "curves")
+    wake_record(folder / "spec" / "wake_curve" / "fast_hot" / "wake.txt", droop=0.1)
+    plots.plot_wake(folder, tmp_path)
+    low, high = drawn["axes"][1].get_ylim()
+    assert low < 0.2 and high == pytest.approx(plots.HELD_ZOOM[1])
+
+
 @pytest.mark.parametrize("bench, name, old, new", [
     ("loop_curve", "loop_ac.txt", "loopgain", "loop"),
     ("step_curve", "step.txt", "e-01", "e-0x"),
@@ -226,6 +366,10 @@ def test_limits_without_a_corner(tmp_path):
     ("loop_curve", "post.log", "pm_deg = 60", "pm_deg = sixty"),
     ("step_curve", "post.log", "settle_us = 0.5", "settle_us: 0.5"),
     ("psrr_curve", "run.sp", "* run at", "* ran at"),
+    ("wake_curve", "wake.txt", "pd_logic", "pd"),
+    ("wake_curve", "wake.txt", "e-01", "e-0x"),
+    ("wake_curve", "post.log", "drift_mv_per_us", "drift"),
+    ("wake_curve", "post.log", "wake_held_us = 7.2", "wake_held_us = nan"),
 ])
 def test_garbled_file(tmp_path, bench, name, old, new):
     curve_folder, mismatch_folder, out = sheet(tmp_path)
@@ -236,7 +380,8 @@ def test_garbled_file(tmp_path, bench, name, old, new):
 
 
 @pytest.mark.parametrize("bench, name", [("loop_curve", "loop_ac.txt"), ("startup_curve", "post.log"),
-                                         ("noise", "cells.spice"), ("step_curve", "run.log")])
+                                         ("noise", "cells.spice"), ("step_curve", "run.log"),
+                                         ("wake_curve", "wake.txt"), ("wake_curve", "post.log")])
 def test_missing_file(tmp_path, bench, name):
     curve_folder, mismatch_folder, out = sheet(tmp_path)
     (curve_folder / "spec" / bench / "tt" / name).unlink()
