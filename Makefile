@@ -153,14 +153,15 @@ rc: layout
 
 # DATASHEET
 # The curves of the datasheet on the extracted netlist of the drawn cell, outside
-# CI: noise, the rppd noise check, supply rejection, start-up, loop gain and the
-# 200 mV step at the three corners of the specification, and the offset of the
-# 40 mismatch samples at slow_cold; doc/plots.py draws them into doc/ and prints
-# the noise figures.
+# CI: noise, the rppd noise check, supply rejection, start-up, loop gain, the
+# 200 mV step and the wake from power-down at the three corners of the
+# specification, and the offset of the 40 mismatch samples at slow_cold;
+# doc/plots.py draws them into doc/ and prints the noise, supply rejection and
+# wake figures.
 datasheet: layout
 	rm -rf build/sheet
 	mkdir -p build/sheet
-	$(RUN) signoff sim sheet/buffer.toml noise rppd_noise psrr_curve startup_curve loop_curve step_curve -j 2 --corner tt,slow_cold,fast_hot --out build/sheet/curves | tee build/sheet/curves.log
+	$(RUN) signoff sim sheet/buffer.toml noise rppd_noise psrr_curve startup_curve loop_curve step_curve wake_curve -j 2 --corner tt,slow_cold,fast_hot --out build/sheet/curves | tee build/sheet/curves.log
 	$(RUN) signoff sim sheet/buffer.toml mismatch -j 2 --corner slow_cold --out build/sheet/mismatch | tee build/sheet/mismatch.log
 	$(BIN)/python doc/plots.py --curves build/sheet/curves --mismatch build/sheet/mismatch --out doc | tee build/sheet/plots.log
 
