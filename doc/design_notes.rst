@@ -395,9 +395,9 @@ sits under the first-stage mirror, in the empty space below the row, and Cq
 stands beyond it. Above the row, one Metal3 track a net joins the blocks; the
 ports are labelled on those tracks, VDD and VSS on their straps (below). PD,
 PDB, VBPA and VBPO share the levels of TRIM1, TRIM0, INP and INN, whose tracks
-end at the passives and the input pair, so the channel is no higher; the
-script stops if two nets on one level overlap. The input pair is five blocks
-away from the output devices.
+end at the passives and the input pair, and vbs that of VBN, which ends at the
+power-down block, so the channel is no higher; the script stops if two nets on
+one level overlap. The input pair is five blocks away from the output devices.
 
 Matching: RB and Rc share one rppd array of three rows, with Rc's six units
 symmetric about the centre of row 2 and a dummy at each row end and at the
@@ -431,7 +431,7 @@ The output NMOS's ring has a 1.2 um tie under its 2.4 um Metal1 left side. A
 2.4 um tie takes Magic's contact grid for large arrays, and with the narrower
 output units its contacts came 0.165 um from the top side's (Cnt.b, 0.18 um).
 
-Power-down devices, each beside the node it holds:
+Power-down devices:
 
 - Bias core: the pull-up MPU keeps its place, its gate on a PD line drawn over
   it. Over that line sit the clamps MCS (su) and MCN (VBN), gates on PD, at the
@@ -441,33 +441,37 @@ Power-down devices, each beside the node it holds:
   lies over the injector MI at the bottom right, its source to the ring and
   its gate to the VDD bus, which now runs down the right channel. The core is
   as wide as before and 2.2 um taller, into the empty space under the row.
-- Power-down block, 72.2 x 34.8 um under the first-stage mirror (77.75 x 36.5
+- Power-down block, 75.0 x 35.4 um under the first-stage mirror (77.75 x 36.5
   um free there), so it costs no area: the mirror's N1 pin is 6 um from the
-  block's, and stage 2's N2 and D3 pins about 80 um. At the bottom, the replica diode's MND
-  (two 2/8 um fingers as the core's MN2, a dummy at each end) and the bias
-  sense's MNX (three 2/8 um fingers) upside down over it on one VBN gate line;
-  then a row of PMOS fingers over their n-tie band (the PD inverter's MPI,
-  the hold logic, MCD on D3, MP8A's gate switches, the follower's MPG and
-  MGS, the engage sense MPE, the latch, MKR, the MP8 sense MPS, the VBPO clamp
-  MCQ, the bias sense MPX and the replica MPD as MP1, with a dummy at each
-  end); a channel of Metal2 tracks, one a net; and a row of NMOS fingers
-  upside down under a ptap strip (the clamps MC1 and MC2, the follower MNK and
-  its level shift, the latch and the senses' sinks). Columns reach the tracks
-  on Metal1 from the PMOS row and on Metal3 from the NMOS row, so the two never
+  block's, and stage 2's vbs, N2 and D3 pins about 80 um. At the bottom, the
+  replica diode's MND (two 2/8 um fingers as the core's MN2, a dummy at each
+  end) on VBN, and over it, upside down on a gate line of their own, the bias
+  sense's MNX (three 2/8 um fingers) and MNQ, the stage-2 sink's diode (two
+  2/8 um fingers as the core's MN1), on vbs; then a row of PMOS fingers over
+  their n-tie band (the PD inverter's MPI, the hold logic, MCD on D3, MP8A's
+  gate switches, the follower's MPG and MGS, the engage sense MPE, the latch,
+  MKR, the MP8 sense MPS, the VBPO clamp MCQ, the bias sense MPX, MPK, the sink
+  diode's copy of MP1, and the replica MPD as MP1, with a dummy at each end); a
+  channel of Metal2 tracks, one a net; and a row of NMOS fingers upside down
+  under a ptap strip (the clamps MCB, MC1 and MC2, the follower MNK and its
+  level shift, the latch and the senses' sinks). Columns reach the tracks on
+  Metal1 from the PMOS row and on Metal3 from the NMOS row, so the two never
   meet. The pins are Metal4 pads on the block's top edge that rise over the
-  mirror to their channel tracks, clear of the mirror's rail stacks. MCQ's
-  209 um of Metal3 to MP8's gate bus are 31 Ohm (88 mOhm/sq, 0.6 um wide),
-  against its 208 Ohm on-resistance (tt, 1.2 V, 50 mV across it, ngspice on
-  the kit's models).
+  mirror to their channel tracks, clear of the mirror's rail stacks. The block
+  sits beside N1, D3 and vbs, not beside MP8's gate: MNQ is 80 um from the
+  sink it sets, MN6, in stage 2, and MCQ's 209 um of Metal3 to MP8's gate bus
+  are 31 Ohm (88 mOhm/sq, 0.6 um wide), against its 208 Ohm on-resistance (tt,
+  1.2 V, 50 mV across it, ngspice on the kit's models). Next to the output
+  stage it would have cost about 80 um of the cell's width, 5600 um2.
 - Rq: two rhigh bodies of 0.5 x 16.5 um in series, joined at their heads, on
   the block's right side: VBPD at the first's foot, beside MND's drain, VBPO at
   the second's. LVS merges series resistors, so they match the schematic's one
   0.5 x 33 um device; one 33 um body would not fit the block's height. Magic
   writes rhigh without EXTBlock and nSD, and without nSD reads it back as an
   rppd; ``layout/extblock.py`` adds both, nSD as a copy of its pSD (Rhi.b).
-- MP8A: the output load's top row ends, one pitch on, in six fingers on VBPA,
-  whose gate line goes out to the right to a VBPA bus beside the OUT bus; the
-  load is 2.78 um wider.
+- MP8A: the output load's top row ends, one pitch on, in eight fingers on
+  VBPA, whose gate line goes out to the right to a VBPA bus beside the OUT bus;
+  the load is 2.78 um wider.
 - Cq: one cap_cmim of 66 x 66 um (6.5 pF), as the schematic lists it, beyond
   the output load over no device. Its bottom plate (67.2 um) is nearly as high
   as the cell (70.54 um) and fits in no empty space under the row. Its top
@@ -485,13 +489,14 @@ through a hole in the VSS band: five on each of the output load's seven VDD
 tracks, one under each output unit's sources, two on each VSS strap of the
 stage-2 sink, one along the PMOS mirror's tie, one on the power-down block's
 n-tie band (a TopMetal2 column) and one on its ring (a TopMetal1 column), and a
-few in the other blocks and on the Metal3 rail tracks at every pin. Hand figures (the kit's typical values:
-TopMetal1 18 and TopMetal2 11 mOhm/sq, 9 Ohm a cut of Via1 to Via4, 2.2 Ohm a
-TopVia1, 1.1 Ohm a TopVia2): the old 2.5 um Metal3 track was 35 mOhm/um, the
-band is 0.73 and the VDD strap 0.58 mOhm/um, so stage 2's 90 and 150 uA drop 7
-and 15 uV on them; a stack on the output load is 2.2 Ohm, 22 uV for a row's
-50 uA on five, and one under an output unit 1.5 Ohm, 65 uV at 43 uA. The
-figures on the drawn cell are under Supply rails and wiring resistance.
+few in the other blocks and on the Metal3 rail tracks at every pin. Hand
+figures (the kit's typical values: TopMetal1 18 and TopMetal2 11 mOhm/sq, 9 Ohm
+a cut of Via1 to Via4, 2.2 Ohm a TopVia1, 1.1 Ohm a TopVia2): the old 2.5 um
+Metal3 track was 35 mOhm/um, the band is 0.73 and the VDD strap 0.58 mOhm/um,
+so stage 2's 90 and 150 uA drop 7 and 15 uV on them; a stack on the output load
+is 2.2 Ohm, 22 uV for a row's 50 uA on five, and one under an output unit 1.5
+Ohm, 65 uV at 43 uA. The figures on the drawn cell are under Supply rails and
+wiring resistance.
 
 The core run reads an area of 42789 um2 (606.59 x 70.54 um; 41636 um2 before
 the straps, dummies and new devices) and buffer.wiring_fF of 2189 fF (1893 fF
@@ -512,22 +517,28 @@ signoff/buffer_core.toml buffer`` of this cell and of the cell drawn at commit
 ==========  ===========  ==============================================
 Net         fF           Before (fF)
 ==========  ===========  ==============================================
-N1          130.5        106.5; the riser and the power-down tracks
-N2          266.4        234.0; the track to the power-down block
-OUT         509.5        494.1
-VBPO        451.7        MP8's gate bus, on VBP before
-VBPA        61.7         new
-VBP         86.7         468.7, with MP8's gate bus
+N1          131.7        106.5; the riser and the power-down tracks
+N2          266.6        234.0; the track to the power-down block
+OUT         509.4        494.1
+VBPO        448.9        MP8's gate bus, on VBP before
+VBPA        63.3         new
+VBP         88.7         468.7, with MP8's gate bus
 D3          51.3         17.1; 85 um of track to the power-down block
-VBN         412.8        368.0
-all nets    2632         2189
+VBN         104.7        368.0, with the stage-2 sink's gates
+vbs         352.7        the stage-2 sink's gates, on VBN before
+all nets    2668         2189
 ==========  ===========  ==============================================
 
 D3 is the PMOS mirror's gate, whose pole sits above 100 MHz with about 0.25 pF:
-the 34 fF lower it by about 12 %. The loop bench on this extracted cell
-(``signoff sim signoff/buffer.toml loop``, 2026-12-25) reads pm 55.99 deg at
-worst at fast_hot, 150 pF (1.32 V, 85 C), against 56.1 deg in the last sign-off
-run, and ugb 2.61 MHz at slow_cold, 1.0 V.
+the 34 fF lower it by about 12 %. On this extracted cell (``signoff sim
+signoff/buffer.toml BENCH``, 2026-12-25) the loop bench reads pm 56.90 deg at
+worst at fast_hot, 150 pF (1.32 V, 85 C), against 56.1 deg in the last
+sign-off run, and ugb 2.61 MHz at slow_cold, 1.0 V; the start-up bench 9.09 us
+at worst (slow_cold, -20 C, 1.0 V); and the wake bench, at the three corners
+and both supply and temperature ends, a wake of 13.64 us at worst (slow_cold,
+-20 C, 1.0 V), a power-down glitch of 16.7 mV at worst (tt, -20 C, 1.32 V) and
+a power-down current of 0.45 uA at worst (fast_hot, 85 C, 1.32 V), 0.018 uA at
+tt, 27 C, 1.2 V.
 
 The script draws every block with one set of primitives: the rectangle on the
 5 nm grid, vias over an area and their stacks, ties and taps, the kit finger
@@ -543,7 +554,7 @@ byte, and the kit's DRC decks and LVS (``signoff run
 signoff/buffer_core.toml --only drc,lvs``) still passed. The straps, dummies
 and new devices were drawn after that; the script is 1276 lines against 1277
 before. The power-down devices, Rq, Cq, MP8A, the shared channel levels and
-the blocks under the row took it to 1620 lines, 256 of them the power-down
+the blocks under the row took it to 1629 lines, 264 of them the power-down
 block.
 
 Crossings of passives against transistors
