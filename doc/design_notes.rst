@@ -462,7 +462,7 @@ Power-down devices:
   sink it sets, MN6, in stage 2, and MCQ's 209 um of Metal3 to MP8's gate bus
   are 31 Ohm (88 mOhm/sq, 0.6 um wide), against its 208 Ohm on-resistance (tt,
   1.2 V, 50 mV across it, ngspice on the kit's models). Next to the output
-  stage it would have cost about 80 um of the cell's width, 5600 um2.
+  stage it would have cost 78 um of the cell's width, about 5500 um2.
 - Rq: two rhigh bodies of 0.5 x 16.5 um in series, joined at their heads, on
   the block's right side: VBPD at the first's foot, beside MND's drain, VBPO at
   the second's. LVS merges series resistors, so they match the schematic's one
