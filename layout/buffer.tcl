@@ -1212,12 +1212,12 @@ namespace import nm::*
 # tracks. Bottom: MND, the replica of the core's MN2 (two 2 um fingers, l 8,
 # sources at both ends, a dummy beyond each), on VBN; over it, upside down on a
 # gate line of their own, MNX and the stage-2 sink's diode MNQ, on vbs; a ptap
-# strip. Then a row of PMOS fingers, gates on
-# top, sources down to their n-tie band; a channel of Metal2 tracks, one a net;
-# a row of NMOS fingers upside down, gates at the bottom, sources up to a ptap
-# strip. A column off a finger reaches its track up on Metal1 from the PMOS
-# row and down on Metal3 from the NMOS row, so the two never meet. On the
-# right: the columns of vbs, VBN, cu and VBPD, Rq's two bodies and the pins.
+# strip. Then a row of PMOS fingers, gates on top, sources down to their n-tie
+# band; a channel of Metal2 tracks, one a net; a row of NMOS fingers upside
+# down, gates at the bottom, sources up to a ptap strip. A column off a finger
+# reaches its track up on Metal1 from the PMOS row and down on Metal3 from the
+# NMOS row, so the two never meet. On the right: the columns of vbs, VBN, cu
+# and VBPD, Rq's two bodies and the pins.
 namespace eval pd {
     namespace path {::primitive ::tcl::mathop ::tcl::mathfunc}
     namespace export power_down power_down_pins
