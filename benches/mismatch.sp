@@ -1,7 +1,7 @@
 One mismatch sample of the buffer: start-up, offset, small steps and loop gain
 .param vdd=1.2 cload=100p trim=2 rb_ohm=52.9k
-* The small step and the power-down are set per transient below
-.param step=0.01 pd_rise=1 pd_fall=2
+* The supply ramp, the small step and the power-down are set per transient below
+.param flat=0 step=0.01 pd_rise=1 pd_fall=2
 * KLU: on the extracted netlist (1800 wiring capacitors) Sparse spends most of
 * each run factorising; KLU gives the same waveform 16 times faster (0.95 s
 * against 15.6 s for 3 us of the stability deck at tt)
@@ -11,7 +11,7 @@ One mismatch sample of the buffer: start-up, offset, small steps and loop gain
 * SUPPLY AND REFERENCE
 * The DC values serve the operating point and the loop gain, the PWL ramps the transients.
 * 10 mV up at 25 us and back at 35 us, after the power-up has settled
-vsup vdd 0 dc {vdd} pwl(0 0 10u {vdd})
+vsup vdd 0 dc {vdd} pwl(0 {flat*vdd} 10u {vdd})
 vref ref 0 dc 0.3 pwl(0 0.3 25u 0.3 25.01u {0.3+step} 35u {0.3+step} 35.01u 0.3)
 rin ref inp 1k
 
@@ -43,6 +43,13 @@ egate_rep gate_rep 0 xdut.xbias.su 0 1
 edrain_rep drain_rep 0 xdut.vbp 0 1
 vinj_rep drain_rep drain_rep_s 0
 xmi_rep drain_rep_s gate_rep 0 0 sg13_lv_nmos w=0.3u l=0.13u
+
+* POWER-DOWN LOGIC IN OPERATION
+* A starting guess for the operating point: the latch set, the senses high,
+* the clamps open. Without it, gmin stepping through the latch took 7 minutes
+* on the unmerged extracted netlist at tt, 85 C, 1.0 V.
+.nodeset v(xdut.xpd.rel)=1.2 v(xdut.xpd.rb)=0 v(xdut.xpd.en)=1.2 v(xdut.xpd.hold)=0 v(xdut.xpd.holdb)=1.2
+.nodeset v(xdut.xpd.wk)=1.2 v(xdut.xpd.cu)=0 v(xdut.xpd.sub)=1.2 v(xdut.xpd.g)=0
 
 .control
 set num_threads=1
@@ -90,14 +97,16 @@ let vref = v(ref)
 wrdata mm_step150.txt vout vref
 
 * 100 PF: HELD POWER-DOWN AND WAKE
-* PD rises at 25 us with OUT settled and falls at 45 us; the reference holds still
+* From the operating point, with the supply and the reference still: PD rises
+* at 2 us and falls at 22 us, and the wake has 25 us
 alterparam cload=100p
+alterparam flat=1
 alterparam step=0
-alterparam pd_rise=25u
-alterparam pd_fall=45u
+alterparam pd_rise=2u
+alterparam pd_fall=22u
 reset
 save v(vdd) v(pd_logic) v(out) v(xdut.xbias.ns) i(vsup)
-tran 5n 70u
+tran 5n 47u
 let vdd_v = v(vdd)
 let out_v = v(out)
 let core_ua = (v(vdd)-v(xdut.xbias.ns))/rb_ohm*1e6

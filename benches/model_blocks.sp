@@ -27,6 +27,13 @@ vn1 xdut.n1 0 dc {n1_v} ac 0
 vn2 xdut.n2 0 dc {n2_v} ac 0
 vout out 0 dc {out_v} ac 0
 
+* POWER-DOWN LOGIC IN OPERATION
+* A starting guess for the operating point: the latch set, the senses high,
+* the clamps open. Without it, gmin stepping through the latch took 7 minutes
+* on the unmerged extracted netlist at tt, 85 C, 1.0 V.
+.nodeset v(xdut.xpd.rel)=1.2 v(xdut.xpd.rb)=0 v(xdut.xpd.en)=1.2 v(xdut.xpd.hold)=0 v(xdut.xpd.holdb)=1.2
+.nodeset v(xdut.xpd.wk)=1.2 v(xdut.xpd.cu)=0 v(xdut.xpd.sub)=1.2 v(xdut.xpd.g)=0
+
 .control
 set num_threads=1
 set wr_singlescale

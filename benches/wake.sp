@@ -19,9 +19,10 @@ rtrim0 trim0_drive trim0 1k
 
 * POWER-DOWN PIN
 * PD is at VDD while high, through 1 kOhm with 10 ns edges. Cold start: high
-* from the start while VDD ramps, OUT from 0 V, falling at 30 us. Held start:
-* rising at 70 us with OUT settled at 0.3 V, falling at 90 us.
-vpdl pd_logic 0 pwl(0 1 30u 1 30.01u 0 70u 0 70.01u 1 90u 1 90.01u 0)
+* from the start while VDD ramps, OUT from 0 V, falling at 20 us. Held start:
+* rising at 45 us with OUT settled at 0.3 V, falling at 65 us. Each wake has
+* 25 us, so that a 20 us wake still has its final value in the window.
+vpdl pd_logic 0 pwl(0 1 20u 1 20.01u 0 45u 0 45.01u 1 65u 1 65.01u 0)
 bpd pd_drive 0 v=v(vdd)*v(pd_logic)
 rpd pd_drive pd 1k
 
@@ -33,7 +34,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(pd_logic) v(out) v(xdut.xbias.ns) i(vsup)
-tran 5n 120u
+tran 5n 90u
 let vdd_v = v(vdd)
 let out_v = v(out)
 let core_ua = (v(vdd)-v(xdut.xbias.ns))/rb_ohm*1e6

@@ -35,10 +35,11 @@ class Group:
     rail: str
 
 
-# The bias diodes against the output stage: MP1 and MP8 share VBP, MN1 sets
-# VBN, and the output units' bottom devices carry the stage's current to VSS.
+# The bias diodes against the output stage: MP1 sets VBP and MP8 sits on VBPO,
+# its copy through Rq, MN1 sets VBN, and the output units' bottom devices carry
+# the stage's current to VSS.
 BIAS_VDD = Group("sg13_lv_pmos", "vbp", "vbp", "vdd")
-OUTPUT_VDD = Group("sg13_lv_pmos", "vbp", "out", "vdd")
+OUTPUT_VDD = Group("sg13_lv_pmos", "vbpo", "out", "vdd")
 BIAS_VSS = Group("sg13_lv_nmos", "vbn", "vbn", "vss")
 OUTPUT_VSS = Group("sg13_lv_nmos", "n2", None, "vss")
 

@@ -20,7 +20,7 @@ FOUND = rails.devices((CASES / "rails_netlist.spice").read_text())
 # DEVICES AND THEIR RAIL NODES
 
 def test_devices_joins_continuation_lines():
-    assert len(FOUND) == 9
+    assert len(FOUND) == 10
     assert ("VSS__label2xt40", "n2__a_3t1", "net_mid__a_4t1", "sg13_lv_nmos") in FOUND
 
 
@@ -39,6 +39,11 @@ def test_tail_and_sink_are_not_taken():
              for node in rails.rail_nodes(FOUND, group)}
     assert "VDD__label4xt30" not in every
     assert "VSS__label2xt50" not in every
+
+
+def test_output_slice_on_vbpa_is_not_taken():
+    # MP8A, the load's slice on VBPA, is not MP8
+    assert "VDD__label4xt60" not in rails.rail_nodes(FOUND, rails.OUTPUT_VDD)
 
 
 def test_group_with_no_device_fails():
