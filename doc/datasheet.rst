@@ -12,9 +12,9 @@ bandwidth and the Rc zero track each other over process and temperature.
 
 Every figure here names its run and says whether it comes from the extracted
 layout, the schematic or the model. "Sign-off run" is ``signoff run
-signoff/buffer.toml`` of 2026-12-25: every row on Magic's extracted netlist of
-the drawn cell (wiring capacitance only, MOS fingers merged), with its three
-planted faults, ending SIGNOFF PASS. "Core run" is ``signoff run
+signoff/buffer.toml`` of 2026-12-25 on the cell with its power-down: every row
+on Magic's extracted netlist of the drawn cell (wiring capacitance only, MOS
+fingers merged), with its four planted faults, ending SIGNOFF PASS. "Core run" is ``signoff run
 signoff/buffer_core.toml`` of 2026-12-25: DRC, LVS, extraction and the drawn
 cell's ugb row on Magic's netlist as it comes. The README gives the time and
 outcome of the last clean-clone CI run, which runs both.
@@ -31,6 +31,8 @@ INP           input       reference input, 0.2 to 0.4 V (0.3 V nominal)
 INN           input       feedback input, tied to OUT by the user
 OUT           output      buffered node, 50 to 150 pF to VSS
 TRIM1, TRIM0  input       static Rc trim, tied to VDD or VSS
+PD            input       power-down: high (VDD) every current off and OUT
+                          high impedance; low (VSS) operation
 ============  ==========  =================================================
 
 Operating conditions
@@ -42,11 +44,13 @@ Operating conditions
   and temperature ends that the specification names).
 - Unity-gain connection (INN to OUT), load 50 to 150 pF, input driven through
   1 kOhm with 10 ns edges.
-- The cell is 607 x 70.5 um (42789 um2, core run). VDD and VSS are labelled on
+- The cell is 681.6 x 70.5 um (48078 um2, core run). VDD and VSS are labelled on
   their straps (TopMetal2 and TopMetal1) at the output stage's end, where the
   current enters.
-- Input level 0.2 to 0.4 V: the loop gain stays at 74 dB or more over that range
-  (project row gain_range, sign-off run).
+- Input level 0.2 to 0.4 V: the loop gain stays at 73.8 dB or more over that
+  range (project row gain_range, sign-off run).
+- PD is a static CMOS input, driven through 1 kOhm with 10 ns edges in the
+  benches; every row of the specification runs with PD low.
 
 Trim
 ----
@@ -76,23 +80,28 @@ extracted cell), from the sign-off run.
 =============================================  ===============  ========  ==========  ========
 Row                                            Limit            tt        slow_cold   fast_hot
 =============================================  ===============  ========  ==========  ========
-gain, open-loop DC (dB)                        at least 80      84.4      84.7        84.1
-ugb, 100 pF, 1.0 V (MHz)                       at least 2       3.17      2.59        3.89
-pm, 50 to 150 pF (deg)                         at least 50      60.7      64.5        56.1
-stable, 10 mV step, every code (% overshoot)   at most 25       7.26      2.65        13.8
+gain, open-loop DC (dB)                        at least 80      84.6      84.8        84.3
+ugb, 100 pF, 1.0 V (MHz)                       at least 2       3.19      2.61        3.92
+pm, 50 to 150 pF (deg)                         at least 50      61.4      65.1        56.9
+stable, 10 mV step, every code (% overshoot)   at most 25       6.39      4.79        13.0
 startup_off (% of the core current)            at most 1        0.0047    0.00032     0.029
-settle, 200 mV step to 0.1 % (us)              at most 3        0.35      0.45        0.30
-startup, bias within 5 % (us)                  at most 20       10.9      11.2        11.4
+settle, 200 mV step to 0.1 % (us)              at most 3        0.32      0.39        0.27
+startup, bias within 5 % (us)                  at most 20       8.28      9.09        7.59
 yield, 40 mismatch samples (share)             at least 0.95    not run   1.0         not run
-offset, 40 samples (mV sigma)                  at most 4        not run   1.07        not run
-power at 1.2 V, 27 C (uW)                      at most 700      598       not run     not run
-function_typical (mV)                          at most 2        0.36      not run     not run
-function (mV)                                  at most 2        0.58      0.61        0.58
-model_ugb, model against cell (%)              at most 15       1.01      1.30        0.67
-psrr at 10 kHz (dB, stretch)                   at least 40      73.0      72.1        71.6
-stable_crossed (% overshoot, project row)      at most 25       7.06      3.73        11.7
-model_pm, fitted model (deg, project row)      at least 50      69.1      73.2        63.7
-gain_range, input 0.2 and 0.4 V (dB, project)  at least 60      75.1      75.7        74.0
+offset, 40 samples (mV sigma)                  at most 4        not run   0.92        not run
+power at 1.2 V, 27 C (uW)                      at most 700      621       not run     not run
+function_typical (mV)                          at most 2        0.40      not run     not run
+function (mV)                                  at most 2        0.62      0.64        0.63
+model_ugb, model against cell (%)              at most 15       0.83      1.01        0.56
+psrr at 10 kHz (dB, stretch)                   at least 40      75.7      75.3        73.6
+stable_crossed (% overshoot, project row)      at most 25       6.13      3.50        10.7
+model_pm, fitted model (deg, project row)      at least 50      69.6      73.5        64.3
+gain_range, input 0.2 and 0.4 V (dB, project)  at least 60      74.8      75.4        73.9
+wake, cold and held starts (us, project)       at most 20       10.85     13.65       8.73
+pd_glitch (mV, project)                        at most 20       16.85     15.22       13.80
+pd_current, 1.32 V, 85 C (uA, project)         at most 1        0.148     0.056       0.455
+pd_current_typical, 1.2 V, 27 C (uA, project)  at most 0.05     0.019     not run     not run
+wake_yield, 40 samples (share, project)        at least 0.95    not run   1.0         not run
 =============================================  ===============  ========  ==========  ========
 
 "Not run" marks a row that the specification runs at one corner only. The
@@ -101,14 +110,15 @@ specification; the worst condition of each is in the sign-off run's table.
 
 The drawn cell (core run): DRC clean in the kit's KLayout decks
 (front end, back end and the extra rules; density and antenna rules not run),
-LVS match, and ugb on Magic's unmerged extracted netlist of 3.14, 2.57 and
-3.86 MHz at tt, slow_cold and fast_hot (1.0 V, limit 2 MHz). Our own rule
+LVS match, and ugb on Magic's unmerged extracted netlist of 3.16, 2.59 and
+3.89 MHz at tt, slow_cold and fast_hot (1.0 V, limit 2 MHz). Our own rule
 script (``make rules``) reads 6.38 um as the largest distance from N+ to a
 substrate tie (LU.b, at most 20 um) and no wide-metal spacing violation.
-On a resistance extraction (``make rc``, outside CI) the supply moves by at most
-0.023 mV on VDD and 0.136 mV on VSS between the bias block and the output
-stage, and the worst phase margin reads 56.10 deg against 56.12 deg without
-wiring resistance.
+On a resistance extraction (``make rc``, outside CI, 2026-12-25, of the cell
+before its power-down was drawn; not repeated for this cell) the supply moved by
+at most 0.023 mV on VDD and 0.136 mV on VSS between the bias block and the
+output stage, and the worst phase margin read 56.10 deg against 56.12 deg
+without wiring resistance.
 
 Power
 -----
@@ -121,15 +131,62 @@ from the hold bench runs of rows function and power in the sign-off run
 ==========  =============  =============  =============  =============  =============
 Corner      1.2 V, 27 C    1.0 V, -20 C   1.0 V, 85 C    1.32 V, -20 C  1.32 V, 85 C
 ==========  =============  =============  =============  =============  =============
-tt          598 uW         397 uW         559 uW         585 uW         796 uW
-slow_cold   not run        354 uW         502 uW         524 uW         718 uW
-fast_hot    not run        449 uW         626 uW         658 uW         889 uW
+tt          621 uW         410 uW         573 uW         613 uW         825 uW
+slow_cold   not run        363 uW         515 uW         547 uW         745 uW
+fast_hot    not run        466 uW         635 uW         691 uW         910 uW
 ==========  =============  =============  =============  =============  =============
 
-The power grows with temperature because the constant-gm core current does
+The power-down's three copies of the bias diode and its senses add about
+18 uW at 1.2 V, tt, 27 C (598 uW before them). The power grows with temperature because the constant-gm core current does
 (1.36 uA at slow_cold, -20 C, 1.72 uA at tt, 27 C and 2.13 uA at fast_hot,
 85 C, each at its own supply, ``make datasheet`` of 2026-12-25), and with the
 supply because every branch runs from VDD.
+
+Power-down and wake-up
+----------------------
+
+PD high turns every current off at a gate and leaves OUT high impedance, held
+only by its load; PD low wakes the buffer. The wake has a fixed order: the
+bias starts while N1 and N2 are held, then a 2.3 % slice of the output PMOS
+(8 uA) lets the loop take OUT from where it was, and only then does the rest
+of the output PMOS come up through Rq, with the loop following it. The
+project rows run the wake deck (``benches/wake.sp``) at every corner with both
+supply and temperature ends, 100 pF and code 2: a cold start (PD high while
+VDD ramps in 10 us, OUT from 0 V, PD falling at 20 us) and a held start (PD
+high for 20 us with OUT settled at 0.3 V). Figures from the sign-off run
+(extracted), the worst of the four conditions at each corner:
+
+===============================================  =========  ==========  ==========  ==========
+Figure                                           Limit      tt          slow_cold   fast_hot
+===============================================  =========  ==========  ==========  ==========
+Wake from a cold start (us)                      20         10.85       13.65       8.73
+Wake from a held start (us)                      20         6.38        7.75        5.03
+pd_glitch, entry step and wake excursion (mV)    20         16.85       15.22       13.80
+Supply current in power-down, 1.32 V, 85 C (uA)  1          0.148       0.056       0.455
+Supply current in power-down, 1.2 V, 27 C (uA)   0.05       0.019       not run     not run
+===============================================  =========  ==========  ==========  ==========
+
+A wake ends when OUT is within 0.1 % of its final value for good and the bias
+core within 5 % of its final current. pd_glitch is the larger of OUT's step
+within 1 us of PD rising and how far OUT goes outside the interval between its
+level at the wake and its final value.
+
+In power-down OUT drifts, because only the load holds it against the off
+output devices' leakage: a long power-down ends at VSS, and its wake is the
+cold start. Drift rate over the last 10 us of the held power-down (sign-off
+run, extracted, mV/us; a positive rate moves OUT up):
+
+==========  =============  =============  =============  =============  =============
+Corner      1.2 V, 27 C    1.0 V, -20 C   1.0 V, 85 C    1.32 V, -20 C  1.32 V, 85 C
+==========  =============  =============  =============  =============  =============
+tt          0.059          0.024          -1.21          0.238          -0.708
+slow_cold   not run        0.002          -0.230         0.059          -0.090
+fast_hot    not run        0.086          -4.05          0.834          -2.10
+==========  =============  =============  =============  =============  =============
+
+The 40 mismatch samples at slow_cold, 1.0 V, -20 C (row wake_yield, sign-off
+run) each add a 20 us power-down from their operating point: all 40 wake, in
+7.55 to 8.14 us, with glitches of 7.21 to 11.79 mV.
 
 Typical curves
 --------------

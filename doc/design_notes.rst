@@ -49,8 +49,22 @@ whether it comes from the schematic or from the extracted layout. The runs are:
   signoff/buffer.toml loop --corner fast_hot --at cload=300p --at trim=0,2,3
   --at vdd=1.32 --at temp=85`` (2026-12-25): 44.30, 42.86 and 41.56 deg.
 
-Figures marked "hand" are hand calculations. The first cut's figures are kept
-where a design-failure note needs them and say so.
+The runs above were made on the cell before its power-down (commit cce7916).
+Two more runs concern the cell with it:
+
+``power-down sign-off run``
+  ``signoff run signoff/buffer.toml`` and ``signoff/buffer_core.toml`` of
+  2026-12-25 on the cell with its power-down, extracted as above, both SIGNOFF
+  PASS.
+``power-down schematic runs``
+  ``signoff sim signoff/buffer.toml wake --schematic`` and ``signoff sim
+  signoff/buffer.toml loop stability step startup hold power psrr --schematic
+  --samples 0`` of 2026-12-25, schematic, outside CI.
+
+Sections other than Power-down and wake-up quote the runs of the cell before
+its power-down unless they say otherwise. Figures marked "hand" are hand
+calculations. The first cut's figures are kept where a design-failure note
+needs them and say so.
 
 Hand calculations
 -----------------
@@ -786,8 +800,9 @@ The wake runs in this order (``ip/power_down.spice``):
 
 The schematic runs of the wake deck before anything was drawn
 (``signoff sim signoff/buffer.toml wake --schematic``, 2026-12-25, every
-corner with both supply and temperature ends, 100 pF, trim code 2) read, as
-the worst of the four conditions at each corner:
+corner with both supply and temperature ends, 100 pF, trim code 2; the deck's
+first timing, PD falling at 30 us and the held power-down from 70 to 90 us)
+read, as the worst of the four conditions at each corner:
 
 ==========================================  ==========  ==========  ==========
 Figure (schematic)                          tt          slow_cold   fast_hot
@@ -802,12 +817,24 @@ Drift in power-down (mV/us, the four)       -1.21 to    -0.23 to    -4.04 to
 
 pd_current_typical read 0.0165 uA at tt, 1.2 V, 27 C, and pd_current 0.457 uA
 at fast_hot, 1.32 V, 85 C. The largest glitch is the held start at tt, -20 C,
-1.32 V, where OUT had drifted up during power-down and the follower's current
-into N1 holds OUT about 10 mV under INP until MP8 conducts. The traces of OUT,
-N1, N2, VBPO, HOLD, EN, REL and WK of the three corners were read for both
-starts: OUT rises from its level at the wake towards 0.3 V, with its largest
-excursion when the loop takes hold, and no clamped node moves before its
-release.
+1.32 V, where OUT had drifted up during power-down and then dips under that
+level while the follower's current into N1 holds OUT a few mV under INP, until
+MP8 conducts. The traces of OUT, MP8's current, N1, N2, FR, VBPO, D3, HOLD,
+CU, EN and REL at tt, slow_cold and fast_hot (each at its own supply and
+temperature) were read for both starts: OUT moves from its level at the wake
+towards 0.3 V, charged by MP8A on the cold start, with its largest excursion
+when the loop takes hold; N1 and N2 stay at VSS and VBPO at VDD until their
+release, and MP8 conducts only after REL.
+
+On the extracted cell (power-down sign-off run) the rows read, at worst: wake
+13.65 us (slow_cold, -20 C, 1.0 V, cold start), pd_glitch 16.85 mV (tt,
+-20 C, 1.32 V), pd_current 0.455 uA (fast_hot, 1.32 V, 85 C),
+pd_current_typical 0.019 uA, and wake_yield 1.0: the 40 mismatch samples woke
+in 7.55 to 8.14 us with glitches of 7.2 to 11.8 mV. The class-A rows all
+held, at worst gain 84.28 dB, ugb 2.61 MHz, pm 56.9 deg, stable 12.95 %,
+settle 0.39 us, startup 9.09 us, power 621 uW and offset sigma 0.92 mV. The
+planted power-down slip (the pull-up's gate on VSS) reads 0.306 uA against
+pd_current_typical's 0.05 uA.
 
 The step's tail after an edge (row settle's deck, figure tail_mv: the largest
 distance from the final value from 1 us after each edge) read 0.119 mV at

@@ -271,8 +271,9 @@ and the model's next change.
      - OUT's steps reach the bias core through MP8's gate-drain capacitance.
      - moderate
      - Rq and the VBPO line of the power-down.
-     - The power-down's rows.
-     - Goes to the power-down (later_modes in signoff/pending).
+     - Row settle; the step's tail (see Review of the modes plan, 35).
+     - Met: MP8's gate is VBPO, fed through Rq from a diode of its own, so the
+       core sees only MP8A's 2.3 % slice; settle 0.39 us (extracted).
    * - 22
      - No dummies where matching needs them: MP1's fingers at the end of the
        bias row, the rppd array's outer rows, the output array's edge units.
@@ -328,13 +329,116 @@ and the model's next change.
        71 mV at fast_hot; the diode-side mirror device -9 mV, which no bottom
        can change: pending as mirror_diode_headroom.
 
+Review of the modes plan
+------------------------
+
+The plan's section "Power-down" was reviewed with schematic runs of a first
+version (the architecture's findings 28 to 35). The power-down as built differs
+from that plan in three places, each forced by a schematic run recorded in the
+design notes (Power-down and wake-up, and Design failures): VBPO is fed
+through Rq from a diode of its own instead of from VBP, because VBPO's 16 pF
+discharging through Rq into VBP starved the core; the stage-2 sink's gate VBS
+has a diode of its own instead of VBN, because its 10 pF on VBN slowed the bias
+start to 18.4 us; and MP8 is released only after the loop holds OUT on a 2.3 %
+slice of the load, because releasing it when a copy of MP8 conducted let MP8
+charge OUT with nothing against it. States are from the sign-off run of
+2026-12-25 (extracted) unless named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 22 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - 28
+     - The start-up pull-up with its gate on VSS conducts into the sense-node
+       clamp in power-down: 0.29 uA at tt, six times pd_current_typical.
+     - serious
+     - MPU's gate on PD. D3 and VBS are clamped too: MN3's leakage mirrored
+       eightfold through MP4 read 0.94 uA at fast_hot, and the sink's gate left
+       to its diode 47 nA at tt (schematic).
+     - Rows pd_current_typical and pd_current; the planted fault
+       tests/faults/pullup_gate_on_vss.patch.
+     - Met: 0.019 uA at tt, 1.2 V, 27 C and 0.455 uA at fast_hot, 1.32 V,
+       85 C. The fault reads 0.306 uA, caught.
+   * - 29
+     - The wake drives the output stage from one side: OUT to 0 V for 4 us,
+       or the injector lifting it to 0.91 V.
+     - serious
+     - Injector limited (0.15/4 um in series: the core peaks at 1.5 times its
+       current); N1 and N2 held until the sink's gate has caught up; MP8A
+       then lets the loop take OUT, with a follower keeping N1 near stage 2's
+       threshold; the engage sense and latch release VBPO, never held after
+       the loop holds OUT. The held wake ran at three corners on the
+       schematic before drawing (design notes).
+     - Rows wake and pd_glitch (cold and held starts, every corner, both
+       supply and temperature ends); the startup row rechecked.
+     - Met: wake 13.65 us, pd_glitch 16.85 mV at worst; startup 9.09 us.
+   * - 30
+     - With AB high, VBPO settles too slowly at slow_cold.
+     - serious
+     - Rq of about 100 kOhm, sized for the class-A wake and step; the AB
+       wake is the class-AB mode's.
+     - Row wake in class A; the AB rows are not built.
+     - Class A met (wake 13.65 us); AB goes to the class-AB mode (later_modes).
+   * - 31
+     - With AB high the N2 clamp pulls VBPO down through Cb at entry.
+     - serious
+     - The VBPO clamp (10 um, on the latch output) and the N2 clamp (2 um)
+       sized to cut MP8 and the output NMOS within a few ns of each other in
+       class A; AB is not built.
+     - Row pd_glitch (entry step, class A).
+     - Class A met: the entry step is within pd_glitch's 16.85 mV (4 to 8 mV
+       on the schematic). AB goes to the class-AB mode.
+   * - 32
+     - OUT is not held in a long power-down: it drifts with leakage.
+     - serious
+     - pd_glitch measured as the entry step and the wake's excursion outside
+       the interval from OUT's level at the wake to its final value; the long
+       power-down is the cold start; the drift rate printed by the wake deck.
+     - Row pd_glitch; measure/wake.py and its tests; the datasheet's drift
+       table.
+     - Met; drift from -4.05 to 0.83 mV/us over the corners and conditions.
+   * - 33
+     - The modes' runs could take CI past its time.
+     - moderate
+     - One extracted wake deck (35 s) and one extended mismatch sample (49 s)
+       timed first; the wake deck holds both starts in 90 us; the mismatch
+       sample's wake starts from its operating point; nodesets on the
+       power-down logic, without which the operating point at tt, 85 C,
+       1.0 V took 7 min of gmin stepping on the unmerged netlist (the core
+       run's six unmerged loop runs then took 189 s in all).
+     - CI time on a clean clone.
+     - The sign-off run took 15.9 min (spec 12.1 min, faults 3.8 min); the
+       clean-clone time is in the README.
+   * - 34
+     - Cb's lower plate floats in class A.
+     - moderate
+     - Cb is not built: Cq is a plain cap_cmim from VBPO to VDD.
+     - The class-AB mode.
+     - Goes to the class-AB mode (later_modes).
+   * - 35
+     - Rq makes VBPO a node of its own, and OUT's steps kick it.
+     - serious
+     - Rq about 100 kOhm (rhigh 0.5/33 um, drawn as two 16.5 um bodies) with
+       Cq of 6.5 pF from VBPO to VDD.
+     - Row settle; the step's tail (figure tail_mv of the step deck: the
+       largest distance from the final value from 1 us after each edge).
+     - Met: settle 0.39 us (extracted). Tail 0.119 mV before the modes
+       (120efad) against 0.073 mV with them, and settle 0.545 against
+       0.397 us (schematic, slow_cold, -20 C, 1.0 V).
+
 Planted faults
 --------------
 
 The architecture's Verification section asks for a start-up slip and a
-compensation slip in the circuit and one slip in the layout script, each a
-patch applied to a copy of the project. Each is listed as a [[fault]] and ran
-in the sign-off runs of 2026-12-25:
+compensation slip in the circuit and one slip in the layout script, and the
+power-down a slip of its own, each a patch applied to a copy of the project.
+Each is listed as a [[fault]] and ran in the sign-off runs of 2026-12-25:
 
 .. list-table::
    :header-rows: 1
@@ -347,13 +451,18 @@ in the sign-off runs of 2026-12-25:
      - The start-up's pull-up drawn with a 2 um channel instead of 20 um, so
        the sense device cannot pull the sense node low and the injector keeps
        sinking current after start-up.
-     - Row startup_off: 321 % of the core current at fast_hot.
+     - Row startup_off: 2094 % of the core current at fast_hot, -20 C, 1.32 V.
+   * - tests/faults/pullup_gate_on_vss.patch
+     - The start-up pull-up's gate left on VSS, as before the power-down, in
+       the schematic and the layout alike, so it conducts into the sense-node
+       clamp in power-down.
+     - Project row pd_current_typical: 0.306 uA at tt, 1.2 V, 27 C.
    * - tests/faults/cc_half_area.patch
      - Cc sized for 3 fF/um2 instead of the 1.5 fF/um2 of cap_cmim, so it is
        drawn at half its area (1.14 pF fitted at tt), in the schematic and the
        layout alike.
-     - Two entries. Row pm: 28.4 deg at fast_hot, 150 pF, 85 C, 1.32 V. Project
-       row model_pm: the model fitted to the faulty cell reads 37.7 deg at
+     - Two entries. Row pm: 28.7 deg at fast_hot, 150 pF, 85 C, 1.32 V. Project
+       row model_pm: the model fitted to the faulty cell reads 38.4 deg at
        fast_hot. On a patched copy of the first drawn cell the model bench
        (``signoff sim`` at tt and fast_hot) read a model unity-gain frequency of 6.20 and 7.40 MHz
        against 3.35 and 4.11 MHz clean, within 2.4 % of the faulty cell's own,

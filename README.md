@@ -19,34 +19,42 @@ This IP is a unity-gain buffer on sg13_lv MOS that holds the 0.3 V electrode-bia
 | INN | feedback input, tied to OUT by the user |
 | OUT | buffered node, 50 to 150 pF |
 | TRIM1, TRIM0 | static Rc trim, nominal code 2 (TRIM1 high, TRIM0 low) |
+| PD | power-down: high turns every current off and leaves OUT high impedance; low is operation |
+
+A power-down block (`ip/power_down.spice`) holds the clamps, the PD inverter, the senses and the latch that order the wake: the bias starts while N1 and N2 are held, a 2.3 % slice of the output PMOS on VBP lets the loop take OUT, and only then does the output PMOS's own gate line VBPO, fed through Rq (rhigh) from a diode of its own and held by Cq to VDD, come up.
 
 ## Results
 
-Every figure below is from Magic's extracted netlist of the drawn cell (wiring capacitance only, MOS fingers merged by `layout/fingers.py`), in the run `signoff run signoff/buffer.toml` of 2026-12-25, unless its line says otherwise. Each cell is the worst value over the conditions that the row runs at that corner.
+Every figure below is from Magic's extracted netlist of the drawn cell with its power-down (wiring capacitance only, MOS fingers merged by `layout/fingers.py`), in the run `signoff run signoff/buffer.toml` of 2026-12-25 that ended SIGNOFF PASS, unless its line says otherwise. The specification's rows run with PD low. Each cell is the worst value over the conditions that the row runs at that corner.
 
 | Row | Limit | tt | slow_cold | fast_hot | State |
 |---|---|---|---|---|---|
-| gain (dB) | at least 80 | 84.4 | 84.7 | 84.1 | met |
-| ugb (MHz, 1.0 V) | at least 2 | 3.17 | 2.59 | 3.89 | met |
-| pm (deg, 50 to 150 pF) | at least 50 | 60.7 | 64.5 | 56.1 | met |
-| stable (% overshoot, every trim code) | at most 25 | 7.26 | 2.65 | 13.8 | met |
+| gain (dB) | at least 80 | 84.6 | 84.8 | 84.3 | met |
+| ugb (MHz, 1.0 V) | at least 2 | 3.19 | 2.61 | 3.92 | met |
+| pm (deg, 50 to 150 pF) | at least 50 | 61.4 | 65.1 | 56.9 | met |
+| stable (% overshoot, every trim code) | at most 25 | 6.39 | 4.79 | 13.0 | met |
 | startup_off (% of core) | at most 1 | 0.0047 | 0.00032 | 0.029 | met |
-| settle (us) | at most 3 | 0.35 | 0.45 | 0.30 | met |
-| startup (us) | at most 20 | 10.9 | 11.2 | 11.4 | met |
+| settle (us) | at most 3 | 0.32 | 0.39 | 0.27 | met |
+| startup (us) | at most 20 | 8.28 | 9.09 | 7.59 | met |
 | yield (share of 40 samples) | at least 0.95 | not run | 1.0 | not run | met |
-| offset (mV sigma, 40 samples) | at most 4 | not run | 1.07 | not run | met |
-| power (uW at 1.2 V) | at most 700 | 598 | not run | not run | met |
-| function_typical (mV) | at most 2 | 0.36 | not run | not run | met |
-| function (mV) | at most 2 | 0.58 | 0.61 | 0.58 | met |
-| model_ugb (%, model against transistors) | at most 15 | 1.01 | 1.30 | 0.67 | met |
-| psrr (dB at 10 kHz, stretch) | at least 40 | 73.0 | 72.1 | 71.6 | met, gates nothing |
-| stable_crossed (% overshoot, project row) | at most 25 | 7.06 | 3.73 | 11.7 | met |
-| model_pm (deg, fitted model at 100 pF, project row) | at least 50 | 69.1 | 73.2 | 63.7 | met |
-| gain_range (dB, input at 0.2 and 0.4 V, project row) | at least 60 | 75.1 | 75.7 | 74.0 | met |
+| offset (mV sigma, 40 samples) | at most 4 | not run | 0.92 | not run | met |
+| power (uW at 1.2 V) | at most 700 | 621 | not run | not run | met |
+| function_typical (mV) | at most 2 | 0.40 | not run | not run | met |
+| function (mV) | at most 2 | 0.62 | 0.64 | 0.63 | met |
+| model_ugb (%, model against transistors) | at most 15 | 0.83 | 1.01 | 0.56 | met |
+| psrr (dB at 10 kHz, stretch) | at least 40 | 75.7 | 75.3 | 73.6 | met, gates nothing |
+| stable_crossed (% overshoot, project row) | at most 25 | 6.13 | 3.50 | 10.7 | met |
+| model_pm (deg, fitted model at 100 pF, project row) | at least 50 | 69.6 | 73.5 | 64.3 | met |
+| gain_range (dB, input at 0.2 and 0.4 V, project row) | at least 60 | 74.8 | 75.4 | 73.9 | met |
+| wake (us, cold and held starts, project row) | at most 20 | 10.85 | 13.65 | 8.73 | met |
+| pd_glitch (mV, project row) | at most 20 | 16.85 | 15.22 | 13.80 | met |
+| pd_current (uA in power-down, 1.32 V, 85 C, project row) | at most 1 | 0.148 | 0.056 | 0.455 | met |
+| pd_current_typical (uA in power-down, 1.2 V, 27 C, project row) | at most 0.05 | 0.019 | not run | not run | met |
+| wake_yield (share of the 40 samples, project row) | at least 0.95 | not run | 1.0 | not run | met |
 
-The row model_ugb holds the Verilog-A macromodel `model/buffer.va` to the extracted cell: the bench fits the model at each corner from block runs of the cell at that corner, then runs both in the loop bench's circuit at 100 pF and the nominal trim code. The unity-gain frequencies read 3.419 MHz on the transistors against 3.384 MHz on the model at tt, 2.591 against 2.557 at slow_cold and 4.223 against 4.195 at fast_hot (the same sign-off run); the design notes hold the fitted figures. The project row model_pm holds the fitted model's phase margin to the 50 deg of row pm, so that a compensation network drawn wrong shows in the model too. The project row gain_range holds the loop gain at the ends of the input range, where the input pair and the output units have the least headroom; the function rows' 0.36 to 0.61 mV is the systematic offset of the first-stage mirror, whose two sides sit at different drain voltages.
+The row model_ugb holds the Verilog-A macromodel `model/buffer.va` to the extracted cell: the bench fits the model at each corner from block runs of the cell at that corner, then runs both in the loop bench's circuit at 100 pF and the nominal trim code. The unity-gain frequencies read 3.443 MHz on the transistors against 3.415 MHz on the model at tt, 2.605 against 2.579 at slow_cold and 4.253 against 4.229 at fast_hot (the same sign-off run); the design notes hold the fitted figures. The project row model_pm holds the fitted model's phase margin to the 50 deg of row pm, so that a compensation network drawn wrong shows in the model too. The project row gain_range holds the loop gain at the ends of the input range, where the input pair and the output units have the least headroom; the function rows' 0.40 to 0.64 mV is the systematic offset of the first-stage mirror, whose two sides sit at different drain voltages.
 
-The same rows on the schematic (`signoff sim signoff/buffer.toml loop stability step --schematic` of 2026-12-25, outside CI) read gain 84.06 dB, gain_range 74.01 dB, ugb 2.60 MHz, pm 58.7 deg, stable 11.6 % and settle 0.545 us at worst; the design notes hold the table of both.
+The power-down's project rows come from one wake deck (`benches/wake.sp`) at every corner with both supply and temperature ends: a cold start (PD high while VDD ramps, OUT from 0 V) and a held start (20 us of power-down after OUT settled at 0.3 V). The 40 mismatch samples each add a held power-down and a wake after their class-A checks; all 40 woke in 7.55 to 8.14 us with glitches of 7.2 to 11.8 mV. In power-down OUT drifts with the output devices' leakage, by up to -4.05 mV/us at fast_hot, 1.0 V, 85 C; the datasheet gives the rate at each corner and condition. The class-A rows on the schematic with the power-down in place (`signoff sim signoff/buffer.toml loop stability step startup hold power psrr --schematic --samples 0` of 2026-12-25, outside CI) read gain 84.23 dB, gain_range 73.82 dB, ugb 2.62 MHz, pm 59.6 deg, stable 10.5 % and settle 0.397 us at worst; the design notes hold the schematic wake runs made before the power-down was drawn.
 
 The drawn cell, `signoff run signoff/buffer_core.toml` of 2026-12-25 (extracted, Magic's netlist as it comes):
 
@@ -54,13 +62,13 @@ The drawn cell, `signoff run signoff/buffer_core.toml` of 2026-12-25 (extracted,
 |---|---|---|
 | DRC, the kit's KLayout decks (front end, back end and the extra rules; density and antenna rules not run) | no marker | pass |
 | LVS against `ip/buffer.spice` | match | pass |
-| Extraction | wiring 2189 fF | pass |
-| Area | 42789 um2, about 607 x 70.5 um | |
-| ugb on the extracted cell (MHz, 1.0 V, limit at least 2) | 3.14 tt, 2.57 slow_cold, 3.86 fast_hot | met |
+| Extraction | wiring 2668 fF | pass |
+| Area | 48078 um2, about 681.6 x 70.5 um | |
+| ugb on the extracted cell (MHz, 1.0 V, limit at least 2) | 3.16 tt, 2.59 slow_cold, 3.89 fast_hot | met |
 
-The supply rails are straps on the top metals with the ports at the output stage's end. `make rc` (outside CI) extracts the cell with wiring resistance: on 2026-12-25 the supply moved by at most 0.023 mV on VDD and 0.136 mV on VSS between the bias block and the output stage over the three corners and both supply and temperature ends, and the worst phase margin (fast_hot, 150 pF, 1.32 V, 85 C) read 56.10 deg with wiring resistance against 56.12 deg on the merged capacitance-only netlist that sign-off uses and 55.15 deg on the unmerged one.
+The supply rails are straps on the top metals with the ports at the output stage's end. `make rc` (outside CI) extracts the cell with wiring resistance: on 2026-12-25, on the cell before its power-down was drawn (not repeated since), the supply moved by at most 0.023 mV on VDD and 0.136 mV on VSS between the bias block and the output stage over the three corners and both supply and temperature ends, and the worst phase margin (fast_hot, 150 pF, 1.32 V, 85 C) read 56.10 deg with wiring resistance against 56.12 deg on the merged capacitance-only netlist that sign-off uses and 55.15 deg on the unmerged one.
 
-The planted start-up fault `tests/faults/startup_short_pullup.patch` is caught by the row startup_off, and the planted layout fault `tests/faults/bias_well_merged.patch` (the bias core's n-wells drawn as one, so the K device's well is tied to VDD instead of its own source) is caught by lvs. The planted compensation fault `tests/faults/cc_half_area.patch` (Cc drawn at half its area) is caught twice: by row pm on the transistors (28.4 deg at fast_hot, 150 pF) and by the project row model_pm on the model fitted to the faulty cell (37.7 deg at fast_hot). The open items, with their figures and reasons, are in `signoff/pending`, which CI prints. The design notes (`doc/design_notes.rst`) hold the hand calculations, the budget against simulation, the schematic against extracted figures, the floorplan and each design failure. The review findings, their coverage and the planted faults are in `doc/design_review.rst`. The datasheet, `doc/datasheet.rst`, gives the pins, operating conditions, trim codes, every row at each corner, power at each corner and condition, typical curves, the .noise estimate, the model and what changed from the published design.
+The planted start-up fault `tests/faults/startup_short_pullup.patch` is caught by the row startup_off, the planted power-down fault `tests/faults/pullup_gate_on_vss.patch` (the start-up pull-up's gate left on VSS, so it conducts into its clamp in power-down) by the project row pd_current_typical (0.306 uA at tt), and the planted layout fault `tests/faults/bias_well_merged.patch` (the bias core's n-wells drawn as one, so the K device's well is tied to VDD instead of its own source) is caught by lvs. The planted compensation fault `tests/faults/cc_half_area.patch` (Cc drawn at half its area) is caught twice: by row pm on the transistors (28.7 deg at fast_hot, 150 pF) and by the project row model_pm on the model fitted to the faulty cell (38.4 deg at fast_hot). The open items, with their figures and reasons, are in `signoff/pending`, which CI prints. The design notes (`doc/design_notes.rst`) hold the hand calculations, the budget against simulation, the schematic against extracted figures, the floorplan and each design failure. The review findings, their coverage and the planted faults are in `doc/design_review.rst`. The datasheet, `doc/datasheet.rst`, gives the pins, operating conditions, trim codes, every row at each corner, power at each corner and condition, typical curves, the .noise estimate, the model and what changed from the published design.
 
 ![Layout of the buffer](doc/buffer_layout.png)
 
@@ -74,7 +82,7 @@ make test     # what CI runs: the generated netlist check, the layout and its ex
               # the pytest tests, the rule script and signoff run on every configuration, whole
 ```
 
-`make layout` draws the cell with Magic (`layout/buffer.tcl`) into `build/layout/buffer.gds`, extracts it with `signoff extract` and merges the extracted MOS fingers into `build/merged/buffer.spice`, the netlist that every row of `signoff/buffer.toml` simulates. No GDS, Magic view or extracted netlist is committed. `make rules` runs `layout/rules.py`, a KLayout script of our own, on the flattened GDS that `make layout` drew (it draws the cell first when the GDS is missing or older than `layout/buffer.tcl`): it prints the largest distance from any part of an N+ area outside an n-well to a substrate tie (LU.b, at most 20 um) and the smallest space beside a wide line on each metal layer (M1.e, M1.f, M2.e to M5.f and TM2.bR), one `name = value` line each, and exits non-zero on a violation or when it cannot measure. On the drawn cell of 2026-12-25 it reads 6.38 um to the nearest tie, 0.29 um beside a wide Metal1 line and 0.25 um beside a wide Metal2 line, no wide-line space below 0.48 um on Metal3 to Metal5, no Metal line wider than 10 um except one on Metal5, one wide TopMetal2 line (the VDD strap) with nothing within 10 um of it, and no violation. Every bench but the loop deck runs ngspice's KLU solver (`.option klu`). The loop deck keeps the default solver, because on the extracted netlist KLU moved the sixth printed digit of gain_db, ugb_mhz or offset_mv in 21 of its 48 runs; the supply-rejection deck gave the same digits with KLU at the three corners.
+`make layout` draws the cell with Magic (`layout/buffer.tcl`) into `build/layout/buffer.gds`, extracts it with `signoff extract` and merges the extracted MOS fingers into `build/merged/buffer.spice`, the netlist that every row of `signoff/buffer.toml` simulates. No GDS, Magic view or extracted netlist is committed. `make rules` runs `layout/rules.py`, a KLayout script of our own, on the flattened GDS that `make layout` drew (it draws the cell first when the GDS is missing or older than `layout/buffer.tcl`): it prints the largest distance from any part of an N+ area outside an n-well to a substrate tie (LU.b, at most 20 um) and the smallest space beside a wide line on each metal layer (M1.e, M1.f, M2.e to M5.f and TM2.bR), one `name = value` line each, and exits non-zero on a violation or when it cannot measure. On the drawn cell with its power-down (`make test` of 2026-12-25) it reads 6.38 um to the nearest tie, 0.29 um beside a wide Metal1 line and 0.25 um beside a wide Metal2 line, no wide-line space below 0.48 um on Metal3 to Metal5, no Metal line wider than 10 um except two on Metal5 (the bottom plates of Cc and Cq) with nothing within 1.2 um of them, one wide TopMetal2 line (the VDD strap) with nothing within 10 um of it, and no violation. Every bench but the loop deck runs ngspice's KLU solver (`.option klu`). The loop deck keeps the default solver, because on the extracted netlist KLU moved the sixth printed digit of gain_db, ugb_mhz or offset_mv in 21 of its 48 runs; the supply-rejection deck gave the same digits with KLU at the three corners.
 
 `.ci/run` installs the system packages it needs, calls `make test`, prints `signoff/pending`, the sign-off verdicts and a closing line `N passed, N failed`. The last CI run on a clean clone took 12 minutes on 8 cores (11 min 15 s on 2026-12-25 at commit cce7916, with an empty HOME, in a clone beside the shared lock so that the lock was compared: 457 passed, 0 failed; buffer SIGNOFF PASS, buffer_core SIGNOFF PASS; every figure equal to the sign-off run that the README and the design notes quote).
 
@@ -84,7 +92,7 @@ Outside CI: `make crossings` runs every row of the specification at two more cor
 
 ## Tools
 
-The project needs ngspice, OpenVAF and Magic with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with numpy, scipy, pytest, klayout and matplotlib (installed by `make`), and `signoff`, the project's sign-off command, which runs the kit's DRC decks, LVS and extraction of the drawn cell, runs the benches at every corner and judges each figure against the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything still failing is listed in `signoff/pending`. Both configurations now end `SIGNOFF PASS`; `signoff/pending` still lists the later modes, which are not built, and two headroom targets of the design (the output unit's gds/Id at a 0.2 V drain, and the margin of the first-stage mirror's diode-side top device over its saturation voltage) that are missed while every row passes.
+The project needs ngspice, OpenVAF and Magic with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with numpy, scipy, pytest, klayout and matplotlib (installed by `make`), and `signoff`, the project's sign-off command, which runs the kit's DRC decks, LVS and extraction of the drawn cell, runs the benches at every corner and judges each figure against the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything still failing is listed in `signoff/pending`. Both configurations now end `SIGNOFF PASS`; `signoff/pending` still lists the class-AB mode, which is not built, and two headroom targets of the design (the output unit's gds/Id at a 0.2 V drain, and the margin of the first-stage mirror's diode-side top device over its saturation voltage) that are missed while every row passes.
 
 ## Files
 
@@ -100,5 +108,5 @@ The project needs ngspice, OpenVAF and Magic with the IHP SG13G2 kit under `$PDK
 | signoff/ | the two configurations (`buffer`, every row; `buffer_core`, the drawn cell), the locked limits and the pending list |
 | crossings/ | the configuration of the crossed corners, run by `make crossings` |
 | rc/ | the configuration of the resistance extraction and its benches, run by `make rc` |
-| sheet/ | the datasheet's configuration and its extra decks (noise, rppd noise, supply rejection and start-up curves), run by `make datasheet` |
+| sheet/ | the datasheet's configuration and its extra decks (noise, rppd noise, supply rejection and start-up curves, and the wake deck at each corner), run by `make datasheet` |
 | doc/ | datasheet, design notes, design review, `plots.py` (draws the datasheet's PNGs) and the PNGs |
