@@ -196,36 +196,46 @@ Drawn by ``doc/plots.py`` from the runs of ``make datasheet`` of 2026-12-25
 corner at its own supply and temperature: tt 1.2 V, 27 C; slow_cold 1.0 V,
 -20 C; fast_hot 1.32 V, 85 C). Each plot's foot names its run.
 
-Loop gain and phase in the unity-gain connection: 88.4, 91.4 and 84.9 dB of DC
-gain, unity-gain frequency 3.42, 2.59 and 4.22 MHz and phase margin 68.1, 72.4
-and 62.6 deg at tt, slow_cold and fast_hot, one 0 dB crossing each.
+Loop gain and phase in the unity-gain connection: 88.8, 91.6 and 85.2 dB of DC
+gain, unity-gain frequency 3.44, 2.61 and 4.25 MHz and phase margin 68.8, 72.8
+and 63.3 deg at tt, slow_cold and fast_hot, one 0 dB crossing each.
 
 .. image:: loop_gain.png
 
-The 200 mV step (both edges): settling to 0.1 % in 0.33, 0.42 and 0.25 us,
-overshoot 2.1, 0.6 and 4.7 %.
+The 200 mV step (both edges): settling to 0.1 % in 0.28, 0.39 and 0.26 us,
+overshoot 1.4, 0.2 and 3.9 %, and at most 0.051, 0.076 and 0.045 mV from the
+final value from 1 us after the edge.
 
 .. image:: step.png
 
 Start-up from a 10 us supply ramp: the bias core current is within 5 % of its
-final value at 9.0, 10.2 and 9.3 us from the start of the ramp, and the
+final value at 7.5, 9.1 and 6.2 us from the start of the ramp, and the
 start-up injector then carries 0.00035, 0.0000006 and 0.029 % of the core
 current.
 
 .. image:: startup.png
 
-Supply rejection against frequency: 73.0, 72.1 and 71.5 dB at 10 kHz.
+Supply rejection against frequency: 75.7, 75.3 and 73.6 dB at 10 kHz.
 
 .. image:: psrr.png
 
 Input offset before trim of the 40 mismatch samples of rows yield and offset at
 slow_cold, 1.0 V, -20 C (``signoff sim sheet/buffer.toml mismatch``): mean
-0.51 mV, sigma 1.07 mV. The mean is the first-stage mirror's systematic
+0.46 mV, sigma 0.92 mV. The mean is the first-stage mirror's systematic
 offset: its two sides sit at different drain voltages.
 
 .. image:: offset_histogram.png
 
-The layout, 607 x 70.5 um (``make picture``):
+Wake-up from a cold start (PD high while VDD ramps, OUT from 0 V) and from a
+held start (20 us of power-down after OUT settled at 0.3 V): 8.4, 13.6 and
+5.8 us and 5.2, 7.8 and 3.9 us, with glitches of 14.7, 12.8 and 4.4 mV
+(``signoff sim sheet/buffer.toml wake_curve``, each corner at its own supply
+and temperature; the rows' worst conditions are in the section Power-down and
+wake-up).
+
+.. image:: wake.png
+
+The layout, 681.6 x 70.5 um (``make picture``):
 
 .. image:: buffer_layout.png
 
@@ -245,9 +255,9 @@ Figure                                       tt        slow_cold   fast_hot
 ===========================================  ========  ==========  ==========
 Integrated, ECG band 0.05 to 150 Hz (uVrms)  12.4      12.1        12.7
 Integrated, 0.05 Hz to 100 kHz (uVrms)       19.5      19.2        19.9
-Density at 1 Hz (nV/sqrt(Hz))                4371      4267        4473
+Density at 1 Hz (nV/sqrt(Hz))                4373      4268        4477
 Density at 100 Hz (nV/sqrt(Hz))              438       428         449
-Density at 10 kHz (nV/sqrt(Hz))              54.1      53.5        55.3
+Density at 10 kHz (nV/sqrt(Hz))              54.1      53.5        55.4
 ===========================================  ========  ==========  ==========
 
 The kit's rppd model makes its full thermal noise in .noise: one Rc unit
