@@ -612,6 +612,31 @@ there too, 71.7 dB with the input at 0.2 V. The first drawn cell read 83.7 dB
 there. Mismatch and power are not run at the crossed corners, because the
 specification states them at one corner only.
 
+Run of 2026-12-25 on the cell with its power-down (28 min 45 s on 8 cores,
+partly beside ``make datasheet``), extracted, verdict SIGNOFF PASS; the four
+planted faults of the circuit caught. Worst values at the two crossed corners:
+
+=====================  ==============  ==============  =========
+Row                    ff_wcs_hot      ss_bcs_cold     Limit
+=====================  ==============  ==============  =========
+gain (dB)              85.6            83.5            80
+gain_range (dB)        77.3            71.2            60
+ugb (MHz)              2.80            3.67            2
+pm (deg)               64.8            57.4            50
+stable (%)             5.05            8.49            25
+stable_crossed (%)     3.18            10.2            25
+startup_off (%)        0.032           0.00030         1
+startup (us)           7.67            8.88            20
+settle (us)            0.36            0.30            3
+function (mV)          0.58            0.72            2
+psrr (dB, stretch)     73.9            75.0            40
+model_ugb (%)          1.05            0.57            15
+model_pm (deg)         71.0            67.6            50
+wake (us)              11.3            11.0            20
+pd_glitch (mV)         15.9            15.5            20
+pd_current (uA)        0.454           0.056           1
+=====================  ==============  ==============  =========
+
 Gain
 ----
 
