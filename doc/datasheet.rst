@@ -114,10 +114,9 @@ LVS match, and ugb on Magic's unmerged extracted netlist of 3.16, 2.59 and
 3.89 MHz at tt, slow_cold and fast_hot (1.0 V, limit 2 MHz). Our own rule
 script (``make rules``) reads 6.38 um as the largest distance from N+ to a
 substrate tie (LU.b, at most 20 um) and no wide-metal spacing violation.
-On a resistance extraction (``make rc``, outside CI, 2026-12-25, of the cell
-before its power-down was drawn; not repeated for this cell) the supply moved by
-at most 0.023 mV on VDD and 0.136 mV on VSS between the bias block and the
-output stage, and the worst phase margin read 56.10 deg against 56.12 deg
+On a resistance extraction (``make rc``, outside CI, 2026-12-25) the supply
+moves by at most 0.019 mV on VDD and 0.130 mV on VSS between the bias block and
+the output stage, and the worst phase margin reads 57.03 deg against 56.90 deg
 without wiring resistance.
 
 Power

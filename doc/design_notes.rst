@@ -385,6 +385,13 @@ netlist, the kit model's handling of ng; the merge joins only fingers that
 share all four nodes and keeps every area and perimeter. The core run's ugb row
 runs on the unmerged netlist: 2.574 MHz at worst (slow_cold, -20 C, 1.0 V).
 
+``make rc`` of 2026-12-25 on the cell with its power-down (the rails bench now
+takes MP8 on VBPO as the output PMOS; MP8A on VBPA is left out): the supply
+moves by at most 0.0186 mV on VDD and 0.130 mV on VSS between the bias block
+and the output stage (fast_hot, 1.32 V, 85 C). The worst pm case reads 57.03
+deg with wiring resistance, 56.02 deg unmerged and 56.90 deg merged (C only),
+and the worst ugb case (slow_cold, 1.0 V, -20 C) 2.579, 2.590 and 2.605 MHz.
+
 Solver of the loop and supply-rejection decks
 ---------------------------------------------
 

@@ -89,7 +89,7 @@ xmkr VDD REL VDD VDD sg13_lv_pmos w=3u l=3u        ; 70 fF: REL and RB hold thei
 xmkb VSS RB VSS VSS sg13_lv_nmos w=3u l=3u
 
 * MP8 SENSE
-xmps wk VBPO VDD VDD sg13_lv_pmos w=4u l=1u       ; copy of MP8, 1/350 of it: 1 uA at 350 uA
+xmps wk VBPO VDD VDD sg13_lv_pmos w=4u l=1u       ; copy of MP8, 4 against its 1368 um: 1 uA at 350 uA
 xmns wk VBN VSS VSS sg13_lv_nmos w=0.5u l=7u      ; a seventh of the bias diode's W/L, 0.25 uA: trips at a quarter of MP8's current
 xmwk wk HOLD VSS VSS sg13_lv_nmos w=0.3u l=0.13u  ; off while held
 

@@ -66,7 +66,7 @@ The drawn cell, `signoff run signoff/buffer_core.toml` of 2026-12-25 (extracted,
 | Area | 48078 um2, about 681.6 x 70.5 um | |
 | ugb on the extracted cell (MHz, 1.0 V, limit at least 2) | 3.16 tt, 2.59 slow_cold, 3.89 fast_hot | met |
 
-The supply rails are straps on the top metals with the ports at the output stage's end. `make rc` (outside CI) extracts the cell with wiring resistance: on 2026-12-25, on the cell before its power-down was drawn (not repeated since), the supply moved by at most 0.023 mV on VDD and 0.136 mV on VSS between the bias block and the output stage over the three corners and both supply and temperature ends, and the worst phase margin (fast_hot, 150 pF, 1.32 V, 85 C) read 56.10 deg with wiring resistance against 56.12 deg on the merged capacitance-only netlist that sign-off uses and 55.15 deg on the unmerged one.
+The supply rails are straps on the top metals with the ports at the output stage's end. `make rc` (outside CI) extracts the cell with wiring resistance: on 2026-12-25, on the cell with its power-down, the supply moved by at most 0.019 mV on VDD and 0.130 mV on VSS between the bias block and the output stage over the three corners and both supply and temperature ends, and the worst phase margin (fast_hot, 150 pF, 1.32 V, 85 C) read 57.03 deg with wiring resistance against 56.90 deg on the merged capacitance-only netlist that sign-off uses and 56.02 deg on the unmerged one.
 
 The planted start-up fault `tests/faults/startup_short_pullup.patch` is caught by the row startup_off, the planted power-down fault `tests/faults/pullup_gate_on_vss.patch` (the start-up pull-up's gate left on VSS, so it conducts into its clamp in power-down) by the project row pd_current_typical (0.306 uA at tt), and the planted layout fault `tests/faults/bias_well_merged.patch` (the bias core's n-wells drawn as one, so the K device's well is tied to VDD instead of its own source) is caught by lvs. The planted compensation fault `tests/faults/cc_half_area.patch` (Cc drawn at half its area) is caught twice: by row pm on the transistors (28.7 deg at fast_hot, 150 pF) and by the project row model_pm on the model fitted to the faulty cell (38.4 deg at fast_hot). The open items, with their figures and reasons, are in `signoff/pending`, which CI prints. The design notes (`doc/design_notes.rst`) hold the hand calculations, the budget against simulation, the schematic against extracted figures, the floorplan and each design failure. The review findings, their coverage and the planted faults are in `doc/design_review.rst`. The datasheet, `doc/datasheet.rst`, gives the pins, operating conditions, trim codes, every row at each corner, power at each corner and condition, typical curves, the .noise estimate, the model and what changed from the published design.
 
