@@ -1,4 +1,4 @@
-One mismatch sample of the buffer: start-up, offset, small steps and loop gain
+One mismatch sample of the buffer: start-up, offset, small steps, loop gain and a wake
 .param vdd=1.2 cload=100p trim=2 rb_ohm=52.9k
 * The supply ramp, the small step and the power-down are set per transient below
 .param flat=0 step=0.01 pd_rise=1 pd_fall=2

@@ -33,6 +33,7 @@ from matplotlib import pyplot  # noqa: E402
 import noise  # noqa: E402
 import oppoint  # noqa: E402
 import table  # noqa: E402
+import transient  # noqa: E402
 import wake  # noqa: E402
 from table import DataError  # noqa: E402
 
@@ -181,11 +182,7 @@ def frequency_record(path, name, kind="real"):
 
 
 def time_record(path, *names):
-    data = table.read(str(path), 20)
-    time = data.scale
-    if numpy.any(numpy.diff(time) < 0) or time[-1] <= time[0]:
-        raise DataError(f"{path}: time is not increasing")
-    return (time,) + tuple(data.real(name) for name in names)
+    return table.read_time(str(path), 20, *names)
 
 
 # DRAWING
@@ -270,7 +267,7 @@ def wake_records(path):
             raise DataError(f"{path}: more than one {kind} start")
         stop = intervals[index + 1].start if index + 1 < len(intervals) else float(time[-1])
         stop = min(stop, interval.stop + WAKE_SPAN)
-        points, out = wake.segment(time, out_v, max(interval.stop - WAKE_BEFORE, float(time[0])), stop)
+        points, out = transient.segment(time, out_v, max(interval.stop - WAKE_BEFORE, float(time[0])), stop)
         starts[kind] = (points - interval.stop, out)
     missing = [kind for kind in ("cold", "held") if kind not in starts]
     if missing:

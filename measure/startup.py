@@ -24,13 +24,8 @@ class Startup:
 
 
 def read_record(path):
-    data = table.read(path, MINIMUM_POINTS)
-    time = data.scale
-    data.real("vdd_v")
-    core_ua = data.real("core_ua")
-    injector_ua = data.real("inj_ua")
-    if numpy.any(numpy.diff(time) < 0) or time[-1] <= time[0]:
-        raise DataError(f"{path}: time is not increasing")
+    time, _, core_ua, injector_ua = table.read_time(path, MINIMUM_POINTS, "vdd_v", "core_ua",
+                                                    "inj_ua")
     return time, core_ua, injector_ua
 
 

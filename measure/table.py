@@ -86,6 +86,17 @@ def read(path, minimum_rows):
     return Table(path, names[0], data[:, 0], columns)
 
 
+def read_time(path, minimum_rows, *names):
+    """A transient record: its time scale, which must rise from row to row, and
+    the real columns named."""
+    data = read(path, minimum_rows)
+    columns = tuple(data.real(name) for name in names)
+    time = data.scale
+    if numpy.any(numpy.diff(time) < 0) or time[-1] <= time[0]:
+        raise DataError(f"{path}: time is not increasing")
+    return (time,) + columns
+
+
 def read_point(path):
     """A file of one operating point: exactly one row."""
     data = read(path, 1)

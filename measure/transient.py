@@ -38,20 +38,20 @@ class Response:
 
 
 def read_record(path):
-    data = table.read(path, MINIMUM_POINTS)
-    time = data.scale
-    vout = data.real("vout")
-    vref = data.real("vref")
-    if numpy.any(numpy.diff(time) < 0) or time[-1] <= time[0]:
-        raise DataError(f"{path}: time is not increasing")
-    return time, vout, vref
+    return table.read_time(path, MINIMUM_POINTS, "vout", "vref")
 
 
-def mean_over(time, values, start, stop):
+def segment(time, values, start, stop):
+    """The record from start to stop, with both ends interpolated."""
     inside = (time > start) & (time < stop)
     points = numpy.concatenate(([start], time[inside], [stop]))
     samples = numpy.concatenate(([numpy.interp(start, time, values)], values[inside],
                                  [numpy.interp(stop, time, values)]))
+    return points, samples
+
+
+def mean_over(time, values, start, stop):
+    points, samples = segment(time, values, start, stop)
     return float(numpy.trapezoid(samples, points) / (stop - start))
 
 

@@ -58,24 +58,9 @@ class Result:
 
 
 def read_record(path):
-    data = table.read(path, MINIMUM_POINTS)
-    time = data.scale
-    data.real("vdd_v")
-    pd_logic = data.real("pd_logic")
-    out_v = data.real("out_v")
-    core_ua = data.real("core_ua")
-    supply_ua = data.real("supply_ua")
-    if numpy.any(numpy.diff(time) < 0) or time[-1] <= time[0]:
-        raise DataError(f"{path}: time is not increasing")
+    time, _, pd_logic, out_v, core_ua, supply_ua = table.read_time(
+        path, MINIMUM_POINTS, "vdd_v", "pd_logic", "out_v", "core_ua", "supply_ua")
     return time, pd_logic, out_v, core_ua, supply_ua
-
-
-def segment(time, values, start, stop):
-    inside = (time > start) & (time < stop)
-    points = numpy.concatenate(([start], time[inside], [stop]))
-    samples = numpy.concatenate(([numpy.interp(start, time, values)], values[inside],
-                                 [numpy.interp(stop, time, values)]))
-    return points, samples
 
 
 def crossings(time, pd_logic):
@@ -114,8 +99,8 @@ def power_downs(time, pd_logic):
 
 
 def measure_wake(time, out_v, core_ua, start, stop, held, design_ua, source="record"):
-    t, out = segment(time, out_v, start, stop)
-    _, core = segment(time, core_ua, start, stop)
+    t, out = transient.segment(time, out_v, start, stop)
+    _, core = transient.segment(time, core_ua, start, stop)
 
     # Final values
     tail_start = stop - TAIL_SHARE * (stop - start)
@@ -132,11 +117,9 @@ def measure_wake(time, out_v, core_ua, start, stop, held, design_ua, source="rec
     settled = oppoint.biased(core_final, design_ua)
     exits = [start]
     for values, value, band in ((out, final, OUT_BAND), (core, core_final, CORE_BAND)):
-        if not settled:
-            break
         error = values - value
         limit = band * abs(value)
-        if numpy.any(numpy.abs(error[tail]) > limit):
+        if not settled or numpy.any(numpy.abs(error[tail]) > limit):
             settled = False
             break
         instant = transient.last_exit(t, error, limit)
@@ -155,7 +138,7 @@ def measure_wake(time, out_v, core_ua, start, stop, held, design_ua, source="rec
 
 
 def entry_glitch(time, out_v, start):
-    _, out = segment(time, out_v, start, start + ENTRY_SPAN)
+    _, out = transient.segment(time, out_v, start, start + ENTRY_SPAN)
     return float(numpy.max(numpy.abs(out - out[0])))
 
 
