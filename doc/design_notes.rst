@@ -1027,6 +1027,28 @@ Power-down leakage through the stage-2 mirror and the sink's gate
   VDD. Left to its diode, the sink's 10 pF gate took 20 us to discharge and its
   sense copy drew 47 nA at tt at the end of the held power-down; VBS is clamped.
 
+MP8A on an unlimited injector
+  With the injector limited by a 0.15/1 um device, the core peaked at 2.4 times
+  its current at a wake from full VDD, VBP dipped, and MP8A on VBP charged OUT
+  by up to 118 mV while N1 and N2 were held (held start, tt, schematic). A
+  0.15/4 um limiter keeps the peak at 1.5 times, and MP8A's gate stays at VDD
+  until HOLD falls, then follows VBP through a weak pass.
+
+The follower's current into N1
+  While the follower holds N1's floor it also pushes N1 up near its working
+  level, and the loop holds OUT under INP to pull it back: with MPG at half the
+  core current the held start dipped 20.1 mV under its level at the wake at
+  fast_hot, -20 C, 1.32 V (schematic). MPG at a quarter of the core current,
+  with FR's copy of MN3 scaled to match, left 14.6 mV at worst.
+
+Operating point through the latch
+  On the unmerged extracted netlist at tt, 85 C, 1.0 V the loop deck's
+  operating point took about 7 minutes of gmin stepping through the
+  power-down's latch and senses (one run of the core run). Nodesets on those
+  nodes in every operating-point deck start Newton from the operating state;
+  the merged netlist's loop run there went from 100 s to 15 s with the same
+  printed figures.
+
 Bias start slowed by the sink on VBN
   With N2 held at 0 V the sink MN6 sat in its linear region on VBN with its
   10 pF, and N2's rise when the loop took hold kicked the core by 13 %: the
