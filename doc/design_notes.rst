@@ -1046,7 +1046,7 @@ Operating point through the latch
   operating point took about 7 minutes of gmin stepping through the
   power-down's latch and senses (one run of the core run). Nodesets on those
   nodes in every operating-point deck start Newton from the operating state;
-  the merged netlist's loop run there went from 100 s to 15 s with the same
+  the merged netlist's loop run there went from about 50 s to 13 s with the same
   printed figures.
 
 Bias start slowed by the sink on VBN
