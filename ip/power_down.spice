@@ -23,11 +23,24 @@
 *   Releasing VBPO before the loop holds OUT lets MP8 charge OUT while N1 sits
 *   at 0 V: OUT overshot by 90 to 140 mV on the cold start (schematic runs).
 
-.subckt power_down VDD VSS PD PDB VBP VBN VBS D3 VBPA VBPO N1 N2
+.subckt power_down VDD VSS PD PDI PDB VBP VBN VBS D3 VBPA VBPO N1 N2
 
-* PD INVERTER
-xmni PDB PD VSS VSS sg13_lv_nmos w=1u l=0.13u     ; drives the VBP clamp gate and the release gate
-xmpi PDB PD VDD VDD sg13_lv_pmos w=2u l=0.13u
+* PD TRIGGER
+* Only these six devices see the pin, so the whole block switches at one
+* threshold. Long outer devices limit the current that a PD line parked
+* between the thresholds draws; the feedback pair sets the hysteresis.
+xmta ta PD VSS VSS sg13_lv_nmos w=0.3u l=8u       ; limits a parked PD's current to about 1.5 uA at fast_hot
+xmtb st PD ta VSS sg13_lv_nmos w=0.3u l=1u
+xmtc VDD st ta VSS sg13_lv_nmos w=0.3u l=3u       ; feedback: rising threshold near 0.65 VDD
+xmtd td PD VDD VDD sg13_lv_pmos w=0.6u l=8u
+xmte st PD td VDD sg13_lv_pmos w=0.6u l=1u
+xmtf VSS st td VDD sg13_lv_pmos w=0.3u l=3u       ; feedback: falling threshold near 0.32 VDD
+
+* PD BUFFERS
+xmbn PDI st VSS VSS sg13_lv_nmos w=1u l=0.13u     ; buffered PD: the bias clamps, MPU's gate, the VBS clamp and the ready reset
+xmbp PDI st VDD VDD sg13_lv_pmos w=2u l=0.13u
+xmni PDB PDI VSS VSS sg13_lv_nmos w=1u l=0.13u    ; drives the VBP clamp gate and the release gate
+xmpi PDB PDI VDD VDD sg13_lv_pmos w=2u l=0.13u
 
 * BIAS SENSE
 * CU stays high until VBS, the stage-2 sink's gate with its 10 pF, carries two
@@ -36,17 +49,29 @@ xmpx cu VBP VDD VDD sg13_lv_pmos w=8u l=1u ng=2   ; copy of the core's MP1
 xmnx cu VBS VSS VSS sg13_lv_nmos w=6u l=8u ng=3   ; 1.5 x the sink's diode: pulls CU low once VBS is at two thirds of its current
 xmcu cu PDB VDD VDD sg13_lv_pmos w=0.3u l=0.13u   ; high in power-down, so each wake starts held
 
-* HOLD = NAND(PDB, NOT CU): high in power-down and until the bias has settled
+* READY: RDY = NOR(PDI, RDYB), RDYB = NOR(NOT CU, RDY); set once the bias
+* sense says the core is up, reset only by PD. A load event that kicks VBS and
+* raises CU in operation cannot re-arm the wake.
 xmsn sub cu VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xmsp sub cu VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+xmy1 y1 PDI VDD VDD sg13_lv_pmos w=1u l=0.13u
+xmy2 rdy rdyb y1 VDD sg13_lv_pmos w=1u l=0.13u
+xmy3 rdy PDI VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xmy4 rdy rdyb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xmz1 z1 sub VDD VDD sg13_lv_pmos w=1u l=0.13u
+xmz2 rdyb rdy z1 VDD sg13_lv_pmos w=1u l=0.13u
+xmz3 rdyb sub VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xmz4 rdyb rdy VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+
+* HOLD = NAND(PDB, RDY): high in power-down and until the bias has settled
 xmha HOLD PDB VDD VDD sg13_lv_pmos w=1u l=0.13u
-xmhb HOLD sub VDD VDD sg13_lv_pmos w=1u l=0.13u
+xmhb HOLD rdy VDD VDD sg13_lv_pmos w=1u l=0.13u
 xmhc HOLD PDB hs VSS sg13_lv_nmos w=1u l=0.13u
-xmhd hs sub VSS VSS sg13_lv_nmos w=1u l=0.13u
+xmhd hs rdy VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * STAGE-2 CLAMPS
 xmcd D3 PDB VDD VDD sg13_lv_pmos w=1u l=0.13u     ; MP3 and MP4 off: else MN3's leakage, mirrored eightfold into the N2 clamp, is 0.57 uA at fast_hot
-xmcb VBS PD VSS VSS sg13_lv_nmos w=1u l=0.13u     ; sink's gate off at once: left to its diode, its 10 pF took 20 us to leave 35 nA in the bias sense
+xmcb VBS PDI VSS VSS sg13_lv_nmos w=1u l=0.13u    ; sink's gate off at once: left to its diode, its 10 pF took 20 us to leave 35 nA in the bias sense
 
 * N1 AND N2 CLAMPS
 xmc1 N1 HOLD VSS VSS sg13_lv_nmos w=1u l=0.13u    ; MN3 off; N1 and Cc need no speed

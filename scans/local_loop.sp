@@ -18,12 +18,12 @@ rtrim0 trim0_drive trim0 1k
 * The buffer's blocks, wired as in the IP cell, except that the compensation
 * network sees OUT through the injection source. Cc carries no DC current, so
 * the operating point is that of the closed buffer. PD is held low.
-xbias vdd 0 vbp vbn 0 pdb bias
+xbias vdd 0 vbp vbn pdi pdb bias
 xin vdd 0 inp out vbp n1 input_stage
 xmid vdd 0 n1 n2 vbp d3 vbs mirror_stage
 xout vdd 0 n2 vbpa vbn vbpo out output_stage
 xcomp vdd 0 n1 outc trim1 trim0 compensation
-xpd vdd 0 0 pdb vbp vbn vbs d3 vbpa vbpo n1 n2 power_down
+xpd vdd 0 0 pdi pdb vbp vbn vbs d3 vbpa vbpo n1 n2 power_down
 vinject outc out dc 0 ac 1
 cload out 0 {cload}
 
@@ -31,6 +31,7 @@ cload out 0 {cload}
 * A starting guess for the operating point, as in the loop deck
 .nodeset v(xpd.rel)=1.2 v(xpd.rb)=0 v(xpd.en)=1.2 v(xpd.hold)=0 v(xpd.holdb)=1.2
 .nodeset v(xpd.wk)=1.2 v(xpd.cu)=0 v(xpd.sub)=1.2 v(xpd.g)=0
+.nodeset v(xpd.st)=1.2 v(xpd.rdy)=1.2 v(xpd.rdyb)=0
 
 .control
 set num_threads=1
