@@ -1207,17 +1207,18 @@ proc nm::output_nmos {} {
 namespace import nm::*
 
 # POWER-DOWN BLOCK
-# Drawn under the first-stage mirror, in the empty space below the row; its
-# pins are Metal4 pads on its top edge that rise over the mirror to their
-# tracks. Bottom: MND, the replica of the core's MN2 (two 2 um fingers, l 8,
-# sources at both ends, a dummy beyond each), on VBN; over it, upside down on a
-# gate line of their own, MNX and the stage-2 sink's diode MNQ, on vbs; a ptap
-# strip. Then a row of PMOS fingers, gates on top, sources down to their n-tie
-# band; a channel of Metal2 tracks, one a net; a row of NMOS fingers upside
-# down, gates at the bottom, sources up to a ptap strip. A column off a finger
-# reaches its track up on Metal1 from the PMOS row and down on Metal3 from the
-# NMOS row, so the two never meet. On the right: the columns of vbs, VBN, cu
-# and VBPD, Rq's two bodies and the pins.
+# Drawn under the first-stage mirror, in the empty space below the row, and on
+# beyond the mirror's end; its pins are Metal4 pads on its top edge that rise
+# past that end to their tracks. Bottom: MND, the replica of the core's MN2
+# (two 2 um fingers, l 8, sources at both ends, a dummy beyond each), on VBN;
+# over it, upside down on a gate line of their own, MNX and the stage-2 sink's
+# diode MNQ, on vbs; a ptap strip. Then a row of PMOS fingers, gates on top,
+# sources down to their n-tie band; a channel of Metal2 tracks, one a net or a
+# few apart along one level; a row of NMOS fingers upside down, gates at the
+# bottom, sources up to a ptap strip. Both rows start with the PD trigger and
+# its buffer. A column off a finger reaches its track up on Metal1 from the
+# PMOS row and down on Metal3 from the NMOS row, so the two never meet. On the
+# right: the columns of vbs, VBN, cu and VBPD, Rq's two bodies and the pins.
 namespace eval pd {
     namespace path {::primitive ::tcl::mathop ::tcl::mathfunc}
     namespace export power_down power_down_pins
@@ -1226,11 +1227,19 @@ namespace eval pd {
     # that is the next finger's left joins it; a gate on the left net, or on
     # the drain, makes a diode, and a diode group gets a dummy at each end
     variable prow {
-        MPI 2   0.13 1 {PDB VDD PD}
+        MTF 0.3 3    1 {VSS td st}
+        MTE 0.6 1    1 {td st PD}
+        MTD 0.6 8    1 {td VDD PD}
+        MBP 2   0.13 1 {PDI VDD st}
+        MPI 2   0.13 1 {PDB VDD PDI}
         MCU 0.3 0.13 1 {cu VDD PDB}
         MSP 0.5 0.13 1 {sub VDD cu}
+        MY2 1   0.13 1 {rdy y1 rdyb}
+        MY1 1   0.13 1 {y1 VDD PDI}
+        MZ2 1   0.13 1 {rdyb z1 rdy}
+        MZ1 1   0.13 1 {z1 VDD sub}
         MHA 1   0.13 1 {HOLD VDD PDB}
-        MHB 1   0.13 1 {HOLD VDD sub}
+        MHB 1   0.13 1 {HOLD VDD rdy}
         MCD 1   0.13 1 {d3 VDD PDB}
         MHJ 0.5 0.13 1 {holdb VDD HOLD}
         MAP 0.15 4   1 {VBP VBPA HOLD}
@@ -1250,11 +1259,19 @@ namespace eval pd {
         MPD 4   1    2 {VBPD VBPD}
     }
     variable nrow {
-        MNI 1   0.13 1 {PDB VSS PD}
-        MCB 1   0.13 1 {vbs VSS PD}
+        MTA 0.3 8    1 {VSS ta PD}
+        MTB 0.3 1    1 {ta st PD}
+        MTC 0.3 3    1 {ta VDD st}
+        MBN 1   0.13 1 {PDI VSS st}
+        MNI 1   0.13 1 {PDB VSS PDI}
+        MCB 1   0.13 1 {vbs VSS PDI}
         MSN 0.5 0.13 1 {sub VSS cu}
+        MY3 0.5 0.13 1 {rdy VSS PDI}
+        MY4 0.5 0.13 1 {rdy VSS rdyb}
+        MZ3 0.5 0.13 1 {rdyb VSS sub}
+        MZ4 0.5 0.13 1 {rdyb VSS rdy}
         MHC 1   0.13 1 {HOLD hs PDB}
-        MHD 1   0.13 1 {hs VSS sub}
+        MHD 1   0.13 1 {hs VSS rdy}
         MC1 1   0.13 1 {N1 VSS HOLD}
         MNK 2   1    1 {N1 VDD G}
         MC2 2   0.13 1 {N2 VSS HOLD}
@@ -1274,10 +1291,11 @@ namespace eval pd {
         MWK 0.3 0.13 1 {wk VSS HOLD}
     }
     # nets that only join two neighbouring fingers
-    variable local {hs g1 r1 b1 fr}
-    # TRACKS, bottom to top, and the pins, left to right
-    variable tracks {VBPD VBP cu PD PDB d3 VBPA holdb HOLD sub G wk en REL RB VDD N1 N2 VBN vbs VBPO}
-    variable order {VBPO VBN VBP PD PDB d3 N1 N2 VBPA vbs}
+    variable local {hs g1 r1 b1 fr y1 z1}
+    # TRACKS, bottom to top, nets on one level apart along it, and the pins,
+    # left to right
+    variable tracks {{VSS rdyb VBPD} VBP cu PD PDB d3 VBPA {ta holdb en} {st HOLD} {td sub} {rdy G} wk PDI REL RB VDD N1 N2 VBN vbs VBPO}
+    variable order {VBPO VBN VBP PD PDI PDB d3 N1 N2 VBPA vbs}
 }
 
 # the row as {name w l nf nets first-column right-joined right-column}, from x;
@@ -1427,6 +1445,8 @@ proc pd::power_down {} {
     set xm [expr {($xr + $wr) / 2.0}]
     rail VDD 2 [list [- $xr 0.4] [+ $yb 0.13] [- $wr 0.7] [+ $yb 0.33]] [list [- $xm 6.0] [- $yb 0.9] [+ $xm 6.0] [+ $yb 1.36]]
     lappend cols {*}[fingers $pr $yp [+ $yb 0.46] p] [list VDD [- $wr 0.7] [+ $yb 0.4] up]
+    # the ring's left side is VSS's column
+    lappend cols [list VSS [/ $t 2.0] $yt up]
     # NMOS ROW, its strip to the ring on Metal2
     lappend cols {*}[fingers $nr $yn $ysn n]
     tie p [- $xr 0.3] $ysn [expr {[lindex $nr end 5] + 1.0}] [+ $ysn 0.46]
@@ -1444,14 +1464,20 @@ proc pd::power_down {} {
     rect m2 [+ $xc 2.2] [+ $y1 0.3] [+ $xq 0.41] [+ $y1 1.7]
     rect m1 [+ $xq 1.23] [- $yf 0.2] [+ $xq 2.3] [+ $yf 0.2]
     lappend cols [list VBPO [+ $xq 2.17] $yf up]
-    # TRACKS, from each net's first column to its last; the columns; the pins
-    # rise on Metal4 from their tracks
+    # TRACKS, from each net's first column to its last, nets on one level apart
+    # along it; the columns; the pins rise on Metal4 from their tracks
     set yc [dict create] ; set i 0
-    foreach net $tracks { dict set yc $net [expr {$yt + 0.66 * $i}] ; incr i }
+    foreach level $tracks { foreach net $level { dict set yc $net [expr {$yt + 0.66 * $i}] } ; incr i }
     dict for {net xy} $pins { lappend cols [list $net [lindex $xy 0] [dict get $yc $net] pin] }
-    foreach net $tracks {
-        set xs [lmap col $cols {if {[lindex $col 0] eq $net} {lindex $col 1} else continue}]
-        strap m2 0.36 [- [min {*}$xs] 0.2] [dict get $yc $net] [+ [max {*}$xs] 0.2] [dict get $yc $net]
+    foreach level $tracks {
+        set ends [lsort -real -index 0 [lmap net $level {
+            set xs [lmap col $cols {if {[lindex $col 0] eq $net} {lindex $col 1} else continue}]
+            list [min {*}$xs] [max {*}$xs] $net
+        }]]
+        foreach a [lrange $ends 0 end-1] b [lrange $ends 1 end] {
+            if {[lindex $a 1] + 1.0 > [lindex $b 0]} { error "power_down: $level overlap on one level" }
+        }
+        foreach e $ends { lassign $e xa xb net ; strap m2 0.36 [- $xa 0.2] [dict get $yc $net] [+ $xb 0.2] [dict get $yc $net] }
     }
     foreach col $cols {
         lassign $col net x y side
@@ -1479,7 +1505,7 @@ namespace eval top {
     # one level must not overlap along it
     variable tracks {
         VSS 2.5  N1 0.6  da 0.6  ns 0.6  {VBN vbs} 0.6  VBP 0.6  d3 0.6  N2 0.6
-        OUT 2.0  {INP VBPA} 0.6  {INN VBPO} 0.6  {TRIM1 PD} 0.6  {TRIM0 PDB} 0.6  VDD 2.5
+        OUT 2.0  {INP PD VBPA} 0.6  {INN VBPO} 0.6  {TRIM1 PDI} 0.6  {TRIM0 PDB} 0.6  VDD 2.5
     }
     variable ports {INP INN OUT TRIM1 TRIM0 PD}
     # STRAPS from x0, 2 um clear of Cc's TopMetal1: VSS on a TopMetal1 band over
@@ -1514,14 +1540,18 @@ proc top::draw {blocks} {
     variable gap; variable tracks; variable ports; variable x0; variable vss; variable vdd
     # BLOCKS IN ONE ROW, TOP EDGES ALIGNED; a block marked under sits below the
     # one before it, 0.5 over the cell's bottom (its rail spots' TopMetal1 pads
-    # reach 0.45 under its ring), and its pins are Metal4 pads on its top edge
+    # reach 0.45 under its ring), the next block beyond the wider of the two,
+    # and its pins are Metal4 pads on its top edge. A block's renames map its
+    # pins onto the nets of the top cell: {pin net ...}
     set cells {}
     foreach b $blocks {
-        lassign $b name drawcmd pinscmd under
+        lassign $b name drawcmd pinscmd under renames
         eval $drawcmd
         select top cell
         set bb [box values]
-        lappend cells [list $name [lindex $bb 2] [expr {[lindex $bb 3] - [lindex $bb 1]}] [eval $pinscmd] $primitive::rails $under]
+        set p [dict create]
+        dict for {pin xy} [eval $pinscmd] { dict set p [expr {[dict exists $renames $pin] ? [dict get $renames $pin] : $pin}] $xy }
+        lappend cells [list $name [lindex $bb 2] [expr {[lindex $bb 3] - [lindex $bb 1]}] $p $primitive::rails $under]
     }
     set Y 0
     foreach c $cells { if {[lindex $c 5] eq ""} { set Y [expr {max($Y, [lindex $c 2])}] } }
@@ -1537,7 +1567,7 @@ proc top::draw {blocks} {
             lassign $s net n land up
             lappend spots [list $net $n {*}[lmap b [list $land $up] {lmap a $b d [list $bx $y0 $bx $y0] {+ $a $d}}]]
         }
-        if {$under eq ""} { set xl $x ; set x [expr {$x + $w + $gap}] }
+        if {$under eq ""} { set xl $x ; set x [expr {$x + $w + $gap}] } else { set x [expr {max($x, $bx + $w + $gap)}] }
     }
     # CHANNEL: one Metal3 track a net; Metal2 stubs up from each pin
     set yt [+ $Y 2.0]
@@ -1556,7 +1586,7 @@ proc top::draw {blocks} {
         set tw [dict get $tw_ $net]
         dict lappend span $net $px
         if {$top ne ""} {
-            # a pin under the row rises on Metal4, over the block above it
+            # a pin under the row rises on Metal4 to its track
             strap m4 0.4 $px $top $px [+ $yc 0.2]
             via 3 $px $yc
             continue
@@ -1612,7 +1642,7 @@ proc top::draw {blocks} {
 
 set blocks {
     {passives {passives_draw} passives_pins}
-    {bias_core {bias_core} bias_core_pins}
+    {bias_core {bias_core} bias_core_pins {} {PD PDI}}
     {input_pair {input_pair} input_pair_pins}
     {nmos_mirror {nmos_mirror} nmos_mirror_pins}
     {power_down {power_down} power_down_pins under}
