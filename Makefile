@@ -15,7 +15,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # A recipe that fails leaves no half-made file behind
 .DELETE_ON_ERROR:
 
-.PHONY: all setup hold generated layout gds merged picture xor model pytest rules signoff test crossings scan model-sweep rc datasheet clean
+.PHONY: all setup hold generated layout gds merged picture xor model pytest rules signoff test crossings scan parked wake-mismatch model-sweep rc datasheet clean
 
 all: hold
 
@@ -125,6 +125,24 @@ crossings: setup model
 scan: setup
 	mkdir -p build
 	$(RUN) signoff sim scans/units.toml units local_loop stages --schematic --corner tt,slow_cold,fast_hot --out build/scan | tee build/scan.log
+
+# PD parked for 20 us at 0.45 V and at VDD/2 with the buffer settled: OUT's
+# largest distance from 0.3 V, the supply current parked and whether OUT is
+# back within 1 mV after PD returns low; the records in build/parked hold OUT,
+# the supply current and the power-down's logic nodes.
+parked: setup
+	mkdir -p build
+	$(RUN) signoff sim scans/parked.toml parked --schematic --corner tt,slow_cold,fast_hot -j 2 --out build/parked | tee build/parked.log
+
+# The wake deck's cold and held starts on 40 mismatch samples at tt and
+# fast_hot (MISMATCH_CORNERS=tt for one): the range and worst sample of the
+# wake and the glitch, then each sample's.
+MISMATCH_CORNERS ?= tt,fast_hot
+
+wake-mismatch: setup
+	mkdir -p build
+	$(RUN) signoff sim scans/wake_mismatch.toml wake_samples --schematic --samples 40 --corner $(MISMATCH_CORNERS) -j 2 --out build/wake_mismatch | tee build/wake_mismatch.log
+	awk -F, 'NR > 1 {line[$$2] = line[$$2] sprintf("  %s = %s %s", $$1, $$3, $$4)} END {for (where in line) print where ":" line[where]}' build/wake_mismatch/spec/values.csv | sort -V | tee -a build/wake_mismatch.log
 
 # The model, fitted at each corner, over loads and trim codes: loop gain and
 # closed-loop response on the extracted netlist's fit, outside CI.

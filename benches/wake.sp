@@ -1,10 +1,11 @@
 Power-down and wake-up of the buffer: a cold start and a held start in one transient
-.param vdd=1.2 cload=100p trim=2 rb_ohm=52.9k
+.param vdd=1.2 cload=100p trim=2 rb_ohm=52.9k edge=10n
 * KLU: on the extracted netlist (1800 wiring capacitors) Sparse spends most of
 * each run factorising; KLU gives the same waveform 16 times faster (0.95 s
 * against 15.6 s for 3 us of the stability deck at tt)
 .option klu
 .csparam rb_ohm=rb_ohm
+.csparam finish=finish
 
 * SUPPLY AND REFERENCE
 vsup vdd 0 pwl(0 0 10u {vdd})
@@ -18,11 +19,18 @@ rtrim1 trim1_drive trim1 1k
 rtrim0 trim0_drive trim0 1k
 
 * POWER-DOWN PIN
-* PD is at VDD while high, through 1 kOhm with 10 ns edges. Cold start: high
-* from the start while VDD ramps, OUT from 0 V, falling at 20 us. Held start:
-* rising at 45 us with OUT settled at 0.3 V, falling at 65 us. Each wake has
-* 25 us, so that a 20 us wake still has its final value in the window.
-vpdl pd_logic 0 pwl(0 1 20u 1 20.01u 0 45u 0 45.01u 1 65u 1 65.01u 0)
+* PD is at VDD while high, through 1 kOhm, and each edge takes {edge}. With
+* 10 ns edges: cold start, high from the start while VDD ramps, OUT from 0 V,
+* falling at 20 us; held start, rising at 45 us with OUT settled at 0.3 V,
+* falling at 65 us; the record ends at 90 us. Each wake has 25 us, so that a
+* 20 us wake still has its final value in the window. An edge longer than
+* 10 ns adds its excess to the held power-down, which stays 20 us at its full
+* level, and twice its excess to each wake, which keeps at least 25 us after
+* its falling edge ends.
+.param extra={edge-10n}
+.param cold_fall=20u held_rise={45u+2*extra} held_fall={65u+3*extra} finish={90u+5*extra}
+vpdl pd_logic 0 pwl(0 1 {cold_fall} 1 {cold_fall+edge} 0 {held_rise} 0 {held_rise+edge} 1
++ {held_fall} 1 {held_fall+edge} 0)
 bpd pd_drive 0 v=v(vdd)*v(pd_logic)
 rpd pd_drive pd 1k
 
@@ -34,7 +42,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(pd_logic) v(out) v(xdut.xbias.ns) i(vsup)
-tran 5n 90u
+tran 5n $&finish
 let vdd_v = v(vdd)
 let out_v = v(out)
 let core_ua = (v(vdd)-v(xdut.xbias.ns))/rb_ohm*1e6

@@ -12,7 +12,8 @@ from table import DataError
 
 MINIMUM_POINTS = 20
 THRESHOLD = 0.5
-EDGE_START = 0.01
+LOW_LEVEL = 0.01
+HIGH_LEVEL = 0.99
 TAIL_SHARE = 0.1
 OUT_BAND = 1e-3
 CORE_BAND = 5e-2
@@ -25,6 +26,8 @@ DRIFT_POINTS = 1001
 @dataclass
 class PowerDown:
     start: float
+    high_start: float
+    high_stop: float
     stop: float
     entered: bool
     ended: bool
@@ -75,30 +78,57 @@ def crossings(time, pd_logic):
     return edges
 
 
-def edge_start(time, pd_logic, instant):
+def rise_start(time, pd_logic, instant):
     """Instant at which a rising edge of PD that crosses half its swing at
     instant leaves its low level: the last sample before it at 1 % of the
     swing or under. OUT may move as soon as PD does."""
-    before = numpy.flatnonzero((time < instant) & (pd_logic <= EDGE_START))
+    before = numpy.flatnonzero((time < instant) & (pd_logic <= LOW_LEVEL))
+    return float(time[before[-1]]) if len(before) else float(time[0])
+
+
+def rise_end(time, pd_logic, instant):
+    """Instant at which a rising edge of PD that crosses half its swing at
+    instant reaches its high level: the first sample after it at 99 % of the
+    swing or over, or the record's end."""
+    after = numpy.flatnonzero((time > instant) & (pd_logic >= HIGH_LEVEL))
+    return float(time[after[0]]) if len(after) else float(time[-1])
+
+
+def fall_start(time, pd_logic, instant):
+    """Instant at which a falling edge of PD that crosses half its swing at
+    instant leaves its high level: the last sample before it at 99 % of the
+    swing or over."""
+    before = numpy.flatnonzero((time < instant) & (pd_logic >= HIGH_LEVEL))
     return float(time[before[-1]]) if len(before) else float(time[0])
 
 
 def power_downs(time, pd_logic):
+    """Each power-down runs from the start of PD's rising edge (or the record's
+    start) to its falling edge's crossing (or the record's end), and holds PD
+    at its high level from high_start to high_stop."""
     intervals = []
     start = float(time[0]) if pd_logic[0] > THRESHOLD else None
+    high_start = start
     entered = False
     for instant, rising in crossings(time, pd_logic):
         if rising:
-            start, entered = edge_start(time, pd_logic, instant), True
+            start, entered = rise_start(time, pd_logic, instant), True
+            high_start = rise_end(time, pd_logic, instant)
         else:
-            intervals.append(PowerDown(start, instant, entered, True))
+            intervals.append(PowerDown(start, high_start, fall_start(time, pd_logic, instant),
+                                       instant, entered, True))
             start = None
     if start is not None:
-        intervals.append(PowerDown(start, float(time[-1]), entered, False))
+        intervals.append(PowerDown(start, high_start, float(time[-1]), float(time[-1]), entered,
+                                   False))
     return intervals
 
 
 def measure_wake(time, out_v, core_ua, start, stop, held, design_ua, source="record"):
+    """The wake from PD's falling edge, timed from its crossing of half its
+    swing at start, however slow the edge, to stop. OUT's level at the wake is
+    its level at that crossing, so that its drift while PD is still above half
+    its swing is not taken for an excursion."""
     t, out = transient.segment(time, out_v, start, stop)
     _, core = transient.segment(time, core_ua, start, stop)
 
@@ -137,15 +167,18 @@ def measure_wake(time, out_v, core_ua, start, stop, held, design_ua, source="rec
                 glitch=glitch)
 
 
-def entry_glitch(time, out_v, start):
-    _, out = transient.segment(time, out_v, start, start + ENTRY_SPAN)
+def entry_glitch(time, out_v, interval):
+    """OUT's largest step from its level where PD's rising edge starts, until
+    1 us after the edge has reached its high level: a slow edge trips the
+    power-down part-way."""
+    _, out = transient.segment(time, out_v, interval.start, interval.high_start + ENTRY_SPAN)
     return float(numpy.max(numpy.abs(out - out[0])))
 
 
 def drift(time, out_v, stop):
     """Slope of the least-squares line through OUT over the last 10 us of a
-    power-down, in V/s, on an even grid so that the simulator's steps do not
-    weight it."""
+    power-down before stop, where PD's falling edge starts, in V/s, on an even
+    grid so that the simulator's steps do not weight it."""
     grid = numpy.linspace(stop - DRIFT_SPAN, stop, DRIFT_POINTS)
     slope = numpy.polyfit((grid - grid[0]) / DRIFT_SPAN, numpy.interp(grid, time, out_v), 1)[0]
     return float(slope / DRIFT_SPAN)
@@ -155,14 +188,16 @@ def analyse(time, pd_logic, out_v, core_ua, supply_ua, design_ua, source="record
     intervals = power_downs(time, pd_logic)
 
     # Power-down current
+    # Taken where PD is at its high level: once its falling edge has started,
+    # the PD inverter draws current.
     currents = []
     for interval in intervals:
-        length = interval.stop - interval.start
+        length = interval.high_stop - interval.high_start
         if length < CURRENT_SPAN:
-            raise DataError(f"{source}: the power-down at {interval.start:g} s lasts {length:g} s, "
-                            f"shorter than {CURRENT_SPAN:g} s")
-        currents.append(transient.mean_over(time, supply_ua, interval.stop - CURRENT_SPAN,
-                                            interval.stop))
+            raise DataError(f"{source}: PD is at its high level for {length:g} s in the power-down "
+                            f"at {interval.start:g} s, shorter than {CURRENT_SPAN:g} s")
+        currents.append(transient.mean_over(time, supply_ua, interval.high_stop - CURRENT_SPAN,
+                                            interval.high_stop))
 
     # Wakes
     # Each runs from a falling edge to the next rising edge or the record's end.
@@ -182,8 +217,8 @@ def analyse(time, pd_logic, out_v, core_ua, supply_ua, design_ua, source="record
     drifts = []
     for interval in intervals:
         if interval.entered:
-            glitches.append(entry_glitch(time, out_v, interval.start))
-            drifts.append(drift(time, out_v, interval.stop))
+            glitches.append(entry_glitch(time, out_v, interval))
+            drifts.append(drift(time, out_v, interval.high_stop))
 
     cold = [wake.wake for wake in wakes if not wake.held]
     held = [wake.wake for wake in wakes if wake.held]

@@ -1,3 +1,4 @@
+import dataclasses
 import math
 from dataclasses import dataclass
 
@@ -28,6 +29,11 @@ DECK = ((COLD_FALL, False), (HELD_RISE, True), (HELD_FALL, False))
 MISMATCH_EDGES = ((25e-6, True), (45e-6, False))
 MISMATCH_STOP = 70e-6
 
+# Timing of the wake deck with 10 us edges (edge=10u)
+SLOW_EDGE = 10e-6
+SLOW_COLD_FALL, SLOW_HELD_RISE, SLOW_HELD_FALL, SLOW_STOP = 25e-6, 69.98e-6, 99.97e-6, 139.95e-6
+SLOW_DECK = ((SLOW_COLD_FALL, False), (SLOW_HELD_RISE, True), (SLOW_HELD_FALL, False))
+
 
 @dataclass
 class Response:
@@ -40,14 +46,15 @@ class Response:
     core_tau: float = 0.3e-6
     core_final: float = DESIGN_UA
     core_ring: float = 0.0       # share of core_final
+    delay: float = 0.0           # OUT and the core still this long after the crossing
 
 
 def record(responses=(Response(), Response()), edges=DECK, high=True, stop=STOP,
-           currents=(0.02, 0.02), entry=0.0, spike=0.0, drift=0.0):
+           currents=(0.02, 0.02), entry=0.0, spike=0.0, drift=0.0, edge=EDGE, entry_delay=0.0):
     time = numpy.linspace(0, stop, round(stop / STEP) + 1)
     pd_logic = numpy.full_like(time, float(high))
     for instant, rising in edges:
-        moving = numpy.clip((time - instant) / EDGE + 0.5, 0, 1)
+        moving = numpy.clip((time - instant) / edge + 0.5, 0, 1)
         pd_logic += moving if rising else -moving
 
     # First state: powered down from 0 V, or running at the level
@@ -56,22 +63,29 @@ def record(responses=(Response(), Response()), edges=DECK, high=True, stop=STOP,
     supply = numpy.full_like(time, currents[0] if high else RUNNING_UA)
 
     # Each edge redraws the record from its crossing on
-    # drift is a slope for every power-down that follows a rising edge, or one each.
+    # entry, spike and drift are each one value for every power-down that
+    # follows a rising edge, or one each; the entry step begins entry_delay
+    # after the crossing.
     responses = iter(responses)
     currents = iter(currents[1:] if high else currents)
-    drifts = iter(numpy.broadcast_to(drift, sum(rising for _, rising in edges)))
+    entered = sum(rising for _, rising in edges)
+    entries, spikes, drifts = (iter(numpy.broadcast_to(values, entered))
+                               for values in (entry, spike, drift))
     for instant, rising in edges:
         later = time > instant
         s = time[later] - instant
         level = numpy.interp(instant, time, out)
         if rising:
-            out[later] = (level + entry * (1 - numpy.exp(-s / ENTRY_TAU))
-                          + spike * s / ENTRY_TAU * numpy.exp(1 - s / ENTRY_TAU) + next(drifts) * s)
+            stepped = numpy.maximum(s - entry_delay, 0)
+            out[later] = (level + next(entries) * (1 - numpy.exp(-stepped / ENTRY_TAU))
+                          + next(spikes) * s / ENTRY_TAU * numpy.exp(1 - s / ENTRY_TAU)
+                          + next(drifts) * s)
             core[later] = numpy.interp(instant, time, core) * numpy.exp(-s / ENTRY_TAU)
             supply[later] = next(currents)
         else:
             response = next(responses)
             begin = level if response.start is None else response.start
+            s = numpy.maximum(s - response.delay, 0)
             ringing = numpy.sin(2 * math.pi * RING_HZ * s)
             out[later] = (response.final + (begin - response.final) * numpy.exp(-s / response.tau)
                           + response.bump * s / BUMP_TIME * numpy.exp(1 - s / BUMP_TIME)
@@ -81,6 +95,10 @@ def record(responses=(Response(), Response()), edges=DECK, high=True, stop=STOP,
             supply[later] = numpy.interp(instant, time, supply) + RUNNING_UA * rise
     return dict(time=time, vdd_v=VDD * numpy.minimum(time, RAMP) / RAMP, pd_logic=pd_logic,
                 out_v=out, core_ua=core, supply_ua=supply)
+
+
+def slow_record(responses=(Response(), Response()), edges=SLOW_DECK, stop=SLOW_STOP, **options):
+    return record(responses, edges=edges, stop=stop, edge=SLOW_EDGE, **options)
 
 
 def write_record(path, columns):
@@ -403,3 +421,122 @@ def test_entry_that_begins_with_the_edge(tmp_path):
     assert values["pd_glitch_mv"] == pytest.approx(5, rel=1e-3)
     assert values["wake_cold_us"] < 5
     assert "never settled" not in result.stdout
+
+
+# Slow edges of PD
+
+def test_power_downs_with_slow_edges():
+    columns = slow_record()
+    intervals = wake.power_downs(columns["time"], columns["pd_logic"])
+    # Each edge leaves its level at 1 % of the swing, a tenth of a microsecond
+    # into the edge, and reaches the other at 99 %, a tenth before its end
+    half = SLOW_EDGE / 2
+    inside = 0.01 * SLOW_EDGE
+    assert [interval.start for interval in intervals] == pytest.approx(
+        [0, SLOW_HELD_RISE - half + inside], abs=STEP + 1e-12)
+    assert [interval.high_start for interval in intervals] == pytest.approx(
+        [0, SLOW_HELD_RISE + half - inside], abs=STEP + 1e-12)
+    assert [interval.high_stop for interval in intervals] == pytest.approx(
+        [SLOW_COLD_FALL - half + inside, SLOW_HELD_FALL - half + inside], abs=STEP + 1e-12)
+    assert [interval.stop for interval in intervals] == pytest.approx(
+        [SLOW_COLD_FALL, SLOW_HELD_FALL], abs=1e-12)
+
+
+@pytest.mark.parametrize("delay", [1e-6, 5.5e-6])
+def test_entry_late_in_a_slow_edge(tmp_path, delay):
+    # OUT steps 15 mV 6 us after the rising edge starts, or 0.5 us after the
+    # edge has reached its high level
+    columns = slow_record(entry=-15e-3, entry_delay=delay)
+    values, _ = wake_figures(tmp_path, columns)
+    assert values["pd_glitch_mv"] == pytest.approx(15, rel=1e-3)
+
+    # A microsecond from the edge's start sees nothing of it
+    held = wake.power_downs(columns["time"], columns["pd_logic"])[1]
+    first = dataclasses.replace(held, high_start=held.start)
+    assert wake.entry_glitch(columns["time"], columns["out_v"], first) < 1e-9
+
+
+@pytest.mark.parametrize("cold_delay, held_delay", [(2e-6, 4e-6), (4e-6, 2e-6)])
+def test_slow_falling_edge_wakes_from_the_crossing(tmp_path, cold_delay, held_delay):
+    # OUT and the core start some us after the crossing, as the power-down
+    # releases part-way down the edge
+    columns = slow_record((Response(tau=1e-6, delay=cold_delay),
+                           Response(tau=0.4e-6, start=0.27, delay=held_delay)))
+    values, result = wake_figures(tmp_path, columns)
+    cold = cold_delay + 1e-6 * math.log(1e3)
+    held = held_delay + 0.4e-6 * math.log(1e2)
+    assert values["wake_cold_us"] == pytest.approx(cold * 1e6, rel=0.01)
+    assert values["wake_held_us"] == pytest.approx(held * 1e6, rel=0.01)
+    assert values["pd_glitch_mv"] == pytest.approx(30, rel=0.03)
+    assert "note:" not in result.stdout
+
+
+def test_drift_down_a_slow_falling_edge_is_not_the_wake(tmp_path):
+    # OUT drifts from 0.3 to 0.28 V while PD falls to its crossing, stays
+    # there 2 us and rises back without overshoot: the level at the wake is
+    # the one at the crossing, so there is no excursion
+    half = SLOW_EDGE / 2
+    columns = slow_record((Response(), Response(start=0.28, delay=2e-6)))
+    time = columns["time"]
+    falling = (time > SLOW_HELD_FALL - half) & (time <= SLOW_HELD_FALL)
+    columns["out_v"][falling] -= 20e-3 * (time[falling] - (SLOW_HELD_FALL - half)) / half
+    values, _ = wake_figures(tmp_path, columns)
+    assert values["pd_glitch_mv"] < 0.01
+
+
+def test_current_before_a_slow_falling_edge(tmp_path):
+    # The PD inverter draws 20 uA once PD's slow falling edge has started
+    columns = slow_record(currents=(0.02, 0.1))
+    time, pd_logic = columns["time"], columns["pd_logic"]
+    falling = (pd_logic < 0.99) & (time > SLOW_HELD_FALL - SLOW_EDGE) & (time <= SLOW_HELD_FALL)
+    columns["supply_ua"][falling] = 20.0
+    values, _ = wake_figures(tmp_path, columns)
+    assert values["pd_current_ua"] == pytest.approx(0.1, rel=1e-3)
+
+
+def test_drift_before_a_slow_falling_edge(tmp_path):
+    # OUT drifts 1 mV/us at PD's high level, and 3 mV/us more once PD's
+    # falling edge has started
+    columns = slow_record(drift=1e3)
+    time = columns["time"]
+    falling = (time > SLOW_HELD_FALL - SLOW_EDGE / 2) & (time <= SLOW_HELD_FALL)
+    columns["out_v"][falling] += 3e3 * (time[falling] - (SLOW_HELD_FALL - SLOW_EDGE / 2))
+    values, _ = wake_figures(tmp_path, columns)
+    assert values["drift_mv_per_us"] == pytest.approx(1, rel=0.01)
+
+
+@pytest.mark.parametrize("entries", [(-8e-3, 15e-3), (15e-3, -8e-3)])
+@pytest.mark.parametrize("edge", [EDGE, SLOW_EDGE])
+def test_larger_of_two_entries(tmp_path, entries, edge):
+    # Two held power-downs, each entered with its own step
+    half = edge / 2
+    edges = ((SLOW_COLD_FALL, False), (SLOW_HELD_RISE, True), (SLOW_HELD_FALL, False),
+             (150e-6 + half, True), (190e-6 + half, False))
+    columns = record((Response(),) * 3, edges=edges, stop=230e-6, currents=(0.02,) * 3,
+                     entry=entries, edge=edge, entry_delay=0.5e-6)
+    values, _ = wake_figures(tmp_path, columns)
+    assert values["pd_glitch_mv"] == pytest.approx(15, rel=1e-3)
+
+
+@pytest.mark.parametrize("edges, stop", [
+    # The held power-down is 12 us long, but at its high level for 2 us
+    (((SLOW_COLD_FALL, False), (SLOW_HELD_RISE, True), (SLOW_HELD_RISE + 12e-6, False)),
+     SLOW_HELD_RISE + 40e-6),
+    # The record ends within the rising edge
+    (((SLOW_COLD_FALL, False), (SLOW_HELD_RISE, True)), SLOW_HELD_RISE + 2e-6),
+])
+def test_slow_power_down_too_short(tmp_path, edges, stop):
+    write_record(tmp_path / "wake.txt", slow_record(edges=edges, stop=stop))
+    fails(tmp_path, "shorter than")
+
+
+@pytest.mark.parametrize("old, new", [("pd_logic", "pd"), ("e-05", "nan")])
+def test_garbled_slow_record(tmp_path, old, new):
+    write_record(tmp_path / "wake.txt", slow_record())
+    replace_in(tmp_path / "wake.txt", old, new)
+    fails(tmp_path, "wake.txt")
+
+
+def test_missing_slow_record(tmp_path):
+    write_record(tmp_path / "mm_wake.txt", slow_record())
+    fails(tmp_path, "wake.txt")
