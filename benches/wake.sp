@@ -29,8 +29,13 @@ rtrim0 trim0_drive trim0 1k
 * its falling edge ends.
 .param extra={edge-10n}
 .param cold_fall=20u held_rise={45u+2*extra} held_fall={65u+3*extra} finish={90u+5*extra}
-vpdl pd_logic 0 pwl(0 1 {cold_fall} 1 {cold_fall+edge} 0 {held_rise} 0 {held_rise+edge} 1
-+ {held_fall} 1 {held_fall+edge} 0)
+* Each edge's end is rounded to 1 ps: computed as a sum, 65u + 10n landed a
+* hair off the literal 65.01u, and an extracted run at tt, 85 C, 1.32 V then
+* stopped with its timestep too small
+.param cold_end={floor((cold_fall+edge)/1p+0.5)*1p} held_top={floor((held_rise+edge)/1p+0.5)*1p}
++ held_end={floor((held_fall+edge)/1p+0.5)*1p}
+vpdl pd_logic 0 pwl(0 1 {cold_fall} 1 {cold_end} 0 {held_rise} 0 {held_top} 1
++ {held_fall} 1 {held_end} 0)
 bpd pd_drive 0 v=v(vdd)*v(pd_logic)
 rpd pd_drive pd 1k
 

@@ -18,6 +18,8 @@ TAIL_SHARE = 0.1
 OUT_BAND = 1e-3
 CORE_BAND = 5e-2
 ENTRY_SPAN = 1e-6
+ENTRY_SHARE = 0.1
+OPERATING_SPAN = 1e-6
 CURRENT_SPAN = 10e-6
 DRIFT_SPAN = 10e-6
 DRIFT_POINTS = 1001
@@ -167,11 +169,24 @@ def measure_wake(time, out_v, core_ua, start, stop, held, design_ua, source="rec
                 glitch=glitch)
 
 
-def entry_glitch(time, out_v, interval):
-    """OUT's largest step from its level where PD's rising edge starts, until
-    1 us after the edge has reached its high level: a slow edge trips the
-    power-down part-way."""
-    _, out = transient.segment(time, out_v, interval.start, interval.high_start + ENTRY_SPAN)
+def entered(time, supply_ua, interval, source="record"):
+    """Instant at which the buffer has entered power-down: the first sample
+    from the start of PD's rising edge at which the supply current is under a
+    tenth of its mean over the microsecond before that edge. A slow edge trips
+    the power-down part-way."""
+    running = transient.mean_over(time, supply_ua, interval.start - OPERATING_SPAN, interval.start)
+    off = numpy.flatnonzero((time >= interval.start) & (time <= interval.high_stop)
+                            & (supply_ua < ENTRY_SHARE * running))
+    if not len(off):
+        raise Undecided(f"{source}: the supply current never falls under a tenth of its "
+                        f"{running:g} uA after PD rises at {interval.start:g} s")
+    return float(time[off[0]])
+
+
+def entry_glitch(time, out_v, start, stop):
+    """OUT's largest step from its level where PD's rising edge starts at
+    start, until stop."""
+    _, out = transient.segment(time, out_v, start, stop)
     return float(numpy.max(numpy.abs(out - out[0])))
 
 
@@ -217,7 +232,8 @@ def analyse(time, pd_logic, out_v, core_ua, supply_ua, design_ua, source="record
     drifts = []
     for interval in intervals:
         if interval.entered:
-            glitches.append(entry_glitch(time, out_v, interval))
+            stop = entered(time, supply_ua, interval, source) + ENTRY_SPAN
+            glitches.append(entry_glitch(time, out_v, interval.start, stop))
             drifts.append(drift(time, out_v, interval.high_stop))
 
     cold = [wake.wake for wake in wakes if not wake.held]

@@ -35,6 +35,7 @@ cload out 0 {cload}
 * on the unmerged extracted netlist at tt, 85 C, 1.0 V.
 .nodeset v(xdut.xpd.rel)=1.2 v(xdut.xpd.rb)=0 v(xdut.xpd.en)=1.2 v(xdut.xpd.hold)=0 v(xdut.xpd.holdb)=1.2
 .nodeset v(xdut.xpd.wk)=1.2 v(xdut.xpd.cu)=0 v(xdut.xpd.sub)=1.2 v(xdut.xpd.g)=0
+.nodeset v(xdut.xpd.st)=1.2 v(xdut.xpd.rdy)=1.2 v(xdut.xpd.rdyb)=0
 
 .control
 set num_threads=1
@@ -43,7 +44,7 @@ set wr_vecnames
 
 * RECORDED NODES
 * The power-down's logic and the lines that it clamps, saved and written by name
-set nodes = ( pd xdut.pdb xdut.xpd.hold xdut.xpd.rel xdut.xpd.cu xdut.xpd.en xdut.vbpo xdut.n2 )
+set nodes = ( pd xdut.xpd.st xdut.pdi xdut.pdb xdut.xpd.rdy xdut.xpd.hold xdut.xpd.rel xdut.xpd.cu xdut.xpd.en xdut.vbpo xdut.n2 )
 
 * 0.45 V: FIGURES fixed_*
 * A reset drops the save list, so it is given again before the second run.

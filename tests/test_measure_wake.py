@@ -1,4 +1,3 @@
-import dataclasses
 import math
 from dataclasses import dataclass
 
@@ -64,8 +63,8 @@ def record(responses=(Response(), Response()), edges=DECK, high=True, stop=STOP,
 
     # Each edge redraws the record from its crossing on
     # entry, spike and drift are each one value for every power-down that
-    # follows a rising edge, or one each; the entry step begins entry_delay
-    # after the crossing.
+    # follows a rising edge, or one each; the buffer enters power-down, and
+    # OUT steps, entry_delay after the crossing.
     responses = iter(responses)
     currents = iter(currents[1:] if high else currents)
     entered = sum(rising for _, rising in edges)
@@ -81,7 +80,7 @@ def record(responses=(Response(), Response()), edges=DECK, high=True, stop=STOP,
                           + next(spikes) * s / ENTRY_TAU * numpy.exp(1 - s / ENTRY_TAU)
                           + next(drifts) * s)
             core[later] = numpy.interp(instant, time, core) * numpy.exp(-s / ENTRY_TAU)
-            supply[later] = next(currents)
+            supply[time > instant + entry_delay] = next(currents)
         else:
             response = next(responses)
             begin = level if response.start is None else response.start
@@ -452,8 +451,25 @@ def test_entry_late_in_a_slow_edge(tmp_path, delay):
 
     # A microsecond from the edge's start sees nothing of it
     held = wake.power_downs(columns["time"], columns["pd_logic"])[1]
-    first = dataclasses.replace(held, high_start=held.start)
-    assert wake.entry_glitch(columns["time"], columns["out_v"], first) < 1e-9
+    assert wake.entry_glitch(columns["time"], columns["out_v"], held.start,
+                             held.start + wake.ENTRY_SPAN) < 1e-9
+
+
+def test_entry_ends_a_microsecond_after_the_supply_falls(tmp_path):
+    # The buffer enters power-down 1 us after the crossing of a 10 us edge and
+    # OUT steps 6 mV; OUT also drifts 4 mV/us from the crossing. The window
+    # ends 1 us after the supply falls (2 us of drift, 14 mV), not 1 us after
+    # PD reaches its high level (6 us of drift, 30 mV).
+    columns = slow_record(entry=-6e-3, drift=-4e3, entry_delay=1e-6)
+    values, _ = wake_figures(tmp_path, columns)
+    assert values["pd_glitch_mv"] == pytest.approx(14, rel=0.01)
+
+
+def test_supply_that_never_falls(tmp_path):
+    # PD rises but the buffer keeps drawing its running current
+    columns = record(currents=(0.02, wake.ENTRY_SHARE * RUNNING_UA * 1.01))
+    write_record(tmp_path / "wake.txt", columns)
+    fails(tmp_path, "never falls")
 
 
 @pytest.mark.parametrize("cold_delay, held_delay", [(2e-6, 4e-6), (4e-6, 2e-6)])
