@@ -184,12 +184,13 @@ rc: layout
 # 200 mV step and the wake from power-down at the three corners of the
 # specification, and the offset of the 40 mismatch samples at slow_cold;
 # doc/plots.py draws them into doc/ and prints the noise, supply rejection and
-# wake figures.
+# wake figures; the PD input's thresholds at both supply ends.
 datasheet: layout
 	rm -rf build/sheet
 	mkdir -p build/sheet
 	$(RUN) signoff sim sheet/buffer.toml noise rppd_noise psrr_curve startup_curve loop_curve step_curve wake_curve -j 2 --corner tt,slow_cold,fast_hot --out build/sheet/curves | tee build/sheet/curves.log
 	$(RUN) signoff sim sheet/buffer.toml mismatch -j 2 --corner slow_cold --out build/sheet/mismatch | tee build/sheet/mismatch.log
+	$(RUN) signoff sim sheet/buffer.toml pd_threshold -j 2 --corner tt,slow_cold,fast_hot --at vdd=1.0,1.32 --out build/sheet/pd_threshold | tee build/sheet/pd_threshold.log
 	$(BIN)/python doc/plots.py --curves build/sheet/curves --mismatch build/sheet/mismatch --out doc | tee build/sheet/plots.log
 
 clean:
