@@ -135,12 +135,12 @@ parked: setup
 	$(RUN) signoff sim scans/parked.toml parked --schematic --corner tt,slow_cold,fast_hot -j 2 --out build/parked | tee build/parked.log
 
 # The wake deck with threshold offsets of 4 sigma (the kit's Pelgrom figures)
-# on the follower floor's MRF (5.5 mV sigma) and the engage sense's MPE
+# on the follower floor's MRF (1.9 mV sigma at 1/4 um) and the engage sense's MPE
 # (3.7 mV), in each direction, at tt at its own supply and temperature and at
 # the condition of the largest glitch (1.32 V, -20 C)
 senses: setup
 	mkdir -p build
-	$(RUN) signoff sim scans/units.toml senses --schematic --corner tt --at floor_mv=-22,0,22 --at engage_mv=-14.8,0,14.8 --at vdd=1.2,1.32 --at temp=27,-20 -j 2 --out build/senses | tee build/senses.log
+	$(RUN) signoff sim scans/units.toml senses --schematic --corner tt --at floor_mv=-7.8,0,7.8 --at engage_mv=-14.8,0,14.8 --at vdd=1.2,1.32 --at temp=27,-20 -j 2 --out build/senses | tee build/senses.log
 
 # The wake deck's cold and held starts on 40 mismatch samples at tt and
 # fast_hot (MISMATCH_CORNERS=tt for one): the range and worst sample of the

@@ -1277,7 +1277,7 @@ namespace eval pd {
         MC2 2   0.13 1 {N2 VSS HOLD}
         MHI 0.5 0.13 1 {holdb VSS HOLD}
         MNG 2   1    1 {G fr G}
-        MRF 0.5 1    1 {fr VSS fr}
+        MRF 1   4    1 {fr VSS fr}
         MGZ 0.3 0.13 1 {G VSS wk}
         MGH 0.3 0.13 1 {G VSS HOLD}
         MNE 1   5.5  1 {en VSS VBN}
