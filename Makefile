@@ -15,7 +15,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # A recipe that fails leaves no half-made file behind
 .DELETE_ON_ERROR:
 
-.PHONY: all setup hold generated layout gds merged picture xor model pytest rules signoff test crossings scan senses parked wake-mismatch model-sweep rc datasheet clean
+.PHONY: all setup hold generated layout gds merged picture xor model pytest rules signoff test crossings scan senses parked logic wake-mismatch model-sweep rc datasheet clean
 
 all: hold
 
@@ -133,6 +133,15 @@ scan: setup
 parked: setup
 	mkdir -p build
 	$(RUN) signoff sim scans/parked.toml parked --schematic --corner tt,slow_cold,fast_hot -j 2 --out build/parked | tee build/parked.log
+
+# The power-down's logic on the schematic through power-on with PD tied low,
+# a held power-down with 10 ns and 10 us PD edges, its wake and the drive event:
+# the logic nodes' levels at set instants, when the ready state, HOLD and REL
+# switch in the wake, and what the load event does to VBS, CU, the ready
+# state, HOLD, REL and VBPO; the records in build/logic hold the nodes.
+logic: setup
+	mkdir -p build
+	$(RUN) signoff sim scans/units.toml logic --schematic --corner tt,slow_cold,fast_hot --at edge=10n,10u -j 2 --out build/logic | tee build/logic.log
 
 # The wake deck with threshold offsets of 4 sigma (the kit's Pelgrom figures)
 # on the follower floor's MRF (1.9 mV sigma at 1/4 um) and the engage sense's MPE

@@ -1,7 +1,12 @@
 Operating point of the buffer in the unity-gain connection, for the model bench
 .param vdd=1.2 trim=2 rb_ohm=52.9k
 .csparam rb_ohm=rb_ohm
-.option klu
+* Sparse, not KLU, at tighter tolerances than the default: the held ports'
+* sources must carry under 1 nA, and 1 nA is 0.2 to 0.3 uV on the output
+* devices' gates. At the default reltol and vntol the two decks' operating
+* points differed by that much (5.8 nA at slow_cold, 1.02 nA at fast_hot), and
+* with KLU at tighter tolerances Newton failed at slow_cold.
+.option reltol=1e-4 vntol=1e-7
 
 * SUPPLY AND REFERENCE
 vsup vdd 0 {vdd}

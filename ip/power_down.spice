@@ -82,6 +82,7 @@ xmhi holdb HOLD VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xmhj holdb HOLD VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 xmap VBPA HOLD VBP VDD sg13_lv_pmos w=0.15u l=4u  ; weak pass: MP8A's 0.3 pF gate follows VBP over about 0.5 us, while N1 climbs to its floor
 xmac VBPA holdb VDD VDD sg13_lv_pmos w=1u l=0.13u ; MP8A off while the bias starts
+xmaw VBPA wk VBP VSS sg13_lv_nmos w=1u l=0.13u    ; ties MP8A's gate to VBP once MP8 conducts: the weak pass alone left it 0.8 mV above VBP at fast_hot, against MAC's leakage, and loosely set
 
 * N1 FLOOR
 * Until MP8 carries a quarter of its current, a follower keeps N1 from falling
@@ -91,7 +92,7 @@ xmac VBPA holdb VDD VDD sg13_lv_pmos w=1u l=0.13u ; MP8A off while the bias star
 xmpg g1 VBP VDD VDD sg13_lv_pmos w=2u l=1u        ; a quarter of the core current; more offsets OUT while the follower is on
 xmgs G wk g1 VDD sg13_lv_pmos w=1u l=0.13u        ; off once MP8 conducts
 xmng G G fr VSS sg13_lv_nmos w=2u l=1u            ; level shift, a copy of the follower
-xmrf fr fr VSS VSS sg13_lv_nmos w=1u l=4u         ; long, for its 1.9 mV threshold sigma (5.5 mV at 0.5/1 um, an eighth of MN3): FR, MN3's gate at twice the core current, stays where 0.5/1 um set it
+xmrf fr fr VSS VSS sg13_lv_nmos w=1u l=4u         ; long, for its 1.9 mV threshold sigma (5.5 mV at 0.5/1 um, an eighth of MN3): FR, MN3's gate at twice the core current, 2.6 mV above where 0.5/1 um set it
 xmnk VDD G N1 VSS sg13_lv_nmos w=2u l=1u          ; follower: sources up to the first stage's 4 uA at 50 mV under FR
 xmgz G wk VSS VSS sg13_lv_nmos w=0.3u l=0.13u     ; follower off once MP8 conducts
 xmgh G HOLD VSS VSS sg13_lv_nmos w=0.3u l=0.13u   ; and while the bias starts

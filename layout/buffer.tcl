@@ -1276,6 +1276,7 @@ namespace eval pd {
         MNK 2   1    1 {N1 VDD G}
         MC2 2   0.13 1 {N2 VSS HOLD}
         MHI 0.5 0.13 1 {holdb VSS HOLD}
+        MAW 1   0.13 1 {VBPA VBP wk}
         MNG 2   1    1 {G fr G}
         MRF 1   4    1 {fr VSS fr}
         MGZ 0.3 0.13 1 {G VSS wk}

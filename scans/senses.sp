@@ -1,9 +1,9 @@
 Wake of the buffer with threshold offsets on the follower floor and the engage sense, schematic only
 .param vdd=1.2 cload=100p trim=2 rb_ohm=52.9k edge=10n floor_mv=0 engage_mv=0
-* KLU: on the extracted netlist (1800 wiring capacitors) Sparse spends most of
-* each run factorising; KLU gives the same waveform 16 times faster (0.95 s
-* against 15.6 s for 3 us of the stability deck at tt)
-.option klu
+* The default solver (Sparse), not KLU: the deck runs on the schematic only,
+* and with KLU the held wake at tt, -20 C, 1.2 V with EN 14.8 mV early and the
+* floor 7.8 mV high stopped with its timestep too small at 66.6 us; Sparse ran
+* it (13.74 mV, 8.59 us)
 .csparam rb_ohm=rb_ohm
 .csparam finish=finish
 .csparam floor_mv=floor_mv
