@@ -1,5 +1,11 @@
 Buffer holds the 0.3 V node from power-up
 .param vdd=1.2 cload=100p trim=2
+* 1 TOhm from every node to ground (1 pA a volt): a node that both of its
+* devices leave off, as the PD trigger's middle node in operation, left the
+* matrix near singular, so that operating points fell back to minutes of
+* stepping on the extracted cell and transient runs stopped with their
+* timestep too small at the logic's edges
+.option rshunt=1e12
 * KLU: on the extracted netlist (1800 wiring capacitors) Sparse spends most of
 * each run factorising; KLU gives the same waveform 16 times faster (0.95 s
 * against 15.6 s for 3 us of the stability deck at tt)

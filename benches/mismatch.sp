@@ -1,5 +1,11 @@
 One mismatch sample of the buffer: start-up, offset, small steps, loop gain and a wake
 .param vdd=1.2 cload=100p trim=2 rb_ohm=52.9k
+* 1 TOhm from every node to ground (1 pA a volt): a node that both of its
+* devices leave off, as the PD trigger's middle node in operation, left the
+* matrix near singular, so that operating points fell back to minutes of
+* stepping on the extracted cell and transient runs stopped with their
+* timestep too small at the logic's edges
+.option rshunt=1e12
 * The supply ramp, the small step and the power-down are set per transient below
 .param flat=0 step=0.01 pd_rise=1 pd_fall=2
 * KLU: on the extracted netlist (1800 wiring capacitors) Sparse spends most of

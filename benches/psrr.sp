@@ -1,5 +1,11 @@
 Supply rejection of the buffer in unity gain
 .param vdd=1.2 cload=100p trim=2 rb_ohm=52.9k
+* 1 TOhm from every node to ground (1 pA a volt): a node that both of its
+* devices leave off, as the PD trigger's middle node in operation, left the
+* matrix near singular, so that operating points fell back to minutes of
+* stepping on the extracted cell and transient runs stopped with their
+* timestep too small at the logic's edges
+.option rshunt=1e12
 * KLU: on the extracted netlist it gives the default solver's figures to the
 * printed digit at the three corners, in 3.7 s against 12.6 s for the three runs
 .option klu

@@ -82,7 +82,7 @@ xmhi holdb HOLD VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xmhj holdb HOLD VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 xmap VBPA HOLD VBP VDD sg13_lv_pmos w=0.15u l=4u  ; weak pass: MP8A's 0.3 pF gate follows VBP over about 0.5 us, while N1 climbs to its floor
 xmac VBPA holdb VDD VDD sg13_lv_pmos w=1u l=0.13u ; MP8A off while the bias starts
-xmaw VBPA wk VBP VSS sg13_lv_nmos w=1u l=0.13u    ; ties MP8A's gate to VBP once MP8 conducts: the weak pass alone left it 0.8 mV above VBP at fast_hot, against MAC's leakage, and loosely set
+xmaw VBPA wk VBP VSS sg13_lv_nmos w=1u l=0.13u    ; joins MP8A's gate to VBP once MP8 conducts, where the weak pass is near its threshold (VBP 0.55 V at slow_cold) and set VBPA loosely against MAC's leakage
 
 * N1 FLOOR
 * Until MP8 carries a quarter of its current, a follower keeps N1 from falling

@@ -43,6 +43,16 @@ def directory(arguments):
     return folder
 
 
+def design_run():
+    """The data folder and the design core current (--design-ua) of a bench
+    whose measurement takes nothing else from its command line."""
+    arguments = parser()
+    arguments.add_argument("--design-ua", type=positive, required=True,
+                           help="design core current, uA")
+    arguments = arguments.parse_args()
+    return directory(arguments), arguments.design_ua
+
+
 def figure(name, value):
     if isinstance(value, bool) or isinstance(value, int):
         print(f"{name} = {int(value)}")

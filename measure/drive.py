@@ -146,12 +146,8 @@ def measure_record(path, design_ua):
 
 
 def main():
-    arguments = bench.parser()
-    arguments.add_argument("--design-ua", type=bench.positive, required=True,
-                           help="design core current, uA")
-    arguments = arguments.parse_args()
-    folder = bench.directory(arguments)
-    result = measure_record(os.path.join(folder, "drive.txt"), arguments.design_ua)
+    folder, design_ua = bench.design_run()
+    result = measure_record(os.path.join(folder, "drive.txt"), design_ua)
 
     bench.figure("recover_us", result.recover * 1e6)
     bench.figure("drive_peak_ma", result.drive_peak_ma)

@@ -17,23 +17,19 @@ GLITCH_LIMIT_MV = 20.0
 
 
 def main():
-    arguments = bench.parser()
-    arguments.add_argument("--design-ua", type=bench.positive, required=True,
-                           help="design core current, uA")
-    arguments = arguments.parse_args()
-    folder = bench.directory(arguments)
+    folder, design_ua = bench.design_run()
     notes = []
 
     # Operating point
     # A dead or half-started bias fails the sample, not the run; its offset
     # is still printed.
     core_ua, offset_mv = oppoint.read(os.path.join(folder, "mm_op.txt"))
-    biased = oppoint.biased(core_ua, arguments.design_ua)
+    biased = oppoint.biased(core_ua, design_ua)
     if not biased:
         notes.append(f"core current {core_ua:g} uA at the operating point is off design")
 
     # Start-up
-    result = startup.measure_record(os.path.join(folder, "mm_startup.txt"), arguments.design_ua)
+    result = startup.measure_record(os.path.join(folder, "mm_startup.txt"), design_ua)
     started = (biased and result.started and result.injector_pct is not None
                and result.injector_pct <= INJECTOR_LIMIT_PCT)
 
@@ -64,7 +60,7 @@ def main():
     # Wake from a held power-down
     # A wake that never settles fails the sample, not the run, and a sample
     # counts as waking only if it also passes as above.
-    wake_result = wake.measure_record(os.path.join(folder, "mm_wake.txt"), arguments.design_ua)
+    wake_result = wake.measure_record(os.path.join(folder, "mm_wake.txt"), design_ua)
     notes += wake_result.notes
     wake_us = wake_result.wake * 1e6
     pd_glitch_mv = wake_result.glitch * 1e3

@@ -257,12 +257,8 @@ def measure_record(path, design_ua):
 
 
 def main():
-    arguments = bench.parser()
-    arguments.add_argument("--design-ua", type=bench.positive, required=True,
-                           help="design core current, uA")
-    arguments = arguments.parse_args()
-    folder = bench.directory(arguments)
-    result = measure_record(os.path.join(folder, "wake.txt"), arguments.design_ua)
+    folder, design_ua = bench.design_run()
+    result = measure_record(os.path.join(folder, "wake.txt"), design_ua)
 
     if result.wake_cold is not None:
         bench.figure("wake_cold_us", result.wake_cold * 1e6)

@@ -1,5 +1,11 @@
 The power-down's logic through one life of the buffer: power-on with PD low, a held power-down, its wake, then the drive event, schematic only
 .param vdd=1.2 cload=100p trim=2 rb_ohm=52.9k edge=10n
+* 1 TOhm from every node to ground (1 pA a volt): a node that both of its
+* devices leave off, as the PD trigger's middle node in operation, left the
+* matrix near singular, so that operating points fell back to minutes of
+* stepping on the extracted cell and transient runs stopped with their
+* timestep too small at the logic's edges
+.option rshunt=1e12
 .option klu
 .csparam rb_ohm=rb_ohm
 
@@ -51,7 +57,7 @@ rbleed bulk 0 1g
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-set nodes = ( pd xdut.xpd.st xdut.pdi xdut.xpd.cu xdut.xpd.rdy xdut.xpd.hold xdut.xpd.en xdut.xpd.rel xdut.vbs xdut.vbpo xdut.n1 xdut.n2 )
+set nodes = ( pd xdut.xpd.st xdut.pdi xdut.xpd.cu xdut.xpd.rdy xdut.xpd.hold xdut.xpd.en xdut.xpd.rel xdut.xpd.wk xdut.vbs xdut.vbpa xdut.vbp xdut.vbpo xdut.n1 xdut.n2 )
 save out vdd $nodes
 tran 5n $&t_end
 let out_v = v(out)
@@ -75,16 +81,22 @@ meas tran wake_pdi_t when v(xdut.pdi)=$&half fall=1 td=$&p_fall
 meas tran wake_rdy_t when v(xdut.xpd.rdy)=$&half rise=1 td=$&p_fall
 meas tran wake_hold_t when v(xdut.xpd.hold)=$&half fall=1 td=$&p_fall
 meas tran wake_rel_t when v(xdut.xpd.rel)=$&half rise=1 td=$&p_fall
+meas tran wake_wk_t when v(xdut.xpd.wk)=$&half rise=1 td=$&p_fall
 let rdy_after_us = (wake_rdy_t - wake_pdi_t)*1e6
 let hold_after_us = (wake_hold_t - wake_pdi_t)*1e6
 let rel_after_us = (wake_rel_t - wake_pdi_t)*1e6
-print rdy_after_us hold_after_us rel_after_us
+let wk_after_us = (wake_wk_t - wake_pdi_t)*1e6
+print rdy_after_us hold_after_us rel_after_us wk_after_us
 
 * AWAKE: the logic 1 us before the load event (V)
 meas tran oper_rdy_v find v(xdut.xpd.rdy) at=$&t_oper
 meas tran oper_hold_v find v(xdut.xpd.hold) at=$&t_oper
 meas tran oper_rel_v find v(xdut.xpd.rel) at=$&t_oper
 meas tran oper_vbs_v find v(xdut.vbs) at=$&t_oper
+meas tran oper_vbpa_v find v(xdut.vbpa) at=$&t_oper
+meas tran oper_vbp_v find v(xdut.vbp) at=$&t_oper
+let vbpa_above_uv = (oper_vbpa_v - oper_vbp_v)*1e6
+print vbpa_above_uv
 
 * LOAD EVENT: how far VBS falls and CU rises, and the extremes of the ready
 * state, HOLD and REL over the 20 us after it (V); OUT at the end

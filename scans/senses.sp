@@ -1,9 +1,18 @@
 Wake of the buffer with threshold offsets on the follower floor and the engage sense, schematic only
 .param vdd=1.2 cload=100p trim=2 rb_ohm=52.9k edge=10n floor_mv=0 engage_mv=0
-* The default solver (Sparse), not KLU: the deck runs on the schematic only,
-* and with KLU the held wake at tt, -20 C, 1.2 V with EN 14.8 mV early and the
-* floor 7.8 mV high stopped with its timestep too small at 66.6 us; Sparse ran
-* it (13.74 mV, 8.59 us)
+* 1 TOhm from every node to ground (1 pA a volt): a node that both of its
+* devices leave off, as the PD trigger's middle node in operation, left the
+* matrix near singular, so that operating points fell back to minutes of
+* stepping on the extracted cell and transient runs stopped with their
+* timestep too small at the logic's edges
+.option rshunt=1e12
+* The default solver (Sparse), not KLU, and a tighter truncation error
+* (trtol 1, as in the drive bench): the deck runs on the schematic only. With
+* KLU at the default trtol the held wake at tt, -20 C, 1.2 V with EN 14.8 mV
+* early and the floor 7.8 mV high stopped with its timestep too small at
+* 66.6 us, and on Sparse at the default trtol two points at 1.32 V, -20 C with
+* EN 14.8 mV late did the same at 66.3 us
+.option trtol=1
 .csparam rb_ohm=rb_ohm
 .csparam finish=finish
 .csparam floor_mv=floor_mv

@@ -1,5 +1,11 @@
 Stage gains of the buffer at the operating point of the unity-gain connection
 .param vdd=1.2 cload=100p trim=2 vin=0.3
+* 1 TOhm from every node to ground (1 pA a volt): a node that both of its
+* devices leave off, as the PD trigger's middle node in operation, left the
+* matrix near singular, so that operating points fell back to minutes of
+* stepping on the extracted cell and transient runs stopped with their
+* timestep too small at the logic's edges
+.option rshunt=1e12
 .include $ROOT/ip/buffer.spice
 
 * BUFFER WITH THE LOOP BROKEN AT INN, AS IN THE LOOP BENCH

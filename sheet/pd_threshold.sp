@@ -1,5 +1,11 @@
 Thresholds of the PD input: PD ramps slowly up to VDD and back with the buffer holding 0.3 V
 .param vdd=1.2 cload=100p trim=2
+* 1 TOhm from every node to ground (1 pA a volt): a node that both of its
+* devices leave off, as the PD trigger's middle node in operation, left the
+* matrix near singular, so that operating points fell back to minutes of
+* stepping on the extracted cell and transient runs stopped with their
+* timestep too small at the logic's edges
+.option rshunt=1e12
 * KLU, as in the sign-off transient benches: the same waveform many times faster
 * on the extracted netlist
 .option klu

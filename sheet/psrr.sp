@@ -1,5 +1,11 @@
 Supply rejection of the buffer in unity gain, against frequency
 .param vdd=1.2 cload=100p trim=2 rb_ohm=52.9k
+* 1 TOhm from every node to ground (1 pA a volt): a node that both of its
+* devices leave off, as the PD trigger's middle node in operation, left the
+* matrix near singular, so that operating points fell back to minutes of
+* stepping on the extracted cell and transient runs stopped with their
+* timestep too small at the logic's edges
+.option rshunt=1e12
 .csparam rb_ohm=rb_ohm
 
 * SUPPLY AND REFERENCE
