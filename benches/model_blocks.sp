@@ -1,11 +1,5 @@
 Blocks of the buffer for the model: port admittances and stage-1 transfer at the operating point
 .param vdd=1.2 trim=2 n1_v=0.37 n2_v=0.4 out_v=0.3 inp_v=0.3
-* 1 TOhm from every node to ground (1 pA a volt): a node that both of its
-* devices leave off, as the PD trigger's middle node in operation, left the
-* matrix near singular, so that operating points fell back to minutes of
-* stepping on the extracted cell and transient runs stopped with their
-* timestep too small at the logic's edges
-.option rshunt=1e12
 .csparam out_v=out_v
 * Sparse, not KLU, at tighter tolerances than the default: the held ports'
 * sources must carry under 1 nA, and 1 nA is 0.2 to 0.3 uV on the output

@@ -1,11 +1,5 @@
 Operating point of the buffer in the unity-gain connection, for the model bench
 .param vdd=1.2 trim=2 rb_ohm=52.9k
-* 1 TOhm from every node to ground (1 pA a volt): a node that both of its
-* devices leave off, as the PD trigger's middle node in operation, left the
-* matrix near singular, so that operating points fell back to minutes of
-* stepping on the extracted cell and transient runs stopped with their
-* timestep too small at the logic's edges
-.option rshunt=1e12
 .csparam rb_ohm=rb_ohm
 * Sparse, not KLU, at tighter tolerances than the default: the held ports'
 * sources must carry under 1 nA, and 1 nA is 0.2 to 0.3 uV on the output

@@ -10,6 +10,11 @@ Bias start-up of the buffer on a 10 us supply ramp
 * each run factorising; KLU gives the same waveform 16 times faster (0.95 s
 * against 15.6 s for 3 us of the stability deck at tt)
 .option klu
+* A tighter truncation error (trtol 1, as in the drive bench): at the default
+* a mismatch sample at slow_cold stopped with its timestep too small 2 us into
+* the supply ramp, and runs of the start-up, wake and senses decks did the
+* same at the logic's edges
+.option trtol=1
 .csparam rb_ohm=rb_ohm
 
 * SUPPLY AND REFERENCE
