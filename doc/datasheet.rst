@@ -14,7 +14,8 @@ Every figure here names its run and says whether it comes from the extracted
 layout, the schematic or the model. "Sign-off run" is ``signoff run
 signoff/buffer.toml`` of 2026-12-25 on the cell with its power-down: every row
 on Magic's extracted netlist of the drawn cell (wiring capacitance only, MOS
-fingers merged), with its four planted faults, ending SIGNOFF PASS. "Core run" is ``signoff run
+fingers merged), at commit 7138101, with its five planted faults; every row met,
+the compensation fault's model_pm entry without a figure (signoff/pending). "Core run" is ``signoff run
 signoff/buffer_core.toml`` of 2026-12-25: DRC, LVS, extraction and the drawn
 cell's ugb row on Magic's netlist as it comes. The README gives the time and
 outcome of the last clean-clone CI run, which runs both.
@@ -32,7 +33,8 @@ INN           input       feedback input, tied to OUT by the user
 OUT           output      buffered node, 50 to 150 pF to VSS
 TRIM1, TRIM0  input       static Rc trim, tied to VDD or VSS
 PD            input       power-down: high (VDD) every current off and OUT
-                          high impedance; low (VSS) operation
+                          high impedance; low (VSS) operation; a Schmitt
+                          trigger input (thresholds under Power-down)
 ============  ==========  =================================================
 
 Operating conditions
@@ -44,13 +46,14 @@ Operating conditions
   and temperature ends that the specification names).
 - Unity-gain connection (INN to OUT), load 50 to 150 pF, input driven through
   1 kOhm with 10 ns edges.
-- The cell is 681.6 x 70.5 um (48078 um2, core run). VDD and VSS are labelled on
+- The cell is 709.9 x 70.5 um (50074 um2, core run). VDD and VSS are labelled on
   their straps (TopMetal2 and TopMetal1) at the output stage's end, where the
   current enters.
 - Input level 0.2 to 0.4 V: the loop gain stays at 73.8 dB or more over that
   range (project row gain_range, sign-off run).
-- PD is a static CMOS input, driven through 1 kOhm with 10 ns edges in the
-  benches; every row of the specification runs with PD low.
+- PD is a Schmitt trigger input, driven through 1 kOhm with 10 ns edges in
+  the benches (10 us edges in rows pd_glitch_slow and wake_slow); every row of
+  the specification runs with PD low.
 
 Trim
 ----
@@ -83,25 +86,28 @@ Row                                            Limit            tt        slow_c
 gain, open-loop DC (dB)                        at least 80      84.6      84.8        84.3
 ugb, 100 pF, 1.0 V (MHz)                       at least 2       3.19      2.61        3.92
 pm, 50 to 150 pF (deg)                         at least 50      61.4      65.1        56.9
-stable, 10 mV step, every code (% overshoot)   at most 25       6.39      4.79        13.0
-startup_off (% of the core current)            at most 1        0.0047    0.00032     0.029
-settle, 200 mV step to 0.1 % (us)              at most 3        0.32      0.39        0.27
-startup, bias within 5 % (us)                  at most 20       8.28      9.09        7.59
+stable, 10 mV step, every code (% overshoot)   at most 25       6.41      2.15        13.0
+startup_off (% of the core current)            at most 1        0.0047    0.00037     0.029
+settle, 200 mV step to 0.1 % (us)              at most 3        0.32      0.40        0.28
+startup, bias within 5 % (us)                  at most 20       7.43      7.56        7.35
 yield, 40 mismatch samples (share)             at least 0.95    not run   1.0         not run
-offset, 40 samples (mV sigma)                  at most 4        not run   0.92        not run
+offset, 40 samples (mV sigma)                  at most 4        not run   1.25        not run
 power at 1.2 V, 27 C (uW)                      at most 700      621       not run     not run
 function_typical (mV)                          at most 2        0.40      not run     not run
 function (mV)                                  at most 2        0.62      0.64        0.63
-model_ugb, model against cell (%)              at most 15       0.83      1.01        0.56
-psrr at 10 kHz (dB, stretch)                   at least 40      75.7      75.3        73.6
-stable_crossed (% overshoot, project row)      at most 25       6.13      3.50        10.7
+model_ugb, model against cell (%)              at most 15       0.83      1.00        0.57
+psrr at 10 kHz (dB, stretch)                   at least 40      75.7      75.2        73.5
+stable_crossed (% overshoot, project row)      at most 25       6.15      2.96        10.8
 model_pm, fitted model (deg, project row)      at least 50      69.6      73.5        64.3
 gain_range, input 0.2 and 0.4 V (dB, project)  at least 60      74.8      75.4        73.9
-wake, cold and held starts (us, project)       at most 20       10.85     13.65       8.73
-pd_glitch (mV, project)                        at most 20       16.85     15.22       13.80
-pd_current, 1.32 V, 85 C (uA, project)         at most 1        0.148     0.056       0.455
-pd_current_typical, 1.2 V, 27 C (uA, project)  at most 0.05     0.019     not run     not run
+wake, cold and held starts (us, project)       at most 20       11.03     14.10       8.72
+pd_glitch (mV, project)                        at most 20       17.00     16.73       12.23
+pd_glitch_slow, 10 us PD edges (mV, project)   at most 20       17.64     16.74       13.20
+wake_slow, 10 us PD edges (us, project)        at most 20       13.06     16.21       10.65
+pd_current, 1.32 V, 85 C (uA, project)         at most 1        0.144     0.053       0.454
+pd_current_typical, 1.2 V, 27 C (uA, project)  at most 0.05     0.016     not run     not run
 wake_yield, 40 samples (share, project)        at least 0.95    not run   1.0         not run
+recover, drive event (us, project)             at most 5        2.49      2.93        2.11
 =============================================  ===============  ========  ==========  ========
 
 "Not run" marks a row that the specification runs at one corner only. The
@@ -158,11 +164,11 @@ high for 20 us with OUT settled at 0.3 V). Figures from the sign-off run
 ===============================================  =========  ==========  ==========  ==========
 Figure                                           Limit      tt          slow_cold   fast_hot
 ===============================================  =========  ==========  ==========  ==========
-Wake from a cold start (us)                      20         10.85       13.65       8.73
-Wake from a held start (us)                      20         6.38        7.75        5.03
-pd_glitch, entry step and wake excursion (mV)    20         16.85       15.22       13.80
-Supply current in power-down, 1.32 V, 85 C (uA)  1          0.148       0.056       0.455
-Supply current in power-down, 1.2 V, 27 C (uA)   0.05       0.019       not run     not run
+Wake from a cold start (us)                      20         11.03       14.10       8.72
+Wake from a held start (us)                      20         6.40        7.98        4.98
+pd_glitch, entry step and wake excursion (mV)    20         17.00       16.73       12.23
+Supply current in power-down, 1.32 V, 85 C (uA)  1          0.144       0.053       0.454
+Supply current in power-down, 1.2 V, 27 C (uA)   0.05       0.016       not run     not run
 ===============================================  =========  ==========  ==========  ==========
 
 A wake ends when OUT is within 0.1 % of its final value for good and the bias
@@ -178,14 +184,76 @@ run, extracted, mV/us; a positive rate moves OUT up):
 ==========  =============  =============  =============  =============  =============
 Corner      1.2 V, 27 C    1.0 V, -20 C   1.0 V, 85 C    1.32 V, -20 C  1.32 V, 85 C
 ==========  =============  =============  =============  =============  =============
-tt          0.059          0.024          -1.21          0.238          -0.708
-slow_cold   not run        0.002          -0.230         0.059          -0.090
+tt          0.059          0.024          -1.21          0.237          -0.707
+slow_cold   not run        0.002          -0.230         0.058          -0.090
 fast_hot    not run        0.086          -4.05          0.834          -2.10
 ==========  =============  =============  =============  =============  =============
 
 The 40 mismatch samples at slow_cold, 1.0 V, -20 C (row wake_yield, sign-off
 run) each add a 20 us power-down from their operating point: all 40 wake, in
 7.55 to 8.14 us, with glitches of 7.21 to 11.79 mV.
+
+PD input. Only a Schmitt trigger sees the pin, and its buffered outputs drive
+every clamp, so the whole buffer switches at one threshold within
+nanoseconds, whatever PD's edge time. Thresholds where the trigger's buffered
+output crosses VDD/2 on a slow ramp of PD (12 mV/us at 1.2 V; datasheet bench
+``pd_threshold``, ``signoff sim sheet/buffer.toml pd_threshold`` of 2026-12-25,
+extracted, each corner at its own temperature):
+
+==========  ======  ===============  ===============  ==========  ==============
+Corner      VDD     Rising (V)       Falling (V)      Hysteresis  Parked (uA)
+==========  ======  ===============  ===============  ==========  ==============
+tt          1.0 V   0.643 (0.64 VDD) 0.314 (0.31 VDD) 329 mV      0.26
+tt          1.32 V  0.860 (0.65 VDD) 0.433 (0.33 VDD) 427 mV      0.75
+slow_cold   1.0 V   0.663 (0.66 VDD) 0.304 (0.30 VDD) 358 mV      0.16
+slow_cold   1.32 V  0.884 (0.67 VDD) 0.421 (0.32 VDD) 463 mV      0.61
+fast_hot    1.0 V   0.620 (0.62 VDD) 0.330 (0.33 VDD) 290 mV      0.77
+fast_hot    1.32 V  0.832 (0.63 VDD) 0.454 (0.34 VDD) 378 mV      1.32
+==========  ======  ===============  ===============  ==========  ==============
+
+Drive PD above 0.7 VDD for power-down and under 0.3 VDD for operation.
+"Parked" is the largest supply current while PD falls from 0.8 to 0.4 VDD
+with the buffer powered down: a PD line left between the thresholds draws
+only the trigger's limited current. A line parked between the thresholds
+after operation leaves the buffer on (``make parked``, schematic: PD at
+0.45 V and at VDD/2 for 20 us, OUT within 0.56 mV of 0.3 V, its offset).
+
+With 10 us PD edges (project rows pd_glitch_slow and wake_slow, sign-off run,
+extracted, the worst of the four conditions at each corner; the wake is timed
+from PD's crossing of half its swing):
+
+===============================================  =========  ==========  ==========  ==========
+Figure                                           Limit      tt          slow_cold   fast_hot
+===============================================  =========  ==========  ==========  ==========
+Wake from a cold start, 10 us edges (us)         20         13.06       16.21       10.65
+Wake from a held start, 10 us edges (us)         20         8.42        10.09       7.22
+pd_glitch_slow (mV)                              20         17.64       16.74       13.20
+===============================================  =========  ==========  ==========  ==========
+
+Large load event
+----------------
+
+A 1 nF capacitor at 0 V connected to OUT (settled at 0.3 V with 100 pF)
+through 100 Ohm and left there (``benches/drive.sp``, project row recover,
+sign-off run, extracted; every corner with both supply and temperature ends,
+PD low). Recovery runs from the connection to OUT within 0.1 % of its final
+value for good; the peak output current is the 100 Ohm branch's current plus
+100 pF times OUT's slope; the drive ratio is that peak over the quiescent
+supply current. Worst of the four conditions at each corner, ranges over them:
+
+===============================================  =========  ==========  ==========  ==========
+Figure                                           Limit      tt          slow_cold   fast_hot
+===============================================  =========  ==========  ==========  ==========
+recover (us)                                     5          2.49        2.93        2.11
+Peak output current (mA)                         printed    0.336 to    0.298 to    0.380 to
+                                                            0.465       0.425       0.508
+Quiescent supply current (uA)                    printed    410 to 625  363 to 564  466 to 690
+drive, peak over quiescent current               printed    0.745 to    0.754 to    0.736 to
+                                                            0.820       0.819       0.817
+===============================================  =========  ==========  ==========  ==========
+
+In class A the output PMOS sources at most about its quiescent current, so
+the drive ratio stays under 1; the class-AB mode, not built, is to raise it.
 
 Typical curves
 --------------

@@ -462,19 +462,24 @@ Power-down devices:
   lies over the injector MI at the bottom right, its source to the ring and
   its gate to the VDD bus, which now runs down the right channel. The core is
   as wide as before and 2.2 um taller, into the empty space under the row.
-- Power-down block, 75.0 x 35.4 um under the first-stage mirror (77.75 x 36.5
-  um free there), so it costs no area: the mirror's N1 pin is 6 um from the
-  block's, and stage 2's vbs, N2 and D3 pins about 80 um. At the bottom, the
+- Power-down block, 103.6 x 35.4 um under the first-stage mirror (77.75 um
+  wide), so the blocks to the mirror's right sit 25.9 um further out: the PD
+  trigger, its buffers, the ready latch and MRF at 1/4 um cost 1826 um2 of
+  the cell (75.0 um wide before them, under the mirror at no cost). The
+  mirror's N1 pin is 6 um from the block's, and stage 2's vbs, N2 and D3 pins
+  about 80 um. At the bottom, the
   replica diode's MND (two 2/8 um fingers as the core's MN2, a dummy at each
   end) on VBN, and over it, upside down on a gate line of their own, the bias
   sense's MNX (three 2/8 um fingers) and MNQ, the stage-2 sink's diode (two
   2/8 um fingers as the core's MN1), on vbs; then a row of PMOS fingers over
-  their n-tie band (the PD inverter's MPI, the hold logic, MCD on D3, MP8A's
+  their n-tie band (the PD trigger's MTF, MTE and MTD, its buffer MBP and
+  the inverter MPI, CU's pull-up, the ready latch, the hold logic, MCD on D3, MP8A's
   gate switches, the follower's MPG and MGS, the engage sense MPE, the latch,
   MKR, the MP8 sense MPS, the VBPO clamp MCQ, the bias sense MPX, MPK, the sink
   diode's copy of MP1, and the replica MPD as MP1, with a dummy at each end); a
   channel of Metal2 tracks, one a net; and a row of NMOS fingers upside down
-  under a ptap strip (the clamps MCB, MC1 and MC2, the follower MNK and its
+  under a ptap strip (the trigger's MTA, MTB and MTC, MBN, MNI, the ready
+  latch, the clamps MCB, MC1 and MC2, the follower MNK and its
   level shift, the latch and the senses' sinks). Columns reach the tracks on
   Metal1 from the PMOS row and on Metal3 from the NMOS row, so the two never
   meet. The pins are Metal4 pads on the block's top edge that rise over the
@@ -549,6 +554,19 @@ VBN         104.7        368.0, with the stage-2 sink's gates
 vbs         352.7        the stage-2 sink's gates, on VBN before
 all nets    2668         2189
 ==========  ===========  ==============================================
+
+With the PD trigger, its buffers, the ready latch and MRF at 1/4 um, ``signoff
+run signoff/buffer_core.toml`` (2026-12-25, in ``make signoff``) passes DRC and
+LVS and reads 49904 um2 (707.45 x 70.54 um) and buffer.wiring_fF of 2771 fF;
+``make rules`` passes (LU.b 6.38 um, M1.e 0.29 um, M2.e 0.25 um). The block's
+tracks share levels where their nets lie apart along the channel (the script
+stops if two nets on one level overlap), so it keeps its 35.44 um height and
+grows in width only. Nets of the new logic, summed as above from ``signoff
+extract signoff/buffer_core.toml buffer`` of this cell: PD 40.9 fF (the pin's
+track and the trigger's four input gates only), PDI 61.9 fF, PDB 67.2 fF, the
+trigger's output st 12.6 fF and the ready state rdy 14.6 fF. The nets of the
+table above moved by 3.4 fF or less (N1 135.0, N2 266.8, OUT 511.8, VBPO
+449.8, VBP 92.1 fF), except VBN (111.1 fF, +6.4) and vbs (357.9 fF, +5.2).
 
 D3 is the PMOS mirror's gate, whose pole sits above 100 MHz with about 0.25 pF:
 the 34 fF lower it by about 12 %. On this extracted cell (``signoff sim
@@ -796,8 +814,10 @@ bench.
 In power-down VBP and VBPO go to VDD (PMOS clamps on PDB and on the latch
 output), VBN, VBS, the start-up sense node and the engage and MP8 senses go to
 VSS, N1 and N2 go to VSS on HOLD, and D3, the gate of the stage-2 PMOS mirror,
-goes to VDD. The start-up pull-up's gate is on PD. OUT is held only by its
-load.
+goes to VDD. The start-up pull-up's gate is on PDI. OUT is held only by its
+load. Every clamp, the pull-up's gate and CU's pull-up take PDI or PDB, the
+outputs of a Schmitt trigger on the PD pin (PD trigger and ready state,
+below).
 
 The output PMOS is split. MP8 (1368 um) has its gate on VBPO, fed through Rq
 (rhigh, about 100 kOhm) from a diode of its own, MPD and MND, copies of the
@@ -817,7 +837,8 @@ about 8.5 mV, the larger part of the entry step.
 The wake runs in this order (``ip/power_down.spice``):
 
 1. HOLD keeps N1 and N2 at VSS and MP8A off until the sink's gate VBS, with
-   MN6's 10 pF, carries two thirds of its current against VBP (node CU). The
+   MN6's 10 pF, carries two thirds of its current against VBP (node CU falls
+   and sets the ready state, which only PD resets). The
    injector is limited by a 0.15/4 um device in series: the core peaks at 1.5
    times its current at a wake from full VDD, 2.4 times with a 1 um limiter.
 2. MP8A then sources 8 uA into OUT, and the loop holds OUT with it. A held
@@ -879,6 +900,149 @@ psrr --schematic --samples 0``, 2026-12-25): gain 84.23 dB, ugb 2.616 MHz, pm
 function 0.64 mV, psrr 73.7 dB, gain_range 73.8 dB. The supply current in
 operation rose by about 18 uW for the three copies of the bias diode and the
 senses.
+
+PD trigger and ready state
+--------------------------
+
+The review of the power-down as built (design review, findings 36 to 39)
+found three ways around the wake order: clamps that switched at two
+thresholds on a slow PD edge, a latch that a PD line parked part-way set with
+the core off, and a load event in operation that re-armed HOLD through CU. Two
+additions in ``ip/power_down.spice`` answer them, and a third change gives the
+senses room for their mismatch.
+
+PD trigger. Only six devices see the pin, a Schmitt trigger: the input stacks
+MTA and MTB (NMOS) and MTD and MTE (PMOS), and the feedback devices MTC and MTF
+that pull the middle nodes ta and td towards the output's side. Hand
+calculation: on a rising PD the output st stays high until MTA sinks what MTC
+sources into ta; with MTC at W/L 0.1 and MTA at W/L 0.0375 (0.3/8 um), MTA
+needs the larger overdrive, which puts the rising threshold near 0.65 VDD, and
+the PMOS side mirrors it at about 0.32 VDD. Two inverters (MBN and MBP, then
+MNI and MPI) buffer st into PDI (PD's sense) and PDB; the bias block's clamps,
+MPU's gate, the VBS and stage-2 clamps, CU's pull-up and the ready state's
+reset take them, so the whole block switches within nanoseconds at one
+threshold. A PD line parked between the thresholds conducts through one outer
+device and its stack: the outer devices' 8 um channels limit it. Trial sizes
+of the outer pair (the trigger alone on the schematic at fast_hot, 1.32 V,
+85 C): 0.3/2 um drew 5.4 uA parked, 0.3/4 um 2.8 uA, 0.3/8 um 1.47 uA.
+
+Ready state. RDY = NOR(PDI, RDYB) and RDYB = NOR(SUB, RDY), SUB being CU
+inverted: PDI high resets it, and once the wake has begun CU falling (the
+sink's gate VBS at two thirds of its current) sets it; nothing but PD resets
+it. HOLD = NAND(PDB, RDY). So CU, which a load event still moves (VBS falls
+through MN6's gate-drain capacitance when N2 is pulled to 0 V), can no longer
+clamp N1, N2 or VBPO once the buffer is awake. VBS itself was not shielded
+from N2: with the ready state in place its kick is read by nothing.
+
+Follower floor. MRF, the diode that sets the follower's floor FR, went from
+0.5/1 um (5.5 mV threshold sigma by the kit's Pelgrom figure) to 1/4 um
+(1.9 mV); the design failure note Follower floor with no room for its mismatch
+gives the trials.
+
+MP8A's gate. Once MP8 carries a quarter of its current (WK high), an NMOS of
+1/0.13 um joins VBPA to VBP beside the weak pass, which alone set it loosely
+in operation (design failure note MP8A's gate set loosely). WK rises 2.1 to 5.4 us
+after HOLD falls (make logic, below), when the weak pass has had its 0.5 us to
+bring VBPA to VBP. At fast_hot the NMOS's gate-source voltage is only 0.33 V,
+and MAC's leakage still holds VBPA 0.6 mV above VBP there, about 1.5 % of
+MP8A's 8 uA.
+
+Schematic runs of 2026-12-25 on this circuit (``signoff sim
+signoff/buffer.toml wake drive --schematic`` at commit 35a5847: every corner with both supply
+and temperature ends, 100 pF, code 2; the worst of the four conditions at each
+corner):
+
+==========================================  ==========  ==========  ==========
+Figure (schematic)                          tt          slow_cold   fast_hot
+==========================================  ==========  ==========  ==========
+Wake, cold start, 10 ns edges (us)          10.41       13.08       8.27
+Wake, held start, 10 ns edges (us)          5.93        7.36        4.62
+pd_glitch, 10 ns edges (mV)                 16.34       16.81       12.62
+Wake, cold start, 10 us edges (us)          12.39       15.13       10.17
+Wake, held start, 10 us edges (us)          7.91        9.40        6.79
+pd_glitch_slow, 10 us edges (mV)            17.88       17.09       13.85
+recover, drive event (us)                   2.43        2.85        2.05
+Drive ratio, peak over quiescent current    0.749 to    0.757 to    0.742 to
+                                            0.827       0.828       0.823
+Peak output current (mA)                    0.339 to    0.301 to    0.383 to
+                                            0.468       0.427       0.512
+==========================================  ==========  ==========  ==========
+
+The slow edges add about 2 us to the wake, timed from PD's crossing of half
+its swing: PD takes about 1.8 us of a 10 us edge from there down to the
+trigger's falling threshold near 0.32 VDD. They leave pd_glitch within 1.6 mV
+of the 10 ns edges; the worst slow-edge glitch is the held start at tt, -20 C, 1.32 V. The
+drive event's recovery is worst at slow_cold, -20 C, 1.0 V, where the core
+current is lowest; the drive ratio is highest at -20 C, 1.0 V at each corner.
+
+The logic nodes through one life of the buffer (``make logic``, 2026-12-25 at
+commit 35a5847:
+power-on with PD tied low, a 20 us power-down with 10 ns and with 10 us edges,
+its wake, then the drive event; own supply and temperature of each corner,
+100 pF) read the same at both edge times within 0.08 us: in power-down the
+ready state is reset, HOLD and VBPO at VDD, REL low; in the wake HOLD falls
+with the ready state 1.51, 1.86 and 1.44 us after PDI falls (tt, slow_cold,
+fast_hot) and REL rises 0.15 to 0.29 us later, WK (MP8 at a quarter of its
+current, which turns the follower off and joins VBPA to VBP) 3.35, 5.38 and
+2.06 us after HOLD; awake, the ready state and REL are at VDD, HOLD at VSS,
+and VBPA 11.1, 5.7 and 598 uV above VBP. At the drive event VBS falls 45.9, 36.6 and 57.0
+mV and CU rises to 0.78, 0.72 and 0.79 V, while the ready state and REL stay
+within 0.1 mV of VDD and HOLD under 35 uV; VBPO reaches at most 0.81, 0.55 and
+0.99 V (not clamped), and OUT ends 0.40, 0.34 and 0.55 mV above 0.3 V, its
+offset. On power-on with PD low OUT peaks at 0.348, 0.348 and 0.301 V.
+
+A parked PD (``make parked``, 2026-12-25 at commit 35a5847, schematic, the three corners at their
+own supply and temperature): PD at 0.45 V and at VDD/2, each for 20 us with
+the buffer settled, approached from low, stays under the rising threshold; the
+buffer stays on, OUT's largest distance from 0.3 V is 0.40, 0.34 and 0.55 mV
+(its offset) in both cases, the supply current at VDD/2 is within 0.9 uA of
+that at 0.45 V, and OUT is back within 1 mV after PD returns low. A line
+parked between the thresholds after a power-down keeps the buffer off and
+draws only the trigger's current (datasheet bench pd_threshold, below).
+
+The senses at 4 sigma (``make senses``, 2026-12-25 at commit 35a5847,
+schematic, tt: the wake deck with MRF's threshold 7.8 mV and MPE's 14.8 mV off
+in each direction, 4 sigma of the kit's Pelgrom figure for each, at 1.2 and
+1.32 V and at 27 and -20 C, 36 runs): pd_glitch 12.83 to 17.87 mV and wakes of
+6.86 to 9.40 us. The finding's case, EN early and the floor high, reads 12.83
+to 15.78 mV (22.0 mV in the review's runs of the block before the trigger and
+the ready state); the largest, 17.87 mV, is the floor low with EN late at
+-20 C, 1.32 V, against 16.80 mV without offsets there. The floor's direction
+moves the glitch by about 1 mV either way, EN's by under 0.1 mV. An earlier
+run of the scan with KLU and the default trtol stopped at one point (above,
+design failures), and one on Sparse at two; the committed deck ran all 36.
+
+The wake in the mismatch sample (``make wake-mismatch``, 2026-12-25 at commit
+7138101, schematic, 40 samples, the wake deck's cold and held starts at each
+corner's own supply and temperature; 24 min on 2 simulations at a time beside
+a sign-off run): all 80 wakes met both limits. At tt the samples woke in 7.74
+to 8.39 us with glitches of 12.64 to 15.45 mV (13.97 mV without mismatch, the
+schematic wake deck at tt, 1.2 V, 27 C); at fast_hot in 5.02
+to 5.55 us with 5.62 to 6.14 mV. An earlier run at commit c400960 (MRF at
+1/4 um, before MAW) read 4.95 to 8.46 us and 5.42 to 15.71 mV.
+
+On the extracted cell (``signoff run signoff/buffer.toml`` of 2026-12-25 at
+commit 7138101, in ``make signoff``) every row of the specification and every
+project row is met: pd_glitch_slow 17.64 mV (tt, -20 C, 1.32 V), wake_slow
+16.21 us (slow_cold, -20 C, 1.0 V), recover 2.93 us (slow_cold, -20 C, 1.0 V),
+wake 14.10 us, pd_glitch 17.00 mV, pd_current 0.454 uA, pd_current_typical
+0.016 uA, wake_yield 1.0; the class-A rows at worst gain 84.28 dB, ugb
+2.61 MHz, pm 56.9 deg, stable 13.0 %, settle 0.40 us, startup 7.56 us, power
+621 uW, offset sigma 1.25 mV. The planted ready-state fault ready_bypassed is
+caught by recover (19.995 us at tt, -20 C, 1.0 V), the pull-up fault by
+pd_current_typical (0.304 uA), the start-up fault by startup_off and the
+compensation fault by pm (28.6 deg). The compensation fault's second entry,
+model_pm, gave no figure: on the faulty cell the model bench's closed-loop
+operating point at slow_cold, at the tolerances that the held-port check
+needs, failed Newton and every stepping method and fell back to a transient,
+which the bench refuses (with rshunt, gminsteps 20 or itl1 1000 it did the
+same); it stays in signoff/pending, and the configuration ends SIGNOFF OPEN.
+Against the sign-off run before the trigger, the offset sigma of the 40
+samples rose from 0.92 to 1.25 mV and stable at slow_cold fell from 4.79 to
+2.15 %; the class-A devices did not change, and neither cause was found in
+this work (not checked: whether the added devices change the samples' random
+draws, and whether MAW, which ties MP8A's gate, changes the step at
+slow_cold).
 
 Design failures
 ---------------
@@ -1055,3 +1219,105 @@ Bias start slowed by the sink on VBN
   bias start read 18.4 us at slow_cold, -20 C, 1.0 V (schematic; 10.2 us
   before the modes, extracted). The sink's gate is now VBS, on a diode of its
   own: 9.1 us.
+
+Clamps on two thresholds
+  The VBN, start-up-sense and VBS clamps and MPU's gate sat on the PD pin
+  (an NMOS threshold, 0.35 to 0.4 V), HOLD, REL and the other clamps on the
+  inverter (about 0.6 V). On a slow rising edge the bias and the stage-2 sink
+  collapsed while N2 and MP8 were free: with 10 us edges OUT fell 61 to 93 mV
+  (schematic, the wake deck with its edge as a parameter, before the trigger).
+  PD now enters through a Schmitt trigger, and every clamp, MPU's gate and
+  CU's pull-up take its buffered output: 17.9 mV at worst with 10 us edges
+  (schematic).
+
+Latch set with the core off by a parked PD
+  With PD parked at 0.45 V, CU's pull-up (gate PDB) was off while VBS was still
+  clamped, CU floated low, EN read high on the clamped VBN, HOLD fell and the
+  latch set with the core off: OUT fell from 0.30 to 0.017 V in 20 us at
+  fast_hot, and the inverter drew 21 to 70 uA with PD at VDD/2 (schematic,
+  make parked before the trigger). Now 0.45 V and VDD/2 approached from low
+  both sit under the trigger's rising threshold: the buffer stays on, with
+  OUT within 0.56 mV of 0.3 V (its offset) and the supply current at VDD/2
+  within 0.9 uA of that at 0.45 V (make parked).
+
+Wake re-armed by a load event
+  1 nF at 0 V switched onto OUT through 100 Ohm pulled N2 to 0 V; through
+  MN6's gate-drain capacitance VBS fell about 45 mV, CU rose, HOLD pulsed and
+  reset the release latch, and VBPO was clamped: OUT recovered on MP8A's 8 uA
+  alone, still at 0.24 V 28 us later at tt. HOLD is now released by a ready
+  state that CU sets and only PD resets: VBS still falls 46 mV and CU still
+  rises to 0.78 V at tt (make logic), but the ready state, HOLD and REL do not
+  move, and OUT is back within 0.1 % in 2.85 us at worst (schematic).
+
+Power-on overshoot with PD tied low
+  With PD tied low the ready state sets as soon as the bias sense reads the
+  core up, at VDD of about 0.4 to 0.5 V, so the supply ramp skips the held
+  order that the old latch's reset by CU gave: OUT peaked at 0.355 V in a
+  schematic power-on run at fast_hot, -20 C, 1.0 V with 50 pF (0.324 V before
+  the ready state), and make logic reads 0.348, 0.348 and 0.301 V at the three corners
+  with 100 pF.
+  A weak pull-up on CU (0.15/20 um on PDI), a 70 fF PMOS capacitor on CU and a
+  skew of the latch to start reset helped only the cold cases and raised the
+  held start's pd_glitch from 16.3 to 17.66 mV, so they were taken out. The
+  start-up row (bias within 5 %) reads 7.56 us at worst on the extracted cell against 9.09 us before
+  (sign-off runs).
+  The ordered power-on is the cold start: PD held high while VDD ramps.
+
+Wake deck stopped by an unrounded edge
+  With the edge time as a parameter, each edge's end was a sum (65u + 10n)
+  that landed a hair off the instant that the deck had used before, and an
+  extracted run at tt, 85 C, 1.32 V stopped with its timestep too small. The
+  ends are rounded to 1 ps.
+
+Entry window on a slow edge
+  The entry step was read within 1 us of PD starting to rise. With 10 us edges
+  the trigger trips about 6.5 us into the edge, after that window, and a
+  window to 1 us after PD's full level took in the power-down's drift at
+  fast_hot as if it were the step. The window now ends 1 us after the supply
+  current first falls under a tenth of its level before the edge.
+
+Follower floor with no room for its mismatch
+  At 0.5/1 um, MRF's threshold sigma is 5.5 mV. The senses scan at 4 sigma
+  (make senses at tt) read 19.93 mV with the floor 22 mV low (tt, 27 C,
+  1.32 V): the finding's case (floor high, EN early) passed with 18.4 mV, but
+  the other direction had no room. 0.66/2 um and 1/3 um (W/L 0.33) cut the
+  sigma but acted as a lower floor: at 1/3 um the nominal glitch rose to
+  18.1 mV and the floor 9 mV (4 sigma) low read 19.4 mV. 1/4 um (W/L 0.25)
+  gives the nominal glitch of 0.5/1 um back (within 0.4 mV at tt) with 1.9 mV
+  of sigma. An operating point of the diodes alone at a quarter of the core
+  current (ngspice, tt, 27 C) puts FR at 0.3021 V for 1/4 um, 0.2995 V for
+  0.5/1 um and 0.2909 V for 1/3 um.
+
+MP8A's gate set loosely
+  In operation MP8A's gate VBPA followed VBP only through the weak 0.15/4 um
+  pass, whose gate-source voltage is VBP's own (0.55 V at slow_cold, near its
+  threshold), against MAC's leakage: VBPA sat 0.8 mV above VBP at fast_hot,
+  and the model bench's two operating points placed it 32 uV apart at
+  slow_cold, so the source holding OUT carried 5.8 nA against the bench's
+  1 nA (sign-off run of 2026-12-25 at commit c400960, model_ugb and model_pm
+  without a value at slow_cold and fast_hot). An NMOS of 1/0.13 um on WK now
+  joins VBPA to VBP once MP8 conducts (VBPA 11.1, 5.7 and 598 uV above VBP at tt, slow_cold and fast_hot, make
+logic; at fast_hot the NMOS's gate-source voltage is only 0.33 V); with it, and with the model decks on
+  the Sparse solver at reltol 1e-4 and vntol 1e-7, the held sources carry
+  0.30, 0.19 and 0.12 nA at tt, slow_cold and fast_hot. With KLU at those
+  tolerances, or at reltol 1e-5 and vntol 1e-8, the closed loop's operating
+  point at slow_cold failed Newton and fell back to a transient, which the
+  bench refuses.
+
+Nodes between two off devices
+  With the PD trigger and the ready state in place, runs on KLU began to stop
+  with their timestep too small at the logic's edges (the planted fault
+  pullup_gate_on_vss's wake at tt 9 ns after PD's rising edge, the start-up
+  deck at tt, 85 C, 1.32 V during the ramp, mismatch sample 15, two points of
+  the senses scan; ngspice named node inp each time), and the extracted loop
+  deck's operating point failed Newton and every stepping method but the
+  transient one at several conditions: 1 to 4 minutes a run, and a sign-off
+  run of 70 minutes on a loaded machine (sign-off runs of 2026-12-25 at
+  commits c400960 and e215e10). On the schematic the same operating point
+  converged at once only from nodesets on N1, N2 and D3 at their exact
+  values. Nodes such as the trigger's middle node ta, left between two off
+  devices in operation, are held only by leakage; 1 TOhm from every node to
+  ground (``.option rshunt=1e12`` in every deck with the buffer) made the
+  failing start-up run and a failing senses point run, and brought the
+  extracted loop operating point at fast_hot, -20 C, 1.0 V from 69 to 260 s
+  down to 5 s, with OUT within 0.1 uV. It draws 1 pA a volt a node.

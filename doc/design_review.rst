@@ -432,12 +432,99 @@ charge OUT with nothing against it. States are from the sign-off run of
        (120efad) against 0.073 mV with them, and settle 0.545 against
        0.397 us (schematic, slow_cold, -20 C, 1.0 V).
 
+Review of the power-down as built
+---------------------------------
+
+A review of the built power-down block with schematic runs of its own
+(the architecture's findings 36 to 39; nothing extracted was run in it) found
+three ways around its wake order, and one weak margin. The plan's section
+"Power-down" carries the fixes. The block now takes PD through a Schmitt
+trigger whose buffered outputs PDI and PDB drive every clamp, MPU's gate and
+CU's pull-up, and releases HOLD from a ready state that the bias sense sets and
+PD alone resets (design notes, PD trigger and ready state). States are from the
+sign-off run of 2026-12-25 (extracted) unless named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 22 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - 36
+     - The clamps switch at two thresholds (the PD pin's NMOS threshold and
+       the inverter's): on a slow rising PD edge the bias and the stage-2 sink
+       collapse while N2 and MP8 are free; OUT fell 37.7 mV at tt and 87.1 mV
+       at fast_hot with a 1 us edge.
+     - serious
+     - A Schmitt trigger on PD (rising threshold near 0.65 VDD, falling near
+       0.32 VDD); only its six input devices see the pin, and every clamp,
+       MPU's gate and CU's pull-up take its buffered PDI or PDB.
+     - Project row pd_glitch_slow: the wake deck with 10 us PD edges at every
+       corner and condition; the datasheet bench pd_threshold.
+     - Met: 17.64 mV at worst (17.88 mV on the schematic).
+   * - 37
+     - A PD line parked part-way skips the wake order: at 0.45 V CU floats,
+       EN reads high on the clamped VBN, HOLD falls and the latch sets with
+       the core off; OUT pulled to 0.017 V at fast_hot.
+     - serious
+     - The trigger of 36 (0.45 V and VDD/2 from low sit under its rising
+       threshold, so the buffer stays on); CU's pull-up on PDB; HOLD released
+       only by the ready state.
+     - The 10 us-edge wake deck (falling edge, rows pd_glitch_slow and
+       wake_slow); make parked at three corners, recorded.
+     - Met: wake_slow 16.21 us at worst; make parked: OUT within 0.56 mV of
+       0.3 V with PD parked, and back after it (schematic).
+   * - 38
+     - The wake's senses have little room for mismatch at tt: 4 sigma offsets
+       making EN trip early and the follower's floor high together gave
+       22.0 mV and a 5.08 us wake.
+     - moderate
+     - The ready state and the trigger took the finding's case to 18.4 mV; the
+       other direction (floor low) then read 19.93 mV, so MRF went from 0.5/1
+       to 1/4 um (threshold sigma 5.5 to 1.9 mV) with FR where it was.
+     - make senses (4 sigma on MRF and MPE, each direction, at tt at two
+       supply and two temperature points) and make wake-mismatch (the 40
+       samples at tt and fast_hot, cold and held starts), both recorded; row
+       wake_yield.
+     - Met on the schematic: make senses 12.83 to 17.87 mV (the finding's
+       case 12.83 to 15.78 mV), wakes 6.86 to 9.40 us; make wake-mismatch: all 80 wakes of the 40
+       samples at tt and fast_hot within limits, 5.02 to 8.39 us, 5.62 to
+       15.45 mV.
+   * - 39
+     - A large load event resets the wake logic in operation: 1 nF at 0 V
+       onto OUT through 100 Ohm kicks VBS through MN6, raises CU, re-arms
+       HOLD and clamps VBPO; OUT still at 0.24 V 28 us later at tt.
+     - serious
+     - The ready state of 37: once the bias is up, only PD re-arms HOLD. VBS
+       was not shielded from N2's swing: it still falls 46 mV at tt, and CU
+       still rises, but nothing reads CU once the ready state is set.
+     - Project row recover (benches/drive.sp, at most 5 us at every corner and
+       condition); the planted fault ready_bypassed; make logic, recorded.
+     - Met: recover 2.93 us at worst (2.85 us on the schematic); drive
+       ratio 0.736 to 0.820 recorded.
+   * - P1
+     - Found while building: with PD tied low at power-on the ready state
+       sets as the bias sense first reads the core up, so the ramp skips the
+       held order that the old latch's reset gave; OUT peaked at 0.355 V
+       (schematic, fast_hot, -20 C, 1.0 V, 50 pF) against 0.324 V.
+     - minor
+     - None kept: a weak CU pull-up with a capacitor on CU helped only the
+       cold cases and cost 1.4 mV of held pd_glitch. The ordered power-on is
+       the cold start (PD high while VDD ramps), which the wake rows cover.
+     - Row startup; make logic (power-on with PD low), recorded.
+     - Open as a note: no row limits OUT during a power-on with PD low.
+
 Planted faults
 --------------
 
 The architecture's Verification section asks for a start-up slip and a
 compensation slip in the circuit and one slip in the layout script, and the
-power-down a slip of its own, each a patch applied to a copy of the project.
+power-down a slip of its own, and its ready state another, each a patch
+applied to a copy of the project.
 Each is listed as a [[fault]] and ran in the sign-off runs of 2026-12-25:
 
 .. list-table::
@@ -461,12 +548,20 @@ Each is listed as a [[fault]] and ran in the sign-off runs of 2026-12-25:
      - Cc sized for 3 fF/um2 instead of the 1.5 fF/um2 of cap_cmim, so it is
        drawn at half its area (1.14 pF fitted at tt), in the schematic and the
        layout alike.
-     - Two entries. Row pm: 28.7 deg at fast_hot, 150 pF, 85 C, 1.32 V. Project
-       row model_pm: the model fitted to the faulty cell reads 38.4 deg at
-       fast_hot. On a patched copy of the first drawn cell the model bench
+     - Two entries. Row pm: 28.6 deg at fast_hot, 150 pF, 85 C, 1.32 V. Project
+       row model_pm: the model fitted to the faulty cell read 38.4 deg at
+       fast_hot before the PD trigger; in the run at commit 7138101 the
+       faulty cell's operating point at slow_cold did not converge and the
+       entry gave no figure (signoff/pending). On a patched copy of the first drawn cell the model bench
        (``signoff sim`` at tt and fast_hot) read a model unity-gain frequency of 6.20 and 7.40 MHz
        against 3.35 and 4.11 MHz clean, within 2.4 % of the faulty cell's own,
        so the model follows the fault.
+   * - tests/faults/ready_bypassed.patch
+     - HOLD released by the bias sense alone, as before the ready state (the
+       NAND's rdy inputs on sub, the inverted bias sense), in the schematic and the
+       layout alike, so a load event that raises CU re-arms the wake.
+     - Project row recover: 19.995 us at tt, -20 C, 1.0 V, five of twelve conditions outside the
+       5 us.
    * - tests/faults/bias_well_merged.patch (buffer_core)
      - The bias core's n-wells drawn as one, so the K device's well is tied to
        VDD instead of its own source.
