@@ -17,8 +17,15 @@ on Magic's extracted netlist of the drawn cell (wiring capacitance only, MOS
 fingers merged), at commit 7138101, with its five planted faults; every row met,
 the compensation fault's model_pm entry without a figure (signoff/pending). "Core run" is ``signoff run
 signoff/buffer_core.toml`` of 2026-12-25: DRC, LVS, extraction and the drawn
-cell's ugb row on Magic's netlist as it comes. The README gives the time and
-outcome of the last clean-clone CI run, which runs both.
+cell's ugb row on Magic's netlist as it comes. "Model run" is ``signoff sim
+signoff/buffer.toml model`` at tt, slow_cold and fast_hot of 2026-12-26 at
+commit 3a16b52, on the sign-off run's merged netlist (no circuit, layout or
+bench changed after commit 7138101); its model_ugb and model_pm read as the
+sign-off run's to the digits given here. ``make datasheet`` of 2026-12-25 ran
+on the cell with its power-down but before its PD trigger and ready state
+(the curves and figures committed at 5a97c28), and was not run again as a
+whole. The README gives the time and outcome of the last clean-clone CI run,
+which runs both configurations.
 
 Pins
 ----
@@ -31,7 +38,10 @@ VSS           supply      ground and substrate
 INP           input       reference input, 0.2 to 0.4 V (0.3 V nominal)
 INN           input       feedback input, tied to OUT by the user
 OUT           output      buffered node, 50 to 150 pF to VSS
-TRIM1, TRIM0  input       static Rc trim, tied to VDD or VSS
+TRIM1, TRIM0  input       static Rc trim, tied to VDD or VSS; a pin on
+                          VDD draws the gate current of its 200/1 um trim
+                          switch from the supply, which no supply current
+                          or power in this datasheet includes
 PD            input       power-down: high (VDD) every current off and OUT
                           high impedance; low (VSS) operation; a Schmitt
                           trigger input (thresholds under Power-down)
@@ -60,9 +70,9 @@ Trim
 
 Rc is 3 to 6 rppd units of 378 Ohm. The nominal code is 2 (TRIM1 high, TRIM0
 low), Rc = 1.51 kOhm of rppd. Every code is stable over the load range (row
-stable). In the cell the Cc branch reads 1.98 kOhm at code 2 and tt (model
-bench, sign-off run): the trim switch that is on hangs its channel
-capacitance on the string one unit from OUT.
+stable). In the cell the Cc branch reads 2.02 kOhm at code 2 and tt (model
+run): the trim switch that is on hangs its channel capacitance on the string
+one unit from OUT.
 
 =====  =======  =======  ==========
 Code   TRIM1    TRIM0    Rc (kOhm)
@@ -113,6 +123,11 @@ recover, drive event (us, project)             at most 5        2.49      2.93  
 "Not run" marks a row that the specification runs at one corner only. The
 conditions of each row (supply, temperature, load, trim code) are those of the
 specification; the worst condition of each is in the sign-off run's table.
+pd_current and pd_current_typical are the current of the VDD pin alone: the
+benches drive TRIM1 and TRIM0 from sources that draw nothing from VDD. A TRIM
+pin tied to VDD (TRIM1 at the nominal code 2) adds the gate current of its
+200/1 um trim switch, in power-down as in operation; that current is not
+included, and no run of the project measured it.
 
 The drawn cell (core run): DRC clean in the kit's KLayout decks
 (front end, back end and the extra rules; density and antenna rules not run),
@@ -167,14 +182,17 @@ Figure                                           Limit      tt          slow_col
 Wake from a cold start (us)                      20         11.03       14.10       8.72
 Wake from a held start (us)                      20         6.40        7.98        4.98
 pd_glitch, entry step and wake excursion (mV)    20         17.00       16.73       12.23
-Supply current in power-down, 1.32 V, 85 C (uA)  1          0.144       0.053       0.454
-Supply current in power-down, 1.2 V, 27 C (uA)   0.05       0.016       not run     not run
+VDD pin current, PD high, 1.32 V, 85 C (uA)      1          0.144       0.053       0.454
+VDD pin current, PD high, 1.2 V, 27 C (uA)       0.05       0.016       not run     not run
 ===============================================  =========  ==========  ==========  ==========
 
 A wake ends when OUT is within 0.1 % of its final value for good and the bias
 core within 5 % of its final current. pd_glitch is the larger of OUT's step
 within 1 us of PD rising and how far OUT goes outside the interval between its
-level at the wake and its final value.
+level at the wake and its final value. The currents in power-down are the VDD
+pin's, with the TRIM pins driven from sources that draw nothing from VDD; a
+TRIM pin tied to VDD (TRIM1 at code 2) adds the gate current of its trim
+switch, which they do not include.
 
 In power-down OUT drifts, because only the load holds it against the off
 output devices' leakage: a long power-down ends at VSS, and its wake is the
@@ -191,7 +209,7 @@ fast_hot    not run        0.086          -4.05          0.834          -2.10
 
 The 40 mismatch samples at slow_cold, 1.0 V, -20 C (row wake_yield, sign-off
 run) each add a 20 us power-down from their operating point: all 40 wake, in
-7.55 to 8.14 us, with glitches of 7.21 to 11.79 mV.
+7.68 to 8.42 us, with glitches of 8.98 to 12.25 mV.
 
 PD input. Only a Schmitt trigger sees the pin, and its buffered outputs drive
 every clamp, so the whole buffer switches at one threshold within
@@ -200,23 +218,24 @@ output crosses VDD/2 on a slow ramp of PD (12 mV/us at 1.2 V; datasheet bench
 ``pd_threshold``, ``signoff sim sheet/buffer.toml pd_threshold`` of 2026-12-25,
 extracted, each corner at its own temperature):
 
-==========  ======  ===============  ===============  ==========  ==============
-Corner      VDD     Rising (V)       Falling (V)      Hysteresis  Parked (uA)
-==========  ======  ===============  ===============  ==========  ==============
-tt          1.0 V   0.643 (0.64 VDD) 0.314 (0.31 VDD) 329 mV      0.26
-tt          1.32 V  0.860 (0.65 VDD) 0.433 (0.33 VDD) 427 mV      0.75
-slow_cold   1.0 V   0.663 (0.66 VDD) 0.304 (0.30 VDD) 358 mV      0.16
-slow_cold   1.32 V  0.884 (0.67 VDD) 0.421 (0.32 VDD) 463 mV      0.61
-fast_hot    1.0 V   0.620 (0.62 VDD) 0.330 (0.33 VDD) 290 mV      0.77
-fast_hot    1.32 V  0.832 (0.63 VDD) 0.454 (0.34 VDD) 378 mV      1.32
-==========  ======  ===============  ===============  ==========  ==============
+==========  ======  ================  ================  ==========  ==============
+Corner      VDD     Rising (V)        Falling (V)       Hysteresis  Parked (uA)
+==========  ======  ================  ================  ==========  ==============
+tt          1.0 V   0.643 (0.64 VDD)  0.314 (0.31 VDD)  329 mV      0.26
+tt          1.32 V  0.860 (0.65 VDD)  0.433 (0.33 VDD)  427 mV      0.75
+slow_cold   1.0 V   0.663 (0.66 VDD)  0.304 (0.30 VDD)  358 mV      0.16
+slow_cold   1.32 V  0.884 (0.67 VDD)  0.421 (0.32 VDD)  463 mV      0.61
+fast_hot    1.0 V   0.620 (0.62 VDD)  0.330 (0.33 VDD)  290 mV      0.77
+fast_hot    1.32 V  0.832 (0.63 VDD)  0.454 (0.34 VDD)  378 mV      1.32
+==========  ======  ================  ================  ==========  ==============
 
 Drive PD above 0.7 VDD for power-down and under 0.3 VDD for operation.
-"Parked" is the largest supply current while PD falls from 0.8 to 0.4 VDD
-with the buffer powered down: a PD line left between the thresholds draws
-only the trigger's limited current. A line parked between the thresholds
-after operation leaves the buffer on (``make parked``, schematic: PD at
-0.45 V and at VDD/2 for 20 us, OUT within 0.56 mV of 0.3 V, its offset).
+"Parked" is the largest current of the VDD pin while PD falls from 0.8 to
+0.4 VDD with the buffer powered down, the TRIM pins driven apart as above: a
+PD line left between the thresholds draws only the trigger's limited current.
+A line parked between the thresholds after operation leaves the buffer on
+(``make parked``, schematic: PD at 0.45 V and at VDD/2 for 20 us, OUT within
+0.56 mV of 0.3 V, its offset).
 
 With 10 us PD edges (project rows pd_glitch_slow and wake_slow, sign-off run,
 extracted, the worst of the four conditions at each corner; the wake is timed
@@ -258,10 +277,12 @@ the drive ratio stays under 1; the class-AB mode, not built, is to raise it.
 Typical curves
 --------------
 
-Drawn by ``doc/plots.py`` from the runs of ``make datasheet`` of 2026-12-25
-(``signoff sim sheet/buffer.toml``, extracted netlist, 100 pF, code 2, each
-corner at its own supply and temperature: tt 1.2 V, 27 C; slow_cold 1.0 V,
--20 C; fast_hot 1.32 V, 85 C). Each plot's foot names its run.
+Drawn by ``doc/plots.py`` from the runs of ``make datasheet`` of 2026-12-25,
+on the cell before its PD trigger and ready state (see the start of this
+datasheet), but for the layout: ``signoff sim sheet/buffer.toml``, extracted
+netlist, 100 pF, code 2, each corner at its own supply and temperature: tt
+1.2 V, 27 C; slow_cold 1.0 V, -20 C; fast_hot 1.32 V, 85 C. Each plot's foot
+names its run.
 
 Loop gain and phase in the unity-gain connection: 88.8, 91.6 and 85.2 dB of DC
 gain, unity-gain frequency 3.44, 2.61 and 4.25 MHz and phase margin 68.8, 72.8
@@ -286,10 +307,13 @@ Supply rejection against frequency: 75.7, 75.3 and 73.6 dB at 10 kHz.
 
 .. image:: psrr.png
 
-Input offset before trim of the 40 mismatch samples of rows yield and offset at
-slow_cold, 1.0 V, -20 C (``signoff sim sheet/buffer.toml mismatch``): mean
-0.46 mV, sigma 0.92 mV. The mean is the first-stage mirror's systematic
-offset: its two sides sit at different drain voltages.
+Input offset before trim of 40 mismatch samples at slow_cold, 1.0 V, -20 C,
+the samples of rows yield and offset (``signoff sim sheet/buffer.toml
+mismatch`` in that ``make datasheet`` run, on the cell before its PD trigger):
+mean 0.46 mV, sigma 0.92 mV. On the current cell the sign-off run reads a
+sigma of 1.25 mV (row offset); the histogram was not drawn from it. The mean is
+the first-stage mirror's systematic offset: its two sides sit at different
+drain voltages.
 
 .. image:: offset_histogram.png
 
@@ -302,7 +326,8 @@ wake-up).
 
 .. image:: wake.png
 
-The layout, 681.6 x 70.5 um (``make picture``):
+The layout, 709.9 x 70.5 um (``make picture`` of 2026-12-26 at commit 3a16b52,
+the GDS that ``layout/buffer.tcl`` draws, the sign-off run's cell):
 
 .. image:: buffer_layout.png
 
@@ -337,25 +362,27 @@ the figures above include the thermal noise of RB and of the Rc string.
 Model
 -----
 
-``model/buffer.va`` is a Verilog-A macromodel with the same pins as the cell,
-compiled by OpenVAF (``make model``): a tanh transconductor into the dominant
-node N1 behind a first-stage pole, a second-order section from N1 to N2 for the
-inner pole pair, an inverting output transconductor with its finite output
+``model/buffer.va`` is a Verilog-A macromodel with the cell's pins except PD
+(VDD, VSS, INP, INN, OUT, TRIM1, TRIM0); it models operation (PD low) only,
+with no power-down or wake. It is compiled by OpenVAF (``make model``): a
+tanh transconductor into the dominant node N1 behind a first-stage pole, a
+second-order section from N1 to N2 for the inner pole pair, an inverting output transconductor with its finite output
 resistance, Cc with the trimmed Rc string from N1 to OUT, an input offset and
 the quiescent supply current. The model bench fits it at each corner from block
 runs of the extracted cell at that corner and runs it and the cell in the loop
-bench's circuit at 100 pF and code 2 (row model_ugb, sign-off run):
+bench's circuit at 100 pF and code 2 (rows model_ugb and model_pm, model
+run, each corner at its own supply and temperature):
 
 ===========================  ==========  ==========  ==========
 Figure                       tt          slow_cold   fast_hot
 ===========================  ==========  ==========  ==========
-UGB, cell (MHz)              3.419       2.591       4.223
-UGB, model (MHz)             3.384       2.557       4.195
-Error (%, limit 15)          1.01        1.30        0.67
-Phase margin, cell (deg)     68.1        72.4        62.6
-Phase margin, model (deg)    69.1        73.2        63.7
-Loop gain, model (dB)        88.4        91.4        84.8
-Slew, itail / Cc (V/us)      1.68        1.04        2.59
+UGB, cell (MHz)              3.444       2.605       4.254
+UGB, model (MHz)             3.415       2.579       4.230
+Error (%, limit 15)          0.83        1.00        0.57
+Phase margin, cell (deg)     68.8        72.8        63.3
+Phase margin, model (deg)    69.6        73.5        64.3
+Loop gain, model (dB)        88.8        91.6        85.2
+Slew, itail / Cc (V/us)      1.68        1.03        2.57
 ===========================  ==========  ==========  ==========
 
 ``make model-sweep`` (2026-12-25, outside CI) runs the fitted model at loads of

@@ -579,6 +579,11 @@ and both supply and temperature ends, a wake of 13.64 us at worst (slow_cold,
 a power-down current of 0.45 uA at worst (fast_hot, 85 C, 1.32 V), 0.018 uA at
 tt, 27 C, 1.2 V.
 
+MAW (1/0.13 um, MP8A's gate tie) widened the drawn cell to 709.86 x 70.54 um
+(50074 um2, core run at commit 7138101; the GDS that ``make layout`` drew at
+commit 3a16b52 measures the same). ``doc/buffer_layout.png`` shows that cell
+(``make picture``, 2026-12-26 at commit 3a16b52).
+
 The script draws every block with one set of primitives: the rectangle on the
 5 nm grid, vias over an area and their stacks, ties and taps, the kit finger
 device placed by its first contact column, the dummy finger, the column and
@@ -681,7 +686,8 @@ Model
 -----
 
 ``model/buffer.va`` is the Verilog-A macromodel of the IP, compiled by OpenVAF
-(``make model``); its header gives its equations. A tanh transconductor (gm1,
+(``make model``); its header gives its equations. It has the cell's pins
+except PD and models operation (PD low) only. A tanh transconductor (gm1,
 itail, vos) drives the dominant node N1 (r1, c1) through the first-stage pole
 fin. A second-order section takes N1 to N2: the N2 pole f2 and the stage-2
 mirror pole fm, with the stage-2 gain a2. The inverting output transconductor
@@ -704,8 +710,8 @@ both at 100 pF and the nominal code 2:
   then swept 0.3 V either side with N1 held, and half the swing of N1's
   current is the tail current; slew is the tail current over Cc.
 
-Fitted figures (the model bench of ``signoff run``, extracted, each corner at
-its own supply and temperature):
+Fitted figures (the model bench of ``signoff run``, on the cell before its
+power-down, extracted, each corner at its own supply and temperature):
 
 ==========================  ==========  ==========  ==========
 Figure                      tt          slow_cold   fast_hot
@@ -747,6 +753,14 @@ systematic offset the hand calculation of the plan allows for (0.4 mV).
 The row model_ugb (at most 15 %) is met at every corner. At 1.0 V
 (``signoff sim signoff/buffer.toml model --corner tt,fast_hot --at vdd=1.0``,
 2026-12-25) the error reads 1.01 % at tt and 0.64 % at fast_hot.
+
+On the cell with its PD trigger and ready state (``signoff sim
+signoff/buffer.toml model`` at tt, slow_cold and fast_hot, 2026-12-26 at
+commit 3a16b52, on the merged netlist of the sign-off run at commit 7138101)
+the UGB reads 3.444, 2.605 and 4.254 MHz on the cell against 3.415, 2.579 and
+4.230 MHz on the model, errors of 0.83, 1.00 and 0.57 % as in that sign-off
+run's model_ugb, and Rc at code 2 reads 2.02 kOhm at tt; the datasheet's
+section Model gives that run's table.
 
 Two effects that the hand calculation leaves out show in the fit. The input
 pair's mirror node and the tail node put a pole near 13 MHz on the
@@ -809,7 +823,10 @@ class-A devices are the signed-off ones, with the clamps, senses and logic of
 rows wake, pd_glitch, pd_current, pd_current_typical and wake_yield are project
 rows in ``signoff/buffer.toml``, taken from the architecture's section
 "Power-down". The class-A rows run with PD low, held through 1 kOhm in every
-bench.
+bench. pd_current and pd_current_typical read the VDD pin's current: every
+bench drives TRIM1 and TRIM0 from sources that draw nothing from VDD, so the
+gate current of a trim switch whose pin is tied to VDD (TRIM1 at code 2) is
+not in them, and no run measured it.
 
 In power-down VBP and VBPO go to VDD (PMOS clamps on PDB and on the latch
 output), VBN, VBS, the start-up sense node and the engage and MP8 senses go to

@@ -56,14 +56,14 @@ Every figure below is from Magic's extracted netlist of the drawn cell with its 
 | pd_glitch (mV, project row) | at most 20 | 17.00 | 16.73 | 12.23 | met |
 | pd_glitch_slow (mV, 10 us PD edges, project row) | at most 20 | 17.64 | 16.74 | 13.20 | met |
 | wake_slow (us, 10 us PD edges, project row) | at most 20 | 13.06 | 16.21 | 10.65 | met |
-| pd_current (uA in power-down, 1.32 V, 85 C, project row) | at most 1 | 0.144 | 0.053 | 0.454 | met |
-| pd_current_typical (uA in power-down, 1.2 V, 27 C, project row) | at most 0.05 | 0.016 | not run | not run | met |
+| pd_current (uA of the VDD pin in power-down, 1.32 V, 85 C, project row) | at most 1 | 0.144 | 0.053 | 0.454 | met |
+| pd_current_typical (uA of the VDD pin in power-down, 1.2 V, 27 C, project row) | at most 0.05 | 0.016 | not run | not run | met |
 | wake_yield (share of the 40 samples, project row) | at least 0.95 | not run | 1.0 | not run | met |
 | recover (us, 1 nF at 0 V through 100 Ohm onto OUT, project row) | at most 5 | 2.49 | 2.93 | 2.11 | met |
 
-The row model_ugb holds the Verilog-A macromodel `model/buffer.va` to the extracted cell: the bench fits the model at each corner from block runs of the cell at that corner, then runs both in the loop bench's circuit at 100 pF and the nominal trim code. The unity-gain frequencies read 3.443 MHz on the transistors against 3.415 MHz on the model at tt, 2.605 against 2.579 at slow_cold and 4.253 against 4.229 at fast_hot (the same sign-off run); the design notes hold the fitted figures. The project row model_pm holds the fitted model's phase margin to the 50 deg of row pm, so that a compensation network drawn wrong shows in the model too. The project row gain_range holds the loop gain at the ends of the input range, where the input pair and the output units have the least headroom; the function rows' 0.40 to 0.64 mV is the systematic offset of the first-stage mirror, whose two sides sit at different drain voltages.
+The row model_ugb holds the Verilog-A macromodel `model/buffer.va` to the extracted cell: the bench fits the model at each corner from block runs of the cell at that corner, then runs both in the loop bench's circuit at 100 pF and the nominal trim code. The unity-gain frequencies read 3.444 MHz on the transistors against 3.415 MHz on the model at tt, 2.605 against 2.579 at slow_cold and 4.254 against 4.230 at fast_hot (`signoff sim signoff/buffer.toml model` at the three corners of 2026-12-26 at commit 3a16b52, on the sign-off run's netlist, whose model_ugb and model_pm read as the table's); the datasheet's section Model gives that run's figures, and the design notes the fitted figures of the cell before its power-down. The project row model_pm holds the fitted model's phase margin to the 50 deg of row pm, so that a compensation network drawn wrong shows in the model too. The project row gain_range holds the loop gain at the ends of the input range, where the input pair and the output units have the least headroom; the function rows' 0.40 to 0.64 mV is the systematic offset of the first-stage mirror, whose two sides sit at different drain voltages.
 
-The power-down's project rows come from one wake deck (`benches/wake.sp`) at every corner with both supply and temperature ends: a cold start (PD high while VDD ramps, OUT from 0 V) and a held start (20 us of power-down after OUT settled at 0.3 V), with PD's edges at 10 ns (rows wake and pd_glitch) and at 10 us (rows wake_slow and pd_glitch_slow, the slow edges timed from PD's mid-swing). The 40 mismatch samples each add a held power-down and a wake after their class-A checks; all 40 woke in 7.68 to 8.42 us with glitches of 8.98 to 12.25 mV. In power-down OUT drifts with the output devices' leakage, by up to -4.05 mV/us at fast_hot, 1.0 V, 85 C; the datasheet gives the rate at each corner and condition, and the PD input's thresholds (rising 0.62 to 0.67 VDD, falling 0.30 to 0.34 VDD, extracted). The drive bench (`benches/drive.sp`) connects 1 nF at 0 V through 100 Ohm to OUT settled at 0.3 V; row recover times OUT back within 0.1 % of its final value, and the bench prints the peak output current over the quiescent supply current, 0.736 to 0.820 in class A (the datasheet gives each corner). The class-A rows on the schematic of the power-down before its PD trigger and ready state (`signoff sim signoff/buffer.toml loop stability step startup hold power psrr --schematic --samples 0` of 2026-12-25, outside CI) read gain 84.23 dB, gain_range 73.82 dB, ugb 2.62 MHz, pm 59.6 deg, stable 10.5 % and settle 0.397 us at worst; they were not rerun on the schematic with the trigger, and the design notes hold the schematic runs of the wake and drive decks with it.
+The power-down's project rows come from one wake deck (`benches/wake.sp`) at every corner with both supply and temperature ends: a cold start (PD high while VDD ramps, OUT from 0 V) and a held start (20 us of power-down after OUT settled at 0.3 V), with PD's edges at 10 ns (rows wake and pd_glitch) and at 10 us (rows wake_slow and pd_glitch_slow, the slow edges timed from PD's mid-swing). The 40 mismatch samples each add a held power-down and a wake after their class-A checks; all 40 woke in 7.68 to 8.42 us with glitches of 8.98 to 12.25 mV. The rows pd_current and pd_current_typical read the VDD pin's current: the benches drive TRIM1 and TRIM0 from sources that draw nothing from VDD, and a TRIM pin tied to VDD (TRIM1 at the nominal code 2) adds the gate current of its 200/1 um trim switch, which they do not include and no run of the project measured. In power-down OUT drifts with the output devices' leakage, by up to -4.05 mV/us at fast_hot, 1.0 V, 85 C; the datasheet gives the rate at each corner and condition, and the PD input's thresholds (rising 0.62 to 0.67 VDD, falling 0.30 to 0.34 VDD, extracted). The drive bench (`benches/drive.sp`) connects 1 nF at 0 V through 100 Ohm to OUT settled at 0.3 V; row recover times OUT back within 0.1 % of its final value, and the bench prints the peak output current over the quiescent supply current, 0.736 to 0.820 in class A (the datasheet gives each corner). The class-A rows on the schematic of the power-down before its PD trigger and ready state (`signoff sim signoff/buffer.toml loop stability step startup hold power psrr --schematic --samples 0` of 2026-12-25, outside CI) read gain 84.23 dB, gain_range 73.82 dB, ugb 2.62 MHz, pm 59.6 deg, stable 10.5 % and settle 0.397 us at worst; they were not rerun on the schematic with the trigger, and the design notes hold the schematic runs of the wake and drive decks with it.
 
 The drawn cell, `signoff run signoff/buffer_core.toml` of 2026-12-25 (extracted, Magic's netlist as it comes):
 
