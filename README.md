@@ -93,7 +93,7 @@ make test     # what CI runs: the generated netlist check, the layout and its ex
 
 `make layout` draws the cell with Magic (`layout/buffer.tcl`) into `build/layout/buffer.gds`, extracts it with `signoff extract` and merges the extracted MOS fingers into `build/merged/buffer.spice`, the netlist that every row of `signoff/buffer.toml` simulates. No GDS, Magic view or extracted netlist is committed. `make rules` runs `layout/rules.py`, a KLayout script of our own, on the flattened GDS that `make layout` drew (it draws the cell first when the GDS is missing or older than `layout/buffer.tcl`): it prints the largest distance from any part of an N+ area outside an n-well to a substrate tie (LU.b, at most 20 um) and the smallest space beside a wide line on each metal layer (M1.e, M1.f, M2.e to M5.f and TM2.bR), one `name = value` line each, and exits non-zero on a violation or when it cannot measure. On the drawn cell with its power-down (`make test` of 2026-12-25) it reads 6.38 um to the nearest tie, 0.29 um beside a wide Metal1 line and 0.25 um beside a wide Metal2 line, no wide-line space below 0.48 um on Metal3 to Metal5, no Metal line wider than 10 um except two on Metal5 (the bottom plates of Cc and Cq) with nothing within 1.2 um of them, one wide TopMetal2 line (the VDD strap) with nothing within 10 um of it, and no violation. Every bench but the loop deck runs ngspice's KLU solver (`.option klu`). The loop deck keeps the default solver, because on the extracted netlist KLU moved the sixth printed digit of gain_db, ugb_mhz or offset_mv in 21 of its 48 runs; the supply-rejection deck gave the same digits with KLU at the three corners.
 
-`.ci/run` installs the system packages it needs, calls `make test`, prints `signoff/pending`, the sign-off verdicts and a closing line `N passed, N failed`. The last CI run on a clean clone took 32 min 19 s on 8 cores (2026-12-25 at commit f77d666, the cell with its PD trigger and ready state, with an empty HOME, in a clone beside the shared lock so that the lock was compared: 612 passed, 0 failed; buffer SIGNOFF OPEN, with the compensation fault's model_pm entry in `signoff/pending`, buffer_core SIGNOFF PASS). That is over the 30 minutes that CI is held to; it was 19 min 2 s before the trigger (commit 4c1f1ee). The drive bench, the slow-edge wake runs, the fifth planted fault, the model bench's operating points on Sparse and trtol 1 in four decks made it longer.
+`.ci/run` installs the system packages it needs, calls `make test`, prints `signoff/pending`, the sign-off verdicts and a closing line `N passed, N failed`. The last CI run on a clean clone took 24 min 39 s on 8 cores (2026-12-26 at commit d868b14, the cell with its PD trigger and ready state, with an empty HOME, in a clone beside the shared lock so that the lock was compared: 612 passed, 0 failed; buffer SIGNOFF OPEN, with the compensation fault's model_pm entry in `signoff/pending`, buffer_core SIGNOFF PASS). The run before it, at commit f77d666 on the same circuit, took 32 min 19 s, over the 30 minutes that CI is held to; nothing in the project changed to shorten it, and why the two took different times was not looked into. It was 19 min 2 s before the trigger (commit 4c1f1ee).
 
 Outside CI: `make crossings` runs every row of the specification at two more corners, where MOS and passives are skewed against each other (ff MOS with wcs passives at 85 C and 1.32 V, ss MOS with bcs passives at -20 C and 1.0 V), on the extracted netlist. It includes the whole sign-off configuration, so the model rows and the planted faults of the circuit run there too. It took 28 min 45 s on 8 cores on 2026-12-25 for the cell with its power-down (partly beside `make datasheet`; 14 min 40 s for the repaired cell before it) and ended SIGNOFF PASS, and its results are in the design notes. `make scan` scans the composite units, the local loop of the inner pair and the stage gains at the three corners on the schematic, and `make picture` draws `doc/buffer_layout.png` from the GDS. `make rc` extracts the cell with wiring resistance (`rc/buffer.toml`), runs the rails bench (`measure/rails.py`: the supply drop from the bias block to the output stage) at the three corners and both supply and temperature ends, and the worst pm and ugb cases of the loop bench on that netlist, on the unmerged capacitance-only one and on the merged one (14 min on 2 simulations at a time on 2026-12-25); its results are in the design notes. `make xor REFERENCE=path/to/buffer.gds` compares the drawn cell with an earlier GDS of it (`layout/xor.py`): both flattened, layer by layer and label by label, non-zero on any difference. `make model-sweep` fits the model at the three corners, as the row model_ugb does, and runs it at loads of 10 to 300 pF and every trim code: loop gain, phase margin and closed-loop response, in a table written to `build/model_sweep.md` and printed (19 s on 2 simulations at a time on 2026-12-25, after `make layout`); its results are in the design notes and the datasheet. `make datasheet` runs the datasheet's curve benches (`sheet/buffer.toml`, which includes the sign-off configuration) on the extracted netlist at the three corners, the .noise estimate, the rppd noise check and the 40 mismatch samples, then draws the PNGs in `doc/` with `doc/plots.py` (25 min on 2 simulations at a time on 2026-12-25 for the cell with its power-down, partly beside `make crossings`; the wake deck at the three corners and the longer mismatch samples made it longer than the 8 min 43 s before).
 
