@@ -190,9 +190,7 @@ A wake ends when OUT is within 0.1 % of its final value for good and the bias
 core within 5 % of its final current. pd_glitch is the larger of OUT's step
 within 1 us of PD rising and how far OUT goes outside the interval between its
 level at the wake and its final value. The currents in power-down are the VDD
-pin's, with the TRIM pins driven from sources that draw nothing from VDD; a
-TRIM pin tied to VDD (TRIM1 at code 2) adds the gate current of its trim
-switch, which they do not include.
+pin's alone, without a TRIM pin's gate current (see the specification table).
 
 In power-down OUT drifts, because only the load holds it against the off
 output devices' leakage: a long power-down ends at VSS, and its wake is the
@@ -230,9 +228,9 @@ fast_hot    1.32 V  0.832 (0.63 VDD)  0.454 (0.34 VDD)  378 mV      1.32
 ==========  ======  ================  ================  ==========  ==============
 
 Drive PD above 0.7 VDD for power-down and under 0.3 VDD for operation.
-"Parked" is the largest current of the VDD pin while PD falls from 0.8 to
-0.4 VDD with the buffer powered down, the TRIM pins driven apart as above: a
-PD line left between the thresholds draws only the trigger's limited current.
+"Parked" is the largest current of the VDD pin alone while PD falls from 0.8
+to 0.4 VDD with the buffer powered down: a PD line left between the thresholds
+draws only the trigger's limited current.
 A line parked between the thresholds after operation leaves the buffer on
 (``make parked``, schematic: PD at 0.45 V and at VDD/2 for 20 us, OUT within
 0.56 mV of 0.3 V, its offset).
@@ -366,12 +364,13 @@ Model
 (VDD, VSS, INP, INN, OUT, TRIM1, TRIM0); it models operation (PD low) only,
 with no power-down or wake. It is compiled by OpenVAF (``make model``): a
 tanh transconductor into the dominant node N1 behind a first-stage pole, a
-second-order section from N1 to N2 for the inner pole pair, an inverting output transconductor with its finite output
-resistance, Cc with the trimmed Rc string from N1 to OUT, an input offset and
-the quiescent supply current. The model bench fits it at each corner from block
-runs of the extracted cell at that corner and runs it and the cell in the loop
-bench's circuit at 100 pF and code 2 (rows model_ugb and model_pm, model
-run, each corner at its own supply and temperature):
+second-order section from N1 to N2 for the inner pole pair, an inverting
+output transconductor with its finite output resistance, Cc with the trimmed
+Rc string from N1 to OUT, an input offset and the quiescent supply current.
+The model bench fits it at each corner from block runs of the extracted cell at
+that corner and runs it and the cell in the loop bench's circuit at 100 pF and
+code 2 (rows model_ugb and model_pm, model run, each corner at its own supply
+and temperature):
 
 ===========================  ==========  ==========  ==========
 Figure                       tt          slow_cold   fast_hot
